@@ -1,0 +1,14 @@
+* odslice AOI211_X1: Y = !((A1&A2)|B|C), drive X1
+* hand-written schematic; LVS compares the layout against it.
+* X1 devices: NFET W=1.0u L=0.45u (Gat.a3), PFET W=2.0u L=0.4u (Gat.a4), sg13_hv at 3.3 V.
+.SUBCKT AOI211_X1 A1 A2 B C Y VSS VDDIO VDD
+*.PININFO A1:I A2:I B:I C:I Y:O VSS:B VDDIO:B VDD:B
+MN0 Y A1 n1 VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MN1 n1 A2 VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MN2 Y B VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MN3 Y C VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MP0 Y A1 p1 VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+MP1 Y A2 p1 VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+MP2 p1 B p2 VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+MP3 p2 C VDDIO VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+.ENDS

@@ -1,0 +1,14 @@
+* odslice AOI22_X1: Y = !((A1&A2)|(B1&B2)), drive X1
+* hand-written schematic; LVS compares the layout against it.
+* X1 devices: NFET W=1.0u L=0.45u (Gat.a3), PFET W=2.0u L=0.4u (Gat.a4), sg13_hv at 3.3 V.
+.SUBCKT AOI22_X1 A1 A2 B1 B2 Y VSS VDDIO VDD
+*.PININFO A1:I A2:I B1:I B2:I Y:O VSS:B VDDIO:B VDD:B
+MN0 Y A1 n1 VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MN1 n1 A2 VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MN2 Y B1 n2 VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MN3 n2 B2 VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MP0 Y A1 p1 VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+MP1 Y A2 p1 VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+MP2 p1 B1 VDDIO VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+MP3 p1 B2 VDDIO VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+.ENDS

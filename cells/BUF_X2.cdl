@@ -1,0 +1,12 @@
+* odslice BUF_X2: Y = A, drive X2: first stage X1, output stage X2
+* hand-written schematic; LVS compares the layout against it.
+* X1 devices: NFET W=1.0u L=0.45u (Gat.a3), PFET W=2.0u L=0.4u (Gat.a4), sg13_hv at 3.3 V.
+.SUBCKT BUF_X2 A Y VSS VDDIO VDD
+*.PININFO A:I Y:O VSS:B VDDIO:B VDD:B
+MN0 n0 A VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MN1 Y n0 VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MN2 Y n0 VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MP0 n0 A VDDIO VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+MP1 Y n0 VDDIO VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+MP2 Y n0 VDDIO VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+.ENDS

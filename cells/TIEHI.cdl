@@ -1,0 +1,8 @@
+* odslice TIEHI: Y = 1: NFET diode holds net0 low, PFET ties Y to VDDIO (no gate on a supply)
+* hand-written schematic; LVS compares the layout against it.
+* X1 devices: NFET W=1.0u L=0.45u (Gat.a3), PFET W=2.0u L=0.4u (Gat.a4), sg13_hv at 3.3 V.
+.SUBCKT TIEHI Y VSS VDDIO VDD
+*.PININFO  Y:O VSS:B VDDIO:B VDD:B
+MN0 net0 net0 VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MP0 Y net0 VDDIO VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+.ENDS
