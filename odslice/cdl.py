@@ -3,10 +3,12 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .errors import OdsliceError
+
 MODELS = {'sg13_hv_nmos': 'n', 'sg13_hv_pmos': 'p'}
 
 
-class CdlError(ValueError):
+class CdlError(OdsliceError, ValueError):
     """Malformed CDL: the message names the file, the line and what to fix."""
 
 

@@ -124,6 +124,8 @@ TEMPLATE = {
     'pin_length': 0.80,        # Metal2 pin stripes: area 0.16 >= Mn.d
     'strap_width': 0.30,       # Metal1 over diffusion contact columns (fits Via1 + V1.c1)
     'track_width': 0.16,       # Metal1 channel tracks (M1.a)
+    'tap_width': 2.00,         # TAP cell: 4 sites
+    'tap_tie_margin': 0.65,    # tie Activ starts this far inside the TAP cell (>= NW.e1 0.62)
     'vdd_io': 3.3,             # IO supply, V
     'vdd_core': 1.2,           # core supply, V
 }
