@@ -131,8 +131,21 @@ TEMPLATE = {
 }
 
 # ---------------------------------------------------------------------------------------------
-# lclayout tech-file variables (database unit: 1 nm)
+# lclayout tech-file variables (database unit: 1 nm), for lclayout 0.0.18.
+# lclayout draws only what these variables can express: no ThickGateOx, no pSD/nSD around the
+# transistors, no DigiBnd, no HV NWell spacing to NFETs; a klayout.db post-pass adds those.
+# Every value below is either a kit rule from RULES/TEMPLATE or an lclayout-only knob (commented).
 # ---------------------------------------------------------------------------------------------
+try:  # layer names and the writer used only by lclayout
+    from lclayout.layout.layers import l_border_horizontal, l_border_vertical
+    # lclayout's DRC cleaner reads tech.via_layers and its standalone DRC tech.layermap: the LibreCell
+    # example gets both from `from lclayout.layout.layers import *`; re-export them here.
+    from lclayout.layout.layers import layermap, via_layers  # noqa: F401
+    from lclayout.writer.gds_writer import GdsWriter
+except ImportError:  # pragma: no cover
+    l_border_horizontal, l_border_vertical, GdsWriter = 'lclayout_bh', 'lclayout_bv', None
+import math  # noqa: E402
+
 db_unit = 1e-9
 
 
@@ -144,13 +157,20 @@ transistor_channel_width_sizing = 1.0
 
 output_map = {
     l_ndiffusion: LAYERS['Activ'], l_pdiffusion: LAYERS['Activ'],
-    l_nwell: LAYERS['NWell'], l_pwell: [], l_nplus: LAYERS['nSD'], l_pplus: LAYERS['pSD'],
+    # lclayout's pwell is a helper (template half below the NWell); SG13G2 has no PWell layer.
+    l_nwell: LAYERS['NWell'], l_pwell: [],
+    # lclayout puts nplus/pplus only on well taps (disabled below); the post-pass draws pSD.
+    l_nplus: LAYERS['nSD'], l_pplus: LAYERS['pSD'],
     l_poly: LAYERS['GatPoly'], l_poly_contact: LAYERS['Cont'], l_ndiff_contact: LAYERS['Cont'],
     l_pdiff_contact: LAYERS['Cont'],
     l_metal1: LAYERS['Metal1'], l_metal1_label: LAYERS['Metal1.text'], l_metal1_pin: LAYERS['Metal1.pin'],
     l_via1: LAYERS['Via1'], l_metal2: LAYERS['Metal2'], l_metal2_label: LAYERS['Metal2.text'],
     l_metal2_pin: LAYERS['Metal2.pin'], l_abutment_box: LAYERS['prBoundary'],
 }
+# lclayout 0.0.18 writes nothing unless a writer is listed here. GDS only: odslice writes its own LEF
+# (lclayout's LEF writer marks every pin INOUT/ABUTMENT and puts the rails in OBS).
+output_writers = [GdsWriter(db_unit=db_unit, output_map=output_map)] if GdsWriter else []
+
 routing_layers = {l_ndiffusion: '', l_pdiffusion: '', l_poly: 'v', l_metal1: 'hv', l_metal2: 'hv'}
 min_spacing = {
     (l_ndiffusion, l_ndiffusion): _nm(rule('Act.b')),
@@ -158,6 +178,10 @@ min_spacing = {
     (l_ndiffusion, l_pdiffusion): _nm(rule('NW.c1') + rule('NW.d1')),
     (l_nwell, l_nwell): _nm(rule('NW.b')),
     (l_nwell, l_ndiffusion): _nm(rule('NW.d1')),
+    # lclayout-only: draw_cell_template puts the NWell bottom at row_height/2 + this/2 (and its helper
+    # pwell top at row_height/2 - this/2). Negative so that the NWell starts at TEMPLATE['nwell_y']
+    # (2.52 = 2.94 - 0.42); the pwell helper is not written to GDS.
+    (l_nwell, l_pwell): -2 * _nm(TEMPLATE['row_height'] / 2 - TEMPLATE['nwell_y']),
     (l_poly, l_ndiffusion): _nm(rule('Gat.d')),
     (l_poly, l_pdiffusion): _nm(rule('Gat.d')),
     (l_poly, l_poly): _nm(rule('Gat.b1')),
@@ -171,38 +195,69 @@ min_spacing = {
     (l_metal1, l_metal1): _nm(rule('M1.b')),
     (l_via1, l_via1): _nm(rule('V1.b')),
     (l_metal2, l_metal2): _nm(rule('Mn.b')),
+    # Half spacings to the left/right cell edges, so that abutted cells keep the full spacing.
+    (l_metal1, l_border_horizontal): _nm(rule('M1.b') / 2),
+    (l_metal2, l_border_horizontal): _nm(rule('Mn.b') / 2),
+    (l_poly, l_border_horizontal): _nm(rule('Gat.b1') / 2),
 }
 pin_layer = l_metal2
-power_layer = [l_metal1]
+power_layer = [l_metal1]  # must be a list in 0.0.18
 connectable_layers = {l_nwell}
 unit_cell_width = _nm(TEMPLATE['gate_pitch'])
 unit_cell_height = _nm(TEMPLATE['row_height'])
-gate_length = _nm(rule('Gat.a3'))
+gate_length = _nm(rule('Gat.a3'))         # fallback
+gate_length_nmos = _nm(rule('Gat.a3'))    # 0.45 (lclayout >= 0.0.18 reads per-type lengths)
+gate_length_pmos = _nm(rule('Gat.a4'))    # 0.40
 gate_extension = _nm(rule('Gat.c'))
 transistor_offset_y = _nm(TEMPLATE['nmos_y0'])
 routing_grid_pitch_x = _nm(TEMPLATE['site_width'])
 routing_grid_pitch_y = _nm(TEMPLATE['m1_pitch'])
 grid_offset_x = routing_grid_pitch_x
 grid_offset_y = _nm(TEMPLATE['m1_offset'])
+# Horizontal routing tracks (0.0.18 reads this list, not pitch/offset): the 14 Metal1 tracks of the row.
+grid_ys = [grid_offset_y + i * routing_grid_pitch_y
+           for i in range(round(TEMPLATE['row_height'] / TEMPLATE['m1_pitch']))]
 power_rail_width = _nm(TEMPLATE['rail_width'])
 minimum_gate_width_nfet = _nm(0.30)   # >= Act.a, >= one Cont + 2 * Cnt.c
 minimum_gate_width_pfet = _nm(0.30)
 minimum_pin_width = _nm(rule('Mn.a'))
-wire_width = {l_poly: gate_length, l_metal1: _nm(rule('M1.a')) + 140, l_metal2: _nm(rule('Mn.a'))}
+wire_width = {l_poly: _nm(rule('Gat.a4')), l_metal1: _nm(rule('M1.a')) + 140, l_metal2: _nm(rule('Mn.a'))}
 wire_width_horizontal = dict(wire_width)
 via_size = {l_poly_contact: _nm(rule('Cnt.a')), l_ndiff_contact: _nm(rule('Cnt.a')),
             l_pdiff_contact: _nm(rule('Cnt.a')), l_via1: _nm(rule('V1.a'))}
-minimum_width = {l_poly: gate_length, l_metal1: _nm(rule('M1.a')), l_metal2: _nm(rule('Mn.a'))}
+minimum_width = {l_poly: _nm(rule('Gat.a4')), l_metal1: _nm(rule('M1.a')), l_metal2: _nm(rule('Mn.a'))}
+# lclayout-only: well taps. odslice ties wells in the TAP cell (LU.a/LU.b), not inside logic cells,
+# and an in-cell HV tap could not meet NW.e1/NW.f1 in this row anyway. An enclosure of the whole
+# row height leaves lclayout no tap location, so it draws none.
+_NO_TAPS = 2 * _nm(TEMPLATE['row_height'])
+
+
+def _pad_enclosure(via, enclosure_rule, area_rule, grid=5):
+    """Enclosure (nm) of a square via pad: at least the kit enclosure rule, and large enough that a
+    lone pad meets the kit area rule. lclayout 0.0.18 cannot grow pads afterwards: its min-area
+    fixer marks every metal layer immutable (it reads tech.via_layers.nodes(), the routing layers)
+    and always ends UNSAT, so the pads must be born legal."""
+    side = math.ceil(math.sqrt(rule(area_rule)) * 1000 / (2 * grid)) * 2 * grid
+    return max(_nm(rule(enclosure_rule)), (side - _nm(via)) // 2)
+
+
+_M1_CONT_ENC = _pad_enclosure(rule('Cnt.a'), 'M1.c1', 'M1.d')   # 70: 0.30 x 0.30 pad = 0.090 um2
+_M1_VIA1_ENC = _pad_enclosure(rule('V1.a'), 'V1.c1', 'M1.d')    # 55
+_M2_VIA1_ENC = _pad_enclosure(rule('V1.a'), 'Mn.c1', 'Mn.d')    # 95: 0.38 x 0.38 pad = 0.144 um2
 minimum_enclosure = {
     (l_ndiffusion, l_ndiff_contact): _nm(rule('Cnt.c')),
     (l_pdiffusion, l_pdiff_contact): _nm(rule('Cnt.c')),
     (l_poly, l_poly_contact): _nm(rule('Cnt.d')),
-    (l_metal1, l_ndiff_contact): _nm(rule('M1.c1')),
-    (l_metal1, l_pdiff_contact): _nm(rule('M1.c1')),
-    (l_metal1, l_poly_contact): _nm(rule('M1.c1')),
-    (l_metal1, l_via1): _nm(rule('V1.c1')),
-    (l_metal2, l_via1): _nm(rule('Mn.c1')),
+    (l_metal1, l_ndiff_contact): _M1_CONT_ENC,
+    (l_metal1, l_pdiff_contact): _M1_CONT_ENC,
+    (l_metal1, l_poly_contact): _M1_CONT_ENC,
+    (l_metal1, l_via1): _M1_VIA1_ENC,
+    (l_metal2, l_via1): _M2_VIA1_ENC,
     (l_nwell, l_pdiffusion): _nm(rule('NW.c1')),
+    (l_nplus, l_ndiff_contact): _nm(rule('Cnt.c')),   # tap implant around a tap contact (unused)
+    (l_pplus, l_pdiff_contact): _nm(rule('Cnt.c')),
+    (l_nwell, l_nplus): _NO_TAPS,
+    (l_pwell, l_pplus): _NO_TAPS,
 }
 minimum_notch = {l_ndiffusion: _nm(rule('Act.b')), l_pdiffusion: _nm(rule('Act.b')),
                  l_poly: _nm(rule('Gat.b')), l_metal1: _nm(rule('M1.b')), l_metal2: _nm(rule('Mn.b')),

@@ -1,0 +1,281 @@
+"""From a cell's transistors (its hand CDL) to a stick plan: the order of gate columns, the shared
+diffusion slots between them, and a channel routing of every net on Metal1 tracks (or a Metal2 lane
+over the diffusion where Metal1 cannot be planar). The layout module draws this plan.
+
+Model (see README, "Cell architecture"): one row of NFETs at the bottom, PFETs at the top, each gate a
+vertical GatPoly column shared by one NFET and one PFET; between the two Activ rows a channel of
+Metal1 tracks. A diffusion slot's NFET node strap rises from the N Activ to its net's track, the PFET
+node strap drops from the P Activ to its net's track: a track crossing that slot must lie between them.
+"""
+import itertools
+import time
+from dataclasses import dataclass, field
+
+import networkx as nx
+
+from .errors import OdsliceError
+
+POWER = {'n': 'VSS', 'p': 'VDDIO'}
+
+
+class PlanError(OdsliceError):
+    pass
+
+
+@dataclass
+class Column:
+    gate: str
+    n: tuple  # (left node, right node) of the NFET
+    p: tuple  # (left node, right node) of the PFET
+
+
+@dataclass
+class Plan:
+    cell: str
+    columns: list
+    slots: list          # [(x, n_node, p_node)] diffusion slots, x in gate pitches from the cell edge
+    gates: list          # [(x, gate net)]
+    islands: list        # [(x_first_slot, x_last_slot)] Activ islands
+    width: float         # in gate pitches
+    contacted: dict = field(default_factory=dict)    # (x, 'n'|'p') -> net, slots that get contacts
+    tracks: dict = field(default_factory=dict)       # net -> channel track index (Metal1)
+    lanes: dict = field(default_factory=dict)        # net -> ('n'|'p', lane index) Metal2 over diffusion
+    gate_contacts: dict = field(default_factory=dict)  # x -> net, gate columns that get a poly contact
+    poly_bars: dict = field(default_factory=dict)    # net -> (x_first, x_last) gates joined by GatPoly
+    pins: dict = field(default_factory=dict)         # net -> (x, kind) where the Metal2 pin sits
+
+
+def columns_from(sub):
+    """Pair each NFET with a PFET of the same gate. Returns (gate, nfet, pfet) triples."""
+    ns = [d for d in sub.devices if d.kind == 'n']
+    ps = [d for d in sub.devices if d.kind == 'p']
+    pairs = []
+    for g in sorted({d.g for d in sub.devices}):
+        gn = [d for d in ns if d.g == g]
+        gp = [d for d in ps if d.g == g]
+        if len(gn) != len(gp):
+            raise PlanError(f'{sub.name}: gate {g} drives {len(gn)} NFETs and {len(gp)} PFETs; '
+                            'the stick generator needs them paired (one column each)')
+        pairs += list(zip([g] * len(gn), gn, gp))
+    return pairs
+
+
+def _orders(pairs, limit_s):
+    """Column sequences with the fewest diffusion breaks (depth-first, best first)."""
+    t0 = time.time()
+    n = len(pairs)
+    best = [n + 1]
+    found = []
+
+    def key(i, on, op):
+        g, dn, dp = pairs[i]
+        return (g, frozenset((dn.d, dn.s)) if on is None else on, frozenset((dp.d, dp.s)) if op is None else op)
+
+    def rec(seq, used, breaks):
+        if time.time() - t0 > limit_s:
+            return
+        if breaks > best[0]:
+            return
+        if len(seq) == n:
+            if breaks < best[0]:
+                best[0] = breaks
+                found.clear()
+            found.append(list(seq))
+            return
+        tried = set()
+        cands = []
+        for i in range(n):
+            if used[i]:
+                continue
+            g, dn, dp = pairs[i]
+            for fn in ((dn.s, dn.d), (dn.d, dn.s)):
+                for fp in ((dp.s, dp.d), (dp.d, dp.s)):
+                    sig = (g, fn, fp, frozenset((dn.d, dn.s, dp.d, dp.s, dn.name[:0])))
+                    sig = (g, fn, fp)
+                    if sig in tried:
+                        continue
+                    tried.add(sig)
+                    if seq:
+                        prev = seq[-1]
+                        brk = 0 if (prev.n[1] == fn[0] and prev.p[1] == fp[0]) else 1
+                    else:
+                        brk = 0
+                    cands.append((brk, i, Column(g, fn, fp)))
+        cands.sort(key=lambda c: c[0])
+        for brk, i, col in cands:
+            used[i] = True
+            seq.append(col)
+            rec(seq, used, breaks + brk)
+            seq.pop()
+            used[i] = False
+
+    rec([], [False] * n, 0)
+    return found
+
+
+def _geometry(cell, cols):
+    """Slots, gate x positions and Activ islands of a column sequence (x in gate pitches)."""
+    slots, gates, islands = [], [], []
+    x = 0.5
+    slots.append((x, cols[0].n[0], cols[0].p[0]))
+    start = x
+    for i, c in enumerate(cols):
+        if i and not (cols[i - 1].n[1] == c.n[0] and cols[i - 1].p[1] == c.p[0]):
+            islands.append((start, x))
+            x += 1.0
+            slots.append((x, c.n[0], c.p[0]))
+            start = x
+        gates.append((x + 0.5, c.gate))
+        x += 1.0
+        slots.append((x, c.n[1], c.p[1]))
+    islands.append((start, x))
+    return Plan(cell, cols, slots, gates, islands, x + 0.5)
+
+
+def _route(plan, sub, ntracks, nlanes):
+    """Assign nets to channel tracks / diffusion lanes; True on success (plan filled in)."""
+    pins = set(sub.pins) - {'VSS', 'VDDIO', 'VDD'}
+    # terminals per net: diffusion slots and gate columns
+    diff = {}
+    for x, nn, pn in plan.slots:
+        diff.setdefault(nn, []).append((x, 'n'))
+        diff.setdefault(pn, []).append((x, 'p'))
+    gcols = {}
+    for x, g in plan.gates:
+        gcols.setdefault(g, []).append(x)
+    nets = (set(diff) | set(gcols)) - {'VSS', 'VDDIO'}
+    # which gate nets can be joined by a GatPoly bar (their columns contiguous)
+    order = [g for _, g in plan.gates]
+    bar_ok = {g for g in gcols if len(gcols[g]) > 1 and
+              order[order.index(g):order.index(g) + len(gcols[g])] == [g] * len(gcols[g])}
+    # contacted diffusion slots
+    contacted = {}
+    for x, nn, pn in plan.slots:
+        for kind, net in (('n', nn), ('p', pn)):
+            if net == POWER[kind]:
+                contacted[(x, kind)] = net
+            elif net in ('VSS', 'VDDIO'):
+                raise PlanError(f'{plan.cell}: {net} on the wrong diffusion ({kind}FET)')
+            elif len(diff.get(net, [])) + len(gcols.get(net, [])) > 1 or net in pins:
+                contacted[(x, kind)] = net
+    # choices: which gate column of a bar net takes the contact
+    bar_nets = sorted(bar_ok)
+    for choice in itertools.product(*[gcols[g] for g in bar_nets]):
+        gate_contacts = {}
+        for x, g in plan.gates:
+            if g in bar_ok:
+                if x == choice[bar_nets.index(g)] and (g in pins or g in diff):
+                    gate_contacts[x] = g
+            else:
+                gate_contacts[x] = g
+        terms = {net: [] for net in nets}
+        for (x, kind), net in contacted.items():
+            if net in terms:
+                terms[net].append((x, kind))
+        for x, g in gate_contacts.items():
+            terms[g].append((x, 'g'))
+        terms = {k: v for k, v in terms.items() if v}
+        lane_ok = [k for k, v in terms.items() if k not in pins and len({t[1] for t in v}) == 1
+                   and v[0][1] in 'np' and len(v) > 1]
+        for nl in range(0, len(lane_ok) + 1):
+            for on_lane in itertools.combinations(sorted(lane_ok), nl):
+                res = _assign(plan, terms, contacted, set(on_lane), ntracks, nlanes)
+                if res:
+                    plan.tracks, plan.lanes = res
+                    plan.contacted = contacted
+                    plan.gate_contacts = gate_contacts
+                    plan.poly_bars = {g: (min(gcols[g]), max(gcols[g])) for g in bar_ok}
+                    plan.pins = _pins(plan, terms, pins)
+                    return True
+    return False
+
+
+def _assign(plan, terms, contacted, on_lane, ntracks, nlanes):
+    chan = {k: v for k, v in terms.items() if k not in on_lane}
+    span = {k: (min(t[0] for t in v), max(t[0] for t in v)) for k, v in chan.items()}
+    g = nx.DiGraph()
+    g.add_nodes_from(chan)
+    for x, nn, pn in plan.slots:
+        lo = contacted.get((x, 'n')) if contacted.get((x, 'n')) in chan else None
+        hi = contacted.get((x, 'p')) if contacted.get((x, 'p')) in chan else None
+        crossing = [k for k, (a, b) in span.items() if a <= x <= b and k not in (lo, hi)]
+        if lo and hi:
+            if lo == hi:
+                if crossing:
+                    return None
+                continue
+            g.add_edge(lo, hi)
+        for t in crossing:
+            if lo:
+                g.add_edge(lo, t)
+            if hi:
+                g.add_edge(t, hi)
+    if not nx.is_directed_acyclic_graph(g):
+        return None
+    # place nets track by track, lowest first, honouring "below" edges and disjoint spans per track
+    tracks = {}
+    order = list(nx.lexicographical_topological_sort(g, key=lambda k: (span[k][0], k)))
+    for k in order:
+        low = max([tracks[p] + 1 for p in g.predecessors(k)], default=0)
+        for t in range(low, ntracks):
+            if all(not (span[o][0] <= span[k][1] and span[k][0] <= span[o][1])
+                   for o, to in tracks.items() if to == t):
+                tracks[k] = t
+                break
+        else:
+            return None
+    # Metal2 lanes over the diffusion: disjoint spans per lane
+    lanes = {}
+    for k in sorted(on_lane, key=lambda k: min(t[0] for t in terms[k])):
+        side = terms[k][0][1]
+        a, b = min(t[0] for t in terms[k]), max(t[0] for t in terms[k])
+        for ln in range(nlanes[side]):
+            used = [lanes_k for lanes_k, v in lanes.items() if v == (side, ln)]
+            if all(b < min(t[0] for t in terms[o]) or a > max(t[0] for t in terms[o]) for o in used):
+                lanes[k] = (side, ln)
+                break
+        else:
+            return None
+    return tracks, lanes
+
+
+def _pins(plan, terms, pins):
+    """Metal2 pin position per pin net: an input on a gate contact, Y on a contacted slot."""
+    out = {}
+    for net in sorted(pins):
+        ts = sorted(terms[net], key=lambda t: (t[1] != 'g', t[0]))
+        if net != 'Y':
+            out[net] = next((x, k) for x, k in ts if k == 'g')
+        else:
+            out[net] = next((x, k) for x, k in sorted(terms[net], key=lambda t: (t[1] == 'g', t[0])))
+    # two pins on one column would overlap on Metal2
+    xs = [x for x, _ in out.values()]
+    if len(xs) != len(set(xs)):
+        raise PlanError(f'{plan.cell}: two Metal2 pins on one column')
+    return out
+
+
+def plan_cell(sub, ntracks, nlanes=None, limit_s=20.0):
+    """The narrowest routable stick plan of a cell (fewest breaks, then fewest Metal2 lanes)."""
+    nlanes = nlanes or {'n': 1, 'p': 2}
+    pairs = columns_from(sub)
+    if not pairs:
+        raise PlanError(f'{sub.name}: no transistors to place')
+    t0 = time.time()
+    orders = _orders(pairs, limit_s)
+    best = None
+    for cols in orders:
+        if time.time() - t0 > limit_s:
+            break
+        plan = _geometry(sub.name, cols)
+        if _route(plan, sub, ntracks, nlanes):
+            cost = (plan.width, len(plan.lanes), max(plan.tracks.values(), default=0))
+            if best is None or cost < best[0]:
+                best = (cost, plan)
+                if not plan.lanes:
+                    break
+    if best is None:
+        raise PlanError(f'{sub.name}: no routable column order found in {limit_s:.0f} s '
+                        f'({len(orders)} orders with the fewest breaks tried); add a channel track or a '
+                        'Metal2 lane, or split the cell')
+    return best[1]
