@@ -20,7 +20,7 @@ DBU = 0.001
 PLAN_TIMEOUT_S = 30.0
 
 _tech = load_tech()
-R = {k: v[0] for k, v in _tech.RULES.items()}
+R = {k: v[0] for k, v in {**_tech.RULES, **getattr(_tech, 'MANUAL_RULES', {})}.items()}
 L = _tech.LAYERS
 
 

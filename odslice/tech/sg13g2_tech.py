@@ -73,7 +73,6 @@ RULES = {
     'Mn.a':    (0.20, 'min'),   # Metal2..5 width
     'Mn.b':    (0.21, 'min'),   # Metal2..5 space
     'Mn.c':    (0.005, 'min'),  # Metal2..5 enclosure of Via(n-1)
-    'Mn.c1':   (0.05, 'min'),   # Metal2..5 endcap enclosure of Via(n-1)
     'Mn.d':    (0.144, 'min'),  # Metal2..5 area (um2)
     'Vn.a':    (0.19, 'exact'),  # Via2..4 width
     'Vn.b':    (0.22, 'min'),   # Via2..4 space
@@ -81,10 +80,16 @@ RULES = {
     'LU.b':    (20.0, 'max'),   # max space N+Activ in PWell to a substrate tie
 }
 
+# Rules in the rule manual that the kit's rule JSON does not carry (tech check lists them apart).
+MANUAL_RULES = {
+    'Mn.c1':   (0.05, 'min'),   # Metal2..5 endcap enclosure of Via(n-1), manual 5.17
+    'NW.c1.DigiBnd': (0.31, 'min'),  # NWell enclosure of P+Activ in ThickGateOx inside DigiBnd, manual 8.1
+}
+
 
 def rule(name):
     """Value of a kit rule in um (KeyError names the rule)."""
-    return RULES[name][0]
+    return RULES[name][0] if name in RULES else MANUAL_RULES[name][0]
 
 
 # ---------------------------------------------------------------------------------------------
