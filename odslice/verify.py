@@ -166,6 +166,13 @@ def run_drc(gds, topcell, run_dir):
     return total
 
 
+def drc_cell(name, gds=None, work=None):
+    """DRC of one cell in its context row. gds: a (damaged) copy to check instead. Counter(rule: n)."""
+    d = Path(work or VERIFY / 'drc' / name)
+    ctx, top = context_gds(name, d, gds)
+    return run_drc(ctx, top, d / 'run')
+
+
 def _drc_job(kind, name):
     d = VERIFY / 'drc' / (name if kind == 'cell' else 'ABUT')
     if kind == 'cell':
@@ -176,36 +183,47 @@ def _drc_job(kind, name):
     return top, run_drc(gds, top, d / 'run'), round(time.time() - t0, 1)
 
 
+def drc_jobs(names):
+    """The DRC batch: every cell in its context row, plus the abutment array of the row cells."""
+    row_cells = [n for n in names if catalog.entry(n)['kind'] in ('logic', 'tie', 'fill')]
+    return [('cell', n) for n in names] + ([('abut', row_cells)] if len(row_cells) > 1 else [])
+
+
+def drc_batch(names, jobs=0):
+    """{topcell: Counter(rule: items)} for the DRC batch; prints progress."""
+    return run_parallel('DRC', drc_jobs(names), _drc_job, jobs, lambda r: sum(r.values()) == 0,
+                        lambda r: ', '.join(f'{k}: {v}' for k, v in sorted(r.items())) or 'clean')
+
+
 def drc_main(cells, jobs=0):
     """`odslice drc --batch`: every cell in TAP context, plus the abutment array. Exit 1 on any item."""
     names = cells or list(catalog.CELLS)
     for n in names:
         catalog.entry(n)
-    row_cells = [n for n in names if catalog.entry(n)['kind'] in ('logic', 'tie', 'fill')]
-    jobs_list = [('cell', n) for n in names] + ([('abut', row_cells)] if len(row_cells) > 1 else [])
-    return _report_parallel('DRC', jobs_list, _drc_job, jobs, lambda r: sum(r.values()) == 0,
-                            lambda r: ', '.join(f'{k}: {v}' for k, v in sorted(r.items())) or 'clean')
+    res = drc_batch(names, jobs)
+    return 0 if all(isinstance(r, Counter) and sum(r.values()) == 0 for r in res.values()) else 1
 
 
-def _report_parallel(what, jobs_list, fn, jobs, ok, show):
+def run_parallel(what, jobs_list, fn, jobs, ok, show):
+    """Run fn(*job) in processes; print 'k of n' progress; return {topcell: result or OdsliceError}."""
     jobs = jobs or os.cpu_count() or 1
     t0 = time.time()
-    bad = 0
+    out = {}
     with cf.ProcessPoolExecutor(max_workers=jobs) as ex:
-        futs = [ex.submit(fn, *j) for j in jobs_list]
+        futs = {ex.submit(fn, *j): j for j in jobs_list}
         for k, f in enumerate(cf.as_completed(futs), 1):
             try:
                 top, res, sec = f.result()
             except OdsliceError as e:
-                print(f'[{k}/{len(futs)} {time.time() - t0:5.1f}s] {what} error: {e}')
-                bad += 1
+                print(f'[{k}/{len(futs)} {time.time() - t0:5.1f}s] {what} error: {e}', flush=True)
+                out[str(futs[f])] = e
                 continue
-            good = ok(res)
-            bad += not good
+            out[top] = res
             print(f'[{k}/{len(futs)} {time.time() - t0:5.1f}s] {what} {top}: '
-                  f'{"PASS" if good else "FAIL"} ({show(res)}) {sec} s')
-    print(f'{what}: {len(futs) - bad} of {len(futs)} pass, {time.time() - t0:.0f} s')
-    return 1 if bad else 0
+                  f'{"PASS" if ok(res) else "FAIL"} ({show(res)}) {sec} s', flush=True)
+    good = sum(1 for r in out.values() if not isinstance(r, OdsliceError) and ok(r))
+    print(f'{what}: {good} of {len(jobs_list)} pass, {time.time() - t0:.0f} s', flush=True)
+    return out
 
 
 # ---------------------------------------------------------------------------------------------- LVS
@@ -233,10 +251,15 @@ def parse_lvsdb(path):
                 problems.append(f'{cname}: device {dp.first().expanded_name() if dp.first() else "-"} / '
                                 f'{dp.second().expanded_name() if dp.second() else "-"} {_status(dp.status())}')
         for pp in xref.each_pin_pair(cp):
+            a_, b_ = pp.first(), pp.second()
             if pp.status() not in (kdb.NetlistCrossReference.Match,
-                                   kdb.NetlistCrossReference.MatchWithWarning):
-                problems.append(f'{cname}: pin {pp.first().name() if pp.first() else "-"} / '
-                                f'{pp.second().name() if pp.second() else "-"} {_status(pp.status())}')
+                                   kdb.NetlistCrossReference.MatchWithWarning) \
+                    or a_ is None or b_ is None or a_.name() != b_.name():
+                # a pin on one side only, or pins matched under different names (what the deck's
+                # flag_missing_ports also rejects): the labels are not where the schematic wants them
+                match = False
+                problems.append(f'{cname}: pin {a_.name() if a_ else "-"} (layout) / '
+                                f'{b_.name() if b_ else "-"} (schematic) {_status(pp.status())}')
         if st not in (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning) \
                 and not problems:
             problems.append(f'{cname}: circuit {_status(st)}')
@@ -268,7 +291,11 @@ def run_lvs(gds, netlist, topcell, run_dir, deep=False):
     dbs = sorted(run_dir.glob('*.lvsdb'))
     if not dbs:
         raise OdsliceError(f'LVS of {topcell} wrote no .lvsdb (exit {p.returncode}); see {run_dir}/runner.log')
-    return parse_lvsdb(dbs[0])
+    match, problems = parse_lvsdb(dbs[0])
+    if 'Congratulations! Netlists match.' not in p.stdout + p.stderr:  # the deck's own verdict, too
+        match = False
+        problems.append('the LVS deck did not report "Netlists match"')
+    return match, problems
 
 
 def lvs_cell(name, gds=None, work=None):
@@ -287,9 +314,49 @@ def _lvs_job(name):
     return f'CTX_{name}', (match, problems), sec
 
 
+def lvs_all(names, jobs=0):
+    """{CTX_name: (match, problems)} for the cells; prints progress."""
+    return run_parallel('LVS', [(n,) for n in names], _lvs_job, jobs, lambda r: r[0],
+                        lambda r: 'match' if r[0] else '; '.join(r[1][:4]))
+
+
 def lvs_main(cells, all_cells=False, jobs=0):
     names = list(catalog.CELLS) if all_cells or not cells else cells
     for n in names:
         catalog.entry(n)
-    return _report_parallel('LVS', [(n,) for n in names], _lvs_job, jobs, lambda r: r[0],
-                            lambda r: 'match' if r[0] else '; '.join(r[1][:4]))
+    res = lvs_all(names, jobs)
+    return 0 if all(not isinstance(r, OdsliceError) and r[0] for r in res.values()) else 1
+
+
+# ---------------------------------------------------------------------------------------------- kit copy
+XOR_LAYERS = ('Activ', 'GatPoly', 'Metal1')
+KIT_STDCELL_GDS = 'libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds'
+
+
+def _signature(ly, cell):
+    """Activ, GatPoly, Metal1 of a cell, flattened and moved so the bounding box starts at 0,0."""
+    regs = [kdb.Region(cell.begin_shapes_rec(ly.layer(*layout.L[n]))).merged() for n in XOR_LAYERS]
+    box = kdb.Box()
+    for r in regs:
+        box += r.bbox()
+    shift = kdb.Trans(-box.left, -box.bottom)
+    return [r.transformed(shift) for r in regs]
+
+
+def kit_copies(our_gds_paths, kit_gds=None):
+    """Pairs (our cell, kit cell) whose Activ, GatPoly and Metal1 XOR to nothing (a copied kit cell)."""
+    kit = kdb.Layout()
+    kit.read(str(kit_gds or (kit_root() / KIT_STDCELL_GDS)))
+    kit_sigs = {c.name: _signature(kit, c) for c in kit.each_cell() if not c.is_empty()}
+    pairs = []
+    for p in our_gds_paths:
+        ly = kdb.Layout()
+        ly.read(str(p))
+        for cell in ly.top_cells():
+            sig = _signature(ly, cell)
+            for kname, ksig in kit_sigs.items():
+                if any(a.bbox() != b.bbox() for a, b in zip(sig, ksig)):
+                    continue
+                if all((a ^ b).is_empty() for a, b in zip(sig, ksig)):
+                    pairs.append((cell.name, kname))
+    return pairs

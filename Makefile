@@ -1,0 +1,53 @@
+# odslice: `make all` sets up and runs the main job; `make test` runs the tests (what CI runs).
+PYTHON ?= python3.11
+VENV   := .venv
+BIN    := $(VENV)/bin
+JOBS   ?= $(shell nproc)
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export PYTHON_EXE ?= /opt/eda/bin/python
+
+.PHONY: all venv build lef drc lvs char char-ff char-150 block readme test clean
+
+all: venv build lef drc lvs char block
+
+venv: $(VENV)/.done
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install -q --upgrade pip
+	$(BIN)/pip install -q -e .
+	touch $@
+
+build: venv
+	$(BIN)/odslice tech check
+	$(BIN)/odslice build --all --jobs $(JOBS)
+
+lef: build
+	$(BIN)/python -c "from odslice import lef; lef.write_lef()"
+
+drc: build
+	$(BIN)/odslice drc --batch --jobs $(JOBS)
+
+lvs: build
+	$(BIN)/odslice lvs --all --jobs $(JOBS)
+
+char: build
+	$(BIN)/odslice char --corner tt_27 --corner ss_125 --jobs $(JOBS)
+
+char-ff: build
+	$(BIN)/odslice char --corner ff_m40 --jobs $(JOBS)
+
+char-150: build
+	$(BIN)/odslice char --corner ss_150 --jobs $(JOBS)
+
+block: build
+	$(BIN)/odslice block demo_predrv
+
+readme: venv
+	$(BIN)/python -c "from odslice import readme; readme.main()"
+
+test: venv
+	$(BIN)/python -m pytest -x -q -p no:cacheprovider tests
+
+clean:
+	rm -rf build

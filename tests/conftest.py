@@ -1,0 +1,30 @@
+"""Session fixtures: the library is built once into build/, and the DRC / LVS batches run once."""
+import os
+
+import pytest
+
+os.environ.setdefault('PDK_ROOT', '/opt/pdk')
+os.environ['PDK'] = 'ihp-sg13g2'
+os.environ.setdefault('PYTHON_EXE', '/opt/eda/bin/python')
+
+from odslice import catalog, layout, verify  # noqa: E402
+
+JOBS = os.cpu_count() or 2
+
+
+@pytest.fixture(scope='session')
+def built():
+    res = layout.build_all(list(catalog.CELLS), JOBS)
+    bad = [r for r in res if 'error' in r]
+    assert not bad, bad
+    return {r['cell']: r for r in res}
+
+
+@pytest.fixture(scope='session')
+def drc_results(built):
+    return verify.drc_batch(list(catalog.CELLS), JOBS)
+
+
+@pytest.fixture(scope='session')
+def lvs_results(built):
+    return verify.lvs_all(list(catalog.CELLS), JOBS)

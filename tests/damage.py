@@ -1,0 +1,68 @@
+"""KLayout Python that writes damaged copies of a cell GDS into tests/cases/damaged/ (never into build/gds).
+Each function returns the path of the damaged copy."""
+from pathlib import Path
+
+import klayout.db as kdb
+
+from odslice import layout
+
+CASES = Path(__file__).resolve().parent / 'cases' / 'damaged'
+L = layout.L
+
+
+def _open(cell):
+    ly = kdb.Layout()
+    ly.read(str(layout.GDS_DIR / f'{cell}.gds'))
+    return ly, ly.cell(cell)
+
+
+def _save(ly, tag, cell):
+    CASES.mkdir(parents=True, exist_ok=True)
+    out = CASES / f'{cell}__{tag}.gds'
+    ly.write(str(out))
+    return out
+
+
+def um(v):
+    return int(round(v / layout.DBU))
+
+
+def add_box(cell_name, layer, box_um, tag):
+    """A new shape (e.g. a sliver too close to existing metal or poly)."""
+    ly, c = _open(cell_name)
+    c.shapes(ly.layer(*L[layer])).insert(kdb.Box(*[um(v) for v in box_um]))
+    return _save(ly, tag, cell_name)
+
+
+def move_edge(cell_name, layer, box_um, tag):
+    """Replace the layer by itself minus box (cuts a piece away)."""
+    ly, c = _open(cell_name)
+    li = ly.layer(*L[layer])
+    reg = kdb.Region(c.shapes(li)) - kdb.Region(kdb.Box(*[um(v) for v in box_um]))
+    c.shapes(li).clear()
+    c.shapes(li).insert(reg)
+    return _save(ly, tag, cell_name)
+
+
+def swap_labels(cell_name, a, b, tag):
+    """Exchange two pin labels on Metal2 (inputs swapped in the layout)."""
+    ly, c = _open(cell_name)
+    li = ly.layer(*L['Metal2.text'])
+    for sh in list(c.shapes(li).each()):
+        if sh.text_string in (a, b):
+            sh.text_string = b if sh.text_string == a else a
+    return _save(ly, tag, cell_name)
+
+
+def remove_contacts_in(cell_name, box_um, tag):
+    """Delete every Cont inside box (e.g. the only contact of a node)."""
+    ly, c = _open(cell_name)
+    li = ly.layer(*L['Cont'])
+    sel = kdb.Box(*[um(v) for v in box_um])
+    n = 0
+    for sh in list(c.shapes(li).each()):
+        if sel.contains(sh.bbox().center()):
+            c.shapes(li).erase(sh)
+            n += 1
+    assert n, 'no contact in the box: the damage script no longer matches the layout'
+    return _save(ly, tag, cell_name)

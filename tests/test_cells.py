@@ -1,0 +1,110 @@
+"""First-release cells: built from source, kit DRC and LVS clean in context and abutment, LEF regenerated
+byte-identical, no kit copy; and the damaged copies each check must catch."""
+import pytest
+
+from odslice import catalog, lef, verify
+from odslice.template import template
+
+import damage
+
+CELLS = list(catalog.CELLS)
+
+
+def test_every_cell_built(built):
+    assert set(built) == set(CELLS)
+    t = template()
+    for r in built.values():
+        sites = r['width'] / t['site_width']
+        assert abs(sites - round(sites)) < 1e-9, r
+        assert r['path'] in ('klayout.db', 'lclayout')
+
+
+@pytest.mark.parametrize('top', [f'CTX_{c}' for c in CELLS] + ['ABUT'])
+def test_drc_clean(drc_results, top):
+    res = drc_results[top]
+    assert not isinstance(res, Exception), res
+    assert sum(res.values()) == 0, dict(res)
+
+
+@pytest.mark.parametrize('cell', CELLS)
+def test_lvs_match(lvs_results, cell):
+    match, problems = lvs_results[f'CTX_{cell}']
+    assert match, problems
+
+
+def test_lef_regenerates_identically(built, tmp_path):
+    out = lef.write_lef(tmp_path / 'odslice.lef')
+    assert out.read_bytes() == lef.LEF_PATH.read_bytes(), 'views/odslice.lef differs from the regenerated LEF'
+
+
+def test_no_kit_copy(built):
+    assert verify.kit_copies([built[c]['gds'] for c in CELLS]) == []
+
+
+def test_kit_copy_is_caught(tmp_path):
+    """A kit cell saved under one of our names must be found by the XOR."""
+    import klayout.db as kdb
+    from odslice.template import kit_root
+    kit = kdb.Layout()
+    kit.read(str(kit_root() / verify.KIT_STDCELL_GDS))
+    kit.cell('sg13g2_inv_1').name = 'INV_X1'
+    keep = kit.cell('INV_X1').cell_index()
+    for c in [c.cell_index() for c in kit.top_cells() if c.cell_index() != keep]:
+        kit.delete_cell(c)
+    p = tmp_path / 'INV_X1.gds'
+    kit.write(str(p))
+    assert ('INV_X1', 'sg13g2_inv_1') in verify.kit_copies([p])
+
+
+# ------------------------------------------------------------------ damaged copies DRC must catch
+def test_drc_catches_metal1_space(built, tmp_path):
+    # a Metal1 square 0.12 um right of NAND2_X1's B gate pad (x 1.85..2.15, y 1.74..2.04): M1.b 0.18
+    bad = damage.add_box('NAND2_X1', 'Metal1', (2.27, 1.8, 2.57, 2.1), 'm1_space')
+    res = verify.drc_cell('NAND2_X1', bad, tmp_path)
+    assert res.get('M1.b', 0) >= 1, dict(res)
+
+
+def test_drc_catches_gatpoly_space(built, tmp_path):
+    # a GatPoly stub in the channel 0.12 um from gate column A (x 0.775..1.225): Gat.b 0.18
+    bad = damage.add_box('NAND2_X1', 'GatPoly', (1.345, 2.9, 1.645, 3.2), 'poly_space')
+    res = verify.drc_cell('NAND2_X1', bad, tmp_path)
+    assert res.get('Gat.b', 0) >= 1, dict(res)
+
+
+def test_drc_catches_nwell_enclosure(built, tmp_path):
+    # NWell pulled up to 0.22 um below the PFET Activ (3.42): NW.c1 (0.31 inside DigiBnd, 0.62 outside)
+    bad = damage.move_edge('INV_X1', 'NWell', (0, 2.5, 2.0, 3.2), 'nwell_c1')
+    res = verify.drc_cell('INV_X1', bad, tmp_path)
+    assert res.get('NW.c1.dig', 0) + res.get('NW.c1', 0) >= 1, dict(res)  # the deck's DigiBnd variant
+
+
+def test_drc_clean_copy_passes(built, tmp_path):
+    """The same check on an undamaged copy passes (the damage, not the harness, makes it fail)."""
+    bad = damage.add_box('NAND2_X1', 'Metal1', (0, 0, 0, 0), 'undamaged')
+    assert sum(verify.drc_cell('NAND2_X1', bad, tmp_path).values()) == 0
+
+
+# ------------------------------------------------------------------ damaged copies LVS must catch
+def test_lvs_catches_swapped_inputs(built, tmp_path):
+    bad = damage.swap_labels('AOI21_X1', 'A1', 'B', 'swap_a1_b')
+    match, problems = verify.lvs_cell('AOI21_X1', bad, tmp_path)[:2]
+    assert not match and problems
+
+
+def test_lvs_catches_missing_gate_contact(built, tmp_path):
+    # INV_X1's only GatPoly contact (gate column x=1.0 on channel track 0, y=1.89)
+    bad = damage.remove_contacts_in('INV_X1', (0.9, 1.7, 1.1, 2.1), 'no_gate_cont')
+    match, problems = verify.lvs_cell('INV_X1', bad, tmp_path)[:2]
+    assert not match and problems
+
+
+def test_lvs_catches_tap_without_nwell_tie(built, tmp_path):
+    # the TAP's NWell-tie contacts removed: the inverter's PFET bulk no longer reaches VDDIO
+    bad = damage.remove_contacts_in('TAP', (0.5, 4.3, 1.5, 5.3), 'no_ntap')
+    match, problems = verify.lvs_cell('TAP', bad, tmp_path)[:2]
+    assert not match and problems
+
+
+def test_lvs_undamaged_copy_matches(built, tmp_path):
+    bad = damage.swap_labels('AOI21_X1', 'A1', 'A1', 'undamaged')
+    assert verify.lvs_cell('AOI21_X1', bad, tmp_path)[0]

@@ -1,0 +1,204 @@
+# odslice
+
+An open 3.3 V cell library for IHP SG13G2 (sg13_hv devices under ThickGateOx) on its own template, one
+IO-pad pitch wide, for the predriver and output-driver logic that sits inside a pad ring. Python package and
+CLI: layout generation, the kit's own DRC and LVS, extraction, ngspice characterization, LEF / Verilog /
+Liberty / datasheet views, and a placed-and-routed strip.
+
+## Two commands
+
+```
+make all     # set-up (venv .venv with the packages in pyproject.toml) + the main job: build, LEF, DRC, LVS, Liberty
+make test    # the tests (pytest), exactly what CI (.ci/run) runs
+```
+
+Needs the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), `PYTHON_EXE` (a Python with klayout for
+the kit's runners, default `/opt/eda/bin/python`) and, on PATH: klayout, magic, netgen, ngspice, openroad, sta,
+iverilog. No apt packages are needed beyond those tools. Everything is written to `build/` (git-ignored) except
+the committed views in `views/` and the reports in `reports/`.
+
+## CLI
+
+```
+odslice tech check                      # our tech-file rules vs the kit's rule JSON, by rule name
+odslice build CELL | build --all [--jobs N]
+odslice drc --batch                     # kit run_drc.py, all rule sets, --no_density: cells in context + abutment array
+odslice lvs --all                       # kit KLayout LVS against the hand CDL, pass only on a parsed match
+odslice char --corner tt_27 --corner ss_125
+odslice sweep CELL --temps -40,27,125,150
+odslice block demo_predrv
+```
+
+Python: `from odslice import Library; Library('odslice').cell('NOR3_X1').datasheet()`.
+
+## Template
+
+All numbers below are generated from the tech file `odslice/tech/sg13g2_tech.py` and the kit (a test
+requires this table to equal the generated one; `make readme` regenerates it).
+
+<!-- template-table:begin -->
+| quantity | value | unit | source |
+|---|---|---|---|
+| pad pitch (sg13g2_io pad width) | 80.0 | um | kit LEF libs.ref/sg13g2_io/lef/sg13g2_io.lef, every pad MACRO SIZE |
+| SITE odslice_hvSite width | 0.5 | um | tech file; = Metal2 pitch |
+| sites per pad pitch | 160 |  | pad pitch / site width, exact (checked) |
+| row height (SITE height) | 5.88 | um | tech file; 14 x 0.42 tracks |
+| gate pitch | 1.0 | um | tech file; >= Gat.a3 + 2 Cnt.f + Cnt.a = 0.83 |
+| Metal1 tracks (horizontal) pitch / offset | 0.42 / 0.21 | um | tech file |
+| Metal2 tracks (vertical) pitch / offset | 0.5 / 0.0 | um | tech file |
+| Metal3 tracks (horizontal) pitch / offset | 0.42 / 0.21 | um | tech file |
+| Metal1 rails: VSS at y=0, VDDIO (3.3 V) at y=row height, width | 0.48 | um | tech file; centred on the row edges |
+| core VDD (1.2 V) on Metal3: centre y / width | 2.73 / 0.42 | um | tech file; Metal3 track 6 of the row |
+| signal pins | Metal2, 0.2 x 0.8 | um | tech file (Mn.a, Mn.d) |
+| NWell and pSD: bottom edge y / top edge | 2.52 / 5.88 (mid VDDIO rail) | um | tech file |
+| NFET Activ y0..y1 / PFET Activ y0..y1 | 0.46..1.46 / 3.42..5.42 | um | tech file |
+| X1 device W: NFET / PFET | 1.0 / 2.0 | um | tech file |
+| channel Metal1 tracks (y) | 1.89, 2.31, 2.73, 3.15 | um | template: tracks between the Activ rows |
+| TAP width / tie Activ inset | 2.0 / 0.65 | um | tech file (NW.e1) |
+| latch-up limit LU.a, LU.b | 20.0 | um | kit rule (max diffusion-to-tie distance) |
+| max TAP pitch = 2 (LU - inset) + TAP width | 40.7 | um | template arithmetic |
+| TAP pitch used (whole sites, one gate pitch margin) | 39.5 | um | template arithmetic |
+| OpenROAD tapcell -distance (rows alternate) | 19.75 | um | tap pitch / 2 |
+<!-- template-table:end -->
+
+**SITE width 0.50 um and row height 5.88 um, why.** 80 um (the pad pitch read from the kit) is not a
+multiple of the kit core site (0.48 um), so the site is 0.50 um: 160 sites make one pad pitch exactly, and
+0.50 um is also a comfortable Metal2 pitch (0.20 + 0.21 = 0.41 min) and half our 1.00 um contacted HV gate
+pitch (Gat.a3 0.45 + 2 x Cnt.f 0.11 + Cnt.a 0.16 = 0.83 min). The row height 5.88 um = 14 Metal1/Metal3 tracks
+of 0.42 um holds a 1.0 um NFET and a 2.0 um PFET (X1), a four-track Metal1 channel between them (which also
+keeps NW.c1/NW.d1 0.62 apart from the NWell edge) and 0.48 um rails with M1.e spacing to the straps.
+
+**Cell architecture.** A cell is a row of gate columns (one GatPoly column shared by an NFET below and a PFET
+above; L 0.45 um over N and 0.40 um over P, Gat.a3/Gat.a4), with shared diffusion between columns. The column
+order comes from the hand CDL: `odslice/sticks.py` searches the orders with the fewest diffusion breaks and
+routes each net on one Metal1 channel track (a slot's N strap rises to its net's track, the P strap drops to
+its track; tracks crossing a slot must lie between them: a small constraint graph with networkx), joins
+contiguous gate columns of one net with a GatPoly bar, and only where Metal1 cannot be planar puts an
+internal net on a Metal2 lane over the diffusion (AOI/OAI inner nodes). `odslice/layout.py` draws it with
+klayout.db. ThickGateOx, NWell, pSD and DigiBnd cover the whole cell to mid-rail, so rows abut and flipped
+rows share rails, wells and implants. Logic cells have no ties: TAP cells (well and substrate ties, CLASS
+CORE WELLTAP) are placed at the tap pitch above.
+
+**Rule manual 8.1 (DigiBnd).** The PFET Activ ends 0.46 um below the NWell edge at mid VDDIO rail. That is
+legal inside DigiBnd (NW.c1 0.31 for digital cells) and the cells carry DigiBnd; toward the channel every
+cell keeps the full 0.62 um.
+
+### Rules we design to
+
+<!-- rules-table:begin -->
+| rule | value (um, um2) | kind |
+|---|---|---|
+| Act.a | 0.15 | min |
+| Act.b | 0.21 | min |
+| Act.c | 0.23 | min |
+| Act.d | 0.122 | min |
+| TGO.a | 0.27 | min |
+| TGO.c | 0.34 | min |
+| TGO.e | 0.86 | min |
+| TGO.f | 0.86 | min |
+| Gat.a3 | 0.45 | min |
+| Gat.a4 | 0.4 | min |
+| Gat.b | 0.18 | min |
+| Gat.b1 | 0.25 | min |
+| Gat.c | 0.18 | min |
+| Gat.d | 0.07 | min |
+| Gat.e | 0.09 | min |
+| NW.a | 0.62 | min |
+| NW.b | 0.62 | min |
+| NW.c1 | 0.62 | min |
+| NW.d1 | 0.62 | min |
+| NW.e1 | 0.62 | min |
+| NW.f1 | 0.62 | min |
+| pSD.a | 0.31 | min |
+| pSD.b | 0.31 | min |
+| pSD.c | 0.18 | min |
+| pSD.d | 0.18 | min |
+| pSD.i1 | 0.4 | min |
+| pSD.j1 | 0.4 | min |
+| pSD.k | 0.25 | min |
+| Cnt.a | 0.16 | exact |
+| Cnt.b | 0.18 | min |
+| Cnt.c | 0.07 | min |
+| Cnt.d | 0.07 | min |
+| Cnt.e | 0.14 | min |
+| Cnt.f | 0.11 | min |
+| M1.a | 0.16 | min |
+| M1.b | 0.18 | min |
+| M1.c1 | 0.05 | min |
+| M1.d | 0.09 | min |
+| M1.e | 0.22 | min |
+| V1.a | 0.19 | exact |
+| V1.b | 0.22 | min |
+| V1.c | 0.01 | min |
+| V1.c1 | 0.05 | min |
+| Mn.a | 0.2 | min |
+| Mn.b | 0.21 | min |
+| Mn.c | 0.005 | min |
+| Mn.d | 0.144 | min |
+| Vn.a | 0.19 | exact |
+| Vn.b | 0.22 | min |
+| LU.a | 20.0 | max |
+| LU.b | 20.0 | max |
+| Mn.c1 | 0.05 | min (rule manual only) |
+| NW.c1.DigiBnd | 0.31 | min (rule manual only) |
+<!-- rules-table:end -->
+
+## Cells
+
+Widths from the committed LEF (`views/odslice.lef`), generated from the layout.
+
+<!-- cells-table:begin -->
+| cell | function | sizing | width (um) | area (um2) | layout path |
+|---|---|---|---|---|---|
+| NAND2_X1 | Y = !(A&B) | X1 network | 3.0 | 17.64 | klayout.db |
+| NAND2_X2 | Y = !(A&B) | two X1 networks in parallel | 5.0 | 29.4 | klayout.db |
+| NAND3_X1 | Y = !(A&B&C) | X1 network | 4.0 | 23.52 | klayout.db |
+| NAND3_X2 | Y = !(A&B&C) | two X1 networks in parallel | 7.0 | 41.16 | klayout.db |
+| NAND4_X1 | Y = !(A&B&C&D) | X1 network | 5.0 | 29.4 | klayout.db |
+| NAND4_X2 | Y = !(A&B&C&D) | two X1 networks in parallel | 9.0 | 52.92 | klayout.db |
+| NOR2_X1 | Y = !(A|B) | X1 network | 3.0 | 17.64 | klayout.db |
+| NOR2_X2 | Y = !(A|B) | two X1 networks in parallel | 5.0 | 29.4 | klayout.db |
+| NOR3_X1 | Y = !(A|B|C) | X1 network | 4.0 | 23.52 | klayout.db |
+| NOR3_X2 | Y = !(A|B|C) | two X1 networks in parallel | 7.0 | 41.16 | klayout.db |
+| NOR4_X1 | Y = !(A|B|C|D) | X1 network | 5.0 | 29.4 | klayout.db |
+| NOR4_X2 | Y = !(A|B|C|D) | two X1 networks in parallel | 9.0 | 52.92 | klayout.db |
+| AOI21_X1 | Y = !((A1&A2)|B) | X1 network | 4.0 | 23.52 | klayout.db |
+| AOI22_X1 | Y = !((A1&A2)|(B1&B2)) | X1 network | 5.0 | 29.4 | klayout.db |
+| AOI211_X1 | Y = !((A1&A2)|B|C) | X1 network | 5.0 | 29.4 | klayout.db |
+| OAI21_X1 | Y = !((A1|A2)&B) | X1 network | 4.0 | 23.52 | klayout.db |
+| OAI22_X1 | Y = !((A1|A2)&(B1|B2)) | X1 network | 5.0 | 29.4 | klayout.db |
+| OAI211_X1 | Y = !((A1|A2)&B&C) | X1 network | 5.0 | 29.4 | klayout.db |
+| INV_X1 | Y = !A | 1 parallel X1 devices | 2.0 | 11.76 | klayout.db |
+| BUF_X1 | Y = A | stage 1 X1, stage 2 X1 | 3.0 | 17.64 | klayout.db |
+| INV_X2 | Y = !A | 2 parallel X1 devices | 3.0 | 17.64 | klayout.db |
+| BUF_X2 | Y = A | stage 1 X1, stage 2 X2 | 4.0 | 23.52 | klayout.db |
+| INV_X4 | Y = !A | 4 parallel X1 devices | 5.0 | 29.4 | klayout.db |
+| BUF_X4 | Y = A | stage 1 X2, stage 2 X4 | 7.0 | 41.16 | klayout.db |
+| TIEHI | Y = 1 | NFET diode + PFET pull-up | 2.0 | 11.76 | klayout.db |
+| TIELO | Y = 0 | PFET diode + NFET pull-down | 2.0 | 11.76 | klayout.db |
+| TAP | - | NWell tie to VDDIO, substrate tie to VSS | 2.0 | 11.76 | klayout.db |
+| FILL1 | - | 1 site(s) | 0.5 | 2.94 | klayout.db |
+| FILL2 | - | 2 site(s) | 1.0 | 5.88 | klayout.db |
+| FILL4 | - | 4 site(s) | 2.0 | 11.76 | klayout.db |
+| FILL8 | - | 8 site(s) | 4.0 | 23.52 | klayout.db |
+<!-- cells-table:end -->
+
+Views per cell: hand CDL `cells/NAME.cdl`, layout source (`odslice/sticks.py` + `odslice/layout.py`), LEF
+(`views/odslice.lef`), Verilog with specify (`views/odslice.v`), Liberty per corner (`views/odslice_CORNER.lib`),
+datasheet (`views/datasheets/NAME.md`).
+
+## Verification
+
+- DRC: the kit's `run_drc.py --no_density --mp=1` with every rule set (never `--disable_extra_rules`);
+  violations counted per rule from the `.lyrdb`. Cells are checked in their row context (TAP | cell | TAP; a
+  TAP beside an inverter; a FILL between TAPs beside an inverter) and in an abutment array (every row cell next
+  to every other, TAPs at the tap pitch, flipped rows sharing rails).
+- LVS: the kit's `run_lvs.py` on the same context rows against the hand CDLs; pass only on a match read from
+  the `.lvsdb`.
+- No kit copy: Activ, GatPoly and Metal1 of every cell XOR-compared with every sg13g2_stdcell cell.
+- Every check has a damaged-copy test that must make it fail (tests/).
+
+## Packages
+
+All named packages are served and used: lclayout 0.0.18 (with klayout<0.30 in the venv, as lclayout needs),
+klayout, numpy, networkx, jinja2, liberty-parser, pytest, plus matplotlib for the sweep plot.
