@@ -1,0 +1,46 @@
+"""odslice: 3.3 V (sg13_hv) cells for IHP SG13G2 at pad pitch.
+
+    from odslice import Library
+    Library('odslice').cell('NOR3_X1').datasheet()
+"""
+from .catalog import CELLS, entry
+
+
+class Cell:
+    """One library cell: its catalog entry, hand CDL, and generated views."""
+
+    def __init__(self, name):
+        self.name = name
+        self.entry = entry(name)  # UnknownCell names the cell and lists the known ones
+
+    @property
+    def cdl(self):
+        from . import catalog, cdl
+        return cdl.parse(catalog.cdl_path(self.name), self.name)
+
+    def build(self):
+        from . import layout
+        return layout.build_cell(self.name)
+
+    def datasheet(self):
+        """The cell's one-page Markdown datasheet (also written to views/datasheets/NAME.md)."""
+        from . import datasheet
+        return datasheet.write(self.name).read_text()
+
+    def __repr__(self):
+        return f'Cell({self.name!r})'
+
+
+class Library:
+    def __init__(self, name='odslice'):
+        if name != 'odslice':
+            from .errors import OdsliceError
+            raise OdsliceError(f"unknown library '{name}': this package holds the library 'odslice'")
+        self.name = name
+
+    @property
+    def cells(self):
+        return list(CELLS)
+
+    def cell(self, name):
+        return Cell(name)

@@ -39,7 +39,10 @@ def load_tech(path=TECH_FILE):
         spec = importlib.util.spec_from_file_location(f'odslice_tech_{abs(hash(str(path)))}', path)
         mod = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(mod)
-    except (OSError, SyntaxError, NameError, ImportError, AttributeError) as e:
+    except KeyError as e:
+        raise OdsliceError(f'tech file {path} uses the rule {e} but does not define it; add it to RULES '
+                           'or restore odslice/tech/sg13g2_tech.py') from None
+    except (OSError, SyntaxError, NameError, ImportError, AttributeError, TypeError, ValueError) as e:
         raise OdsliceError(f'cannot read the tech file {path}: {type(e).__name__}: {e}; '
                            'fix the file or restore odslice/tech/sg13g2_tech.py') from None
     for need in ('RULES', 'LAYERS', 'TEMPLATE'):
