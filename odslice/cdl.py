@@ -32,9 +32,19 @@ class Subckt:
     devices: list = field(default_factory=list)
     path: str = ''
 
+    directions: dict = field(default_factory=dict)  # from *.PININFO: pin -> 'I' | 'O' | 'B'
+
     @property
     def inputs(self):
+        if self.directions:
+            return [p for p in self.pins if self.directions.get(p) == 'I']
         return [p for p in self.pins if p not in ('Y', 'VSS', 'VDDIO', 'VDD')]
+
+    @property
+    def outputs(self):
+        if self.directions:
+            return [p for p in self.pins if self.directions.get(p) == 'O']
+        return [p for p in self.pins if p == 'Y']
 
 
 def _um(text, where):
@@ -55,6 +65,13 @@ def parse(path, expect_name=None):
     for no, raw in enumerate(lines, 1):
         where = f'{path}:{no}'
         line = raw.strip()
+        if line.upper().startswith('*.PININFO') and sub is not None:
+            for item in line.split()[1:]:
+                pin, _, d = item.partition(':')
+                if pin not in sub.pins or d not in ('I', 'O', 'B'):
+                    raise CdlError(f'{where}: PININFO entry "{item}" names no pin of {sub.name} or no I/O/B')
+                sub.directions[pin] = d
+            continue
         if not line or line.startswith('*'):
             continue
         tok = line.split()
@@ -100,6 +117,6 @@ def parse(path, expect_name=None):
     for p in sub.pins:
         if p not in nets and p not in ('VSS', 'VDDIO', 'VDD'):
             raise CdlError(f'{path}: pin {p} of {sub.name} connects to no device')
-    if sub.devices and 'Y' not in sub.pins:
-        raise CdlError(f'{path}: pin Y missing from .SUBCKT {sub.name}')
+    if sub.devices and not sub.outputs:
+        raise CdlError(f'{path}: {sub.name} has devices but no output pin (Y, or a pin marked :O in *.PININFO)')
     return sub

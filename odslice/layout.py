@@ -96,9 +96,22 @@ def draw_logic(layout, sub, plan, t):
     _frame(c, width, t)
     yn0, yn1, yp0, yp1 = t['nmos_y0'], t['nmos_y1'], t['pmos_y0'], t['pmos_y1']
     ext = R['Cnt.c'] + R['Cnt.a'] / 2  # Activ beyond the last contact column centre
-    for xa, xb in plan.islands:
-        c.box('Activ', xa * gp - ext, yn0, xb * gp + ext, yn1)
-        c.box('Activ', xa * gp - ext, yp0, xb * gp + ext, yp1)
+    # Activ per gate column, slot centre to slot centre, at the column's device W: NFETs bottom-aligned at
+    # nmos_y0, PFETs top-aligned at pmos_y1 (template maxima wn_x1 / wp_x1)
+    ends = {x for isl in plan.islands for x in isl}
+    wcol = {}  # (slot x, 'n'|'p') -> W of the narrowest column touching it (its contact stack fits)
+    for (xg, _), col in zip(plan.gates, plan.columns):
+        if col.wn > t['wn_x1'] + 1e-9 or col.wp > t['wp_x1'] + 1e-9:
+            raise OdsliceError(f'{sub.name}: W {col.wn}/{col.wp} exceeds the row maximum '
+                               f"{t['wn_x1']}/{t['wp_x1']}; use parallel devices")
+        xl, xr = xg - 0.5, xg + 0.5
+        el = ext if xl in ends else 0
+        er = ext if xr in ends else 0
+        c.box('Activ', xl * gp - el, yn0, xr * gp + er, yn0 + col.wn)
+        c.box('Activ', xl * gp - el, yp1 - col.wp, xr * gp + er, yp1)
+        for xs in (xl, xr):
+            wcol[(xs, 'n')] = min(wcol.get((xs, 'n'), 99), col.wn)
+            wcol[(xs, 'p')] = min(wcol.get((xs, 'p'), 99), col.wp)
     ymid = t['nwell_y']
     for xg, _ in plan.gates:
         x = xg * gp
@@ -113,15 +126,23 @@ def draw_logic(layout, sub, plan, t):
     lane_y = {('n', 0): (yn0 + yn1) / 2, ('p', 0): yp0 + 0.58, ('p', 1): yp1 - 0.52}
     rail_in = t['rail_width'] / 2
     # diffusion contacts and their Metal1 straps
+    risers = {}  # (slot, side) -> (Via1 y on the strap, track y)
     for (xs, kind), net in sorted(plan.contacted.items()):
         x = xs * gp
-        y0, y1 = (yn0, yn1) if kind == 'n' else (yp0, yp1)
+        y0, y1 = (yn0, yn0 + wcol[(xs, 'n')]) if kind == 'n' else (yp1 - wcol[(xs, 'p')], yp1)
         c0, c1 = _contact_column(c, x, y0, y1)
         s0, s1 = c0 - R['M1.c1'], c1 + R['M1.c1']
+        if net in plan.lanes:  # reach the Metal2 lane's Via1 (V1.c1 along x, V1.c along y)
+            yl = lane_y[plan.lanes[net]]
+            s0, s1 = min(s0, yl - R['V1.a'] / 2 - R['V1.c1']), max(s1, yl + R['V1.a'] / 2 + R['V1.c1'])
         if net == 'VSS':
             s0 = 0
         elif net == 'VDDIO':
             s1 = t['row_height']
+        elif (xs, kind) in plan.risers:  # Metal2 riser from this strap down (up) to the net's track
+            end = R['V1.a'] / 2 + R['V1.c']
+            yv = s0 + end if kind == 'p' else s1 - end
+            risers[(xs, kind)] = (yv, ty[plan.tracks[net]])
         elif net in plan.tracks:
             yt, end = ty[plan.tracks[net]], R['V1.a'] / 2 + R['V1.c']  # room for a pin Via1 (V1.c1 along x)
             s0, s1 = (s0, yt + end) if kind == 'n' else (yt - end, s1)
@@ -146,8 +167,25 @@ def draw_logic(layout, sub, plan, t):
         y, hw = lane_y[lane], R['Mn.a'] / 2
         e = R['V1.a'] / 2 + R['Mn.c1']
         c.box('Metal2', min(xs) * gp - e, y - hw, max(xs) * gp + e, y + hw)
-    # Metal2 pins: a Via1 on the net's track, a vertical stripe (Mn.a wide, area >= Mn.d)
+    # Metal2 risers: Via1 on the strap, Via1 on a Metal1 pad on the track, a vertical stripe between
+    e2 = R['V1.a'] / 2 + R['Mn.c1']
+    riser_shape = {}
+    for (xs, kind), (yv, yt) in sorted(risers.items()):
+        x = xs * gp
+        _via1(c, x, yv)
+        _via1(c, x, yt)
+        c.square('Metal1', x, yt, pad)
+        lo, hi = min(yv, yt) - e2, max(yv, yt) + e2
+        if hi - lo < t['pin_length']:  # Mn.d: lengthen on the track side
+            lo, hi = (hi - t['pin_length'], hi) if yt < yv else (lo, lo + t['pin_length'])
+        riser_shape[(xs, kind)] = (x - t['pin_width'] / 2, lo, x + t['pin_width'] / 2, hi)
+        if plan.pins.get(plan.risers[(xs, kind)]) != (xs, kind):
+            c.box('Metal2', *riser_shape[(xs, kind)])
+    # Metal2 pins: a Via1 on the net's track and a vertical stripe (Mn.a wide, area >= Mn.d), or the riser
     for net, (xp, kind) in sorted(plan.pins.items()):
+        if (xp, kind) in riser_shape:
+            c.pin('Metal2', net, *riser_shape[(xp, kind)])
+            continue
         x, y = xp * gp, ty[plan.tracks[net]]
         _via1(c, x, y)
         c.pin('Metal2', net, x - t['pin_width'] / 2, y - t['pin_length'] / 2,

@@ -27,6 +27,8 @@ class Column:
     gate: str
     n: tuple  # (left node, right node) of the NFET
     p: tuple  # (left node, right node) of the PFET
+    wn: float = 0.0  # device widths (um)
+    wp: float = 0.0
 
 
 @dataclass
@@ -43,44 +45,38 @@ class Plan:
     gate_contacts: dict = field(default_factory=dict)  # x -> net, gate columns that get a poly contact
     poly_bars: dict = field(default_factory=dict)    # net -> (x_first, x_last) gates joined by GatPoly
     pins: dict = field(default_factory=dict)         # net -> (x, kind) where the Metal2 pin sits
+    risers: dict = field(default_factory=dict)       # (x, 'n'|'p') -> output net joined to its track on Metal2
 
 
-def columns_from(sub):
-    """Pair each NFET with a PFET of the same gate. Returns (gate, nfet, pfet) triples."""
+def pairings(sub, cap=24):
+    """Ways to pair each NFET with a PFET of the same gate (one column each), up to cap of them."""
     ns = [d for d in sub.devices if d.kind == 'n']
     ps = [d for d in sub.devices if d.kind == 'p']
-    pairs = []
+    per_gate = []
     for g in sorted({d.g for d in sub.devices}):
         gn = [d for d in ns if d.g == g]
         gp = [d for d in ps if d.g == g]
         if len(gn) != len(gp):
             raise PlanError(f'{sub.name}: gate {g} drives {len(gn)} NFETs and {len(gp)} PFETs; '
                             'the stick generator needs them paired (one column each)')
-        pairs += list(zip([g] * len(gn), gn, gp))
-    return pairs
+        distinct = {(d.d, d.s, d.w) for d in gn} | {('p',) for _ in gp}
+        perms = itertools.permutations(gp) if len(distinct) > 2 else [gp]
+        per_gate.append([list(zip([g] * len(gn), gn, q)) for q in itertools.islice(perms, cap)])
+    for combo in itertools.islice(itertools.product(*per_gate), cap):
+        yield [pair for group in combo for pair in group]
 
 
-def _orders(pairs, limit_s):
-    """Column sequences with the fewest diffusion breaks (depth-first, best first)."""
+def _orders(pairs, limit_s, max_breaks, cap=4000):
+    """Column sequences with at most max_breaks diffusion breaks (depth-first, fewest first)."""
     t0 = time.time()
     n = len(pairs)
-    best = [n + 1]
     found = []
 
-    def key(i, on, op):
-        g, dn, dp = pairs[i]
-        return (g, frozenset((dn.d, dn.s)) if on is None else on, frozenset((dp.d, dp.s)) if op is None else op)
-
     def rec(seq, used, breaks):
-        if time.time() - t0 > limit_s:
-            return
-        if breaks > best[0]:
+        if time.time() - t0 > limit_s or len(found) >= cap or breaks > max_breaks:
             return
         if len(seq) == n:
-            if breaks < best[0]:
-                best[0] = breaks
-                found.clear()
-            found.append(list(seq))
+            found.append((breaks, list(seq)))
             return
         tried = set()
         cands = []
@@ -90,17 +86,12 @@ def _orders(pairs, limit_s):
             g, dn, dp = pairs[i]
             for fn in ((dn.s, dn.d), (dn.d, dn.s)):
                 for fp in ((dp.s, dp.d), (dp.d, dp.s)):
-                    sig = (g, fn, fp, frozenset((dn.d, dn.s, dp.d, dp.s, dn.name[:0])))
-                    sig = (g, fn, fp)
+                    sig = (g, fn, fp, dn.w, dp.w)
                     if sig in tried:
                         continue
                     tried.add(sig)
-                    if seq:
-                        prev = seq[-1]
-                        brk = 0 if (prev.n[1] == fn[0] and prev.p[1] == fp[0]) else 1
-                    else:
-                        brk = 0
-                    cands.append((brk, i, Column(g, fn, fp)))
+                    brk = 0 if not seq or (seq[-1].n[1] == fn[0] and seq[-1].p[1] == fp[0]) else 1
+                    cands.append((brk, i, Column(g, fn, fp, dn.w, dp.w)))
         cands.sort(key=lambda c: c[0])
         for brk, i, col in cands:
             used[i] = True
@@ -110,7 +101,7 @@ def _orders(pairs, limit_s):
             used[i] = False
 
     rec([], [False] * n, 0)
-    return found
+    return [seq for _, seq in sorted(found, key=lambda f: f[0])]
 
 
 def _geometry(cell, cols):
@@ -132,9 +123,9 @@ def _geometry(cell, cols):
     return Plan(cell, cols, slots, gates, islands, x + 0.5)
 
 
-def _route(plan, sub, ntracks, nlanes):
+def _route(plan, sub, ntracks, nlanes, riser_hint=None):
     """Assign nets to channel tracks / diffusion lanes; True on success (plan filled in)."""
-    pins = set(sub.pins) - {'VSS', 'VDDIO', 'VDD'}
+    pins = set(sub.inputs) | set(sub.outputs)
     # terminals per net: diffusion slots and gate columns
     diff = {}
     for x, nn, pn in plan.slots:
@@ -177,20 +168,31 @@ def _route(plan, sub, ntracks, nlanes):
         terms = {k: v for k, v in terms.items() if v}
         lane_ok = [k for k, v in terms.items() if k not in pins and len({t[1] for t in v}) == 1
                    and v[0][1] in 'np' and len(v) > 1]
-        for nl in range(0, len(lane_ok) + 1):
-            for on_lane in itertools.combinations(sorted(lane_ok), nl):
-                res = _assign(plan, terms, contacted, set(on_lane), ntracks, nlanes)
-                if res:
-                    plan.tracks, plan.lanes = res
-                    plan.contacted = contacted
-                    plan.gate_contacts = gate_contacts
-                    plan.poly_bars = {g: (min(gcols[g]), max(gcols[g])) for g in bar_ok}
-                    plan.pins = _pins(plan, terms, pins)
-                    return True
+        # an output whose NFET and PFET terminals would wall off the channel may reach its track from one
+        # side on Metal2 (a riser, which is also its pin)
+        outs = [o for o in sorted(terms) if o not in sub.inputs and {'n', 'p'} <= {t[1] for t in terms[o]}]
+        if riser_hint is not None:
+            choices = [tuple(riser_hint.get(o) for o in outs)]
+        else:
+            outs = [o for o in outs if o in sub.outputs] + [o for o in outs if o not in sub.outputs]
+            choices = itertools.product([None, 'p', 'n'], repeat=len(outs))
+        for sides in choices:
+            risers = {(x, k): o for o, side in zip(outs, sides) if side for x, k in terms[o] if k == side}
+            for nl in range(0, len(lane_ok) + 1):
+                for on_lane in itertools.combinations(sorted(lane_ok), nl):
+                    res = _assign(plan, terms, contacted, set(on_lane), ntracks, nlanes, risers)
+                    if res:
+                        plan.tracks, plan.lanes = res
+                        plan.contacted = contacted
+                        plan.gate_contacts = gate_contacts
+                        plan.poly_bars = {g: (min(gcols[g]), max(gcols[g])) for g in bar_ok}
+                        plan.risers = risers
+                        plan.pins = _pins(plan, terms, sub.inputs, sub.outputs, risers)
+                        return True
     return False
 
 
-def _assign(plan, terms, contacted, on_lane, ntracks, nlanes):
+def _assign(plan, terms, contacted, on_lane, ntracks, nlanes, risers):
     chan = {k: v for k, v in terms.items() if k not in on_lane}
     span = {k: (min(t[0] for t in v), max(t[0] for t in v)) for k, v in chan.items()}
     g = nx.DiGraph()
@@ -198,7 +200,16 @@ def _assign(plan, terms, contacted, on_lane, ntracks, nlanes):
     for x, nn, pn in plan.slots:
         lo = contacted.get((x, 'n')) if contacted.get((x, 'n')) in chan else None
         hi = contacted.get((x, 'p')) if contacted.get((x, 'p')) in chan else None
-        crossing = [k for k, (a, b) in span.items() if a <= x <= b and k not in (lo, hi)]
+        rise = risers.get((x, 'p')) or risers.get((x, 'n'))
+        if (x, 'p') in risers:   # Metal2 from the PFET strap down to the net's pad: the N strap stays below
+            hi = None
+            if lo and lo != rise:
+                g.add_edge(lo, rise)
+        if (x, 'n') in risers:
+            lo = None
+            if hi and hi != rise:
+                g.add_edge(rise, hi)
+        crossing = [k for k, (a, b) in span.items() if a <= x <= b and k not in (lo, hi, rise)]
         if lo and hi:
             if lo == hi:
                 if crossing:
@@ -229,6 +240,8 @@ def _assign(plan, terms, contacted, on_lane, ntracks, nlanes):
     for k in sorted(on_lane, key=lambda k: min(t[0] for t in terms[k])):
         side = terms[k][0][1]
         a, b = min(t[0] for t in terms[k]), max(t[0] for t in terms[k])
+        if any(k_ == side and a <= xr <= b for xr, k_ in risers):  # a lane would cross a riser's Via1
+            return None
         for ln in range(nlanes[side]):
             used = [lanes_k for lanes_k, v in lanes.items() if v == (side, ln)]
             if all(b < min(t[0] for t in terms[o]) or a > max(t[0] for t in terms[o]) for o in used):
@@ -239,15 +252,14 @@ def _assign(plan, terms, contacted, on_lane, ntracks, nlanes):
     return tracks, lanes
 
 
-def _pins(plan, terms, pins):
-    """Metal2 pin position per pin net: an input on a gate contact, Y on a contacted slot."""
+def _pins(plan, terms, inputs, outputs, risers):
+    """Metal2 pin per pin net: an input on a gate contact; an output on its riser or a contacted slot."""
     out = {}
-    for net in sorted(pins):
-        ts = sorted(terms[net], key=lambda t: (t[1] != 'g', t[0]))
-        if net != 'Y':
-            out[net] = next((x, k) for x, k in ts if k == 'g')
-        else:
-            out[net] = next((x, k) for x, k in sorted(terms[net], key=lambda t: (t[1] == 'g', t[0])))
+    for net in sorted(inputs):
+        out[net] = next((x, k) for x, k in sorted(terms[net], key=lambda t: (t[1] != 'g', t[0])) if k == 'g')
+    for net in sorted(outputs):
+        rs = sorted(xk for xk, n in risers.items() if n == net)
+        out[net] = rs[0] if rs else sorted(terms[net], key=lambda t: (t[1] == 'g', t[0]))[0]
     # two pins on one column would overlap on Metal2
     xs = [x for x, _ in out.values()]
     if len(xs) != len(set(xs)):
@@ -255,27 +267,59 @@ def _pins(plan, terms, pins):
     return out
 
 
+def _renamed(col, sfx, keep, mirror):
+    r = lambda n: n if n in keep else n + sfx  # noqa: E731
+    n, p = (col.n[::-1], col.p[::-1]) if mirror else (col.n, col.p)
+    return Column(col.gate if col.gate in keep else col.gate + sfx, tuple(map(r, n)), tuple(map(r, p)),
+                  col.wn, col.wp)
+
+
+def plan_replicated(sub, base_plan, copies, ntracks, nlanes=None):
+    """A drive-k cell as k copies of a base plan, every other one mirrored so that they share their
+    boundary slots; internal nets stay per copy, pins and supplies are shared. The order is the base
+    plan's; only the channel routing is solved again."""
+    nlanes = nlanes or {'n': 1, 'p': 2}
+    keep = set(sub.pins)
+    cols = []
+    for k in range(copies):
+        seq = base_plan.columns[::-1] if k % 2 else base_plan.columns
+        cols += [_renamed(c, '' if k == 0 else f'_{k}', keep, k % 2 == 1) for c in seq]
+    plan = _geometry(sub.name, cols)
+    base_sides = {n: k for (x, k), n in base_plan.risers.items()}
+    hint = {n + ('' if c == 0 else f'_{c}') if n not in keep else n: side
+            for n, side in base_sides.items() for c in range(copies)}
+    if not _route(plan, sub, ntracks, nlanes, hint):
+        raise PlanError(f'{sub.name}: {copies} copies of the base plan do not route in {ntracks} tracks')
+    return plan
+
+
 def plan_cell(sub, ntracks, nlanes=None, limit_s=20.0):
     """The narrowest routable stick plan of a cell (fewest breaks, then fewest Metal2 lanes)."""
     nlanes = nlanes or {'n': 1, 'p': 2}
-    pairs = columns_from(sub)
-    if not pairs:
+    if not any(d for d in sub.devices):
         raise PlanError(f'{sub.name}: no transistors to place')
     t0 = time.time()
-    orders = _orders(pairs, limit_s)
-    best = None
-    for cols in orders:
-        if time.time() - t0 > limit_s:
-            break
-        plan = _geometry(sub.name, cols)
-        if _route(plan, sub, ntracks, nlanes):
-            cost = (plan.width, len(plan.lanes), max(plan.tracks.values(), default=0))
-            if best is None or cost < best[0]:
-                best = (cost, plan)
-                if not plan.lanes:
+    best, tried = None, 0
+    for max_breaks in range(0, len(sub.devices) // 2 + 1):
+        for pairs in pairings(sub):
+            for cols in _orders(pairs, limit_s, max_breaks):
+                tried += 1
+                if time.time() - t0 > limit_s:
                     break
+                plan = _geometry(sub.name, cols)
+                if best is not None and plan.width > best[0][0]:
+                    continue
+                try:
+                    ok = _route(plan, sub, ntracks, nlanes)
+                except PlanError:
+                    ok = False
+                if ok:
+                    cost = (plan.width, len(plan.lanes), max(plan.tracks.values(), default=0))
+                    if best is None or cost < best[0]:
+                        best = (cost, plan)
+        if best is not None or time.time() - t0 > limit_s:
+            break
     if best is None:
-        raise PlanError(f'{sub.name}: no routable column order found in {limit_s:.0f} s '
-                        f'({len(orders)} orders with the fewest breaks tried); add a channel track or a '
-                        'Metal2 lane, or split the cell')
+        raise PlanError(f'{sub.name}: no routable column order found in {limit_s:.0f} s ({tried} orders '
+                        'tried); add a channel track or a Metal2 lane, or split the cell')
     return best[1]

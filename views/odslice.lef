@@ -449,7 +449,7 @@ MACRO NAND4_X2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.900 1.490 1.100 2.290 ;
+        RECT 1.900 2.750 2.100 3.550 ;
     END
   END A
   PIN B
@@ -457,7 +457,7 @@ MACRO NAND4_X2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.900 1.490 3.100 2.290 ;
+        RECT 0.900 2.330 1.100 3.130 ;
     END
   END B
   PIN C
@@ -465,7 +465,7 @@ MACRO NAND4_X2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.900 1.910 4.100 2.710 ;
+        RECT 4.900 2.330 5.100 3.130 ;
     END
   END C
   PIN D
@@ -473,7 +473,7 @@ MACRO NAND4_X2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.900 2.750 5.100 3.550 ;
+        RECT 5.900 2.750 6.100 3.550 ;
     END
   END D
   PIN Y
@@ -481,7 +481,7 @@ MACRO NAND4_X2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.400 2.330 1.600 3.130 ;
+        RECT 1.400 1.745 1.600 3.690 ;
     END
   END Y
   PIN VSS
@@ -512,37 +512,48 @@ MACRO NAND4_X2
   END VDD
   OBS
     LAYER Metal1 ;
-      RECT 0.350 0.490 0.650 1.430 ;
+      RECT 0.350 0.490 0.650 2.230 ;
+      RECT 0.350 2.230 8.650 2.390 ;
+      RECT 0.350 2.390 0.650 2.415 ;
       RECT 0.350 3.440 0.650 5.640 ;
-      RECT 0.850 1.740 1.150 2.040 ;
-      RECT 1.350 0.490 1.650 2.650 ;
-      RECT 1.350 2.650 7.650 2.810 ;
-      RECT 1.350 2.810 1.650 5.400 ;
+      RECT 0.850 2.580 1.150 2.650 ;
+      RECT 0.850 2.650 4.150 2.810 ;
+      RECT 0.850 2.810 1.150 2.880 ;
+      RECT 1.350 1.740 1.650 1.810 ;
+      RECT 1.350 1.810 7.650 1.970 ;
+      RECT 1.350 1.970 1.650 2.040 ;
+      RECT 1.350 3.440 1.650 5.400 ;
+      RECT 1.850 3.000 2.150 3.300 ;
+      RECT 2.350 0.490 2.650 1.810 ;
+      RECT 2.350 1.970 2.650 1.995 ;
       RECT 2.350 3.440 2.650 5.640 ;
-      RECT 2.850 1.740 3.150 1.810 ;
-      RECT 2.850 1.810 8.150 1.970 ;
-      RECT 2.850 1.970 3.150 2.040 ;
-      RECT 3.350 2.625 3.650 2.650 ;
-      RECT 3.350 2.810 3.650 5.400 ;
-      RECT 3.850 2.160 4.150 2.230 ;
-      RECT 3.850 2.230 7.150 2.390 ;
-      RECT 3.850 2.390 4.150 2.460 ;
+      RECT 3.350 1.740 3.650 1.810 ;
+      RECT 3.350 1.970 3.650 2.040 ;
+      RECT 3.350 3.440 3.650 5.400 ;
+      RECT 3.850 2.580 4.150 2.650 ;
+      RECT 3.850 2.810 4.150 2.880 ;
       RECT 4.350 3.440 4.650 5.640 ;
-      RECT 4.850 3.000 5.150 3.300 ;
-      RECT 5.350 0.240 5.650 1.430 ;
-      RECT 5.350 2.625 5.650 2.650 ;
-      RECT 5.350 2.810 5.650 5.400 ;
+      RECT 4.850 2.580 5.150 2.650 ;
+      RECT 4.850 2.650 8.150 2.810 ;
+      RECT 4.850 2.810 5.150 2.880 ;
+      RECT 5.350 1.740 5.650 1.810 ;
+      RECT 5.350 1.970 5.650 2.040 ;
+      RECT 5.350 3.440 5.650 5.400 ;
+      RECT 5.850 3.000 6.150 3.300 ;
+      RECT 6.350 0.240 6.650 1.430 ;
       RECT 6.350 3.440 6.650 5.640 ;
-      RECT 6.850 2.160 7.150 2.230 ;
-      RECT 6.850 2.390 7.150 2.460 ;
-      RECT 7.350 2.625 7.650 2.650 ;
-      RECT 7.350 2.810 7.650 5.400 ;
-      RECT 7.850 1.740 8.150 1.810 ;
-      RECT 7.850 1.970 8.150 2.040 ;
-      RECT 8.350 0.490 8.650 1.430 ;
+      RECT 7.350 1.740 7.650 1.810 ;
+      RECT 7.350 1.970 7.650 2.040 ;
+      RECT 7.350 3.440 7.650 5.400 ;
+      RECT 7.850 2.580 8.150 2.650 ;
+      RECT 7.850 2.810 8.150 2.880 ;
+      RECT 8.350 0.490 8.650 2.230 ;
+      RECT 8.350 2.390 8.650 2.415 ;
       RECT 8.350 3.440 8.650 5.640 ;
     LAYER Metal2 ;
-      RECT 0.355 0.860 8.645 1.060 ;
+      RECT 3.400 1.745 3.600 3.690 ;
+      RECT 5.400 1.745 5.600 3.690 ;
+      RECT 7.400 1.745 7.600 3.690 ;
   END
 END NAND4_X2
 
@@ -984,7 +995,7 @@ MACRO NOR4_X2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.900 1.490 1.100 2.290 ;
+        RECT 1.900 2.750 2.100 3.550 ;
     END
   END A
   PIN B
@@ -992,7 +1003,7 @@ MACRO NOR4_X2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 2.900 1.910 3.100 2.710 ;
+        RECT 0.900 2.330 1.100 3.130 ;
     END
   END B
   PIN C
@@ -1000,7 +1011,7 @@ MACRO NOR4_X2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.900 2.330 4.100 3.130 ;
+        RECT 4.900 2.330 5.100 3.130 ;
     END
   END C
   PIN D
@@ -1008,7 +1019,7 @@ MACRO NOR4_X2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.900 2.750 5.100 3.550 ;
+        RECT 5.900 2.750 6.100 3.550 ;
     END
   END D
   PIN Y
@@ -1016,7 +1027,7 @@ MACRO NOR4_X2
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.400 1.490 1.600 2.290 ;
+        RECT 2.400 1.745 2.600 3.690 ;
     END
   END Y
   PIN VSS
@@ -1048,36 +1059,40 @@ MACRO NOR4_X2
   OBS
     LAYER Metal1 ;
       RECT 0.350 0.240 0.650 1.430 ;
-      RECT 0.350 3.440 0.650 5.400 ;
-      RECT 0.850 1.740 1.150 2.040 ;
+      RECT 0.350 2.205 0.650 2.230 ;
+      RECT 0.350 2.230 8.650 2.390 ;
+      RECT 0.350 2.390 0.650 5.400 ;
+      RECT 0.850 2.580 1.150 2.650 ;
+      RECT 0.850 2.650 4.150 2.810 ;
+      RECT 0.850 2.810 1.150 2.880 ;
       RECT 1.350 0.490 1.650 1.810 ;
       RECT 1.350 1.810 7.650 1.970 ;
-      RECT 1.350 1.970 1.650 5.400 ;
+      RECT 1.350 1.970 1.650 1.995 ;
+      RECT 1.850 3.000 2.150 3.300 ;
       RECT 2.350 0.240 2.650 1.430 ;
-      RECT 2.850 2.160 3.150 2.230 ;
-      RECT 2.850 2.230 8.150 2.390 ;
-      RECT 2.850 2.390 3.150 2.460 ;
+      RECT 2.350 1.740 2.650 1.810 ;
+      RECT 2.350 1.970 2.650 2.040 ;
+      RECT 2.350 3.440 2.650 5.400 ;
       RECT 3.350 0.490 3.650 1.810 ;
       RECT 3.350 1.970 3.650 1.995 ;
       RECT 3.850 2.580 4.150 2.650 ;
-      RECT 3.850 2.650 7.150 2.810 ;
       RECT 3.850 2.810 4.150 2.880 ;
       RECT 4.350 0.240 4.650 1.430 ;
-      RECT 4.850 3.000 5.150 3.300 ;
+      RECT 4.850 2.580 5.150 2.650 ;
+      RECT 4.850 2.650 8.150 2.810 ;
+      RECT 4.850 2.810 5.150 2.880 ;
       RECT 5.350 0.490 5.650 1.810 ;
       RECT 5.350 1.970 5.650 1.995 ;
-      RECT 5.350 3.440 5.650 5.640 ;
+      RECT 5.850 3.000 6.150 3.300 ;
       RECT 6.350 0.240 6.650 1.430 ;
-      RECT 6.850 2.580 7.150 2.650 ;
-      RECT 6.850 2.810 7.150 2.880 ;
+      RECT 6.350 3.440 6.650 5.640 ;
       RECT 7.350 0.490 7.650 1.810 ;
       RECT 7.350 1.970 7.650 1.995 ;
-      RECT 7.850 2.160 8.150 2.230 ;
-      RECT 7.850 2.390 8.150 2.460 ;
+      RECT 7.850 2.580 8.150 2.650 ;
+      RECT 7.850 2.810 8.150 2.880 ;
       RECT 8.350 0.240 8.650 1.430 ;
-      RECT 8.350 3.440 8.650 5.400 ;
-    LAYER Metal2 ;
-      RECT 0.355 3.900 8.645 4.100 ;
+      RECT 8.350 2.205 8.650 2.230 ;
+      RECT 8.350 2.390 8.650 5.400 ;
   END
 END NOR4_X2
 
@@ -2034,7 +2049,7 @@ MACRO TIEHI
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 1.400 1.910 1.600 2.710 ;
+        RECT 0.400 1.490 0.600 2.290 ;
     END
   END Y
   PIN VSS
@@ -2066,13 +2081,13 @@ MACRO TIEHI
   OBS
     LAYER Metal1 ;
       RECT 0.350 0.240 0.650 1.430 ;
-      RECT 0.350 3.440 0.650 5.640 ;
+      RECT 0.350 1.785 0.650 5.400 ;
       RECT 0.850 1.740 1.150 1.810 ;
       RECT 0.850 1.810 1.650 1.970 ;
       RECT 0.850 1.970 1.150 2.040 ;
       RECT 1.350 0.490 1.650 1.810 ;
       RECT 1.350 1.970 1.650 1.995 ;
-      RECT 1.350 2.205 1.650 5.400 ;
+      RECT 1.350 3.440 1.650 5.640 ;
   END
 END TIEHI
 
@@ -2120,13 +2135,13 @@ MACRO TIELO
   OBS
     LAYER Metal1 ;
       RECT 0.350 0.240 0.650 1.430 ;
-      RECT 0.350 3.440 0.650 5.640 ;
-      RECT 0.850 2.160 1.150 2.230 ;
-      RECT 0.850 2.230 1.650 2.390 ;
-      RECT 0.850 2.390 1.150 2.460 ;
+      RECT 0.350 1.785 0.650 1.810 ;
+      RECT 0.350 1.810 1.150 1.970 ;
+      RECT 0.350 1.970 0.650 5.400 ;
+      RECT 0.850 1.740 1.150 1.810 ;
+      RECT 0.850 1.970 1.150 2.040 ;
       RECT 1.350 0.490 1.650 1.995 ;
-      RECT 1.350 2.205 1.650 2.230 ;
-      RECT 1.350 2.390 1.650 5.400 ;
+      RECT 1.350 3.440 1.650 5.640 ;
   END
 END TIELO
 

@@ -226,15 +226,6 @@ power_rail_width = _nm(TEMPLATE['rail_width'])
 minimum_gate_width_nfet = _nm(0.30)   # >= Act.a, >= one Cont + 2 * Cnt.c
 minimum_gate_width_pfet = _nm(0.30)
 minimum_pin_width = _nm(rule('Mn.a'))
-wire_width = {l_poly: _nm(rule('Gat.a4')), l_metal1: _nm(rule('M1.a')) + 140, l_metal2: _nm(rule('Mn.a'))}
-wire_width_horizontal = dict(wire_width)
-via_size = {l_poly_contact: _nm(rule('Cnt.a')), l_ndiff_contact: _nm(rule('Cnt.a')),
-            l_pdiff_contact: _nm(rule('Cnt.a')), l_via1: _nm(rule('V1.a'))}
-minimum_width = {l_poly: _nm(rule('Gat.a4')), l_metal1: _nm(rule('M1.a')), l_metal2: _nm(rule('Mn.a'))}
-# lclayout-only: well taps. odslice ties wells in the TAP cell (LU.a/LU.b), not inside logic cells,
-# and an in-cell HV tap could not meet NW.e1/NW.f1 in this row anyway. An enclosure of the whole
-# row height leaves lclayout no tap location, so it draws none.
-_NO_TAPS = 2 * _nm(TEMPLATE['row_height'])
 
 
 def _pad_enclosure(via, enclosure_rule, area_rule, grid=5):
@@ -249,6 +240,21 @@ def _pad_enclosure(via, enclosure_rule, area_rule, grid=5):
 _M1_CONT_ENC = _pad_enclosure(rule('Cnt.a'), 'M1.c1', 'M1.d')   # 70: 0.30 x 0.30 pad = 0.090 um2
 _M1_VIA1_ENC = _pad_enclosure(rule('V1.a'), 'V1.c1', 'M1.d')    # 55
 _M2_VIA1_ENC = _pad_enclosure(rule('V1.a'), 'Mn.c1', 'Mn.d')    # 95: 0.38 x 0.38 pad = 0.144 um2
+# Wire widths = via pad widths. lclayout 0.0.18 checks spacing between routing *nodes* using only
+# wire_width (vias are graph edges, so via pads never enter its conflict check): a wire narrower
+# than the pad lets two pads of different nets land 0.20 apart (M2.b hit in OAI22_X1 with 0.20 M2
+# wires and 0.38 pads). Poly: Gat.a4, so a gate wire never widens the 0.40 PFET gate.
+wire_width = {l_poly: _nm(rule('Gat.a4')),
+              l_metal1: max(_nm(rule('M1.a')), _nm(rule('Cnt.a')) + 2 * _M1_CONT_ENC),  # 0.30
+              l_metal2: max(_nm(rule('Mn.a')), _nm(rule('V1.a')) + 2 * _M2_VIA1_ENC)}   # 0.38
+wire_width_horizontal = dict(wire_width)
+via_size = {l_poly_contact: _nm(rule('Cnt.a')), l_ndiff_contact: _nm(rule('Cnt.a')),
+            l_pdiff_contact: _nm(rule('Cnt.a')), l_via1: _nm(rule('V1.a'))}
+minimum_width = {l_poly: _nm(rule('Gat.a4')), l_metal1: _nm(rule('M1.a')), l_metal2: _nm(rule('Mn.a'))}
+# lclayout-only: well taps. odslice ties wells in the TAP cell (LU.a/LU.b), not inside logic cells,
+# and an in-cell HV tap could not meet NW.e1/NW.f1 in this row anyway. An enclosure of the whole
+# row height leaves lclayout no tap location, so it draws none.
+_NO_TAPS = 2 * _nm(TEMPLATE['row_height'])
 minimum_enclosure = {
     (l_ndiffusion, l_ndiff_contact): _nm(rule('Cnt.c')),
     (l_pdiffusion, l_pdiff_contact): _nm(rule('Cnt.c')),
