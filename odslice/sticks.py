@@ -293,11 +293,74 @@ def plan_replicated(sub, base_plan, copies, ntracks, nlanes=None):
     return plan
 
 
+def _clusters(sub):
+    """Devices grouped by the diffusion nets they share (supplies aside): one group per gate stage."""
+    parent = {d.name: d.name for d in sub.devices}
+
+    def find(a):
+        while parent[a] != a:
+            a = parent[a]
+        return a
+    by_net = {}
+    for d in sub.devices:
+        for n in (d.d, d.s):
+            if n not in ('VSS', 'VDDIO'):
+                by_net.setdefault(n, []).append(d.name)
+    for names in by_net.values():
+        for other in names[1:]:
+            parent[find(other)] = find(names[0])
+    groups = {}
+    for d in sub.devices:
+        groups.setdefault(find(d.name), []).append(d)
+    return list(groups.values())
+
+
+def plan_clustered(sub, ntracks, nlanes=None, per_cluster=3, limit_s=20.0):
+    """Large multi-stage cells: order each stage (cluster) on its own, then try the stages in every order
+    and orientation and route the whole row."""
+    from types import SimpleNamespace
+    nlanes = nlanes or {'n': 1, 'p': 2}
+    t0 = time.time()
+    options = []
+    for devs in _clusters(sub):
+        part = SimpleNamespace(name=sub.name, devices=devs)
+        seqs = []
+        for pairs in pairings(part):
+            for max_breaks in range(0, len(devs) // 2 + 1):
+                found = _orders(pairs, limit_s / 4, max_breaks, cap=per_cluster)
+                if found:
+                    seqs += found
+                    break
+        if not seqs:
+            raise PlanError(f'{sub.name}: a stage has no column order')
+        options.append(seqs[:per_cluster])
+    flip = lambda seq: [Column(c.gate, c.n[::-1], c.p[::-1], c.wn, c.wp) for c in reversed(seq)]  # noqa: E731
+    best = None
+    for order in itertools.permutations(range(len(options))):
+        for picks in itertools.product(*[options[i] for i in order]):
+            for flips in itertools.product((False, True), repeat=len(picks)):
+                if time.time() - t0 > limit_s:
+                    break
+                cols = [c for seq, f in zip(picks, flips) for c in (flip(seq) if f else seq)]
+                plan = _geometry(sub.name, cols)
+                if best is not None and plan.width >= best[0][0]:
+                    continue
+                if _route(plan, sub, ntracks, nlanes):
+                    cost = (plan.width, len(plan.lanes), max(plan.tracks.values(), default=0))
+                    if best is None or cost < best[0]:
+                        best = (cost, plan)
+    if best is None:
+        raise PlanError(f'{sub.name}: no routable order of its {len(options)} stages in {limit_s:.0f} s')
+    return best[1]
+
+
 def plan_cell(sub, ntracks, nlanes=None, limit_s=20.0):
     """The narrowest routable stick plan of a cell (fewest breaks, then fewest Metal2 lanes)."""
     nlanes = nlanes or {'n': 1, 'p': 2}
     if not any(d for d in sub.devices):
         raise PlanError(f'{sub.name}: no transistors to place')
+    if len(sub.devices) > 20 and len(_clusters(sub)) > 1:  # the flat search space is too large
+        return plan_clustered(sub, ntracks, nlanes, limit_s=limit_s)
     t0 = time.time()
     best, tried = None, 0
     for max_breaks in range(0, len(sub.devices) // 2 + 1):
@@ -319,6 +382,8 @@ def plan_cell(sub, ntracks, nlanes=None, limit_s=20.0):
                         best = (cost, plan)
         if best is not None or time.time() - t0 > limit_s:
             break
+    if best is None and len(_clusters(sub)) > 1:
+        return plan_clustered(sub, ntracks, nlanes, limit_s=limit_s)
     if best is None:
         raise PlanError(f'{sub.name}: no routable column order found in {limit_s:.0f} s ({tried} orders '
                         'tried); add a channel track or a Metal2 lane, or split the cell')
