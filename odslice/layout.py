@@ -209,6 +209,11 @@ def draw_tap(layout, name, t):
     ny1 = h - R['NW.e1'] - 0.01
     ny0 = ny1 - 0.70
     c.box('Activ', m, ny0, w - m, ny1)
+    # pSD over the upper half like every cell (rows meet corner to corner without pSD.a/pSD.b slivers),
+    # with a window around the NWell tie (pSD.d spacing kept to it)
+    g, top = R['pSD.d'], t['nwell_y']
+    for box in ((0, top, w, ny0 - g), (0, ny1 + g, w, h), (0, ny0 - g, m - g, ny1 + g), (w - m + g, ny0 - g, w, ny1 + g)):
+        c.box('pSD', *box)
     for y0, y1, rail in ((py0, py1, 'VSS'), (ny0, ny1, 'VDDIO')):
         xs = [m + R['Cnt.c'] + R['Cnt.a'] / 2, w - m - R['Cnt.c'] - R['Cnt.a'] / 2]
         for x in xs:
@@ -228,36 +233,109 @@ def draw_fill(layout, name, sites, t):
     return c.cell
 
 
-def build_cell(name, out_dir=GDS_DIR):
-    """Generate one cell; returns a dict with the GDS path, width, path taken and seconds."""
+LCLAYOUT_TIMEOUT_S = 60       # lclayout CPU seconds (load-independent, so parallel builds agree)
+LCLAYOUT_WALL_S = 180         # wall-clock cap on top (a stalled process)
+LCLAYOUT_WORK = BUILD / 'lclayout_flow'
+PATHS_JSON = ROOT / 'views' / 'layout_paths.json'
+LAYOUT_ENV = 'ODSLICE_LAYOUT'  # 'lclayout' (no fallback: fail if rejected), 'klayout.db', unset: both
+
+
+def _try_lclayout(name, work=None):
+    """lclayout + post-pass + DRC and LVS in context (beside build/gds/TAP.gds). Returns (gds, note) or
+    raises LclayoutFailed / OdsliceError with a one-line reason."""
+    from . import lclayout_flow, verify  # lazy: verify imports this module
+    work = Path(work or LCLAYOUT_WORK / name)
+    raw = lclayout_flow.run(name, work / 'raw', timeout=LCLAYOUT_WALL_S, cpu_timeout=LCLAYOUT_TIMEOUT_S)
+    pp = lclayout_flow.postpass(raw, name, work / f'{name}.gds')
+    drc = verify.drc_cell(name, pp['gds'], work / 'drc')
+    if sum(drc.values()):
+        raise lclayout_flow.LclayoutFailed(name, 'DRC ' + ', '.join(f'{k} x{v}' for k, v in sorted(drc.items())))
+    match, problems, _ = verify.lvs_cell(name, pp['gds'], work / 'lvs')
+    if not match:
+        raise lclayout_flow.LclayoutFailed(name, 'LVS ' + '; '.join(problems[:3]))
+    note = ('Metal2 pin stripes' if not pp['pads'] else
+            f"Metal2 stripes {','.join(pp['stripes']) or '-'}, 0.38 pads {','.join(pp['pads'])}")
+    return pp['gds'], note
+
+
+def _write_gds(layout, gds):
+    tmp = gds.with_name(f'{gds.name}.{os.getpid()}.tmp')  # parallel builders may write the same cell
+    layout.write(str(tmp), kdb.SaveLayoutOptions())
+    os.replace(tmp, gds)
+
+
+def build_cell(name, out_dir=GDS_DIR, force=None):
+    """Generate one cell; returns a dict with the GDS path, width, path taken, reason and seconds.
+
+    Logic and tie cells: lclayout + post-pass first, accepted only when DRC is clean and LVS matches in
+    context; otherwise the klayout.db generator, with the reason recorded. force (or $ODSLICE_LAYOUT):
+    'klayout.db' skips lclayout, 'lclayout' raises instead of falling back. Writes OUT_DIR/NAME.gds and
+    OUT_DIR/NAME.json."""
+    import json
     e = catalog.entry(name)
     t = template()
     t0 = time.time()
-    layout = kdb.Layout()
-    layout.dbu = DBU
-    path = 'klayout.db'
-    if e['kind'] == 'tap':
-        cell = draw_tap(layout, name, t)
-        note = 'TAP template'
-    elif e['kind'] == 'fill':
-        cell = draw_fill(layout, name, e['sites'], t)
-        note = 'FILL template'
-    else:
-        sub = cdl.parse(catalog.cdl_path(name), name)
-        plan = sticks.plan_cell(sub, t['channel_tracks'], limit_s=PLAN_TIMEOUT_S)
-        cell = draw_logic(layout, sub, plan, t)
-        note = (f"gates {' '.join(c.gate for c in plan.columns)}; {len(set(plan.tracks.values()))} tracks"
-                + (f"; Metal2 lane for {', '.join(sorted(plan.lanes))}" if plan.lanes else ''))
+    force = force or os.environ.get(LAYOUT_ENV) or None
+    if force not in (None, 'lclayout', 'klayout.db'):
+        raise OdsliceError(f"{LAYOUT_ENV}={force}: use 'lclayout' or 'klayout.db' (or leave it unset)")
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     gds = out_dir / f'{name}.gds'
-    tmp = gds.with_suffix('.gds.tmp')
-    layout.write(str(tmp), kdb.SaveLayoutOptions())
-    os.replace(tmp, gds)
+    path, reason = 'klayout.db', ''
+    layout = None
+    if e['kind'] in ('logic', 'tie') and force != 'klayout.db':
+        from .lclayout_flow import LclayoutFailed
+        try:
+            src, note = _try_lclayout(name)
+            layout = kdb.Layout()
+            layout.read(str(src))
+            path, reason = 'lclayout', 'DRC clean, LVS match in context'
+        except (LclayoutFailed, OdsliceError) as err:
+            reason = f'lclayout: {getattr(err, "reason", None) or err}'
+            if force == 'lclayout':
+                raise OdsliceError(f'{name}: {reason}') from None
+            layout = None
+    elif e['kind'] in ('logic', 'tie'):
+        reason = f'{LAYOUT_ENV}=klayout.db'
+    else:
+        reason = f"{e['kind']} cell: klayout.db template"
+    if layout is None:
+        layout = kdb.Layout()
+        layout.dbu = DBU
+        if e['kind'] == 'tap':
+            draw_tap(layout, name, t)
+            note = 'TAP template'
+        elif e['kind'] == 'fill':
+            draw_fill(layout, name, e['sites'], t)
+            note = 'FILL template'
+        else:
+            sub = cdl.parse(catalog.cdl_path(name), name)
+            plan = sticks.plan_cell(sub, t['channel_tracks'], limit_s=PLAN_TIMEOUT_S)
+            draw_logic(layout, sub, plan, t)
+            note = (f"gates {' '.join(c.gate for c in plan.columns)}; {len(set(plan.tracks.values()))} tracks"
+                    + (f"; Metal2 lane for {', '.join(sorted(plan.lanes))}" if plan.lanes else ''))
+    cell = layout.cell(name)
+    _write_gds(layout, gds)
     bbox = cell.bbox()
     width = round(kdb.Region(cell.shapes(layout.layer(*L['prBoundary']))).bbox().width() * DBU, 3)
-    return dict(cell=name, gds=str(gds), width=width, height=t['row_height'], path=path, note=note,
-                seconds=round(time.time() - t0, 2), bbox=str(bbox))
+    res = dict(cell=name, gds=str(gds), width=width, height=t['row_height'], path=path, reason=reason,
+               note=note, seconds=round(time.time() - t0, 2), bbox=str(bbox))
+    (out_dir / f'{name}.json').write_text(json.dumps(
+        {k: res[k] for k in ('cell', 'path', 'reason', 'seconds', 'width', 'note')}, indent=1) + '\n')
+    return res
+
+
+def write_paths(results, path=PATHS_JSON):
+    """views/layout_paths.json: {cell: {path, reason}} for the built cells, merged into the existing file
+    (a partial build keeps the other cells' entries), sorted keys: the README reads it."""
+    import json
+    data = json.loads(path.read_text()) if path.exists() else {}
+    for r in results:
+        if 'error' not in r:
+            data[r['cell']] = {'path': r['path'], 'reason': r['reason']}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(dict(sorted(data.items())), indent=1, sort_keys=True) + '\n')
+    return path
 
 
 def _build_one(name):
@@ -272,13 +350,21 @@ def build_all(names, jobs=0, log=print):
     jobs = jobs or os.cpu_count() or 1
     t0 = time.time()
     results = []
-    with cf.ProcessPoolExecutor(max_workers=jobs) as ex:
-        futs = {ex.submit(_build_one, n): n for n in names}
-        for k, f in enumerate(cf.as_completed(futs), 1):
-            r = f.result()
-            results.append(r)
-            msg = r.get('error') or f"{r['path']}, {r['width']:.2f} um wide, {r['seconds']:.1f} s ({r['note']})"
-            log(f'[{k}/{len(names)} {time.time() - t0:5.1f}s] {r["cell"]}: {msg}')
+    first = [n for n in names if catalog.entry(n)['kind'] == 'tap']  # the context of the lclayout checks
+    rest = [n for n in names if n not in first]
+
+    def done():
+        for n in first:
+            yield _build_one(n)
+        with cf.ProcessPoolExecutor(max_workers=jobs) as ex:
+            futs = {ex.submit(_build_one, n): n for n in rest}
+            for f in cf.as_completed(futs):
+                yield f.result()
+    for k, r in enumerate(done(), 1):
+        results.append(r)
+        msg = r.get('error') or (f"{r['path']}, {r['width']:.2f} um wide, {r['seconds']:.1f} s ({r['note']})"
+                                 + (f" [{r['reason']}]" if r['reason'] else ''))
+        log(f'[{k}/{len(names)} {time.time() - t0:5.1f}s] {r["cell"]}: {msg}')
     return sorted(results, key=lambda r: list(catalog.CELLS).index(r['cell']))
 
 
@@ -287,6 +373,7 @@ def main(cells, all_cells=False, jobs=0):
     for n in names:
         catalog.entry(n)
     res = build_all(names, jobs)
+    write_paths(res)
     bad = [r for r in res if 'error' in r]
     for r in bad:
         print(f"odslice: build failed: {r['error']}")

@@ -1,5 +1,6 @@
 """Tables of the README generated from the tech file and the committed views (never kept by hand):
 `make readme` rewrites the marked sections; a test requires the README to equal the generated text."""
+import json
 import re
 from pathlib import Path
 
@@ -8,6 +9,7 @@ from .template import load_tech, template
 
 README = Path(__file__).resolve().parent.parent / 'README.md'
 LEF = Path(__file__).resolve().parent.parent / 'views' / 'odslice.lef'
+LAYOUT_PATHS = Path(__file__).resolve().parent.parent / 'views' / 'layout_paths.json'  # written by the build
 
 TEMPLATE_ROWS = [  # (label, key or callable, unit, where it comes from)
     ('pad pitch (sg13g2_io pad width)', 'pad_pitch', 'um', 'kit LEF libs.ref/sg13g2_io/lef/sg13g2_io.lef, every pad MACRO SIZE'),
@@ -51,13 +53,15 @@ def rules_table():
 
 
 def cells_table():
+    paths = json.loads(LAYOUT_PATHS.read_text()) if LAYOUT_PATHS.exists() else {}
     sizes = dict(re.findall(r'MACRO (\S+).*?SIZE ([0-9.]+) BY', LEF.read_text(), re.S)) if LEF.exists() else {}
     h = template()['row_height']
     out = ['| cell | function | sizing | width (um) | area (um2) | layout path |', '|---|---|---|---|---|---|']
     for name, e in catalog.CELLS.items():
         w = float(sizes[name]) if name in sizes else None
         out.append(f"| {name} | {('Y = ' + e['function']) if e['function'] else '-'} | {e['sizing']} | "
-                   f"{w if w is not None else '?'} | {round(w * h, 3) if w is not None else '?'} | klayout.db |")
+                   f"{w if w is not None else '?'} | {round(w * h, 3) if w is not None else '?'} | "
+                   f"{paths.get(name, {}).get('path', '?')} |")
     return '\n'.join(out)
 
 

@@ -66,3 +66,13 @@ def remove_contacts_in(cell_name, box_um, tag):
             n += 1
     assert n, 'no contact in the box: the damage script no longer matches the layout'
     return _save(ly, tag, cell_name)
+
+
+def gate_contact_box(cell_name):
+    """Box (um) around the cell's first Cont that is not on Activ (a GatPoly contact)."""
+    ly, c = _open(cell_name)
+    act = kdb.Region(c.shapes(ly.layer(*L['Activ'])))
+    cont = kdb.Region(c.shapes(ly.layer(*L['Cont']))).not_interacting(act)
+    assert not cont.is_empty(), 'no GatPoly contact: the damage script no longer matches the layout'
+    b = sorted((p.bbox() for p in cont.each()), key=lambda b: (b.left, b.bottom))[0].enlarged(20)
+    return tuple(v * layout.DBU for v in (b.left, b.bottom, b.right, b.top))

@@ -61,3 +61,134 @@ def test_converted_netlist(tmp_path):
 def test_no_devices_raises(tmp_path):
     with pytest.raises(lclayout_flow.LclayoutFailed, match='TAP'):
         lclayout_flow.run('TAP', tmp_path)
+
+
+# ------------------------------------------------------------------ post-pass: an odslice cell in context
+@pytest.fixture(scope='module')
+def inv_postpass(tmp_path_factory):
+    d = tmp_path_factory.mktemp('inv_postpass')
+    raw = lclayout_flow.run('INV_X1', d / 'raw', timeout=120)
+    return raw, lclayout_flow.postpass(raw, 'INV_X1', d / 'INV_X1.gds'), d
+
+
+def _texts(layout, cell, name):
+    out = {}
+    for sh in cell.shapes(layout.layer(*LAYERS[name])).each():
+        if sh.is_text():
+            out[sh.text_string] = (sh.text.trans.disp.x, sh.text.trans.disp.y)
+    return out
+
+
+def test_postpass_structure(inv_postpass):
+    from odslice.template import template
+    raw, pp, _ = inv_postpass
+    t = template()
+    ly = klayout_db.Layout()
+    ly.read(str(pp['gds']))
+    assert [c.name for c in ly.top_cells()] == ['INV_X1']
+    top = ly.top_cell()
+    rawly = klayout_db.Layout()
+    rawly.read(str(raw))
+    box = _region(ly, top, 'prBoundary').bbox()
+    assert box == _region(rawly, rawly.top_cell(), 'prBoundary').bbox()  # lclayout's abutment box
+    assert box.height() == round(t['row_height'] * 1000) and box.left == box.bottom == 0
+    for layer in ('ThickGateOx', 'DigiBnd'):
+        assert _region(ly, top, layer).bbox() == box
+    assert _texts(ly, top, 'Metal1.text') == {'VSS': (box.width() // 2, 0), 'VDDIO': (box.width() // 2, box.height())}
+    assert set(_texts(ly, top, 'Metal3.text')) == {'VDD'}
+    # no texts anywhere else, nothing of lclayout's wells/implants beyond the frame's NWell/pSD band
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        if (info.layer, info.datatype) not in (LAYERS['Metal1.text'], LAYERS['Metal2.text'], LAYERS['Metal3.text']):
+            assert not any(s.is_text() for s in top.shapes(li).each()), info
+    band = klayout_db.Box(0, round(t['nwell_y'] * 1000), box.width(), box.height())
+    for layer in ('NWell', 'pSD'):
+        assert (_region(ly, top, layer) ^ klayout_db.Region(band)).is_empty(), layer
+    assert _region(ly, top, 'nSD').is_empty()
+    # signal pins: Metal2.pin with a Metal2.text label inside, grown to a pin_width x pin_length stripe
+    pins = _texts(ly, top, 'Metal2.text')
+    assert set(pins) == {'A', 'Y'} and pp['stripes'] == ['A', 'Y'] and pp['pads'] == []
+    pin_reg = _region(ly, top, 'Metal2.pin')
+    for name, (x, y) in pins.items():
+        shape = pin_reg.interacting(klayout_db.Region(klayout_db.Box(x - 1, y - 1, x + 1, y + 1)))
+        assert shape.count() == 1, name
+        assert shape.bbox().height() >= round(t['pin_length'] * 1000)
+        assert (shape - _region(ly, top, 'Metal2')).is_empty()
+
+
+def test_postpass_drc_lvs_in_context(inv_postpass):
+    from odslice import verify
+    _, pp, d = inv_postpass
+    drc = verify.drc_cell('INV_X1', pp['gds'], d / 'drc')
+    assert sum(drc.values()) == 0, dict(drc)
+    match, problems, _ = verify.lvs_cell('INV_X1', pp['gds'], d / 'lvs')
+    assert match, problems
+
+
+def test_postpass_without_thickgateox_fails_lvs(inv_postpass, tmp_path):
+    """No ThickGateOx: the transistors extract as 1.2 V devices, not the schematic's sg13_hv ones."""
+    from odslice import verify
+    raw, _, _ = inv_postpass
+    bad = lclayout_flow.postpass(raw, 'INV_X1', tmp_path / 'INV_X1.gds', skip=('ThickGateOx',))
+    match, problems, _ = verify.lvs_cell('INV_X1', bad['gds'], tmp_path / 'lvs')
+    assert not match
+    assert any('device' in p and 'mismatch' in p for p in problems), problems
+
+
+def test_postpass_moved_pin_label_fails_lvs(inv_postpass, tmp_path):
+    """Pin label A moved onto the output stripe: LVS names pin/net A."""
+    from odslice import verify
+    _, pp, _ = inv_postpass
+    ly = klayout_db.Layout()
+    ly.read(str(pp['gds']))
+    top = ly.top_cell()
+    li = ly.layer(*LAYERS['Metal2.text'])
+    y_at = _texts(ly, top, 'Metal2.text')['Y']
+    for sh in list(top.shapes(li).each()):
+        if sh.text_string == 'A':
+            sh.text = klayout_db.Text('A', klayout_db.Trans(y_at[0], y_at[1] + 100))
+    bad = tmp_path / 'INV_X1.gds'
+    ly.write(str(bad))
+    match, problems, _ = verify.lvs_cell('INV_X1', bad, tmp_path / 'lvs')
+    assert not match
+    # pin A of the schematic has no layout pin; the layout's Y net carries both labels
+    assert any(p.endswith('pin - (layout) / A (schematic) Match') for p in problems), problems
+
+
+def test_postpass_nwell_cut_fails_drc(inv_postpass, tmp_path):
+    """NWell bottom pulled up to 0.22 um below the PFET Activ: NW.c1 (DigiBnd variant)."""
+    from odslice import verify
+    _, pp, _ = inv_postpass
+    ly = klayout_db.Layout()
+    ly.read(str(pp['gds']))
+    top = ly.top_cell()
+    li = ly.layer(*LAYERS['NWell'])
+    reg = klayout_db.Region(top.shapes(li)) - klayout_db.Region(klayout_db.Box(0, 2500, 2000, 3200))
+    top.shapes(li).clear()
+    top.shapes(li).insert(reg)
+    bad = tmp_path / 'INV_X1.gds'
+    ly.write(str(bad))
+    res = verify.drc_cell('INV_X1', bad, tmp_path / 'drc')
+    assert res.get('NW.c1.dig', 0) + res.get('NW.c1', 0) >= 1, dict(res)
+
+
+def test_build_falls_back_on_lclayout_failure(monkeypatch, tmp_path):
+    """lclayout rejected (here: a 1 s CPU budget) -> the klayout.db cell, with the reason recorded."""
+    import json
+    from odslice import layout
+    monkeypatch.delenv(layout.LAYOUT_ENV, raising=False)
+    monkeypatch.setattr(layout, 'LCLAYOUT_TIMEOUT_S', 1)
+    monkeypatch.setattr(layout, 'LCLAYOUT_WORK', tmp_path / 'work')
+    r = layout.build_cell('NAND4_X2', out_dir=tmp_path)
+    assert r['path'] == 'klayout.db' and r['reason'].startswith('lclayout: timeout'), r
+    rep = json.loads((tmp_path / 'NAND4_X2.json').read_text())
+    assert rep['path'] == 'klayout.db' and 'timeout' in rep['reason'] and rep['seconds'] >= 0
+    with pytest.raises(OdsliceError, match='timeout'):
+        layout.build_cell('NAND4_X2', out_dir=tmp_path, force='lclayout')
+
+
+def test_build_forced_klayout_db(monkeypatch, tmp_path):
+    from odslice import layout
+    monkeypatch.setenv(layout.LAYOUT_ENV, 'klayout.db')
+    r = layout.build_cell('INV_X1', out_dir=tmp_path)
+    assert r['path'] == 'klayout.db' and 'ODSLICE_LAYOUT' in r['reason']
