@@ -10,9 +10,19 @@ CASES = Path(__file__).resolve().parent / 'cases' / 'damaged'
 L = layout.L
 
 
-def _open(cell):
+def klayout_db_copy(cell):
+    """The klayout.db generator's version of a cell (whose coordinates the damage below names), built into
+    tests/cases/damaged/src/ and never into build/gds."""
+    src = CASES / 'src'
+    if not (src / f'{cell}.gds').exists():
+        layout.build_cell(cell, src, force='klayout.db')
+    return src / f'{cell}.gds'
+
+
+def _open(cell, fixed=False):
+    """The cell as built (any layout path), or with fixed=True the klayout.db version."""
     ly = kdb.Layout()
-    ly.read(str(layout.GDS_DIR / f'{cell}.gds'))
+    ly.read(str(klayout_db_copy(cell) if fixed else layout.GDS_DIR / f'{cell}.gds'))
     return ly, ly.cell(cell)
 
 
@@ -28,15 +38,15 @@ def um(v):
 
 
 def add_box(cell_name, layer, box_um, tag):
-    """A new shape (e.g. a sliver too close to existing metal or poly)."""
-    ly, c = _open(cell_name)
+    """A new shape (e.g. a sliver too close to existing metal or poly), in the klayout.db version."""
+    ly, c = _open(cell_name, fixed=True)
     c.shapes(ly.layer(*L[layer])).insert(kdb.Box(*[um(v) for v in box_um]))
     return _save(ly, tag, cell_name)
 
 
 def move_edge(cell_name, layer, box_um, tag):
-    """Replace the layer by itself minus box (cuts a piece away)."""
-    ly, c = _open(cell_name)
+    """Replace the layer by itself minus box (cuts a piece away), in the klayout.db version."""
+    ly, c = _open(cell_name, fixed=True)
     li = ly.layer(*L[layer])
     reg = kdb.Region(c.shapes(li)) - kdb.Region(kdb.Box(*[um(v) for v in box_um]))
     c.shapes(li).clear()

@@ -92,8 +92,8 @@ def test_lvs_catches_swapped_inputs(built, tmp_path):
 
 
 def test_lvs_catches_missing_gate_contact(built, tmp_path):
-    # INV_X1's only GatPoly contact (gate column x=1.0 on channel track 0, y=1.89)
-    bad = damage.remove_contacts_in('INV_X1', (0.9, 1.7, 1.1, 2.1), 'no_gate_cont')
+    # INV_X1's only GatPoly contact (the Cont off Activ; where it sits depends on the layout path)
+    bad = damage.remove_contacts_in('INV_X1', damage.gate_contact_box('INV_X1'), 'no_gate_cont')
     match, problems = verify.lvs_cell('INV_X1', bad, tmp_path)[:2]
     assert not match and problems
 
