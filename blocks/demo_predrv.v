@@ -1,0 +1,92 @@
+// demo_predrv: output predriver logic for six pads, one pad pitch wide (odslice demo block, issue 5).
+//
+// Per pad i the core gives data D[i] and output enable OE[i]. Globals: EN (bank enable), RST (forces every
+// pad to Hi-Z), TEST / TDATA (test mode drives TDATA on every pad). Each pad gets
+//   m_n[i]  = !(TEST ? TDATA : D[i])            (a mux built from an AOI/OAI cell, different per pad)
+//   PG[i]   = !(data & enabled)                   PMOS gate: low pulls the pad up
+//   NG[i]   = !data & enabled                     NMOS gate: high pulls the pad down
+// so that the pad is Hi-Z (PG=1, NG=0) whenever it is not enabled. PG/NG leave through buffers.
+// Hand-written structural netlist: every odslice row cell is used at least once.
+module demo_predrv (D, OE, EN, RST, TEST, TDATA, PG, NG, OE_ANY);
+  input  [5:0] D;
+  input  [5:0] OE;
+  input  EN, RST, TEST, TDATA;
+  output [5:0] PG;
+  output [5:0] NG;
+  output OE_ANY;
+
+  wire en_n, rst_n, test_n, tdata_n, en_eff, en_eff_n, en_eff_b;
+  wire tsel_hi, tsel_lo, tie0, tie1;
+  wire [5:0] m_n, dm, oe_n, pg_i, ng_i;
+  wire oe_e0_n, oe_e0, oe_e1_n, oe_e1, oe_none_lo, oe_none_hi;
+
+  // ---- globals -------------------------------------------------------------------------------
+  INV_X1  u_en_n    (.A(EN),     .Y(en_n));
+  INV_X1  u_rst_n   (.A(RST),    .Y(rst_n));
+  INV_X2  u_test_n  (.A(TEST),   .Y(test_n));
+  INV_X1  u_tdata_n (.A(TDATA),  .Y(tdata_n));
+  NOR2_X1 u_en_eff  (.A(en_n),   .B(RST),     .Y(en_eff));     // EN & !RST
+  INV_X4  u_en_effn (.A(en_eff), .Y(en_eff_n));
+  BUF_X2  u_en_effb (.A(en_eff), .Y(en_eff_b));
+  NAND2_X1 u_tsel_hi (.A(tdata_n), .B(TEST),   .Y(tsel_hi));  // TDATA | !TEST
+  NOR2_X1  u_tsel_lo (.A(tdata_n), .B(test_n), .Y(tsel_lo));  // TDATA & TEST
+  TIELO   u_tie0 (.Y(tie0));                                   // spare force-low input of pad 4
+  TIEHI   u_tie1 (.Y(tie1));                                   // spare enable input of pad 5
+
+  // ---- test muxes: m_n = !(TEST ? TDATA : D) ---------------------------------------------------
+  AOI22_X1  u_mux0 (.A1(D[0]), .A2(test_n), .B1(TDATA), .B2(TEST), .Y(m_n[0]));
+  OAI22_X1  u_mux1 (.A1(D[1]), .A2(TEST), .B1(TDATA), .B2(test_n), .Y(m_n[1]));
+  AOI21_X1  u_mux2 (.A1(D[2]), .A2(test_n), .B(tsel_lo), .Y(m_n[2]));
+  OAI21_X1  u_mux3 (.A1(D[3]), .A2(TEST), .B(tsel_hi), .Y(m_n[3]));
+  AOI211_X1 u_mux4 (.A1(D[4]), .A2(test_n), .B(tsel_lo), .C(tie0), .Y(m_n[4]));
+  OAI211_X1 u_mux5 (.A1(D[5]), .A2(TEST), .B(tsel_hi), .C(tie1), .Y(m_n[5]));
+  INV_X1 u_dm0 (.A(m_n[0]), .Y(dm[0]));
+  INV_X1 u_dm1 (.A(m_n[1]), .Y(dm[1]));
+  INV_X1 u_dm2 (.A(m_n[2]), .Y(dm[2]));
+  INV_X1 u_dm3 (.A(m_n[3]), .Y(dm[3]));
+  INV_X1 u_dm4 (.A(m_n[4]), .Y(dm[4]));
+  INV_X1 u_dm5 (.A(m_n[5]), .Y(dm[5]));
+
+  // ---- enables ---------------------------------------------------------------------------------
+  NAND2_X1 u_oe0  (.A(OE[0]), .B(en_eff_b), .Y(oe_e0_n));
+  INV_X1   u_oe0b (.A(oe_e0_n), .Y(oe_e0));
+  NAND2_X1 u_oe1  (.A(OE[1]), .B(en_eff_b), .Y(oe_e1_n));
+  INV_X1   u_oe1b (.A(oe_e1_n), .Y(oe_e1));
+  INV_X1 u_oe2n (.A(OE[2]), .Y(oe_n[2]));
+  INV_X1 u_oe3n (.A(OE[3]), .Y(oe_n[3]));
+  INV_X1 u_oe4n (.A(OE[4]), .Y(oe_n[4]));
+  INV_X1 u_oe5n (.A(OE[5]), .Y(oe_n[5]));
+
+  // ---- gate drivers: PG = NAND(dm, enabled), NG = NOR(dm, !enabled) ------------------------
+  NAND2_X1 u_pg0 (.A(dm[0]), .B(oe_e0),   .Y(pg_i[0]));
+  NOR2_X1  u_ng0 (.A(dm[0]), .B(oe_e0_n), .Y(ng_i[0]));
+  NAND2_X2 u_pg1 (.A(dm[1]), .B(oe_e1),   .Y(pg_i[1]));
+  NOR2_X2  u_ng1 (.A(dm[1]), .B(oe_e1_n), .Y(ng_i[1]));
+  NAND3_X1 u_pg2 (.A(dm[2]), .B(OE[2]),   .C(en_eff_b), .Y(pg_i[2]));
+  NOR3_X1  u_ng2 (.A(dm[2]), .B(oe_n[2]), .C(en_eff_n), .Y(ng_i[2]));
+  NAND3_X2 u_pg3 (.A(dm[3]), .B(OE[3]),   .C(en_eff_b), .Y(pg_i[3]));
+  NOR3_X2  u_ng3 (.A(dm[3]), .B(oe_n[3]), .C(en_eff_n), .Y(ng_i[3]));
+  NAND4_X1 u_pg4 (.A(dm[4]), .B(OE[4]),   .C(EN),   .D(rst_n), .Y(pg_i[4]));
+  NOR4_X1  u_ng4 (.A(dm[4]), .B(oe_n[4]), .C(en_n), .D(RST),   .Y(ng_i[4]));
+  NAND4_X2 u_pg5 (.A(dm[5]), .B(OE[5]),   .C(EN),   .D(rst_n), .Y(pg_i[5]));
+  NOR4_X2  u_ng5 (.A(dm[5]), .B(oe_n[5]), .C(en_n), .D(RST),   .Y(ng_i[5]));
+
+  // ---- output buffers --------------------------------------------------------------------------
+  BUF_X4 u_pgb0 (.A(pg_i[0]), .Y(PG[0]));
+  BUF_X4 u_ngb0 (.A(ng_i[0]), .Y(NG[0]));
+  BUF_X4 u_pgb1 (.A(pg_i[1]), .Y(PG[1]));
+  BUF_X4 u_ngb1 (.A(ng_i[1]), .Y(NG[1]));
+  BUF_X2 u_pgb2 (.A(pg_i[2]), .Y(PG[2]));
+  BUF_X2 u_ngb2 (.A(ng_i[2]), .Y(NG[2]));
+  BUF_X2 u_pgb3 (.A(pg_i[3]), .Y(PG[3]));
+  BUF_X2 u_ngb3 (.A(ng_i[3]), .Y(NG[3]));
+  BUF_X1 u_pgb4 (.A(pg_i[4]), .Y(PG[4]));
+  BUF_X1 u_ngb4 (.A(ng_i[4]), .Y(NG[4]));
+  BUF_X1 u_pgb5 (.A(pg_i[5]), .Y(PG[5]));
+  BUF_X1 u_ngb5 (.A(ng_i[5]), .Y(NG[5]));
+
+  // ---- status: some pad is enabled (NOR4 pair + NAND2 = OR of six) -----------------------------
+  NOR4_X1  u_oen_lo (.A(OE[0]), .B(OE[1]), .C(OE[2]), .D(OE[3]), .Y(oe_none_lo));
+  NOR2_X1  u_oen_hi (.A(OE[4]), .B(OE[5]), .Y(oe_none_hi));
+  NAND2_X1 u_oe_any (.A(oe_none_lo), .B(oe_none_hi), .Y(OE_ANY));
+endmodule

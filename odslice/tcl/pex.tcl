@@ -1,0 +1,33 @@
+# odslice RC extraction (Magic, kit magicrc). Run in the work directory by odslice/pex.py:
+#   ODSLICE_GDS=path/CELL.gds ODSLICE_CELL=CELL ODSLICE_PINS='A Y VSS ..' magic -dnull -noconsole -rcfile KIT.magicrc pex.tcl
+# Writes CELL.spice (R + C + devices, extresist) and CELL_lvs.spice (devices only, for netgen).
+set gds  $::env(ODSLICE_GDS)
+set cell $::env(ODSLICE_CELL)
+gds read $gds
+load $cell
+# Make every CDL pin label a port. Magic's GDS reader makes a port only where a pin text sits on a
+# rectangular pin shape (8/2, 10/2, ...); labels on non-rectangular (e.g. lclayout's plus-shaped) Metal2 pins
+# stay plain labels and the pins would drop out of the .subckt. Labels that already are ports are left alone.
+if {[info exists ::env(ODSLICE_PINS)]} {
+    foreach name $::env(ODSLICE_PINS) {
+        if {[catch {goto $name} err]} { puts "odslice: no label $name in $cell" ; continue }
+        catch {port make}
+    }
+}
+select clear
+select top cell
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice
+# device-only netlist of the same extraction for LVS
+ext2spice extresist off
+ext2spice -o ${cell}_lvs.spice
+quit -noprompt

@@ -1,0 +1,149 @@
+# Helpers for the odslice block flow (plain OpenROAD Tcl).
+
+# A step marker: block.py reads these lines to time every step.
+proc odslice_step {name} {
+    puts "ODSLICE_STEP $name [clock milliseconds]"
+    flush stdout
+}
+
+proc odslice_um {dbu} {
+    return [expr {double($dbu) / [[ord::get_db_tech] getDbUnitsPerMicron]}]
+}
+
+# Fail unless the core is exactly x 0..width, y y0..y1 with the expected number of rows.
+proc odslice_check_core {width y0 y1 nrows} {
+    set block [ord::get_db_block]
+    set core [$block getCoreArea]
+    set got [list [odslice_um [$core xMin]] [odslice_um [$core yMin]] [odslice_um [$core xMax]] [odslice_um [$core yMax]]]
+    set want [list 0.0 $y0 $width $y1]
+    foreach g $got w $want {
+        if {abs($g - $w) > 1e-6} {
+            puts "ODSLICE_ERROR core area is $got, expected $want (initialize_floorplan snapped it)"
+            exit 3
+        }
+    }
+    set rows [llength [$block getRows]]
+    if {$rows != $nrows} {
+        puts "ODSLICE_ERROR $rows rows, expected $nrows"
+        exit 3
+    }
+    puts "ODSLICE_CORE $got rows $rows"
+}
+
+# Sizes and counts as JSON for the report.
+proc odslice_report_design {path} {
+    set block [ord::get_db_block]
+    set die [$block getDieArea]
+    set core [$block getCoreArea]
+    set counts [dict create]
+    set logic_area 0.0
+    set tap_area 0.0
+    set fill_area 0.0
+    foreach inst [$block getInsts] {
+        set m [$inst getMaster]
+        set a [expr {[odslice_um [$m getWidth]] * [odslice_um [$m getHeight]]}]
+        dict incr counts [$m getName]
+        set type [$m getType]
+        if {$type eq "CORE_SPACER"} {
+            set fill_area [expr {$fill_area + $a}]
+        } elseif {$type eq "CORE_WELLTAP"} {
+            set tap_area [expr {$tap_area + $a}]
+        } else {
+            set logic_area [expr {$logic_area + $a}]
+        }
+    }
+    set f [open $path w]
+    puts $f "\{"
+    puts $f "  \"die\": \[[odslice_um [$die xMin]], [odslice_um [$die yMin]], [odslice_um [$die xMax]], [odslice_um [$die yMax]]\],"
+    puts $f "  \"core\": \[[odslice_um [$core xMin]], [odslice_um [$core yMin]], [odslice_um [$core xMax]], [odslice_um [$core yMax]]\],"
+    puts $f "  \"rows\": [llength [$block getRows]],"
+    puts $f "  \"logic_area\": $logic_area, \"tap_area\": $tap_area, \"fill_area\": $fill_area,"
+    set items {}
+    dict for {k v} $counts { lappend items "\"$k\": $v" }
+    puts $f "  \"masters\": \{[join $items {, }]\}"
+    puts $f "\}"
+    close $f
+}
+
+# TAP has no pSD over its NWell half while every other row cell has pSD there across its full width. TAPs
+# in the two rows that share a VDDIO rail, offset by exactly one TAP width, leave the neighbours' pSD touching
+# corner to corner on the rail (kit DRC pSD.a / pSD.b). tapcell's checkerboard produces exactly that. Move a
+# (non-endcap) TAP by one site until no pSD-free stretch of one row starts where one of the other row ends.
+# Prints ODSLICE_TAPFIX for every move.
+proc odslice_tap_spans {block tap_master y} {
+    # merged x spans of the TAPs whose bottom edge is at y, each {x0 x1 {insts}}
+    set taps {}
+    foreach inst [$block getInsts] {
+        if {[[$inst getMaster] getName] ne $tap_master} { continue }
+        set b [$inst getBBox]
+        if {[$b yMin] == $y} { lappend taps [list [$b xMin] [$b xMax] $inst] }
+    }
+    set spans {}
+    foreach t [lsort -integer -index 0 $taps] {
+        lassign $t x0 x1 inst
+        if {[llength $spans] && [lindex $spans end 1] == $x0} {
+            lassign [lindex $spans end] a b l
+            lset spans end [list $a $x1 [concat $l [list $inst]]]
+        } else {
+            lappend spans [list $x0 $x1 [list $inst]]
+        }
+    }
+    return $spans
+}
+
+proc odslice_movable_tap {insts} {
+    foreach inst $insts {
+        if {![string match "PHY_EDGE*" [$inst getName]]} { return $inst }
+    }
+    return ""
+}
+
+proc odslice_fix_tap_corners {tap_master} {
+    set block [ord::get_db_block]
+    set site_w [[[lindex [$block getRows] 0] getSite] getWidth]
+    set rows {}
+    foreach row [$block getRows] {
+        lappend rows [list [[$row getBBox] yMin] [$row getOrient]]
+    }
+    set rows [lsort -integer -index 0 $rows]
+    set moved 0
+    for {set i 0} {$i + 1 < [llength $rows]} {incr i} {
+        lassign [lindex $rows $i] ylo olo
+        lassign [lindex $rows [expr {$i + 1}]] yhi ohi
+        # rows sharing the VDDIO rail: R0 below (NWell on top), MX above (NWell at the bottom)
+        if {$olo ne "R0" || $ohi ne "MX"} { continue }
+        for {set pass 0} {$pass < 50} {incr pass} {
+            set hit ""
+            foreach h [odslice_tap_spans $block $tap_master $yhi] {
+                foreach l [odslice_tap_spans $block $tap_master $ylo] {
+                    if {[lindex $h 0] == [lindex $l 1] || [lindex $h 1] == [lindex $l 0]} {
+                        set hit [list $h $l]
+                        break
+                    }
+                }
+                if {$hit ne ""} { break }
+            }
+            if {$hit eq ""} { break }
+            lassign $hit h l
+            # move a TAP of the upper span right by one site, else one of the lower span left
+            set inst [odslice_movable_tap [lindex $h 2]]
+            set dx $site_w
+            if {$inst eq ""} {
+                set inst [odslice_movable_tap [lindex $l 2]]
+                set dx [expr {-$site_w}]
+            }
+            if {$inst eq ""} {
+                puts "ODSLICE_ERROR TAP corner at rows y=[odslice_um $ylo]/[odslice_um $yhi] between endcaps only"
+                exit 3
+            }
+            set o [$inst getLocation]
+            set nx [expr {[lindex $o 0] + $dx}]
+            $inst setPlacementStatus PLACED
+            $inst setLocation $nx [lindex $o 1]
+            $inst setPlacementStatus FIRM
+            puts "ODSLICE_TAPFIX [$inst getName] x [odslice_um [lindex $o 0]] -> [odslice_um $nx]"
+            incr moved
+        }
+    }
+    puts "ODSLICE_TAPFIX_COUNT $moved"
+}

@@ -1,0 +1,81 @@
+"""`odslice block demo_predrv`: the OpenROAD strip flow, kit DRC and LVS on the merged GDS, STA at two corners.
+
+The flow runs once per module (about a minute on 4 cores); outputs go to build/block/pytest_demo_predrv/."""
+import math
+import shutil
+
+import pytest
+
+from odslice import block, catalog, cdl, verify
+from odslice.template import template
+
+DESIGN = 'demo_predrv'
+
+needs_tools = pytest.mark.skipif(not (shutil.which('openroad') and shutil.which('klayout')),
+                                 reason='openroad and klayout must be on PATH')
+
+
+def test_verilog_uses_every_row_cell_and_cdl_is_flat(tmp_path):
+    mod = block.parse_verilog(block.BLOCKS / f'{DESIGN}.v')
+    block.check_instances(mod)
+    used = {m for m, _, _ in mod.instances}
+    assert not [c for c in block.row_cells() if c not in used]
+    net = block.write_cdl(mod, tmp_path / f'{DESIGN}.cdl').read_text()
+    devices = sum(len(cdl.parse(catalog.cdl_path(m), m).devices) for m, _, _ in mod.instances)
+    assert sum(1 for ln in net.splitlines() if ln.startswith('M')) == devices
+    head = next(ln for ln in net.splitlines() if ln.startswith('.SUBCKT'))
+    assert head.split()[1] == DESIGN and head.split()[-3:] == ['VSS', 'VDDIO', 'VDD']
+    assert 'PG[5]' in head.split() and 'OE_ANY' in head.split()
+
+
+def test_floorplan_is_one_pad_pitch_on_the_row_grid():
+    t = template()
+    fp = block.floorplan(block.parse_verilog(block.BLOCKS / f'{DESIGN}.v'))
+    assert fp['width'] == t['pad_pitch']
+    assert math.isclose(fp['core_y0'] / t['row_height'], round(fp['core_y0'] / t['row_height']))
+    assert math.isclose((fp['core_y1'] - fp['core_y0']) / t['row_height'], fp['rows'])
+
+
+@pytest.fixture(scope='module')
+def flow():
+    out = block.BUILD / 'block' / f'pytest_{DESIGN}'
+    return block.run(DESIGN, out=out, report=out / f'{DESIGN}.md')
+
+
+@needs_tools
+def test_router_clean(flow):
+    assert flow['drt_violations'] == 0
+
+
+@needs_tools
+def test_strip_width_is_pad_pitch(flow):
+    assert flow['width'] == pytest.approx(template()['pad_pitch'], abs=1e-6)
+    assert flow['design']['core'][2] - flow['design']['core'][0] == pytest.approx(template()['pad_pitch'])
+
+
+@needs_tools
+def test_drc_clean(flow):
+    assert flow['drc_total'] == 0, flow['drc']
+
+
+@needs_tools
+def test_lvs_match(flow):
+    assert flow['lvs_match'], flow['lvs_problems'][:10]
+
+
+@needs_tools
+@pytest.mark.parametrize('corner', block.CORNERS)
+def test_sta_worst_slack_is_a_number(flow, corner):
+    r = flow['sta'][corner]
+    assert isinstance(r.get('slack'), float) and math.isfinite(r['slack']), r
+    assert not r.get('pg_problems'), r['pg_problems']
+
+
+@needs_tools
+def test_vdd_shorted_to_vddio_fails_lvs(flow):
+    from pathlib import Path
+    work = Path(flow['out']) / 'damaged'
+    bad = block.short_vdd_to_vddio(flow['gds'], work / f'{DESIGN}_short.gds', DESIGN)
+    match, problems = verify.run_lvs(bad, flow['cdl'], DESIGN, work / 'lvs', deep=True)
+    assert not match
+    assert any('VDD' in p for p in problems), problems[:10]
