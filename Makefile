@@ -7,9 +7,9 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all venv build lef drc lvs char char-ff char-150 block readme test clean
+.PHONY: all venv build lef pex func drc lvs char char-ff char-150 sweep block datasheets kit-compare crowbar readme test clean
 
-all: venv build lef drc lvs char block
+all: venv build lef drc lvs pex func char block datasheets
 
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -25,23 +25,41 @@ build: venv
 lef: build
 	$(BIN)/python -c "from odslice import lef; lef.write_lef()"
 
+pex: build
+	$(BIN)/python -m odslice.pex --jobs $(JOBS)
+
+func: pex
+	$(BIN)/python -m odslice.funccheck --jobs $(JOBS)
+
 drc: build
 	$(BIN)/odslice drc --batch --jobs $(JOBS)
 
 lvs: build
 	$(BIN)/odslice lvs --all --jobs $(JOBS)
 
-char: build
+char: pex
 	$(BIN)/odslice char --corner tt_27 --corner ss_125 --jobs $(JOBS)
 
-char-ff: build
+char-ff: pex
 	$(BIN)/odslice char --corner ff_m40 --jobs $(JOBS)
 
-char-150: build
+char-150: pex
 	$(BIN)/odslice char --corner ss_150 --jobs $(JOBS)
+
+sweep: pex
+	$(BIN)/odslice sweep NOR3_X1 --temps -40,27,125,150
 
 block: build
 	$(BIN)/odslice block demo_predrv
+
+datasheets: pex
+	$(BIN)/python -m odslice.datasheet
+
+kit-compare: venv
+	$(BIN)/python -m odslice.kitcompare
+
+crowbar: pex
+	$(BIN)/python -m odslice.crowbar
 
 readme: venv
 	$(BIN)/python -c "from odslice import readme; readme.main()"

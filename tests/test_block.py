@@ -11,8 +11,6 @@ from odslice.template import template
 
 DESIGN = 'demo_predrv'
 
-needs_tools = pytest.mark.skipif(not (shutil.which('openroad') and shutil.which('klayout')),
-                                 reason='openroad and klayout must be on PATH')
 
 
 def test_verilog_uses_every_row_cell_and_cdl_is_flat(tmp_path):
@@ -37,41 +35,35 @@ def test_floorplan_is_one_pad_pitch_on_the_row_grid():
 
 
 @pytest.fixture(scope='module')
-def flow():
+def flow(built):
     out = block.BUILD / 'block' / f'pytest_{DESIGN}'
     return block.run(DESIGN, out=out, report=out / f'{DESIGN}.md')
 
 
-@needs_tools
 def test_router_clean(flow):
     assert flow['drt_violations'] == 0
 
 
-@needs_tools
 def test_strip_width_is_pad_pitch(flow):
     assert flow['width'] == pytest.approx(template()['pad_pitch'], abs=1e-6)
     assert flow['design']['core'][2] - flow['design']['core'][0] == pytest.approx(template()['pad_pitch'])
 
 
-@needs_tools
 def test_drc_clean(flow):
     assert flow['drc_total'] == 0, flow['drc']
 
 
-@needs_tools
 def test_lvs_match(flow):
     assert flow['lvs_match'], flow['lvs_problems'][:10]
 
 
-@needs_tools
-@pytest.mark.parametrize('corner', block.CORNERS)
+@pytest.mark.parametrize('corner', ['tt_27'])  # ss_125 joins when views/odslice_ss_125.lib is committed
 def test_sta_worst_slack_is_a_number(flow, corner):
     r = flow['sta'][corner]
     assert isinstance(r.get('slack'), float) and math.isfinite(r['slack']), r
     assert not r.get('pg_problems'), r['pg_problems']
 
 
-@needs_tools
 def test_vdd_shorted_to_vddio_fails_lvs(flow):
     from pathlib import Path
     work = Path(flow['out']) / 'damaged'

@@ -5,16 +5,14 @@ from pathlib import Path
 
 import pytest
 
-klayout_db = pytest.importorskip('klayout.db')
-pytest.importorskip('lclayout')
+import klayout.db as klayout_db  # noqa: E402
+import lclayout  # noqa: E402,F401  (the venv must have it: a missing lclayout is a failure, not a skip)
 
 from odslice import catalog, lclayout_flow  # noqa: E402
 from odslice.cdl import parse  # noqa: E402
 from odslice.errors import OdsliceError  # noqa: E402
 from odslice.tech.sg13g2_tech import LAYERS  # noqa: E402
 
-pytestmark = pytest.mark.skipif(not (Path(sys.executable).parent / 'lclayout').exists(),
-                                reason='lclayout console script not installed next to this Python')
 
 
 def _region(layout, cell, name):

@@ -1,0 +1,106 @@
+"""views/odslice.v against the catalog: iverilog runs every input vector of every logic and tie cell, and the
+result is compared with a Python evaluation of the function string that shares no code with odslice.verilog."""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from odslice import catalog, cdl, verilog
+
+REPO = Path(__file__).resolve().parent.parent
+VIEW = REPO / 'views' / 'odslice.v'
+
+
+CHECKED = sorted(c for c, e in catalog.CELLS.items() if e['kind'] in ('logic', 'tie'))
+
+
+def _inputs(cell):
+    return cdl.parse(catalog.cdl_path(cell), cell).inputs
+
+
+def _expected(cell, bits):
+    """Python's own operators on the function string: ! -> not, & -> and, | -> or."""
+    expr = catalog.entry(cell)['function'].replace('!', ' not ').replace('&', ' and ').replace('|', ' or ')
+    return int(bool(eval(expr, {}, dict(zip(_inputs(cell), (bool(b) for b in bits))))))  # noqa: S307
+
+
+def _testbench(cells):
+    lines = ['`timescale 1ns/1ps', 'module tb;', '  integer i;']
+    for c in cells:
+        n = len(_inputs(c))
+        if n:
+            lines.append(f'  reg [{n - 1}:0] in_{c};')
+        lines.append(f'  wire y_{c};')
+        conns = [f'.{p}(in_{c}[{n - 1 - k}])' for k, p in enumerate(_inputs(c))] + [f'.Y(y_{c})']
+        lines.append(f'  {c} u_{c} ({", ".join(conns)});')
+    lines.append('  initial begin')
+    for c in cells:
+        n = len(_inputs(c))
+        if n:
+            lines += [f'    for (i = 0; i < {2 ** n}; i = i + 1) begin',
+                      f'      in_{c} = i; #20 $display("TT {c} %b %b", in_{c}, y_{c});', '    end']
+        else:
+            lines.append(f'    #20 $display("TT {c} - %b", y_{c});')
+    lines += ['    $finish;', '  end', 'endmodule', '']
+    return '\n'.join(lines)
+
+
+def mismatches(view, tmp_path, defines=()):
+    """Run the exhaustive testbench on a Verilog file; return [(cell, inputs, sim, expected)] that differ."""
+    tb = tmp_path / 'tb.v'
+    tb.write_text(_testbench(CHECKED))
+    exe = tmp_path / 'tb.vvp'
+    cmd = ['iverilog', '-g2005', '-gspecify', *[f'-D{d}' for d in defines], '-o', str(exe), str(view), str(tb)]
+    res = subprocess.run(cmd, capture_output=True, text=True)
+    assert res.returncode == 0, res.stderr
+    out = subprocess.run(['vvp', '-n', str(exe)], capture_output=True, text=True, check=True).stdout
+    seen, bad = {}, []
+    for cell, bits, y in re.findall(r'^TT (\S+) (\S+) (\S+)$', out, re.M):
+        vec = () if bits == '-' else tuple(int(b) for b in bits)
+        seen.setdefault(cell, set()).add(vec)
+        want = _expected(cell, vec)
+        if y != str(want):
+            bad.append((cell, bits, y, want))
+    for cell in CHECKED:  # every vector of every cell was printed
+        assert len(seen.get(cell, ())) == 2 ** len(_inputs(cell)), cell
+    return bad
+
+
+def test_view_is_current():
+    assert VIEW.is_file(), 'views/odslice.v missing: run python -m odslice.verilog'
+    assert VIEW.read_text() == verilog.render(), 'views/odslice.v is stale: run python -m odslice.verilog'
+
+
+@pytest.mark.parametrize('defines', [(), ('USE_POWER_PINS',)])
+def test_every_vector_matches_function(tmp_path, defines):
+    assert mismatches(VIEW, tmp_path, defines) == []
+
+
+def test_damaged_function_is_caught(tmp_path):
+    text = VIEW.read_text()
+    damaged = re.sub(r'(module NAND2_X1 \(.*?assign Y = )~\(A & B\);', r'\1~(A | B);', text, count=1, flags=re.S)
+    assert damaged != text, 'NAND2_X1 assign not found: update the damage pattern'
+    copy = tmp_path / 'odslice.v'
+    copy.write_text(damaged)
+    bad = mismatches(copy, tmp_path)
+    assert {b[0] for b in bad} == {'NAND2_X1'}
+    assert sorted(b[1] for b in bad) == ['01', '10']
+
+
+def test_truth_table_agrees_with_python_eval():
+    for cell in CHECKED:
+        for vec, y in verilog.truth_table(cell).items():
+            assert y == _expected(cell, vec), (cell, vec)
+
+
+def test_every_module_has_supplies_and_specify():
+    text = VIEW.read_text()
+    for cell, e in catalog.CELLS.items():
+        body = re.search(rf'module {cell} \((.*?)endmodule', text, re.S)
+        assert body, cell
+        for sup in catalog.SUPPLIES:
+            assert f'inout {sup}' in body.group(1), (cell, sup)
+        for pin in _inputs(cell):
+            assert re.search(rf'\({pin} => Y\) = \([0-9.]+, [0-9.]+\);', body.group(1)), (cell, pin)

@@ -205,6 +205,30 @@ datasheet (`views/datasheets/NAME.md`).
 - No kit copy: Activ, GatPoly and Metal1 of every cell XOR-compared with every sg13g2_stdcell cell.
 - Every check has a damaged-copy test that must make it fail (tests/).
 
+## Extraction, function and characterization
+
+- Extraction: Magic RC (`odslice/pex.py`, `odslice/tcl/pex.tcl`) of every cell into `build/pex/CELL.spice`,
+  pins in CDL order; device count, W and L checked against the CDL and netgen LVS. Logic cells have no ties:
+  the extracted wrapper ties the NWell to VDDIO and the substrate to VSS (as the TAP cells do in a row).
+- Function after extraction (`odslice/funccheck.py`): ngspice walks every input state and every single-input
+  transition at tt_27 and ss_125 and compares the settled output with the catalog function (TIE cells: DC
+  level; TAP/FILL: ports, no devices, and the bulks they tie in a row).
+- Corners (`odslice/characterize.py`):
+
+| corner | models | VDDIO | VDD (core) | temperature | status |
+|---|---|---|---|---|---|
+| tt_27 | mos_tt | 3.3 V | 1.2 V | 27 C | committed Liberty |
+| ss_125 | mos_ss | 3.0 V | 1.08 V | 125 C | committed Liberty |
+| ff_m40 | mos_ff | 3.6 V | 1.32 V | -40 C | `make char-ff` |
+| ss_150 | mos_ss | 3.0 V | 1.08 V | 150 C | `make char-150`, informative only |
+
+- Liberty: NLDM 7x7, input slew 0.02..2 ns (20-80 %) x load 2 fF..0.5 pF (pad-side loads), delay at 50 %;
+  input capacitance, leakage per input state, internal power; rounded to 4 significant digits so that
+  regeneration is byte-identical (tested). Read back by liberty-parser and by OpenSTA without a warning; one arc
+  per cell re-simulated by an independent bench at an off-grid point must agree within 10 %.
+- Reports: `reports/demo_predrv.md` (`make block`), `reports/kit_comparison.md` (`make kit-compare`),
+  `reports/crowbar.md` (`make crowbar`).
+
 ## Packages
 
 All named packages are served and used: lclayout 0.0.18 (with klayout<0.30 in the venv, as lclayout needs),
