@@ -218,7 +218,7 @@ datasheet (`views/datasheets/NAME.md`).
 | corner | models | VDDIO | VDD (core) | temperature | status |
 |---|---|---|---|---|---|
 | tt_27 | mos_tt | 3.3 V | 1.2 V | 27 C | committed Liberty |
-| ss_125 | mos_ss | 3.0 V | 1.08 V | 125 C | committed Liberty |
+| ss_125 | mos_ss | 3.0 V | 1.08 V | 125 C | Liberty to be committed (issue 4; the run did not finish this session) |
 | ff_m40 | mos_ff | 3.6 V | 1.32 V | -40 C | `make char-ff` |
 | ss_150 | mos_ss | 3.0 V | 1.08 V | 150 C | `make char-150`, informative only |
 
@@ -228,6 +228,14 @@ datasheet (`views/datasheets/NAME.md`).
   per cell re-simulated by an independent bench at an off-grid point must agree within 10 %.
 - Reports: `reports/demo_predrv.md` (`make block`), `reports/kit_comparison.md` (`make kit-compare`),
   `reports/crowbar.md` (`make crowbar`).
+
+## Measured times
+
+On the 4-core `chip` machine while other jobs kept the load at 8-15 (December 2026):
+`odslice build --all` 222 s (lclayout + post-pass + kit DRC and LVS per cell to choose the path),
+`odslice drc --batch` 221 s (31 context rows + the abutment array), `odslice lvs --all` 65 s: 8.5 min in all
+against the 8-minute target. A kit DRC of one context row is 15-40 s of it; the block flow
+(`odslice block demo_predrv`, including DRC and LVS of the merged strip) 38-46 s.
 
 ## Packages
 
