@@ -7,9 +7,10 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all venv build lef pex func drc lvs char char-ff char-150 sweep block datasheets kit-compare crowbar drivers drivers-ff drivers-150 readme test clean
+.PHONY: all venv build lef verilog pex func drc lvs char char-ff char-150 sweep block datasheets kit-compare crowbar drivers drivers-ff drivers-150 readme test clean
 
-all: venv build lef drc lvs pex func char block datasheets drivers
+# the main job: every committed view and report regenerated (git status stays clean when nothing changed)
+all: venv build lef drc lvs pex func char verilog block datasheets kit-compare crowbar drivers
 
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -23,13 +24,16 @@ build: venv
 	$(BIN)/odslice build --all --jobs $(JOBS)
 
 lef: build
-	$(BIN)/python -c "from odslice import lef; lef.write_lef()"
+	$(BIN)/python -c "from odslice.views import lef; lef.write_lef()"
+
+verilog: char
+	$(BIN)/python -m odslice.views.verilog
 
 pex: build
-	$(BIN)/python -m odslice.pex --jobs $(JOBS)
+	$(BIN)/python -m odslice.verify.pex --jobs $(JOBS)
 
 func: pex
-	$(BIN)/python -m odslice.funccheck --jobs $(JOBS)
+	$(BIN)/python -m odslice.verify.function --jobs $(JOBS)
 
 drc: build
 	$(BIN)/odslice drc --batch --jobs $(JOBS)
@@ -47,31 +51,31 @@ char-150: pex
 	$(BIN)/odslice char --corner ss_150 --jobs $(JOBS)
 
 sweep: pex
-	$(BIN)/odslice sweep NOR3_X1 --temps -40,27,125,150
+	$(BIN)/odslice sweep NOR3_X1 --temps=-40,27,125,150
 
 block: build
 	$(BIN)/odslice block demo_predrv
 
 datasheets: pex
-	$(BIN)/python -m odslice.datasheet
+	$(BIN)/python -m odslice.views.datasheet
 
-kit-compare: venv
-	$(BIN)/python -m odslice.kitcompare
+kit-compare: char
+	$(BIN)/python -m odslice.reports.kitcompare
 
 crowbar: pex
-	$(BIN)/python -m odslice.crowbar
+	$(BIN)/python -m odslice.char.crowbar
 
 drivers: pex
-	$(BIN)/python -m odslice.driverbench
+	$(BIN)/python -m odslice.char.driverbench
 
 drivers-ff: pex
-	$(BIN)/python -m odslice.driverbench --corner ff_m40 --out build/drivers/drivers_ff_m40.md
+	$(BIN)/python -m odslice.char.driverbench --corner ff_m40 --out build/drivers/drivers_ff_m40.md
 
 drivers-150: pex
-	$(BIN)/python -m odslice.driverbench --corner ss_150 --out build/drivers/drivers_ss_150.md
+	$(BIN)/python -m odslice.char.driverbench --corner ss_150 --out build/drivers/drivers_ss_150.md
 
 readme: venv
-	$(BIN)/python -c "from odslice import readme; readme.main()"
+	$(BIN)/python -c "from odslice.views import readme; readme.main()"
 
 test: venv
 	$(BIN)/python -m pytest -x -q -p no:cacheprovider --durations=25 tests

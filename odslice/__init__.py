@@ -3,7 +3,7 @@
     from odslice import Library
     Library('odslice').cell('NOR3_X1').datasheet()
 """
-from .catalog import CELLS, entry
+from .library.catalog import CELLS, entry
 
 
 class Cell:
@@ -15,16 +15,16 @@ class Cell:
 
     @property
     def cdl(self):
-        from . import catalog, cdl
+        from .library import catalog, cdl
         return cdl.parse(catalog.cdl_path(self.name), self.name)
 
     def build(self):
-        from . import layout
-        return layout.build_cell(self.name)
+        from . import build
+        return build.build_cell(self.name)
 
     def datasheet(self):
         """The cell's one-page Markdown datasheet (also written to views/datasheets/NAME.md)."""
-        from . import datasheet
+        from .views import datasheet
         return datasheet.write(self.name).read_text()
 
     def __repr__(self):
@@ -32,18 +32,18 @@ class Cell:
 
 
 class DriverBlock:
-    """A pad output-driver hard block (odslice/drivers.py): same datasheet() call as a cell."""
+    """A pad output-driver hard block (odslice/layout/drivers.py): same datasheet() call as a cell."""
 
     def __init__(self, name):
         self.name = name
 
     def build(self):
-        from . import drivers
+        from .layout import drivers
         return drivers.build(self.name)
 
     def datasheet(self):
         """One-page Markdown datasheet (views/datasheets/NAME.md) from the CDL, the block and reports/drivers.md."""
-        from . import driverbench
+        from .char import driverbench
         return driverbench.write_datasheet(self.name).read_text()
 
     def __repr__(self):
@@ -62,7 +62,7 @@ class Library:
         return list(CELLS)
 
     def cell(self, name):
-        from . import drivers
+        from .layout import drivers
         if name in drivers.NAMES:
             return DriverBlock(name)
         return Cell(name)

@@ -1,100 +1,178 @@
-"""odslice command line: a thin layer over the flow modules."""
+"""odslice command line: a thin layer over the flow stages.
+
+Exit codes: 0 done and clean; 1 a verification failed (DRC, LVS, function, timing; the report path is printed);
+2 a usage or environment error: one line on stderr saying what is wrong and what to do (never a traceback;
+ODSLICE_DEBUG=1 shows one for a bug)."""
 import argparse
+import os
 import sys
+import traceback
 
 from .errors import OdsliceError
 
+CORNER_HELP = 'tt_27 (typ, 3.3 V, 27 C), ss_125 (slow, 3.0 V, 125 C), ff_m40 (fast, 3.6 V, -40 C), ' \
+              'ss_150 (slow, 150 C, informative)'
+JOBS_HELP = 'parallel processes (default: one per CPU this process may use)'
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):  # one line, exit 2
+        raise OdsliceError(f'{self.prog}: {message} (see {self.prog} --help)')
+
+
+def _jobs(text):
+    try:
+        n = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f'--jobs {text}: give a whole number') from None
+    if n < 0:
+        raise argparse.ArgumentTypeError(f'--jobs {n}: give a positive number (0: one per CPU)')
+    return n
+
+
+def _temps(text):
+    try:
+        temps = [float(t) for t in text.split(',') if t.strip()]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f'--temps {text}: give temperatures in C separated by commas, '
+                                         'e.g. --temps=-40,27,125,150') from None
+    if not temps or any(t < -55 or t > 175 for t in temps):
+        raise argparse.ArgumentTypeError(f'--temps {text}: give temperatures between -55 and 175 C')
+    return temps
+
 
 def _cmd_tech(args):
-    from . import techcheck
-    return techcheck.main(args.tech)
+    from .tech import check
+    return check.main(args.tech)
 
 
 def _cmd_build(args):
-    from . import layout
-    return layout.main(args.cells, all_cells=args.all, jobs=args.jobs)
+    from . import build
+    if not args.cells and not args.all:
+        raise OdsliceError('name the cells to build, or give --all')
+    return build.main(args.cells, all_cells=args.all, jobs=args.jobs)
 
 
 def _cmd_drc(args):
-    from . import verify
-    return verify.drc_main(args.cells, jobs=args.jobs)
+    from .verify import cells
+    return cells.drc_main(args.cells, jobs=args.jobs)
 
 
 def _cmd_lvs(args):
-    from . import verify
-    return verify.lvs_main(args.cells, all_cells=args.all, jobs=args.jobs)
+    from .verify import cells
+    return cells.lvs_main(args.cells, all_cells=args.all, jobs=args.jobs)
 
 
 def _cmd_char(args):
-    from . import characterize
-    return characterize.main(args.corner or ['tt_27'], jobs=args.jobs)
+    from .char import characterize
+    return characterize.main(args.corner or ['tt_27'], jobs=args.jobs, outdir=args.out)
 
 
 def _cmd_sweep(args):
-    from . import characterize
-    return characterize.sweep_main(args.cell, [float(t) for t in args.temps.split(',')])
+    from .char import sweep
+    return sweep.sweep_main(args.cell, args.temps, jobs=args.jobs)
 
 
 def _cmd_block(args):
-    from . import block
-    return block.main(args.design)
+    from .block import flow
+    return flow.main(args.design)
 
 
 def build_parser():
-    p = argparse.ArgumentParser(prog='odslice', description='odslice: 3.3 V cells for IHP SG13G2 at pad pitch')
-    sub = p.add_subparsers(dest='command', required=True)
-    t = sub.add_parser('tech', help='template and tech-file checks')
-    t.add_argument('what', choices=['check'])
-    t.add_argument('--tech', help='tech file to check (default: odslice/tech/sg13g2_tech.py)')
+    p = _Parser(prog='odslice', description='odslice: 3.3 V (sg13_hv) cells for IHP SG13G2 at pad pitch. '
+                'Exit 0: done and clean; 1: a check failed (report path printed); 2: usage or environment error.')
+    sub = p.add_subparsers(dest='command', required=True, parser_class=_Parser)
+    t = sub.add_parser('tech', help='our tech-file rules against the kit rule JSON, by rule name')
+    t.add_argument('what', choices=['check'], help='check: compare every rule; print the template numbers')
+    t.add_argument('--tech', help='a tech file to check instead of odslice/tech/sg13g2_tech.py')
     t.set_defaults(func=_cmd_tech)
-    b = sub.add_parser('build', help='generate cell layouts into build/')
-    b.add_argument('cells', nargs='*')
-    b.add_argument('--all', action='store_true')
-    b.add_argument('--jobs', type=int, default=0)
+    b = sub.add_parser('build', help='generate cell layouts into build/gds, each checked with the kit DRC and LVS',
+                       description='Draws each cell (lclayout first, klayout.db where its layout is rejected) and '
+                       'checks it in its context row. Exit 1 if a cell cannot be made clean.')
+    b.add_argument('cells', nargs='*', help='cell names (see odslice/library/catalog.py)')
+    b.add_argument('--all', action='store_true', help='every catalog cell')
+    b.add_argument('--jobs', type=_jobs, default=0, help=JOBS_HELP)
     b.set_defaults(func=_cmd_build)
-    d = sub.add_parser('drc', help="kit DRC (run_drc.py, all rule sets) on cells, TAP context and abutment")
-    d.add_argument('cells', nargs='*')
-    d.add_argument('--batch', action='store_true', help='every cell, the TAP context and the abutment array')
-    d.add_argument('--jobs', type=int, default=0)
+    d = sub.add_parser('drc', help='kit DRC (run_drc.py, every rule set) of cells in context and the abutment array',
+                       description='Every cell (or the named ones) between TAPs, plus the abutment array; exit 1 on '
+                       'any item, with the run folder printed. Needs `odslice build` first.')
+    d.add_argument('cells', nargs='*', help='cell names (default: every cell)')
+    d.add_argument('--batch', action='store_true', help='every cell plus the abutment array (the default)')
+    d.add_argument('--jobs', type=_jobs, default=0, help=JOBS_HELP)
     d.set_defaults(func=_cmd_drc)
-    lv = sub.add_parser('lvs', help="kit KLayout LVS against the hand CDL")
-    lv.add_argument('cells', nargs='*')
-    lv.add_argument('--all', action='store_true')
-    lv.add_argument('--jobs', type=int, default=0)
+    lv = sub.add_parser('lvs', help='kit KLayout LVS of cells in context against the hand CDL')
+    lv.add_argument('cells', nargs='*', help='cell names (default: every cell)')
+    lv.add_argument('--all', action='store_true', help='every catalog cell (the default)')
+    lv.add_argument('--jobs', type=_jobs, default=0, help=JOBS_HELP)
     lv.set_defaults(func=_cmd_lvs)
-    c = sub.add_parser('char', help='Liberty from ngspice at the given corners')
-    c.add_argument('--corner', action='append')
-    c.add_argument('--jobs', type=int, default=0)
+    c = sub.add_parser('char', help='Liberty from ngspice on the extracted netlists, per corner',
+                       description='Characterizes every cell at each --corner and writes odslice_<corner>.lib into '
+                       '--out (default views/). Needs the extracted netlists (make pex).')
+    c.add_argument('--corner', action='append', help=f'repeatable; default tt_27. Corners: {CORNER_HELP}')
+    c.add_argument('--out', default=None, help='folder for the Liberty files (default: views/, the committed ones)')
+    c.add_argument('--jobs', type=_jobs, default=0, help=JOBS_HELP)
     c.set_defaults(func=_cmd_char)
-    s = sub.add_parser('sweep', help='delay, slew and leakage against temperature')
-    s.add_argument('cell')
-    s.add_argument('--temps', default='-40,27,125,150')
+    s = sub.add_parser('sweep', help='delay, slew and leakage of one cell from -40 to 150 C (tt and ss models)')
+    s.add_argument('cell', help='a logic cell, e.g. NOR3_X1')
+    s.add_argument('--temps', type=_temps, default=_temps('-40,27,125,150'),
+                   help='temperatures in C, comma separated (default -40,27,125,150)')
+    s.add_argument('--jobs', type=_jobs, default=0, help=JOBS_HELP)
     s.set_defaults(func=_cmd_sweep)
-    k = sub.add_parser('block', help='place and route a pad-pitch strip with OpenROAD, then DRC and LVS')
-    k.add_argument('design')
+    k = sub.add_parser('block', help='place and route a pad-pitch strip with OpenROAD, then kit DRC, LVS and STA',
+                       description='Reads blocks/DESIGN.v; outputs in build/block/DESIGN; exit 1 when DRC, LVS, the '
+                       'router or timing fail.')
+    k.add_argument('design', help='a design in blocks/ (e.g. demo_predrv)')
     k.set_defaults(func=_cmd_block)
     return p
 
 
+def _glue_negative_values(argv):
+    """`--temps -40,27` -> `--temps=-40,27`: argparse takes a value starting with '-' for an option."""
+    out, k = [], 0
+    while k < len(argv):
+        a = argv[k]
+        if a in ('--temps',) and k + 1 < len(argv) and argv[k + 1].startswith('-') and argv[k + 1][1:2].isdigit():
+            out.append(f'{a}={argv[k + 1]}')
+            k += 2
+            continue
+        out.append(a)
+        k += 1
+    return out
+
+
 def main(argv=None):
-    args = build_parser().parse_args(argv)
+    argv = list(sys.argv[1:] if argv is None else argv)
     try:
+        args = build_parser().parse_args(_glue_negative_values(argv))
         rc = args.func(args)
     except OdsliceError as e:
         print(f'odslice: error: {e}', file=sys.stderr)
         return 2
-    except OSError as e:  # e.g. build/ not writable, or a file where a folder must be
-        from .template import BUILD
-        print(f'odslice: error: cannot write {e.filename or BUILD}: {e.strerror or e}; make {BUILD} a writable '
-              'folder (or set ODSLICE_BUILD to one)', file=sys.stderr)
-        return 2
-    except KeyError as e:  # UnknownCell
-        from .catalog import UnknownCell
+    except KeyboardInterrupt:
+        print('odslice: interrupted; running simulations and checks were stopped', file=sys.stderr)
+        return 130
+    except KeyError as e:
+        from .library.catalog import UnknownCell
         if isinstance(e, UnknownCell):
             print(f'odslice: error: {e}', file=sys.stderr)
             return 2
-        raise
+        return _internal(e)
+    except OSError as e:  # e.g. build/ not writable, or a file where a folder must be
+        from .paths import BUILD
+        print(f'odslice: error: cannot write {e.filename or BUILD}: {e.strerror or e}; make {BUILD} a writable '
+              'folder (or set ODSLICE_BUILD to one)', file=sys.stderr)
+        return 2
+    except Exception as e:  # noqa: BLE001 - a bug: one line, the traceback on request
+        return _internal(e)
     return int(rc or 0)
+
+
+def _internal(e):
+    if os.environ.get('ODSLICE_DEBUG') == '1':
+        traceback.print_exc()
+    print(f'odslice: internal error: {type(e).__name__}: {e}; run again with ODSLICE_DEBUG=1 for the traceback '
+          'and report it', file=sys.stderr)
+    return 2
 
 
 if __name__ == '__main__':

@@ -7,14 +7,16 @@ os.environ.setdefault('PDK_ROOT', '/opt/pdk')
 os.environ['PDK'] = 'ihp-sg13g2'
 os.environ.setdefault('PYTHON_EXE', '/opt/eda/bin/python')
 
-from odslice import catalog, layout, pex, verify  # noqa: E402
+from odslice import build, parallel  # noqa: E402
+from odslice.library import catalog  # noqa: E402
+from odslice.verify import cells as verify, pex  # noqa: E402
 
-JOBS = os.cpu_count() or 2
+JOBS = parallel.cpus()
 
 
 @pytest.fixture(scope='session')
 def built():
-    res = layout.build_all(list(catalog.CELLS), JOBS)
+    res = build.build_all(list(catalog.CELLS), JOBS)
     bad = [r for r in res if 'error' in r]
     assert not bad, bad
     return {r['cell']: r for r in res}

@@ -4,10 +4,12 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from odslice import layout
+from odslice.layout import generator
+from odslice.paths import GDS
+from odslice.tech.layers import DBU, LAYERS as L
+from odslice.tech.layers import write_gds
 
 CASES = Path(__file__).resolve().parent / 'cases' / 'damaged'
-L = layout.L
 
 
 def klayout_db_copy(cell):
@@ -15,14 +17,14 @@ def klayout_db_copy(cell):
     tests/cases/damaged/src/ and never into build/gds."""
     src = CASES / 'src'
     if not (src / f'{cell}.gds').exists():
-        layout.build_cell(cell, src, force='klayout.db')
+        write_gds(generator.generate(cell)[0], src / f'{cell}.gds')
     return src / f'{cell}.gds'
 
 
 def _open(cell, fixed=False):
     """The cell as built (any layout path), or with fixed=True the klayout.db version."""
     ly = kdb.Layout()
-    ly.read(str(klayout_db_copy(cell) if fixed else layout.GDS_DIR / f'{cell}.gds'))
+    ly.read(str(klayout_db_copy(cell) if fixed else GDS / f'{cell}.gds'))
     return ly, ly.cell(cell)
 
 
@@ -34,7 +36,7 @@ def _save(ly, tag, cell):
 
 
 def um(v):
-    return int(round(v / layout.DBU))
+    return int(round(v / DBU))
 
 
 def add_box(cell_name, layer, box_um, tag):
@@ -85,18 +87,18 @@ def gate_contact_box(cell_name):
     cont = kdb.Region(c.shapes(ly.layer(*L['Cont']))).not_interacting(act)
     assert not cont.is_empty(), 'no GatPoly contact: the damage script no longer matches the layout'
     b = sorted((p.bbox() for p in cont.each()), key=lambda b: (b.left, b.bottom))[0].enlarged(20)
-    return tuple(v * layout.DBU for v in (b.left, b.bottom, b.right, b.top))
+    return tuple(v * DBU for v in (b.left, b.bottom, b.right, b.top))
 
 
 def short_vdd_to_vddio(cell_name, tag='vdd_vddio_short'):
     """A Via1 + Metal2 + Via2 stack from the VDDIO Metal1 rail (top edge) to the Metal3 core VDD track, at the
     first x where the new Metal2 keeps M2.b (0.21 um) from the cell's own Metal2: VDD shorted to VDDIO."""
-    from odslice.template import template
+    from odslice.tech import template
     t = template()
     ly, c = _open(cell_name)
     rail, vdd = t['row_height'], t['vdd_m3_y']
     m2 = kdb.Region(c.shapes(ly.layer(*L['Metal2'])))
-    width = c.bbox().width() * layout.DBU
+    width = c.bbox().width() * DBU
     x = 0.3
     while x < width - 0.3:
         col = kdb.Box(um(x - 0.15), um(vdd - 0.15), um(x + 0.15), um(rail + 0.15))
@@ -134,5 +136,5 @@ def cut_series_node(cell_name, kind, tag='series_cut'):
             reg = kdb.Region(c.shapes(li)) - kdb.Region(cut)
             c.shapes(li).clear()
             c.shapes(li).insert(reg)
-            return _save(ly, tag, cell_name), tuple(v * layout.DBU for v in (cut.left, cut.bottom, cut.right, cut.top))
+            return _save(ly, tag, cell_name), tuple(v * DBU for v in (cut.left, cut.bottom, cut.right, cut.top))
     raise AssertionError(f'{cell_name}: no contactless series node in the {kind} row: pick another cell')

@@ -1,4 +1,4 @@
-# odslice RC extraction (Magic, kit magicrc). Run in the work directory by odslice/pex.py:
+# odslice RC extraction (Magic, kit magicrc). Run in the work directory by odslice/verify/pex.py:
 #   ODSLICE_GDS=path/CELL.gds ODSLICE_CELL=CELL ODSLICE_PINS='A Y VSS ..' magic -dnull -noconsole -rcfile KIT.magicrc pex.tcl
 # Writes CELL.spice (R + C + devices, extresist) and CELL_lvs.spice (devices only, for netgen).
 set gds  $::env(ODSLICE_GDS)

@@ -1,0 +1,75 @@
+"""OpenROAD in plain Tcl (odslice/tcl/flow.tcl.j2): floorplan, PDN, taps, placement, routing."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from ..errors import OdsliceError
+from ..paths import LEF as CELL_LEF, TCL as TCL_DIR
+from ..tech import SITE_NAME, kit_file, template
+from ..tech.kit import TECH_LEF
+
+THREADS = 4
+OPENROAD_TIMEOUT_S = 600
+# Metal4 straps joining the rows' VSS / VDDIO rails (Metal1) and VDD stripes (Metal3)
+M4_WIDTH = 0.80
+M4_SPACING = 1.00
+M4_PITCH = 40.0
+M4_OFFSET = 9.0
+
+
+# ------------------------------------------------------------------------------------------ OpenROAD
+def render_flow(mod, fp, out, verilog, cell_lef=CELL_LEF):
+    import jinja2
+    t = template()
+    h = t['row_height']
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TCL_DIR)), undefined=jinja2.StrictUndefined,
+                             keep_trailing_newline=True)
+    text = env.get_template('flow.tcl.j2').render(
+        design=mod.name, out=out, tcl_dir=TCL_DIR, tech_lef=kit_file(TECH_LEF), cell_lef=cell_lef,
+        verilog=verilog, site=SITE_NAME, site_w=t['site_width'], row_h=h, width=fp['width'],
+        die_h=fp['die_h'], core_y0=fp['core_y0'], core_y1=fp['core_y1'], rows=fp['rows'],
+        m1_pitch=t['m1_pitch'], m1_offset=t['m1_offset'], m2_pitch=t['m2_pitch'], m2_offset=t['m2_offset'],
+        m3_pitch=t['m3_pitch'], m3_offset=t['m3_offset'],
+        pin_corner=2 * t['tap_width'], pin_min_dist=2 * t['m2_pitch'],
+        tap_pitch=t['tap_pitch'], tap_distance=t['tap_distance'],
+        rail_w=t['rail_width'], vdd_y=t['vdd_m3_y'], vdd_w=t['vdd_m3_width'],
+        # VDD stripe centres from the core bottom: row 0 is R0 (y), row 1 is MX (h - y); pitch two rows.
+        # pdngen's -offset of a horizontal stripe is to its centre line, from the core bottom.
+        vdd_offsets=[t['vdd_m3_y'], round(h + (h - t['vdd_m3_y']), 3)],
+        m4_w=M4_WIDTH, m4_space=M4_SPACING, m4_pitch=M4_PITCH, m4_offset=M4_OFFSET,
+        density=fp['density'])
+    path = Path(out) / 'flow.tcl'
+    path.write_text(text)
+    return path
+
+
+def run_openroad(tcl, out, timeout=None):
+    """Run the flow; returns dict(steps={name: seconds}, drt_violations=int, log=path).
+    timeout: seconds, default $ODSLICE_OPENROAD_TIMEOUT or OPENROAD_TIMEOUT_S."""
+    timeout = timeout or int(os.environ.get('ODSLICE_OPENROAD_TIMEOUT') or OPENROAD_TIMEOUT_S)
+    log = Path(out) / 'openroad.log'
+    cmd = ['openroad', '-no_init', '-no_splash', '-exit', '-threads', str(THREADS), str(tcl)]
+    try:
+        # OpenMP spin-waiting makes global_placement 1000x slower on a busy machine: wait passively.
+        env = dict(os.environ, OMP_WAIT_POLICY='PASSIVE')
+        p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=out, env=env)
+    except FileNotFoundError:
+        raise OdsliceError('openroad is not on PATH') from None
+    except subprocess.TimeoutExpired as e:
+        log.write_text((e.stdout or b'').decode(errors='replace') if isinstance(e.stdout, bytes) else (e.stdout or ''))
+        raise OdsliceError(f'OpenROAD (placement and routing) timed out after {timeout} s; see {log}; '
+                           'raise ODSLICE_OPENROAD_TIMEOUT or make the design smaller') from None
+    log.write_text(p.stdout + p.stderr)
+    text = p.stdout
+    marks = [(m.group(1), int(m.group(2))) for m in re.finditer(r'^ODSLICE_STEP (\w+) (\d+)$', text, re.M)]
+    steps = {a: round((tb - ta) / 1000, 2) for (a, ta), (_, tb) in zip(marks, marks[1:])}
+    errs = re.findall(r'^(ODSLICE_ERROR .*|\[ERROR .*)$', text + p.stderr, re.M)
+    if p.returncode != 0 or errs:
+        raise OdsliceError(f'OpenROAD failed (exit {p.returncode}): {"; ".join(errs[:3]) or "see log"}; '
+                           f'see {log}')
+    drv = re.findall(r'^ODSLICE_DRT_VIOLATIONS (\d+)$', text, re.M)
+    if not drv:
+        raise OdsliceError(f'OpenROAD did not report the router violation count; see {log}')
+    tapfix = re.findall(r'^ODSLICE_TAPFIX (\S+ x \S+ -> \S+)$', text, re.M)
+    return dict(steps=steps, drt_violations=int(drv[-1]), tap_moves=tapfix, log=str(log))

@@ -1,0 +1,106 @@
+"""Characterization of the library: every arc over the NLDM grid and every leakage state, at each corner, in one
+process pool sized from the usable CPUs; then one Liberty file per corner (views/odslice_<corner>.lib).
+
+Conventions (also written into each Liberty header):
+  delay 50 % input -> 50 % output; slew 20-80 % (index_1 is the 20-80 % input slew, the ramp is linear);
+  internal energy (pJ) = VDDIO supply energy over the edge window minus C_load * VDDIO^2 on a rising output;
+  input capacitance (pF) = charge delivered by the input source over an edge / VDDIO (at slew GRID_CAP);
+  leakage (pW) = VDDIO * I(VDDIO) per input state (VDD has no devices).
+Each arc (input -> output, every output the input affects) is sensitized by the first side-input state
+(CDL pin order, 0 before 1) that makes the output follow the pin.
+"""
+import os
+import resource
+import time
+from pathlib import Path
+
+from .. import parallel
+from ..errors import OdsliceError
+from ..library import catalog
+from ..paths import VIEWS
+from .arcs import arcs
+from ..tech.corners import corner
+from .grid import LOADS, SLEWS
+from .liberty import write_liberty
+from .measure.delay import sim_arc
+from .measure.leakage import sim_leakage
+from .netlists import NETLIST_ENV, cell_netlist
+from ..verify.ngspice import REUSE_ENV
+
+
+def _task(job):
+    corner_name, cell, what = job
+    if what == 'leak':
+        return job, sim_leakage(cell, corner_name)
+    arc = next(a for a in arcs(cell) if a.key == what)
+    return job, sim_arc(cell, arc, corner_name)
+
+
+def _jobs(corner_name):
+    jobs = []
+    for cell in sorted(catalog.CELLS):
+        kind = catalog.entry(cell)['kind']
+        if kind in ('logic', 'tie'):
+            jobs.append((corner_name, cell, 'leak'))
+        if kind == 'logic':
+            jobs += [(corner_name, cell, a.key) for a in arcs(cell)]
+    return jobs
+
+
+def run_pool(jobs, n_jobs, label=''):
+    """Run jobs in the process pool; print progress per finished cell. Returns ({job: result}, sims)."""
+    results, sims, t0 = {}, 0, time.time()
+    left = {}
+    for j in jobs:
+        left[j[:2]] = left.get(j[:2], 0) + 1
+    cells_total, cells_done = len(left), 0
+    for _, out, err in parallel.run(_task, jobs, n_jobs, log=None):
+        if err:
+            raise err
+        job, (res, n) = out
+        results[job], sims = res, sims + n
+        left[job[:2]] -= 1
+        if left[job[:2]] == 0:
+            cells_done += 1
+            parallel.say(f'{label}[{job[0]}] cell {cells_done} of {cells_total} {job[1]} done, '
+                         f'elapsed {time.time() - t0:.1f} s')
+    return results, sims
+
+
+def main(corners, jobs=0, outdir=None):
+    """Characterize the library at each corner and write <outdir>/odslice_<corner>.lib. Returns 0.
+    The committed Liberty (outdir views/) is written only from extracted netlists of every cell."""
+    names = [corner(c)['name'] for c in dict.fromkeys(corners)]
+    outdir = Path(outdir or VIEWS)
+    if outdir.resolve() == VIEWS.resolve():
+        schematic = [c for c, e in sorted(catalog.CELLS.items())
+                     if e['kind'] in ('logic', 'tie') and not cell_netlist(c)[1].startswith('extracted')]
+        if schematic:
+            raise OdsliceError(f'no extracted netlist for {", ".join(schematic[:5])}'
+                               f'{" ..." if len(schematic) > 5 else ""}: the committed Liberty is characterized '
+                               'from extracted netlists only; run `make pex` first (or give --out DIR for a '
+                               'Liberty from the schematics)')
+    n_jobs = parallel.jobs(jobs)
+    t0 = time.time()
+    all_jobs = [j for name in names for j in _jobs(name)]
+    print(f'characterizing {len(catalog.CELLS)} cells at {", ".join(names)}: {len(all_jobs)} ngspice runs '
+          f'on {n_jobs} processes; grid {len(SLEWS)}x{len(LOADS)}', flush=True)
+    by_src = {}
+    for cell in sorted(catalog.CELLS):
+        by_src.setdefault(cell_netlist(cell)[1].split()[0], []).append(cell)
+    for src, cells in sorted(by_src.items()):
+        print(f'  {src} netlist ({NETLIST_ENV}={os.environ.get(NETLIST_ENV, "auto")}): {" ".join(cells)}')
+    if os.environ.get(REUSE_ENV) == '1':
+        print(f'{REUSE_ENV}=1: runs whose deck is unchanged in build/char are reused, not re-simulated')
+    results, sims = run_pool(all_jobs, n_jobs)
+    for name in names:
+        path = Path(outdir) / f'odslice_{name}.lib'
+        write_liberty(path, name, {j: r for j, r in results.items() if j[0] == name})
+        print(f'wrote {path}')
+    dt = time.time() - t0
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = cpu.ru_utime + cpu.ru_stime
+    print(f'{sims} simulations (transient grid points + operating points) in {dt:.1f} s: '
+          f'{sims / dt:.1f} simulations/s on {n_jobs} processes; ngspice CPU {cpu:.0f} s '
+          f'({cpu / n_jobs:.0f} s per process; load average {os.getloadavg()[0]:.1f})')
+    return 0

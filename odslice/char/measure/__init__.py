@@ -1,0 +1,1 @@
+"""One measurement procedure per file: delay (NLDM grid), leakage, resim (independent check), cdv (C*dV/Iavg)."""

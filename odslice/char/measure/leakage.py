@@ -1,0 +1,32 @@
+"""Leakage: one operating point per input state, VDDIO and VDD power, in one ngspice run per cell."""
+import itertools
+from pathlib import Path
+
+from ...errors import OdsliceError
+from ...library.function import cell_inputs
+from ...paths import BUILD
+from ...tech.corners import corner
+from ...verify.ngspice import records, render, run
+from ..netlists import bench_head
+
+
+def sim_leakage(cell, corner_name, workroot=None):
+    """({when: leakage pW}, sims run), one operating point per input state."""
+    c = corner(corner_name)
+    pins = cell_inputs(cell)
+    states = [dict(zip(pins, s)) for s in itertools.product((0, 1), repeat=len(pins))]
+    workdir = Path(workroot or BUILD / 'char' / corner_name) / f'{cell}_leak'
+    deck = render('leak.j2', **bench_head(cell, c, 'leakage bench'), inputs=pins, states=states)
+    stdout, ran = run(deck, workdir)
+    rows = records(stdout, 'LEAK', workdir)
+    out = {}
+    for k, st in enumerate(states):
+        if k not in rows:
+            raise OdsliceError(f'{cell} leakage state {st} at {corner_name}: no operating point; see {workdir}/bench.log')
+        i_io, i_core = rows[k][:2]
+        out[when(st)] = -(c['vddio'] * i_io + c['vdd'] * i_core) * 1e12
+    return out, len(states) if ran else 0
+
+
+def when(state):
+    return '&'.join(p if v else f'!{p}' for p, v in state.items()) or '1'

@@ -1,0 +1,108 @@
+"""What a bench simulates: a cell's extracted netlist (build/pex) or its hand CDL, its pins, and its area."""
+import os
+import re
+
+from ..errors import OdsliceError
+from ..library import catalog, cdl
+from ..paths import LEF, PEX, cell_gds
+from ..tech import template
+from ..verify.ngspice import kit_models
+from .grid import SLEW_HI, SLEW_LO
+
+def x_line(dev):
+    return f'X{dev.name} {dev.d} {dev.g} {dev.s} {dev.b} {dev.model} w={dev.w:g}u l={dev.l:g}u ng=1 m=1'
+
+
+def mos_to_x(text):
+    """M lines with sg13_hv_* models -> X subcircuit calls (the kit's devices are subcircuits in ngspice)."""
+    out = []
+    for line in text.splitlines():
+        tok = line.split()
+        if tok and tok[0][0] in 'mM' and len(tok) > 5 and tok[5] in cdl.MODELS:
+            line = 'X' + line.lstrip()
+        out.append(line)
+    return '\n'.join(out)
+
+
+NETLIST_ENV = 'ODSLICE_NETLIST'  # auto (default), cdl or pex: which netlist cell_netlist() uses
+
+
+def cell_netlist(cell):
+    """(ngspice subckt text, source): build/pex/CELL.spice when it exists (extracted), else the hand CDL.
+    ODSLICE_NETLIST=cdl forces the schematic, =pex requires the extracted netlist."""
+    mode = os.environ.get(NETLIST_ENV, 'auto')
+    if mode not in ('auto', 'cdl', 'pex'):
+        raise OdsliceError(f'{NETLIST_ENV}={mode}: use auto, cdl or pex')
+    pex = PEX / f'{cell}.spice'
+    if mode == 'pex' and not pex.is_file():
+        raise OdsliceError(f'{NETLIST_ENV}=pex but {pex} does not exist: run the extraction first')
+    if pex.is_file() and mode != 'cdl':
+        text = mos_to_x(pex.read_text())
+        if not re.search(rf'^\s*\.subckt\s+{re.escape(cell)}\s', text, re.I | re.M):
+            raise OdsliceError(f'{pex} holds no .subckt {cell}: re-run the extraction or delete the file')
+        return text, f'extracted netlist build/pex/{cell}.spice'
+    sub = cdl.parse(catalog.cdl_path(cell), cell)
+    lines = [f'.subckt {cell} {" ".join(sub.pins)}'] + [x_line(d) for d in sub.devices] + ['.ends']
+    return '\n'.join(lines), f'schematic cells/{cell}.cdl (no parasitics)'
+
+
+def cell_pins(cell):
+    return cdl.parse(catalog.cdl_path(cell), cell).pins
+
+
+# --- area ---------------------------------------------------------------------------------------------
+
+def _gds_width(path, cell):
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(path))
+    top = ly.cell(cell)
+    li = ly.find_layer(189, 4)
+    if top is None or li is None or top.bbox_per_layer(li).empty():
+        raise OdsliceError(f'{path}: no prBoundary (189/4) in cell {cell}; rebuild the layout')
+    box = top.bbox_per_layer(li).to_dtype(ly.dbu)
+    return box.width(), box.height()
+
+
+def _lef_size(path, cell):
+    m = re.search(rf'MACRO\s+{re.escape(cell)}\b(.*?)END\s+{re.escape(cell)}', path.read_text(), re.S)
+    size = m and re.search(r'SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)', m.group(1))
+    return (float(size.group(1)), float(size.group(2))) if size else None
+
+
+def _estimate_width(cell):
+    t, e = template(), catalog.entry(cell)
+    if e['kind'] == 'fill':
+        return e['sites'] * t['site_width']
+    if e['kind'] == 'tap':
+        return t['tap_width']
+    sub = cdl.parse(catalog.cdl_path(cell), cell)
+    columns = max(sum(d.kind == k for d in sub.devices) for k in 'np')
+    return (columns + 1) * t['gate_pitch']
+
+
+def cell_area(cell):
+    """(area um2, source): width from build/gds/CELL.gds prBoundary, else views/odslice.lef, else an estimate
+    ((devices per row + 1) gate pitches); height is the row height."""
+    gds, lef = cell_gds(cell), LEF
+    height = template()['row_height']
+    if gds.is_file():
+        w, h = _gds_width(gds, cell)
+        src = f'prBoundary of build/gds/{cell}.gds'
+    elif lef.is_file() and _lef_size(lef, cell):
+        w, h = _lef_size(lef, cell)
+        src = 'SIZE in views/odslice.lef'
+    else:
+        w, h = _estimate_width(cell), height
+        src = 'ESTIMATE (no layout yet): (devices per row + 1) gate pitches'
+    return round(w * h, 4), f'{w:g} x {h:g} um, {src}'
+
+
+def bench_head(cell, corner_d, title, models=None):
+    """The variables every bench's _head.j2 needs: corner, netlist (extracted when it exists), models, levels."""
+    netlist, source = cell_netlist(cell)
+    v = corner_d['vddio']
+    return dict(cell=cell, corner=corner_d, title=title, netlist=netlist, source=source,
+                klu=source.startswith('extracted'),  # KLU is ~2x faster on RC netlists, slower on schematics
+                models=models or kit_models(), pins=cell_pins(cell), half=f'{v / 2:g}',
+                lo=f'{SLEW_LO * v:g}', hi=f'{SLEW_HI * v:g}')

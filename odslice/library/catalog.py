@@ -1,0 +1,70 @@
+"""The cell list: one short entry per cell. The transistors live in the cell's hand CDL (cells/NAME.cdl);
+every view (layout, LEF, Verilog, Liberty, datasheet) is generated from the CDL plus this entry."""
+from ..paths import CELLS as CELLS_DIR
+
+# function: Liberty/Verilog-style boolean of the output Y ('' where the cell has no logic output).
+_GATES = {
+    'NAND2': '!(A&B)', 'NAND3': '!(A&B&C)', 'NAND4': '!(A&B&C&D)',
+    'NOR2': '!(A|B)', 'NOR3': '!(A|B|C)', 'NOR4': '!(A|B|C|D)',
+}
+_COMPLEX = {
+    'AOI21': '!((A1&A2)|B)', 'AOI22': '!((A1&A2)|(B1&B2))', 'AOI211': '!((A1&A2)|B|C)',
+    'OAI21': '!((A1|A2)&B)', 'OAI22': '!((A1|A2)&(B1|B2))', 'OAI211': '!((A1|A2)&B&C)',
+}
+
+CELLS = {}
+for base, fn in _GATES.items():
+    for drive in (1, 2):
+        CELLS[f'{base}_X{drive}'] = dict(kind='logic', function=fn, drive=drive,
+                                          sizing='X1 network' if drive == 1 else 'two X1 networks in parallel')
+for base, fn in _COMPLEX.items():
+    CELLS[f'{base}_X1'] = dict(kind='logic', function=fn, drive=1, sizing='X1 network')
+for drive in (1, 2, 4):
+    CELLS[f'INV_X{drive}'] = dict(kind='logic', function='!A', drive=drive, sizing=f'{drive} parallel X1 devices')
+    CELLS[f'BUF_X{drive}'] = dict(kind='logic', function='A', drive=drive,
+                                  sizing=f'stage 1 X{1 if drive < 4 else 2}, stage 2 X{drive}')
+CELLS['TIEHI'] = dict(kind='tie', function='1', drive=1, sizing='NFET diode + PFET pull-up')
+CELLS['TIELO'] = dict(kind='tie', function='0', drive=1, sizing='PFET diode + NFET pull-down')
+CELLS['TAP'] = dict(kind='tap', function='', drive=0, sizing='NWell tie to VDDIO, substrate tie to VSS')
+# Tri-state predrivers (two outputs): PG drives the output PFET gate, NG the output NFET gate; OE = 0 turns both
+# output devices off. reference=True: kept out of the block (the crowbar report's balanced comparison only).
+_PREDRV = {'PG': '!(A&OE)', 'NG': '!(A|!OE)'}
+CELLS['PREDRV_X1'] = dict(kind='logic', function=_PREDRV, drive=1,
+                          sizing='pre-skewed: PG NAND2 Wp 2.0 / Wn 0.5 series, NG NOR2 Wn 1.0 / Wp 1.0 series; '
+                                 'for an output pair Wp 40 / Wn 20 um')
+CELLS['PREDRV_X4'] = dict(kind='logic', function=_PREDRV, drive=4,
+                          sizing='four PREDRV_X1 networks in parallel; for an output pair Wp 160 / Wn 80 um',
+                          layout='lclayout finds no placement within 60 s CPU (36 devices): klayout.db sticks')
+CELLS['PREDRV_BAL_X1'] = dict(kind='logic', function=_PREDRV, drive=1, reference=True,
+                              sizing='balanced (no skew) reference: NAND2 Wn 1.0 series / Wp 1.5, '
+                                     'NOR2 Wn 0.35 / Wp 2.0 series')
+for n in (1, 2, 4, 8):
+    CELLS[f'FILL{n}'] = dict(kind='fill', function='', drive=0, sizing=f'{n} site(s)', sites=n)
+
+SUPPLIES = ('VSS', 'VDDIO', 'VDD')
+
+
+class UnknownCell(KeyError):
+    def __str__(self):
+        return (f"unknown cell '{self.args[0]}': known cells are {', '.join(sorted(CELLS))} "
+                "(see odslice/library/catalog.py)")
+
+
+def entry(name):
+    """The catalog entry of a cell; UnknownCell names the cell and lists the known ones."""
+    if name not in CELLS:
+        raise UnknownCell(name)
+    return CELLS[name]
+
+
+def outputs(name):
+    """{output pin: function string} ({} for a cell without logic); single-output cells drive Y."""
+    fn = entry(name)['function']
+    if isinstance(fn, dict):
+        return dict(fn)
+    return {'Y': fn} if fn else {}
+
+
+def cdl_path(name):
+    entry(name)
+    return CELLS_DIR / f'{name}.cdl'

@@ -1,0 +1,85 @@
+"""One process pool for every stage (layout, verification, extraction, simulation): sized from the CPUs this
+process may use (the affinity mask, not os.cpu_count()), with 'k of n, elapsed' progress and a clean stop on
+Ctrl-C (queued work cancelled, running children killed with their process groups)."""
+import concurrent.futures as cf
+import os
+import signal
+import time
+
+from .errors import OdsliceError
+
+
+def cpus():
+    """CPUs this process may run on (taskset / cgroup affinity)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:  # not Linux
+        return os.cpu_count() or 1
+
+
+def jobs(n=0):
+    """Worker count: n when given (>= 1), else one per usable CPU; a negative n is a usage error."""
+    if n is None or n == 0:
+        return cpus()
+    if not isinstance(n, int) or n < 0:
+        raise OdsliceError(f'--jobs {n}: give a positive number of parallel processes (0 or none: one per CPU, '
+                           f'{cpus()} here)')
+    return n
+
+
+def _kill_children():
+    """Kill the process groups of our children's subprocesses (ngspice, klayout, magic) on Ctrl-C."""
+    try:
+        import multiprocessing
+        for p in multiprocessing.active_children():
+            try:
+                os.killpg(p.pid, signal.SIGKILL)
+            except (ProcessLookupError, PermissionError):
+                pass
+            p.kill()
+    except Exception:  # noqa: BLE001 - best effort while stopping
+        pass
+
+
+def _worker_init():
+    os.setpgrp()  # each worker leads a process group, so its subprocesses can be killed with it
+    signal.signal(signal.SIGINT, signal.SIG_IGN)  # the parent decides how to stop
+
+
+def say(msg):
+    print(msg, flush=True)
+
+
+def run(fn, items, n_jobs=0, label='', log=say, show=None):
+    """fn(item) for every item in worker processes. Yields (item, result, error) as they finish, and logs
+    '[k/n elapsed] label item: show(result)'. error is an OdsliceError raised by fn (result None then);
+    any other exception propagates. Ctrl-C cancels the rest and kills the children."""
+    items = list(items)
+    n_jobs = min(jobs(n_jobs), max(1, len(items)))
+    t0 = time.time()
+    ex = cf.ProcessPoolExecutor(max_workers=n_jobs, initializer=_worker_init)
+    try:
+        futs = {ex.submit(fn, it): it for it in items}
+        for k, f in enumerate(cf.as_completed(futs), 1):
+            it = futs[f]
+            try:
+                res, err = f.result(), None
+            except OdsliceError as e:
+                res, err = None, e
+            if log:
+                what = f'error: {err}' if err else (show(res) if show else 'done')
+                log(f'[{k}/{len(items)} {time.time() - t0:6.1f}s] {label}{_name(it)}: {what}')
+            yield it, res, err
+    except BaseException:
+        for f in futs:
+            f.cancel()
+        _kill_children()
+        ex.shutdown(wait=False, cancel_futures=True)
+        raise
+    ex.shutdown()
+
+
+def _name(item):
+    if isinstance(item, (tuple, list)):
+        return ' '.join(_name(x) for x in item)
+    return str(item)

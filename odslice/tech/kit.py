@@ -1,0 +1,57 @@
+"""The IHP SG13G2 kit: where it is (PDK_ROOT) and the kit files odslice reads. The one module that knows kit paths."""
+import os
+from pathlib import Path
+
+from ..errors import OdsliceError
+
+IO_LEF = 'libs.ref/sg13g2_io/lef/sg13g2_io.lef'
+IO_GDS = 'libs.ref/sg13g2_io/gds/sg13g2_io.gds'
+STDCELL_GDS = 'libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds'
+STDCELL_LIB_TYP = 'libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib'
+TECH_LEF = 'libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef'
+KLAYOUT_MAP = 'libs.tech/klayout/tech/sg13g2.map'
+KLAYOUT_LYP = 'libs.tech/klayout/tech/sg13g2.lyp'
+KLAYOUT_PY = 'libs.tech/klayout'
+DRC_RUNNER = 'libs.tech/klayout/tech/drc/run_drc.py'
+LVS_RUNNER = 'libs.tech/klayout/tech/lvs/run_lvs.py'
+RULE_JSON = ('libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json',   # PCells
+             'libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json')     # DRC deck
+MOS_HV = 'libs.tech/ngspice/models/cornerMOShv.lib'
+MOS_LV = 'libs.tech/ngspice/models/cornerMOSlv.lib'
+RES = 'libs.tech/ngspice/models/cornerRES.lib'
+OSDI_PSP = 'libs.tech/ngspice/osdi/psp103.osdi'
+OSDI_R3 = 'libs.tech/ngspice/osdi/r3_cmc.osdi'
+MAGICRC = 'libs.tech/magic/ihp-sg13g2.magicrc'
+NETGEN_SETUP = 'libs.tech/netgen/ihp-sg13g2_setup.tcl'
+
+
+def kit_root():
+    """$PDK_ROOT/ihp-sg13g2, or an OdsliceError saying how to set it."""
+    root = os.environ.get('PDK_ROOT')
+    if not root:
+        raise OdsliceError('PDK_ROOT is not set: export PDK_ROOT=/opt/pdk (the folder that holds ihp-sg13g2)')
+    kit = Path(root) / 'ihp-sg13g2'
+    if not kit.is_dir():
+        raise OdsliceError(f'{kit} does not exist: set PDK_ROOT to the folder that holds ihp-sg13g2')
+    return kit
+
+
+def kit_file(rel):
+    path = kit_root() / rel
+    if not path.is_file():
+        raise OdsliceError(f'kit file missing: {path}; check the IHP SG13G2 installation under PDK_ROOT')
+    return path
+
+
+def runner_python():
+    """The Python with klayout that runs the kit's run_drc.py / run_lvs.py ($PYTHON_EXE)."""
+    exe = os.environ.get('PYTHON_EXE', '/opt/eda/bin/python')
+    if not Path(exe).is_file() or not os.access(exe, os.X_OK):
+        raise OdsliceError(f'the kit runners need a Python with klayout (PYTHON_EXE={exe} is not an executable); '
+                           'set PYTHON_EXE to /opt/eda/bin/python')
+    return exe
+
+
+def tool_env():
+    """Environment for kit tools and benches: PDK=ihp-sg13g2 (the machine default may name another kit)."""
+    return dict(os.environ, PDK='ihp-sg13g2', PDK_ROOT=str(kit_root().parent))

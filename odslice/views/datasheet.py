@@ -1,0 +1,136 @@
+"""One-page Markdown datasheet per cell, from the catalog, the hand CDL, the LEF and the committed Liberty
+files; the C*dV/Iavg estimate (Yuan, eq. 1.10) is simulated beside the extracted delay."""
+from .. import paths
+from ..char import liberty
+from ..tech.corners import CORNERS
+from ..char.liberty import group as _group, interp
+from ..char.measure.cdv import cdv_iavg
+from ..char.netlists import cell_area, cell_netlist
+from ..char.sweep import SWEEP_POINT
+from ..errors import OdsliceError
+from ..library import catalog, cdl
+from ..paths import BUILD, DATASHEETS as SHEETS
+from ..tech import template
+
+PICTURES = BUILD / 'pictures'
+POINT = SWEEP_POINT  # (input slew ns, load pF) at which the sheet quotes numbers
+
+
+def _lib(corner):
+    return liberty.read(paths.liberty(corner))
+
+
+def picture(name):
+    """A PNG of the cell layout in build/pictures (None where klayout.lay is not available)."""
+    gds = paths.cell_gds(name)
+    if not gds.exists():
+        return None
+    try:
+        import klayout.lay as lay
+    except ImportError:
+        return None
+    PICTURES.mkdir(parents=True, exist_ok=True)
+    out = PICTURES / f'{name}.png'
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(out), 800, 600)
+    return out
+
+
+def render(name, cdv=True):
+    e = catalog.entry(name)
+    sub = cdl.parse(catalog.cdl_path(name), name)
+    t = template()
+    area, area_src = cell_area(name)
+    width = area / t['row_height']
+    out = [f'# {name}', '']
+    fn = e['function']
+    outs = sub.outputs
+    if isinstance(fn, dict):
+        out.append('Function: ' + '; '.join(f'{o} = {f}' for o, f in fn.items()))
+    elif fn:
+        out.append(f'Function: {outs[0]} = {fn}')
+    else:
+        out.append(f"Function: none ({e['kind']} cell)")
+    out += [f"Sizing: {e['sizing']}. Devices: sg13_hv_nmos / sg13_hv_pmos at 3.3 V "
+            f"({len(sub.devices)} in cells/{name}.cdl).", '',
+            f"Footprint: {width:g} x {t['row_height']:g} um = {round(width / t['site_width'])} sites of "
+            f"odslice_hvSite; area {area:g} um2.",
+            f"Layout picture: build/pictures/{name}.png (made by `Library('odslice').cell('{name}').datasheet()`).",
+            '']
+    corners = [c for c in CORNERS if _lib(c) is not None]
+    lib = _lib('tt_27')
+    cell = _group(lib, 'cell', name) if lib is not None else None
+    out += ['| pin | direction | C rise / fall (fF), tt_27 |', '|---|---|---|']
+    for p in sub.pins:
+        d = {'I': 'input', 'O': 'output', 'B': 'supply'}.get(sub.directions.get(p, ''), '')
+        cap = ''
+        g = _group(cell, 'pin', p) if cell is not None else None
+        if g is not None and d == 'input':
+            cap = f"{float(g['rise_capacitance']) * 1e3:.3g} / {float(g['fall_capacitance']) * 1e3:.3g}"
+        out.append(f'| {p} | {d} | {cap} |')
+    out.append('')
+    if e['kind'] == 'logic' and corners:
+        out += [f'Timing at input slew {POINT[0]} ns (20-80 %), load {POINT[1] * 1e3:g} fF, delay at 50 %:', '',
+                '| corner | arc | delay rise / fall (ps) | slew rise / fall (ps) | leakage (pW) |',
+                '|---|---|---|---|---|']
+        for c in corners:
+            cg = _group(_lib(c), 'cell', name)
+            if cg is None:
+                continue
+            leak = float(cg['cell_leakage_power'])
+            tag = c + (' (informative)' if CORNERS[c]['informative'] else '')
+            for og in cg.get_groups('pin'):
+                if str(og['direction']).strip('"') != 'output':
+                    continue
+                for tg in og.get_groups('timing'):
+                    v = {k: interp(_group(tg, k), *POINT) * 1e3 for k in
+                         ('cell_rise', 'cell_fall', 'rise_transition', 'fall_transition')}
+                    rel = str(tg['related_pin']).strip('"')
+                    out.append(f"| {tag} | {rel} -> {og.args[0]} | {v['cell_rise']:.0f} / {v['cell_fall']:.0f} | "
+                               f"{v['rise_transition']:.0f} / {v['fall_transition']:.0f} | {leak:.4g} |")
+        out.append('')
+    if cdv and e['kind'] == 'logic':
+        res = cdv_iavg(name, 'tt_27')
+        out += ['C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = '
+                'VDDIO/2, Iavg = output current averaged over the first half swing:', '',
+                '| edge | C (fF) | dV (V) | Iavg (uA) | estimate (ps) | simulated, extracted (ps) | ratio |',
+                '|---|---|---|---|---|---|---|']
+        for edge, r in res.items():
+            out.append(f"| {edge} | {r['c_total'] * 1e15:.1f} | {r['dv']:.2f} | {r['iavg'] * 1e6:.0f} | "
+                       f"{r['estimate'] * 1e12:.0f} | {r['simulated'] * 1e12:.0f} | {r['ratio']:.2f} |")
+        out.append('')
+    src = cell_netlist(name)[1] if e['kind'] in ('logic', 'tie') else 'no devices'
+    out.append(f'Netlist characterized: {src}. Liberty: views/odslice_{{{",".join(corners)}}}.lib.')
+    return '\n'.join(out) + '\n'
+
+
+def write(name, cdv=True):
+    """views/datasheets/NAME.md; only from the cell's extracted netlist (the committed sheets quote it)."""
+    if catalog.entry(name)['kind'] in ('logic', 'tie') and not cell_netlist(name)[1].startswith('extracted'):
+        raise OdsliceError(f'no extracted netlist for {name} (build/pex/{name}.spice): the datasheet quotes the '
+                           'extracted cell; run `make pex` first')
+    SHEETS.mkdir(parents=True, exist_ok=True)
+    picture(name)
+    path = SHEETS / f'{name}.md'
+    text = render(name, cdv)
+    tmp = path.with_suffix('.md.tmp')
+    tmp.write_text(text)
+    tmp.replace(path)
+    return path
+
+
+def write_all(cdv=True):
+    return [write(n, cdv) for n in catalog.CELLS]
+
+
+def main():
+    for p in write_all():
+        print(f'wrote {p}')
+    return 0
+
+
+if __name__ == '__main__':
+    raise SystemExit(main())

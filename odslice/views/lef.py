@@ -1,0 +1,157 @@
+"""Library LEF written from the generated geometry: SITE, then one MACRO per cell with Metal2 signal pins,
+VSS/VDDIO Metal1 rails (SHAPE ABUTMENT), the Metal3 core VDD track and OBS for the internal metal.
+Layer names are the kit's routing layers (its tech LEF: libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef)."""
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..errors import OdsliceError
+from ..library import catalog, cdl
+from ..paths import GDS, LEF as LEF_PATH
+from ..tech import SITE_NAME, template
+from ..tech.layers import DBU, LAYERS
+CLASS = {'logic': 'CORE', 'tie': None, 'tap': 'CORE WELLTAP', 'fill': 'CORE SPACER'}
+
+
+def _f(v):
+    return f'{v:.3f}'
+
+
+def _rects(region):
+    """Manhattan region -> sorted rectangles (um)."""
+    out = []
+    for poly in region.merged().each():
+        for tr in poly.decompose_trapezoids():
+            b = tr.bbox()
+            out.append((b.left * DBU, b.bottom * DBU, b.right * DBU, b.top * DBU))
+    return sorted(out)
+
+
+def _pin_shapes(ly, cell, metal):
+    """{net: Region} for pin shapes (.pin datatype) named by a text label on the .text layer."""
+    pins = kdb.Region(cell.begin_shapes_rec(ly.layer(*LAYERS[metal + '.pin'])))
+    out = {}
+    it = cell.begin_shapes_rec(ly.layer(*LAYERS[metal + '.text']))
+    while not it.at_end():
+        sh = it.shape()
+        if sh.is_text():
+            pt = sh.text.trans.disp.to_p() if hasattr(sh.text.trans.disp, 'to_p') else kdb.Point(
+                sh.text.trans.disp.x, sh.text.trans.disp.y)
+            hit = pins.interacting(kdb.Region(kdb.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1)))
+            out.setdefault(sh.text.string, kdb.Region()).insert(hit)
+        it.next()
+    return out
+
+
+def macro(name, gds_path):
+    """LEF text of one MACRO from its GDS."""
+    e = catalog.entry(name)
+    sub = cdl.parse(catalog.cdl_path(name), name)
+    ly = kdb.Layout()
+    ly.read(str(gds_path))
+    cell = ly.cell(name)
+    prb = kdb.Region(cell.begin_shapes_rec(ly.layer(*LAYERS['prBoundary']))).bbox()
+    w, h = prb.width() * DBU, prb.height() * DBU
+    lines = [f'MACRO {name}']
+    cls = CLASS[e['kind']] or ('CORE TIEHIGH' if e['function'] == '1' else 'CORE TIELOW')
+    lines += [f'  CLASS {cls} ;', '  ORIGIN 0.000 0.000 ;', f'  FOREIGN {name} 0.000 0.000 ;',
+              f'  SIZE {_f(w)} BY {_f(h)} ;', '  SYMMETRY X Y ;', f'  SITE {SITE_NAME} ;']
+    m1 = _pin_shapes(ly, cell, 'Metal1')
+    m2 = _pin_shapes(ly, cell, 'Metal2')
+    m3 = _pin_shapes(ly, cell, 'Metal3')
+    for pin in sub.pins:
+        if pin in ('VSS', 'VDDIO'):
+            layer, shapes, use, d = 'Metal1', m1.get(pin), 'GROUND' if pin == 'VSS' else 'POWER', 'INOUT'
+        elif pin == 'VDD':
+            layer, shapes, use, d = 'Metal3', m3.get(pin), 'POWER', 'INOUT'
+        else:
+            layer, shapes, use, d = 'Metal2', m2.get(pin), 'SIGNAL', 'OUTPUT' if pin in sub.outputs else 'INPUT'
+        if shapes is None or shapes.is_empty():
+            raise OdsliceError(f'{name}: no {layer} pin shape labelled {pin} in {gds_path}; rebuild the cell')
+        lines += [f'  PIN {pin}', f'    DIRECTION {d} ;', f'    USE {use} ;']
+        if pin in ('VSS', 'VDDIO'):
+            lines.append('    SHAPE ABUTMENT ;')
+        lines += ['    PORT', f'      LAYER {layer} ;']
+        lines += [f'        RECT {_f(a)} {_f(b)} {_f(c)} {_f(d_)} ;' for a, b, c, d_ in _rects(shapes)]
+        lines += ['    END', f'  END {pin}']
+    obs = []
+    for metal, pins in (('Metal1', m1), ('Metal2', m2)):
+        reg = kdb.Region(cell.begin_shapes_rec(ly.layer(*LAYERS[metal])))
+        for shapes in pins.values():
+            reg -= shapes
+        rects = _rects(reg)
+        if rects:
+            obs += [f'    LAYER {metal} ;'] + [f'      RECT {_f(a)} {_f(b)} {_f(c)} {_f(d)} ;' for a, b, c, d in rects]
+    if obs:
+        lines += ['  OBS'] + obs + ['  END']
+    lines.append(f'END {name}')
+    return '\n'.join(lines)
+
+
+def write_lef(path=LEF_PATH, gds_dir=GDS):
+    """Write the library LEF (deterministic: cells in catalog order, 3 decimals)."""
+    t = template()
+    head = ['VERSION 5.8 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', 'UNITS', '  DATABASE MICRONS 1000 ;',
+            'END UNITS', '', f'SITE {SITE_NAME}', '  CLASS CORE ;', '  SYMMETRY X Y ;',
+            f"  SIZE {_f(t['site_width'])} BY {_f(t['row_height'])} ;", f'END {SITE_NAME}', '']
+    body = []
+    for name in catalog.CELLS:
+        gds = Path(gds_dir) / f'{name}.gds'
+        if not gds.exists():
+            raise OdsliceError(f'no layout for {name} ({gds}): run `odslice build --all` before writing the LEF')
+        body += [macro(name, gds), '']
+    text = '\n'.join(head + body + ['END LIBRARY', ''])
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix('.lef.tmp')
+    tmp.write_text(text)
+    tmp.replace(path)
+    return path
+
+
+def read_pins(lef_text):
+    """{(macro, pin): [(layer, (x0, y0, x1, y1) um), ...]} from a LEF text (PIN ... PORT ... RECT)."""
+    out, macro, pin, layer = {}, None, None, None
+    for line in lef_text.splitlines():
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0] == 'MACRO':
+            macro, pin = tok[1], None
+        elif tok[0] == 'PIN' and macro:
+            pin = tok[1]
+            out[(macro, pin)] = []
+        elif tok[0] == 'END' and len(tok) > 1 and tok[1] == pin:
+            pin = None
+        elif tok[0] in ('OBS', 'END'):
+            layer = None if tok[0] == 'OBS' else layer
+        elif tok[0] == 'LAYER' and pin:
+            layer = tok[1]
+        elif tok[0] == 'RECT' and pin and layer:
+            out[(macro, pin)].append((layer, tuple(float(v) for v in tok[1:5])))
+    return out
+
+
+def check_pins(lef_path=LEF_PATH, gds_dir=GDS):
+    """[(macro, pin, problem)]: every LEF pin rectangle must lie on the GDS pin shape (.pin datatype, named by
+    its .text label) of the same name and layer; every pin of the CDL must be in the LEF."""
+    pins = read_pins(Path(lef_path).read_text())
+    problems = []
+    for name in catalog.CELLS:
+        sub = cdl.parse(catalog.cdl_path(name), name)
+        ly = kdb.Layout()
+        ly.read(str(Path(gds_dir) / f'{name}.gds'))
+        cell = ly.cell(name)
+        shapes = {m: _pin_shapes(ly, cell, m) for m in ('Metal1', 'Metal2', 'Metal3')}
+        for pin in sub.pins:
+            rects = pins.get((name, pin))
+            if not rects:
+                problems.append((name, pin, 'no PIN rectangle in the LEF'))
+                continue
+            for lay, (x0, y0, x1, y1) in rects:
+                gds = shapes.get(lay, {}).get(pin)
+                box = kdb.Region(kdb.Box(*(int(round(v / DBU)) for v in (x0, y0, x1, y1))))
+                if gds is None or not (box - gds).is_empty():
+                    problems.append((name, pin, f'{lay} RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} is not on '
+                                                f'the GDS {lay} pin shape {pin}'))
+    return problems

@@ -22,7 +22,7 @@ extracted ps is 0, hence ps=0 here (ps only enters the model for bends). The thi
 substrate under the resistor (pwell, tied to VSS by the ring).
 Layout: all NMOS and the loads inside one p+ substrate-tie ring (VSS); ThickGateOx over the MOS only.
 
-Pins: INP INN OUTP OUTN VBIAS VDDIO VSS. Hard block 25.60 x 32.76 um (build/drivers/CMLDRV.gds, odslice/drivers.py); kit DRC and LVS in tests/test_drivers.py.
+Pins: INP INN OUTP OUTN VBIAS VDDIO VSS. Hard block 25.60 x 32.76 um (build/drivers/CMLDRV.gds, odslice/layout/drivers.py); kit DRC and LVS in tests/test_drivers.py.
 
 Measured (reports/drivers.md, extracted netlists):
 

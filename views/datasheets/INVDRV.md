@@ -7,7 +7,7 @@ PMOS pull-up W=40u total (ng=8 fingers of 5u) L=0.40u (Gat.a4); NMOS pull-down W
 w/ng per finger); the kit LVS sums the extracted fingers and compares total W and L.
 Layout: NMOS in a p+ substrate-tie ring (VSS), PMOS in an n+ NWell-tie ring (VDDIO).
 
-Pins: PG NG PAD VDDIO VSS. Hard block 11.54 x 19.86 um (build/drivers/INVDRV.gds, odslice/drivers.py); kit DRC and LVS in tests/test_drivers.py.
+Pins: PG NG PAD VDDIO VSS. Hard block 11.54 x 19.86 um (build/drivers/INVDRV.gds, odslice/layout/drivers.py); kit DRC and LVS in tests/test_drivers.py.
 
 Measured (reports/drivers.md, extracted netlists):
 

@@ -6,7 +6,7 @@ The pull-up is off-chip: 1 kohm from PAD to VDDIO (3.3 V) on the board (not part
 NMOS W=20u total (ng=4 fingers of 5u) L=0.45u (Gat.a3), sg13_hv at 3.3 V; w is the total width
 (IHP convention, w/ng per finger). Layout: NMOS in a p+ substrate-tie ring (VSS).
 
-Pins: NG PAD VSS. Hard block 7.90 x 9.46 um (build/drivers/ODDRV.gds, odslice/drivers.py); kit DRC and LVS in tests/test_drivers.py.
+Pins: NG PAD VSS. Hard block 7.90 x 9.46 um (build/drivers/ODDRV.gds, odslice/layout/drivers.py); kit DRC and LVS in tests/test_drivers.py.
 
 Measured (reports/drivers.md, extracted netlists):
 
