@@ -1,5 +1,6 @@
-"""The block's netlist: structural Verilog of library cells, its checks, and the flat CDL that LVS compares."""
-import re
+"""The block's netlist: the Module (ports and cell instances; read and written by block/synth.py with yosys), its
+checks, and the flat CDL that LVS compares."""
+from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,6 +14,11 @@ class Module:
     name: str
     ports: list = field(default_factory=list)       # (name, direction, bits) bits: [] or [msb..lsb]
     instances: list = field(default_factory=list)   # (master, name, {pin: net})
+    renamed: dict = field(default_factory=dict)     # reader: original name -> new name (nets and instances)
+    inserted: list = field(default_factory=list)    # reader: instances added for assigns (BUF_X1, TIEHI, TIELO)
+
+    def cell_counts(self):
+        return dict(sorted(Counter(m for m, _, _ in self.instances).items()))
 
     def port_bits(self, direction=None):
         out = []
@@ -21,50 +27,6 @@ class Module:
                 continue
             out += [f'{n}[{b}]' for b in bits] if bits else [n]
         return out
-
-
-def parse_verilog(path):
-    """A small reader for hand-written structural Verilog: one module, input/output declarations with an
-    optional [msb:lsb], wires, and cell instances with named connections (net or net[bit])."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as e:
-        raise OdsliceError(f'{path}: cannot read the Verilog ({e.strerror})') from None
-    text = re.sub(r'//[^\n]*', '', text)
-    text = re.sub(r'/\*.*?\*/', '', text, flags=re.S)
-    m = re.search(r'\bmodule\s+(\w+)\s*\((.*?)\)\s*;(.*?)\bendmodule', text, re.S)
-    if not m:
-        raise OdsliceError(f'{path}: no "module NAME (...); ... endmodule" found')
-    mod = Module(m.group(1))
-    body = m.group(3)
-    for stmt in body.split(';'):
-        stmt = ' '.join(stmt.split())
-        if not stmt:
-            continue
-        d = re.match(r'(input|output|inout|wire)\s*(\[\s*(\d+)\s*:\s*(\d+)\s*\])?\s*(.*)$', stmt)
-        if d:
-            if d.group(1) == 'wire':
-                continue
-            bits = []
-            if d.group(2):
-                hi, lo = int(d.group(3)), int(d.group(4))
-                bits = list(range(hi, lo - 1, -1)) if hi >= lo else list(range(hi, lo + 1))
-            for n in d.group(5).split(','):
-                mod.ports.append((n.strip(), d.group(1), bits))
-            continue
-        i = re.match(r'(\w+)\s+(\w+)\s*\((.*)\)$', stmt)
-        if not i:
-            raise OdsliceError(f'{path}: cannot read the statement "{stmt[:80]}"')
-        conns = {}
-        for pin, net in re.findall(r'\.(\w+)\s*\(\s*([\w\[\]\s]*?)\s*\)', i.group(3)):
-            conns[pin] = net.replace(' ', '')
-        mod.instances.append((i.group(1), i.group(2), conns))
-    declared = {n for n, _, _ in mod.ports}
-    header = [p.strip() for p in m.group(2).split(',')]
-    if set(header) != declared:
-        raise OdsliceError(f'{path}: the port list {header} and the input/output declarations differ')
-    return mod
 
 
 def check_instances(mod):
@@ -97,7 +59,7 @@ def write_cdl(mod, path):
     flattens the layout cells (no counterpart) and compares the block as a whole, in --run_mode=deep."""
     subs = {}
     ports = mod.port_bits() + list(catalog.SUPPLIES)
-    lines = [f'* {mod.name}: written by odslice/block from blocks/{mod.name}.v and cells/*.cdl (flattened)',
+    lines = [f'* {mod.name}: written by odslice/block from the netlist of {mod.name} and cells/*.cdl (flattened)',
              f'.SUBCKT {mod.name} ' + ' '.join(ports)]
     for master, name, conns in mod.instances:
         if master not in subs:
