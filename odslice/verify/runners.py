@@ -116,6 +116,12 @@ def run_drc(gds, topcell, run_dir):
 
 
 # ---------------------------------------------------------------------------------------------- LVS
+def same_pin_name(layout, schematic):
+    """Pin names compared as the kit's LVS compares them: its CDL reader upper-cases the schematic names,
+    so a layout label `pg[0]` is the schematic pin `PG[0]`."""
+    return (layout or '').upper() == (schematic or '').upper()
+
+
 def parse_lvsdb(path):
     """(match, list of mismatch descriptions) from a KLayout .lvsdb."""
     lvs = kdb.LayoutVsSchematic()
@@ -143,7 +149,7 @@ def parse_lvsdb(path):
             a_, b_ = pp.first(), pp.second()
             if pp.status() not in (kdb.NetlistCrossReference.Match,
                                    kdb.NetlistCrossReference.MatchWithWarning) \
-                    or a_ is None or b_ is None or a_.name() != b_.name():
+                    or a_ is None or b_ is None or not same_pin_name(a_.name(), b_.name()):
                 # a pin on one side only, or pins matched under different names (what the deck's
                 # flag_missing_ports also rejects): the labels are not where the schematic wants them
                 match = False
