@@ -16,10 +16,13 @@ M4_WIDTH = 0.80
 M4_SPACING = 1.00
 M4_PITCH = 40.0
 M4_OFFSET = 9.0
+SETUP_MARGIN_NS = 0.05   # repair_timing works to this much positive setup slack at ss_125
 
 
 # ------------------------------------------------------------------------------------------ OpenROAD
-def render_flow(mod, fp, out, verilog, cell_lef=CELL_LEF):
+def render_flow(mod, fp, out, verilog, cell_lef=CELL_LEF, sdc=None, liberty=None, dont_use=()):
+    """The flow Tcl for MOD. sdc, liberty: the constraints and the Liberty repair_design / repair_timing use
+    (the slow corner); dont_use: cells the resizer must not insert or size to."""
     import jinja2
     t = template()
     h = t['row_height']
@@ -35,10 +38,11 @@ def render_flow(mod, fp, out, verilog, cell_lef=CELL_LEF):
         tap_pitch=t['tap_pitch'], tap_distance=t['tap_distance'],
         rail_w=t['rail_width'], vdd_y=t['vdd_m3_y'], vdd_w=t['vdd_m3_width'],
         # VDD stripe centres from the core bottom: row 0 is R0 (y), row 1 is MX (h - y); pitch two rows.
-        # pdngen's -offset of a horizontal stripe is to its centre line, from the core bottom.
-        vdd_offsets=[t['vdd_m3_y'], round(h + (h - t['vdd_m3_y']), 3)],
+        # pdngen's -offset of a horizontal stripe is to its centre line, from the core bottom. One row: the first.
+        vdd_offsets=[o for o in (t['vdd_m3_y'], round(h + (h - t['vdd_m3_y']), 3)) if o < fp['rows'] * h],
         m4_w=M4_WIDTH, m4_space=M4_SPACING, m4_pitch=M4_PITCH, m4_offset=M4_OFFSET,
-        density=fp['density'])
+        density=fp['density'], sdc=sdc, liberty=liberty, dont_use=list(dont_use),
+        setup_margin=SETUP_MARGIN_NS)
     path = Path(out) / 'flow.tcl'
     path.write_text(text)
     return path
@@ -72,4 +76,13 @@ def run_openroad(tcl, out, timeout=None):
     if not drv:
         raise OdsliceError(f'OpenROAD did not report the router violation count; see {log}')
     tapfix = re.findall(r'^ODSLICE_TAPFIX (\S+ x \S+ -> \S+)$', text, re.M)
-    return dict(steps=steps, drt_violations=int(drv[-1]), tap_moves=tapfix, log=str(log))
+    timing = {m.group(1): dict(wns=_num(m.group(2)), slew_violations=int(m.group(3)), cap_violations=int(m.group(4)))
+              for m in re.finditer(r'^ODSLICE_TIMING (\w+) wns (\S+) slew_viol (\d+) cap_viol (\d+)$', text, re.M)}
+    return dict(steps=steps, drt_violations=int(drv[-1]), tap_moves=tapfix, timing=timing, log=str(log))
+
+
+def _num(text):
+    try:
+        return float(text)
+    except ValueError:
+        return None
