@@ -41,6 +41,16 @@ def _temps(text):
     return temps
 
 
+def _period(text):
+    try:
+        v = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f'--period {text}: give a clock period in ns, e.g. --period 10') from None
+    if not v > 0 or v > 1e6:
+        raise argparse.ArgumentTypeError(f'--period {text}: give a positive clock period in ns')
+    return v
+
+
 def _cmd_tech(args):
     from .tech import check
     return check.main(args.tech)
@@ -75,7 +85,7 @@ def _cmd_sweep(args):
 
 def _cmd_block(args):
     from .block import flow
-    return flow.main(args.design)
+    return flow.main(args.design, top=args.top, period=args.period, out=args.out)
 
 
 def build_parser():
@@ -118,10 +128,17 @@ def build_parser():
                    help='temperatures in C, comma separated (default -40,27,125,150)')
     s.add_argument('--jobs', type=_jobs, default=0, help=JOBS_HELP)
     s.set_defaults(func=_cmd_sweep)
-    k = sub.add_parser('block', help='place and route a pad-pitch strip with OpenROAD, then kit DRC, LVS and STA',
-                       description='Reads blocks/DESIGN.v; outputs in build/block/DESIGN; exit 1 when DRC, LVS, the '
-                       'router or timing fail.')
-    k.add_argument('design', help='a design in blocks/ (e.g. demo_predrv)')
+    k = sub.add_parser('block', help='RTL or a gate-level netlist to a pad-pitch strip: yosys, OpenROAD (with timing '
+                       'repair), kit DRC, LVS and STA',
+                       description='PATH.v (or .sv) is synthesized by yosys onto the logic cells at ss_125 when it is '
+                       'RTL, or read as it is when it is a netlist of library cells; a bare NAME is the committed '
+                       'blocks/NAME.v. Outputs in build/block/TOP/ (or --out). Exit 1 when the router, DRC, LVS '
+                       'or timing (setup slack < 0 at a corner, max transition/capacitance) fail.')
+    k.add_argument('design', help='a Verilog/SystemVerilog file, or a committed block name (demo_predrv)')
+    k.add_argument('--top', help='the top module (default: the one yosys finds)')
+    k.add_argument('--period', type=_period, default=None,
+                   help='clock period in ns for repair_timing and STA (virtual clock, default 10)')
+    k.add_argument('--out', help='output folder (default build/block/TOP/)')
     k.set_defaults(func=_cmd_block)
     return p
 

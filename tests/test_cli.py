@@ -54,7 +54,10 @@ BAD = [
     (['sweep', 'NOR3_X1', '--temps=abc'], {}, '--temps abc: give temperatures in C'),
     (['sweep', 'NOR3_X1', '--temps', '-400'], {}, 'between -55 and 175 C'),
     (['sweep', 'TAP'], {}, 'TAP has no timing arc'),
-    (['block', 'no_such_design'], {}, 'no Verilog for block no_such_design'),
+    (['block', 'no_such_design'], {}, 'no_such_design: not a file, and no committed block'),
+    (['block', 'no/such/design.v'], {}, 'no/such/design.v: no such file'),
+    (['block', 'demo_predrv', '--period', '0'], {}, '--period 0: give a positive clock period'),
+    (['block', 'demo_predrv', '--period', 'fast'], {}, '--period fast: give a clock period in ns'),
     (['tech', 'check'], {'PDK_ROOT': None}, 'PDK_ROOT is not set'),
 ]
 

@@ -4,6 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from ..errors import OdsliceError
 from ..library import catalog
 from ..paths import liberty as liberty_path
 
@@ -12,19 +13,23 @@ STA_TIMEOUT_S = 120
 LIB_WAIT_S = 0           # the flow does not wait for the Liberty files; tests may
 # STA constraints: a virtual clock; the block is combinational from core flops to the pad driver.
 CLOCK_PERIOD_NS = 10.0
-IO_DELAY_NS = 2.0        # core clock-to-out before, pad driver set-up after
+IO_DELAY_FRACTION = 0.2  # input / output delay as a share of the period: core clock-to-out before, pad set-up after
 INPUT_SLEW_NS = 0.1
 OUTPUT_LOAD_PF = 0.05    # a pad driver's gate (pg/ng) load
 
 
 # ------------------------------------------------------------------------------------------ STA
-def write_sdc(mod, path):
+def write_sdc(mod, path, period=CLOCK_PERIOD_NS):
+    """Constraints for the flow (repair_timing) and for STA: a virtual clock of PERIOD ns."""
+    if not period or period <= 0:
+        raise OdsliceError(f'clock period {period} ns: give a positive number')
+    io = round(IO_DELAY_FRACTION * period, 4)
     ins = ' '.join(mod.port_bits('input'))
     outs = ' '.join(mod.port_bits('output'))
     Path(path).write_text(f"""# {mod.name}: combinational predriver between core flops and the pad drivers (odslice/block)
-create_clock -name vclk -period {CLOCK_PERIOD_NS}
-set_input_delay {IO_DELAY_NS} -clock vclk [get_ports {{{ins}}}]
-set_output_delay {IO_DELAY_NS} -clock vclk [get_ports {{{outs}}}]
+create_clock -name vclk -period {period:g}
+set_input_delay {io:g} -clock vclk [get_ports {{{ins}}}]
+set_output_delay {io:g} -clock vclk [get_ports {{{outs}}}]
 set_input_transition {INPUT_SLEW_NS} [get_ports {{{ins}}}]
 set_load {OUTPUT_LOAD_PF} [get_ports {{{outs}}}]
 """)
@@ -77,6 +82,8 @@ def run_sta(mod, odb, sdc, out, corners=CORNERS):
                   f'report_checks -corner {c} -path_delay max -fields {{slew cap input_pins}} -digits 3',
                   'puts "ODSLICE_MIN"',
                   f'report_checks -corner {c} -path_delay min -digits 3']
+    # max transition / max capacitance violations over the corners read (Liberty limits)
+    lines += ['puts "ODSLICE_DRV [sta::max_slew_violation_count] [sta::max_capacitance_violation_count]"']
     tcl = out / 'sta.tcl'
     tcl.write_text('\n'.join(lines) + '\n')
     log = out / 'sta.log'
@@ -108,6 +115,10 @@ def run_sta(mod, odb, sdc, out, corners=CORNERS):
         res[c].update(slack=slack, hold_slack=float(mn.group(1)) if mn else None,
                       start=start and start.group(1), end=end and end.group(1),
                       arrival=float(arrival.group(1)) if arrival else None, warnings=warn[:5], log=str(log))
+    drv = re.search(r'^ODSLICE_DRV (\d+) (\d+)$', p.stdout, re.M)
+    for c in have:
+        res[c].update(slew_violations=int(drv.group(1)) if drv else None,
+                      cap_violations=int(drv.group(2)) if drv else None)
     for c in have:
         if p.returncode != 0 or res[c]['slack'] is None:
             why = ' (segfault: does a Liberty function name a pin the cell lacks?)' if p.returncode == 139 else ''

@@ -147,3 +147,8 @@ proc odslice_fix_tap_corners {tap_master} {
     }
     puts "ODSLICE_TAPFIX_COUNT $moved"
 }
+
+# Worst setup slack and slew / capacitance violations at the flow's (slow) corner, for block.py's log.
+proc odslice_report_timing {tag} {
+    puts "ODSLICE_TIMING $tag wns [sta::worst_slack -max] slew_viol [sta::max_slew_violation_count] cap_viol [sta::max_capacitance_violation_count]"
+}
