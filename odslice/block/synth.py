@@ -91,6 +91,10 @@ def _yosys_error(r, log_path):
     if Path(log_path).is_file():
         text += Path(log_path).read_text(errors='replace')
     errs = [ln.strip() for ln in text.splitlines() if 'ERROR' in ln or 'error:' in ln]
+    # what `check -assert` found (undriven or multiply driven wires), named
+    errs += [re.sub(r'^Warning: ', '', ln.strip()).replace('\\', '') for ln in text.splitlines()
+             if re.match(r'Warning: (Wire|Drivers conflicting|found logic loop|multiple conflicting drivers)', ln.strip())
+             or 'is used but has no driver' in ln]
     seen = []
     for e in errs:
         if e not in seen:
