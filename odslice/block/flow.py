@@ -212,13 +212,13 @@ def run(design, out=None, report=None, log=print, gds_dir=None, cell_lef=None, t
                lvs_match=lvs_match, lvs_problems=lvs_problems, sta=sta, png=str(out / f'{design}.png'),
                png_error=png_err, gds=str(gds), cdl=str(cdl_path), out=str(out),
                times={k: round(v, 2) for k, v in times.items()})
-    (out / 'result.json').write_text(json.dumps(res, indent=1))
     res['failures'] = failures(res)
     if report is None:
         # only the committed demo, run from the checkout, writes into the repository's reports/
         report = REPORTS / f'{design}.md' if committed and CHECKOUT else out / f'{design}.md'
     res['report'] = str(write_report(res, report))
     res['times_report'] = str(write_times(res, out / 'times.md'))
+    (out / 'result.json').write_text(json.dumps(res, indent=1))
     return res
 
 
