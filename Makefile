@@ -15,7 +15,7 @@ all: venv build lef drc lvs pex func char verilog block datasheets kit-compare c
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install -q --upgrade pip
+	$(BIN)/pip install -q --upgrade pip "setuptools>=70.1"
 	$(BIN)/pip install -q -e .
 	touch $@
 
