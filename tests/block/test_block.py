@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from odslice.block import flow as block_flow, floorplan, gds as block_gds, netlist
+from odslice.block import flow as block_flow, floorplan, gds as block_gds, netlist, synth
 from odslice.library import catalog, cdl
 from odslice.paths import BLOCKS, BUILD
 from odslice.tech import template
@@ -16,7 +16,7 @@ DESIGN = 'demo_predrv'
 
 
 def test_verilog_uses_every_row_cell_and_cdl_is_flat(tmp_path):
-    mod = netlist.parse_verilog(BLOCKS / f'{DESIGN}.v')
+    mod = synth.read_netlist(BLOCKS / f'{DESIGN}.v', work=tmp_path)
     netlist.check_instances(mod)
     used = {m for m, _, _ in mod.instances}
     assert not [c for c in netlist.row_cells() if c not in used]
@@ -28,9 +28,9 @@ def test_verilog_uses_every_row_cell_and_cdl_is_flat(tmp_path):
     assert 'PG[5]' in head.split() and 'OE_ANY' in head.split()
 
 
-def test_floorplan_is_one_pad_pitch_on_the_row_grid():
+def test_floorplan_is_one_pad_pitch_on_the_row_grid(tmp_path):
     t = template()
-    fp = floorplan.floorplan(netlist.parse_verilog(BLOCKS / f'{DESIGN}.v'))
+    fp = floorplan.floorplan(synth.read_netlist(BLOCKS / f'{DESIGN}.v', work=tmp_path))
     assert fp['width'] == t['pad_pitch']
     assert math.isclose(fp['core_y0'] / t['row_height'], round(fp['core_y0'] / t['row_height']))
     assert math.isclose((fp['core_y1'] - fp['core_y0']) / t['row_height'], fp['rows'])
