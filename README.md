@@ -26,7 +26,8 @@ odslice drc --batch                     # kit run_drc.py, all rule sets, --no_de
 odslice lvs --all                       # kit KLayout LVS against the hand CDL, pass only on a parsed match
 odslice char --corner tt_27 --corner ss_125
 odslice sweep CELL --temps -40,27,125,150
-odslice block demo_predrv
+odslice block demo_predrv               # the committed demo netlist blocks/demo_predrv.v (report in reports/)
+odslice block PATH.v [--top NAME] [--period NS] [--out DIR]   # your RTL or gate-level netlist
 ```
 
 Python: `from odslice import Library; Library('odslice').cell('NOR3_X1').datasheet()`.
@@ -255,6 +256,46 @@ datasheet (`views/datasheets/NAME.md`).
   balanced reference of the crowbar report (not used in the block).
 - Reports: `reports/demo_predrv.md` (`make block`), `reports/crowbar.md` (`make crowbar`, regenerated and
   compared in CI), `reports/kit_comparison.md` (`make kit-compare`, regenerated and compared in CI).
+
+## A design of your own: `odslice block PATH.v`
+
+`odslice block PATH.v|.sv [--top NAME] [--period NS] [--out DIR]` takes RTL or a gate-level netlist of our
+cells (decided by reading it with yosys: yosys-internal cells or processes mean RTL) to a strip one pad pitch
+wide, signed off the same way as the demo. Outputs go to `build/block/TOP/` (or `--out`); only the committed
+demo writes into `reports/`.
+
+- RTL: yosys (`odslice/block/synth.py`, script `odslice/tcl/synth.ys.j2`): `read_slang` (fallback
+  `read_verilog -sv`), hierarchy, flatten, `check -assert` (an undriven wire is an error naming it), `synth`,
+  `abc -liberty views/odslice_ss_125.lib` with `-dont_use` on every cell that is not a single-output logic cell
+  (PREDRV*, TAP, FILL*, TIEHI/TIELO, reference cells), `hilomap` (TIEHI/TIELO), `insbuf` (BUF_X1 for
+  feed-throughs). Registers are an error (no flip-flop in the library yet).
+- Netlists (including yosys's own output and OpenROAD's routed netlist) are read by yosys, then checked: every
+  cell input driven, one driver per net, no unknown cell or pin, ports that differ only in case or are named
+  like a supply rejected; inputs no cell reads are listed in the report.
+- OpenROAD: after global placement `repair_design`, then `repair_timing -setup` (0.05 ns margin, no buffer
+  removal) at ss_125 with the same dont_use list; LVS compares against a CDL written from the routed netlist.
+- Timing: a virtual clock of `--period` ns (default 10), input/output delay 20 % of the period each. Exit 1
+  when setup slack is negative at tt_27 or ss_125, or on any max transition / capacitance violation; the
+  report and the last lines printed name the worst path. DRC or LVS failures exit 1 as before.
+- Power grid: `pdngen -skip_trim` (the trim removed the VDDIO straps of one- and two-row strips, whose single
+  VDDIO rail made them look like stubs); one row gets one Metal3 VDD stripe.
+- LVS pins are compared case-insensitively (the kit's CDL reader upper-cases the schematic), so lower-case
+  ports match; a renamed port still fails (tested).
+- Installed from a wheel (`pip install .`), the package carries `cells/`, `views/` (LEF, Liberty, Verilog)
+  and `blocks/` as package data (`setup.py`), and `odslice/paths.py` finds them there; the build folder is then
+  `./build` of the working directory (the cell GDS come from `odslice build --all` there, or `ODSLICE_BUILD`).
+  Tested by building a wheel and installing it into a fresh venv without any registry.
+
+| design (tests/cases/rtl) | what | cells | rows | period | slack tt_27 / ss_125 |
+|---|---|---|---|---|---|
+| padbank_ctrl.v | two modules, lower-case ports, buses, constant output, feed-through | 19 | 2 | 10 ns | 5.03 / 4.51 ns |
+| test_mux.sv | SystemVerilog mux + parity (run from the installed wheel in the test) | 23 | 2 | 10 ns | 4.71 / 4.01 ns |
+| parity_row.v | XOR logic; -0.10 ns at ss_125 as placed, repair_timing resizes to >= 0 | 9 | 1 | 1.8 ns | 0.40 / 0.05 ns |
+| parity_row.v | the same at a period it cannot make: exit 1 | 9 | 1 | 1.0 ns | 0.01 / -0.29 ns |
+
+Times per design (8-core machine at load 19-28, so several times slower than a quiet machine): synthesis 1-4 s,
+OpenROAD (place, repair, route) 5-25 s, sign-off (kit DRC with every rule set, LVS, STA in parallel) 113-148 s,
+almost all of it the kit DRC; the demo at load 14-22: 0.2 s, 11 s, 85 s.
 
 ## Output drivers (hard blocks)
 
