@@ -1,11 +1,12 @@
 """Pad output-driver hard blocks, drawn with klayout.db (our own geometry, like layout.generator):
 
-  INVDRV  CMOS push-pull output stage: sg13_hv_pmos W=40u (8 x 5u) L=0.40u, sg13_hv_nmos W=20u (4 x 5u)
-          L=0.45u; pins PG, NG, PAD, VDDIO, VSS.
-  ODDRV   open-drain pull-down: sg13_hv_nmos W=20u (4 x 5u) L=0.45u; pins NG, PAD, VSS.
+  INVDRV_X1/X4/X8  CMOS push-pull output stage: sg13_hv_pmos W=40/160/320u L=0.40u, sg13_hv_nmos
+          W=20/80/160u L=0.45u (DRIVES); pins PG, NG, PAD, VDDIO, VSS.
+  ODDRV_X1/X4      open-drain pull-down: sg13_hv_nmos W=20/80u L=0.45u; pins NG, PAD, VSS.
   CMLDRV  class A current-mode (CML) driver: NMOS pair sg13_hv_nmos W=40u (4 x 10u) L=0.45u steering a
-          sg13_hv_nmos W=80u (8 x 10u) L=1.0u tail (gate = pin VBIAS) into two rppd loads (w=10u l=3.6u,
-          ~100 ohm) to VDDIO; pins INP, INN, OUTP, OUTN, VBIAS, VDDIO, VSS (see cells/drivers/CMLDRV.cdl).
+          sg13_hv_nmos W=80u (8 x 10u) L=1.0u tail, mirrored 8:1 from a diode-connected 10u/1.0u reference
+          (pin IREF takes the stated 0.5 mA reference current), into two rppd loads (w=10u l=3.6u, ~100 ohm)
+          to VDDIO; pins INP, INN, OUTP, OUTN, IREF, VDDIO, VSS (see cells/drivers/CMLDRV.cdl).
           The rppd loads come from the kit's own PCell (SG13_dev 'rppd', run in `klayout -zz`), flattened
           into the block; the MOS devices and all wiring are drawn here.
 
@@ -30,7 +31,19 @@ from ..tech.layers import DBU, RULES as R
 from .draw import CellDrawing, contact_column
 
 OUT_DIR = BUILD / 'drivers'
-NAMES = ('INVDRV', 'ODDRV', 'CMLDRV')
+# name: (kind, NMOS fingers, PMOS fingers, finger width um). X1 as first drawn (5u fingers); X4 / X8 with 10u
+# fingers (the model's maximum) so the block stays narrow: X8's PMOS row is 32 fingers, ~29 um of Activ.
+DRIVES = {
+    'INVDRV_X1': ('INV', 4, 8, 5.0),     # N 20u, P 40u
+    'INVDRV_X4': ('INV', 8, 16, 10.0),   # N 80u, P 160u
+    'INVDRV_X8': ('INV', 16, 32, 10.0),  # N 160u, P 320u
+    'ODDRV_X1': ('OD', 4, 0, 5.0),       # N 20u
+    'ODDRV_X4': ('OD', 8, 0, 10.0),      # N 80u
+}
+NAMES = tuple(DRIVES) + ('CMLDRV',)
+# the predriver each output stage is benched (and timed) with: the gate load per PREDRV strength
+PREDRIVER = {'INVDRV_X1': 'PREDRV_X1', 'INVDRV_X4': 'PREDRV_X4', 'INVDRV_X8': 'PREDRV_X4',
+             'ODDRV_X1': 'PREDRV_X1', 'ODDRV_X4': 'PREDRV_X4'}
 
 # ------------------------------------------------------------------------------------------ numbers (um)
 L_N = R['Gat.a3']            # Gat.a3: HV NFET L >= 0.45
@@ -170,32 +183,32 @@ def draw_block(layout, name, res_gds=None):
     if name == 'CMLDRV':
         return draw_cml(layout, name, res_gds)
     c = CellDrawing(layout, name)
-    nf = 4
-    wn = W_FINGER
+    kind, nf, wp_nf, wf = DRIVES[name]
+    wn = wf
     # NMOS: gate bar below, source bus (VSS) in the lower half, drain bus (PAD) in the upper half
     n_x0 = RING_W + RING_GAP + TGO_ENC
     n_y0 = TGO_ENC + RING_W + RING_GAP + CAP + BAR_H
-    if name == 'INVDRV':
-        wp_nf = 8
+    if kind == 'INV':
         pw = mos_width(wp_nf, L_P)
         nw = mos_width(nf, L_N)
         n_x0 += (pw - nw) / 2     # centre the NMOS under the wider PMOS
+    gap = BUS_GAP if wf <= W_FINGER and nf <= 4 else CML_BUS_GAP   # M2.f once the PAD plate is > 5 um wide
     nmos = draw_mos(c, n_x0, n_y0, nf, wn, L_N, pmos=False, bar_below=True)
     nring = draw_ring(c, nmos['box'], ntie=False)
-    sbus, dbus = _buses(c, nmos, True, nring[0], nring[2])
+    sbus, dbus = _buses(c, nmos, True, nring[0], nring[2], gap)
     _ring_vias(c, nring, sbus[1], sbus[3])
     c.pin('Metal1', 'NG', *nmos['m1bar'])
     c.pin('Metal1', 'VSS', nring[0], nring[1], nring[2], nring[1] + RING_W)
     top = nring[3]
     pad_boxes = [dbus]
-    if name == 'INVDRV':
+    if kind == 'INV':
         # PMOS above: its NWell starts BLOCK_GAP above the NMOS ring (NW.f1), its ring NW_ENC inside
         p_ring_y0 = top + BLOCK_GAP + NW_ENC
         p_x0 = RING_W + RING_GAP + TGO_ENC
         p_y0 = p_ring_y0 + RING_W + RING_GAP
-        pm = draw_mos(c, p_x0, p_y0, wp_nf, W_FINGER, L_P, pmos=True, bar_below=False)
+        pm = draw_mos(c, p_x0, p_y0, wp_nf, wf, L_P, pmos=True, bar_below=False)
         pring = draw_ring(c, pm['box'], ntie=True)
-        vbus, pdbus = _buses(c, pm, False, pring[0], pring[2])
+        vbus, pdbus = _buses(c, pm, False, pring[0], pring[2], gap)
         _ring_vias(c, pring, vbus[1], vbus[3])
         c.pin('Metal1', 'PG', *pm['m1bar'])
         c.pin('Metal1', 'VDDIO', pring[0], pring[3] - RING_W, pring[2], pring[3])
@@ -205,7 +218,7 @@ def draw_block(layout, name, res_gds=None):
         c.box('Metal2', *link)
         top = pring[3] + NW_ENC
     # PAD pin: the Metal2 drain plate
-    px0, py0, px1, py1 = pad_boxes[-1] if name == 'INVDRV' else dbus
+    px0, py0, px1, py1 = pad_boxes[-1] if kind == 'INV' else dbus
     c.box('Metal2.pin', px0, py0, px1, py1)
     c.text('Metal2.text', 'PAD', (px0 + px1) / 2, (py0 + py1) / 2)
     # ThickGateOx over everything (TGO.a / TGO.c), prBoundary on the block outline
@@ -225,6 +238,8 @@ def draw_block(layout, name, res_gds=None):
 # ------------------------------------------------------------------------------------------ CMLDRV (um)
 L_TAIL = 1.0                 # tail current source L (>= Gat.a3 0.45; long for output resistance)
 NF_PAIR, NF_TAIL = 4, 8      # pair: 4 x 10u = 40u each; tail: 8 x 10u = 80u
+NF_REF = 1                   # mirror reference: one tail finger (10u / 1.0u), so I(tail) = 8 x IREF
+REF_GAP = 1.20               # tail Activ to reference Activ (>= Act.b 0.21; room for the strap columns)
 W_CML = 10.0                 # CMLDRV finger width (model max 10u). HV NMOS are weak: at W=20u the pair
                              # needs ~1.3 V overdrive for 2 mA and does not switch fully at +/-0.5 V, and a
                              # 40u tail is in triode at 4 mA (ngspice tt 27 C); 40u/80u switch fully.
@@ -320,6 +335,12 @@ def draw_cml(layout, name, res_gds):
     centres = [rx + rw / 2 for rx in res_x0]
     xm = (centres[0] + centres[1]) / 2
     tail = draw_mos(c, xm - tw / 2, t_y0, NF_TAIL, W_CML, L_TAIL, pmos=False, bar_below=True)
+    # mirror reference MR (one tail finger, diode-connected, gate = drain = IREF) right of the tail, same row
+    ref = draw_mos(c, tail['activ'][2] + REF_GAP, t_y0, NF_REF, W_CML, L_TAIL, pmos=False, bar_below=True)
+    rd = ref['drains'][0]
+    bar = tail['m1bar']
+    c.box('Metal1', rd - STRAP / 2, bar[1], rd + STRAP / 2, ref['activ'][1] + W_CML / 2)   # drain strap down
+    c.box('Metal1', bar[0], bar[1], rd + STRAP / 2, bar[3])                                # to both gate bars
     pair = [draw_mos(c, cx - pw / 2, p_y0, NF_PAIR, W_CML, L_N, pmos=False, bar_below=False)
             for cx in centres]                              # pair[0]: gate INP, drain OUTN; pair[1]: INN, OUTP
     res_terms = []
@@ -342,6 +363,8 @@ def draw_cml(layout, name, res_gds):
     ring = draw_ring(c, (um(inner.left), um(inner.bottom), um(inner.right), um(inner.top)), ntie=False)
     # Metal2: VSS bus (tail sources, to the ring), TAIL plate (tail drains + pair sources), OUT plates
     vss_bus, t_dbus = _buses(c, tail, True, ring[0], ring[2], CML_BUS_GAP)
+    for x in ref['sources']:                       # MR source on the VSS bus; its drain stays on Metal1
+        _v1_column(c, x, vss_bus[1], vss_bus[3])
     _ring_vias(c, ring, vss_bus[1], vss_bus[3])
     outs = []
     for dev in pair:
@@ -363,14 +386,14 @@ def draw_cml(layout, name, res_gds):
         c.text('Metal2.text', pin, (pb[0] + pb[2]) / 2, (pb[1] + pb[3]) / 2)
     c.pin('Metal1', 'INP', *pair[0]['m1bar'])
     c.pin('Metal1', 'INN', *pair[1]['m1bar'])
-    c.pin('Metal1', 'VBIAS', *tail['m1bar'])
+    c.pin('Metal1', 'IREF', *tail['m1bar'])
     c.pin('Metal1', 'VDDIO', *vdd)
     c.pin('Metal1', 'VSS', ring[0], ring[1], ring[2], ring[1] + RING_W)
     # ThickGateOx over the MOS rows only, TGO_ENC beyond their Activ and gate bars (TGO.a 0.27 / TGO.c 0.34):
     # the kit LVS does not extract a poly resistor under ThickGateOx (res_derivations: polyres_exclude),
     # so the loads and the tie ring stay outside it (ring Activ RING_GAP - TGO_ENC = 0.50 away).
     mos = kdb.Box()
-    for dev in [tail] + pair:
+    for dev in [tail, ref] + pair:
         mos += kdb.Box(*[int(round(v / DBU)) for v in dev['box']])
     c.box('ThickGateOx', um(mos.left) - TGO_ENC, um(mos.bottom) - TGO_ENC, um(mos.right) + TGO_ENC,
           um(mos.top) + TGO_ENC)

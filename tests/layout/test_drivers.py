@@ -1,7 +1,7 @@
 """Pad output-driver blocks (odslice.drivers): kit DRC zero and kit LVS match, and damaged copies that the
 checks must catch (so a zero is not silence). Damaged copies go under tmp_path.
-INVDRV/ODDRV are damaged at their PAD; CMLDRV at a load resistor terminal, its OUTP/OUTN labels and its
-VBIAS gate bar."""
+INVDRV_Xn/ODDRV_Xn are damaged at their PAD; CMLDRV at a load resistor terminal, its OUTP/OUTN labels, its
+IREF gate bar and its mirror (reference drain cut from the gate)."""
 import os
 
 import klayout.db as kdb
@@ -86,7 +86,7 @@ def drc(blocks, tmp_path_factory):
     rows = {}
     for name, gds in blocks.items():
         rows[(name, 'clean')] = (gds, name)
-        rows[(name, 'sliver')] = (_m1_sliver(gds, d / f'{name}.gds', 'VBIAS' if name == 'CMLDRV' else 'NG'), name)
+        rows[(name, 'sliver')] = (_m1_sliver(gds, d / f'{name}.gds', 'IREF' if name == 'CMLDRV' else 'NG'), name)
     return dict(zip(rows, vcells.drc_rows(list(rows.values()), log=None)))
 
 
@@ -108,7 +108,7 @@ def test_lvs_match(blocks, tmp_path, name):
     assert match, problems
 
 
-PAD_NAMES = ('INVDRV', 'ODDRV')
+PAD_NAMES = ('INVDRV_X1', 'INVDRV_X8', 'ODDRV_X1')   # the smallest and the largest finger layouts
 
 
 @pytest.mark.parametrize('name', PAD_NAMES)
@@ -168,7 +168,24 @@ def test_cml_size_and_loads(cml):
         kdb.Region(top.shapes(ly.layer(*L['ThickGateOx'])))).count()
 
 
-@pytest.mark.parametrize('damage', [_unhook_outp_load, _swap_out_labels])
+def _cut_mirror_diode(gds, out):
+    """The Metal1 strap that ties the reference device's drain to the IREF gate bar is cut: MR is no longer a
+    diode, the mirror is open."""
+    ly, top = _open(gds)
+    t = _texts(ly, top, 'Metal1.text')['IREF'].text
+    m1 = kdb.Region(top.shapes(ly.layer(*L['Metal1']))).merged()
+    bar = next(p for p in m1.each() if p.inside(kdb.Point(t.x, t.y))).bbox()
+    # the bar runs right to the reference drain strap (bbox right edge); cut it in the 1.2 um gap between the
+    # tail and the reference device, 2.2-2.6 um left of that edge, over the bar's height only
+    cut = kdb.Region(kdb.Box(bar.right - 2600, t.y - 300, bar.right - 2200, t.y + 300))
+    m1 -= cut
+    top.shapes(ly.layer(*L['Metal1'])).clear()
+    top.shapes(ly.layer(*L['Metal1'])).insert(m1)
+    ly.write(str(out))
+    return out
+
+
+@pytest.mark.parametrize('damage', [_unhook_outp_load, _swap_out_labels, _cut_mirror_diode])
 def test_cml_lvs_catches_damage(cml, tmp_path, damage):
     bad = damage(cml, tmp_path / 'CMLDRV.gds')
     match, problems = build.driver_lvs('CMLDRV', bad, tmp_path / 'lvs')

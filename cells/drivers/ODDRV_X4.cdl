@@ -1,0 +1,9 @@
+* odslice ODDRV_X4: open-drain pad output, NMOS pull-down only (four times ODDRV_X1).
+* hand-written schematic; LVS compares build/drivers/ODDRV_X4.gds against it.
+* The pull-up is off-chip: 250 ohm from PAD to VDDIO (3.3 V) on the board (not part of this netlist).
+* NMOS W=80u total (ng=8 fingers of 10u) L=0.45u (Gat.a3), sg13_hv at 3.3 V; w is the total width
+* (IHP convention, w/ng per finger). Layout: NMOS in a p+ substrate-tie ring (VSS).
+.SUBCKT ODDRV_X4 NG PAD VSS
+*.PININFO NG:I PAD:O VSS:B
+MN0 PAD NG VSS VSS sg13_hv_nmos w=80u l=0.45u ng=8 m=1
+.ENDS
