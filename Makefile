@@ -24,7 +24,7 @@ build: venv
 	$(BIN)/odslice build --all --jobs $(JOBS)
 
 lef: build
-	$(BIN)/python -c "from odslice.views import lef; lef.write_lef()"
+	$(BIN)/python -c "from odslice.views import lef; lef.write_lef(); lef.write_driver_lef()"
 
 verilog: char
 	$(BIN)/python -m odslice.views.verilog

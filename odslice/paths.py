@@ -12,6 +12,7 @@ BLOCKS = REPO / 'blocks'                    # committed demo block netlists
 VIEWS = REPO / 'views'                      # committed LEF, Verilog, Liberty, datasheets
 DATASHEETS = VIEWS / 'datasheets'
 LEF = VIEWS / 'odslice.lef'
+DRIVER_LEF = VIEWS / 'odslice_drivers.lef'      # the pad output-driver blocks (CLASS BLOCK)
 VERILOG = VIEWS / 'odslice.v'
 LAYOUT_PATHS = VIEWS / 'layout_paths.json'
 REPORTS = REPO / 'reports'                  # committed short reports
@@ -36,3 +37,8 @@ def liberty(corner):
 
 def cell_gds(name):
     return GDS / f'{name}.gds'
+
+
+def driver_liberty(corner):
+    """The committed Liberty file of the driver blocks at a corner."""
+    return VIEWS / f'odslice_drivers_{corner}.lib'

@@ -418,7 +418,10 @@ def build(name, out_dir=OUT_DIR):
     ly = kdb.Layout()
     ly.dbu = DBU
     res_gds = kit_resistor(out.parent / 'pcell') if name == 'CMLDRV' else None
-    draw_block(ly, name, res_gds)
+    cell = draw_block(ly, name, res_gds)
+    # the prBoundary's lower-left corner at the origin (the LEF ORIGIN 0 0 and the placer's frame)
+    b = kdb.Region(cell.shapes(ly.layer(189, 4))).bbox()
+    cell.transform(kdb.Trans(-b.left, -b.bottom))
     ly.write(str(out))
     return out
 

@@ -1,13 +1,15 @@
 """Library LEF written from the generated geometry: SITE, then one MACRO per cell with Metal2 signal pins,
 VSS/VDDIO Metal1 rails (SHAPE ABUTMENT), the Metal3 core VDD track and OBS for the internal metal.
 Layer names are the kit's routing layers (its tech LEF: libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef)."""
+import re
 from pathlib import Path
 
 import klayout.db as kdb
 
 from ..errors import OdsliceError
+from ..layout import drivers
 from ..library import catalog, cdl
-from ..paths import GDS, LEF as LEF_PATH
+from ..paths import DRIVER_LEF, GDS, LEF as LEF_PATH
 from ..tech import SITE_NAME, template
 from ..tech.layers import DBU, LAYERS
 CLASS = {'logic': 'CORE', 'tie': None, 'tap': 'CORE WELLTAP', 'fill': 'CORE SPACER'}
@@ -154,4 +156,128 @@ def check_pins(lef_path=LEF_PATH, gds_dir=GDS):
                 if gds is None or not (box - gds).is_empty():
                     problems.append((name, pin, f'{lay} RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} is not on '
                                                 f'the GDS {lay} pin shape {pin}'))
+    return problems
+
+
+# ---------------------------------------------------------------------------------------------- driver blocks
+DRIVER_USE = {'VSS': 'GROUND', 'VDDIO': 'POWER', 'IREF': 'ANALOG'}
+DIRECTION = {'I': 'INPUT', 'O': 'OUTPUT', 'B': 'INOUT'}
+PIN_METALS = ('Metal1', 'Metal2', 'Metal3')
+
+
+def driver_pins(name):
+    """[(pin, 'I' | 'O' | 'B')] of a driver block, from the *.PININFO line of its hand CDL."""
+    for line in drivers.cdl_path(name).read_text().splitlines():
+        if line.upper().startswith('*.PININFO'):
+            return [tuple(tok.split(':')) for tok in line.split()[1:]]
+    raise OdsliceError(f'{drivers.cdl_path(name)} has no *.PININFO line')
+
+
+def _block_pin_shapes(ly, cell):
+    """{pin: [(metal, Region)]} over Metal1..Metal3."""
+    out = {}
+    for metal in PIN_METALS:
+        for pin, reg in _pin_shapes(ly, cell, metal).items():
+            out.setdefault(pin, []).append((metal, reg))
+    return out
+
+
+def driver_macro(name, gds_path):
+    """LEF text of one driver block (CLASS BLOCK) from its GDS: pins on the labelled pin shapes, every other
+    Metal1/Metal2 shape as OBS."""
+    ly = kdb.Layout()
+    ly.read(str(gds_path))
+    cell = ly.cell(name)
+    if cell is None:
+        raise OdsliceError(f'{gds_path} holds no cell {name}')
+    prb = kdb.Region(cell.begin_shapes_rec(ly.layer(*LAYERS['prBoundary']))).bbox()
+    if prb.left != 0 or prb.bottom != 0:
+        raise OdsliceError(f'{name}: prBoundary does not start at the origin ({prb}); the LEF ORIGIN is 0 0')
+    w, h = prb.width() * DBU, prb.height() * DBU
+    pitch = template()['pad_pitch']
+    if w > pitch + 1e-9:
+        raise OdsliceError(f'{name} is {w:.3f} um wide: more than one pad pitch ({pitch} um, kit IO LEF)')
+    shapes = _block_pin_shapes(ly, cell)
+    lines = [f'MACRO {name}', '  CLASS BLOCK ;', '  ORIGIN 0.000 0.000 ;', f'  FOREIGN {name} 0.000 0.000 ;',
+             f'  SIZE {_f(w)} BY {_f(h)} ;', '  SYMMETRY X Y ;']
+    for pin, d in driver_pins(name):
+        if pin not in shapes:
+            raise OdsliceError(f'{name}: no pin shape labelled {pin} in {gds_path}; rebuild the block')
+        lines += [f'  PIN {pin}', f'    DIRECTION {DIRECTION[d]} ;', f"    USE {DRIVER_USE.get(pin, 'SIGNAL')} ;",
+                  '    PORT']
+        for metal, reg in shapes[pin]:
+            lines.append(f'      LAYER {metal} ;')
+            lines += [f'        RECT {_f(a)} {_f(b)} {_f(c)} {_f(d_)} ;' for a, b, c, d_ in _rects(reg)]
+        lines += ['    END', f'  END {pin}']
+    obs = []
+    for metal in PIN_METALS:
+        reg = kdb.Region(cell.begin_shapes_rec(ly.layer(*LAYERS[metal])))
+        for per_pin in shapes.values():
+            for m, r in per_pin:
+                if m == metal:
+                    reg -= r
+        rects = _rects(reg)
+        if rects:
+            obs += [f'    LAYER {metal} ;'] + [f'      RECT {_f(a)} {_f(b)} {_f(c)} {_f(d)} ;' for a, b, c, d in rects]
+    if obs:
+        lines += ['  OBS'] + obs + ['  END']
+    lines.append(f'END {name}')
+    return '\n'.join(lines)
+
+
+def write_driver_lef(path=DRIVER_LEF, gds_dir=drivers.OUT_DIR):
+    """views/odslice_drivers.lef: one CLASS BLOCK MACRO per driver block (drivers.NAMES order), from the GDS."""
+    body = []
+    for name in drivers.NAMES:
+        gds = Path(gds_dir) / f'{name}.gds'
+        if not gds.exists():
+            drivers.build(name, gds_dir)
+        body += [driver_macro(name, gds), '']
+    head = ['VERSION 5.8 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', 'UNITS', '  DATABASE MICRONS 1000 ;',
+            'END UNITS', '']
+    text = '\n'.join(head + body + ['END LIBRARY', ''])
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def check_driver_pins(lef_path=DRIVER_LEF, gds_dir=drivers.OUT_DIR, names=None):
+    """[(macro, pin, problem)]: every LEF pin rectangle of a driver block must lie on the GDS pin shape of the
+    same name and layer, every GDS pin shape must be covered by the LEF rectangles, and every CDL pin must be
+    in the LEF; the MACRO SIZE must be the prBoundary and fit one pad pitch."""
+    text = Path(lef_path).read_text()
+    pins = read_pins(text)
+    sizes = {m.group(1): (float(m.group(2)), float(m.group(3))) for m in
+             re.finditer(r'MACRO (\S+)\n(?:.*\n)*?\s*SIZE ([0-9.]+) BY ([0-9.]+) ;', text)}
+    pitch = template()['pad_pitch']
+    problems = []
+    for name in names or drivers.NAMES:
+        ly = kdb.Layout()
+        ly.read(str(Path(gds_dir) / f'{name}.gds'))
+        cell = ly.cell(name)
+        prb = kdb.Region(cell.begin_shapes_rec(ly.layer(*LAYERS['prBoundary']))).bbox()
+        size = sizes.get(name)
+        if size is None or abs(size[0] - prb.width() * DBU) > 1e-3 or abs(size[1] - prb.height() * DBU) > 1e-3:
+            problems.append((name, None, f'SIZE {size} is not the prBoundary {prb.width() * DBU:.3f} x '
+                                         f'{prb.height() * DBU:.3f}'))
+        if size and size[0] > pitch + 1e-9:
+            problems.append((name, None, f'width {size[0]} exceeds the pad pitch {pitch}'))
+        shapes = {pin: dict(per) for pin, per in _block_pin_shapes(ly, cell).items()}
+        for pin, _ in driver_pins(name):
+            rects = pins.get((name, pin))
+            if not rects:
+                problems.append((name, pin, 'no PIN rectangle in the LEF'))
+                continue
+            covered = {}
+            for lay, (x0, y0, x1, y1) in rects:
+                gds = shapes.get(pin, {}).get(lay)
+                box = kdb.Region(kdb.Box(*(int(round(v / DBU)) for v in (x0, y0, x1, y1))))
+                covered.setdefault(lay, kdb.Region()).insert(box)
+                if gds is None or not (box - gds).is_empty():
+                    problems.append((name, pin, f'{lay} RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} is not on '
+                                                f'the GDS {lay} pin shape {pin}'))
+            for lay, gds in shapes.get(pin, {}).items():
+                if not (gds - covered.get(lay, kdb.Region())).is_empty():
+                    problems.append((name, pin, f'GDS {lay} pin shape {pin} not covered by the LEF'))
     return problems
