@@ -7,10 +7,10 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all venv build lef verilog pex func drc lvs char char-ff char-150 sweep block datasheets kit-compare crowbar drivers drivers-ff drivers-150 readme test clean
+.PHONY: all venv build lef verilog pex func drc lvs char char-ff char-150 sweep block datasheets kit-compare crowbar drivers drivers-ff drivers-150 driver-lib readme test clean
 
 # the main job: every committed view and report regenerated (git status stays clean when nothing changed)
-all: venv build lef drc lvs pex func char verilog block datasheets kit-compare crowbar drivers
+all: venv build lef drc lvs pex func char verilog block datasheets kit-compare crowbar drivers driver-lib
 
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -67,6 +67,9 @@ crowbar: pex
 
 drivers: pex
 	$(BIN)/python -m odslice.char.driverbench
+
+driver-lib: pex
+	$(BIN)/python -m odslice.char.driverlib --jobs $(JOBS)
 
 drivers-ff: pex
 	$(BIN)/python -m odslice.char.driverbench --corner ff_m40 --out build/drivers/drivers_ff_m40.md

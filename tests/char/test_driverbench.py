@@ -1,19 +1,53 @@
-"""The driver table (reports/drivers.md) regenerates from the extracted driver blocks; the DC test holds; the
-eye measure fails a damaged waveform."""
+"""The driver table (reports/drivers.md) regenerates from the extracted driver blocks; every rate sweep ends on
+a measured closed eye; the stated targets are in the table and every missed one stands in reports/unmet.md;
+the DC test holds; the eye measure fails a damaged waveform."""
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 from odslice.char import driverbench
 
 REPO = Path(__file__).resolve().parents[2]
+UNMET = REPO / 'reports' / 'unmet.md'
 
 
-def test_driver_table_regenerates(tmp_path, extracted):
-    path, res = driverbench.report(path=tmp_path / 'drivers.md')
+@pytest.fixture(scope='module')
+def table(tmp_path_factory, extracted):
+    path = tmp_path_factory.mktemp('drivers') / 'drivers.md'
+    path, res = driverbench.report(path=path)
+    return path, res
+
+
+def test_driver_table_regenerates(table):
+    path, res = table
     assert path.read_text() == (REPO / 'reports' / 'drivers.md').read_text()
     for (name, corner), row in res.items():
-        assert row['swing'] > 0.2 and row['max_rate'] >= driverbench.RATES[0], (name, corner, row)
+        assert row['swing'] > 0.2 and row['max_rate'] >= driverbench.START_RATE, (name, corner, row)
+
+
+def test_every_sweep_ends_on_a_closed_eye(table):
+    """The maximum rate is a measured figure: the eye at max_rate is open, at the next grid rate closed."""
+    _, res = table
+    for key, row in res.items():
+        assert row['first_closed'] is not None, key
+        assert row['eyes'][row['max_rate']] >= driverbench.EYE_FRACTION > row['eyes'][row['first_closed']], key
+        assert abs(row['first_closed'] / row['max_rate'] - 2 ** 0.5) < 0.02, key
+
+
+def test_targets_stated_and_misses_in_unmet(table):
+    path, res = table
+    text = path.read_text()
+    assert '## Targets' in text and '## CMLDRV bias over corners' in text
+    rows = [ln for ln in text.splitlines() if ln.endswith('| yes |') or ln.endswith('| NO |')]
+    assert len(rows) == 1 + 2 * len(driverbench.CML_CORNERS)
+    for corner in driverbench.CML_CORNERS:
+        assert f'| CMLDRV tail current, {corner} |' in text
+    unmet = UNMET.read_text()
+    for ln in rows:
+        if ln.endswith('| NO |'):
+            figure = ln.split('|')[1].strip()
+            assert figure in unmet, f'missed target not in reports/unmet.md: {figure}'
 
 
 def test_dc_test_passes(extracted):
@@ -22,9 +56,17 @@ def test_dc_test_passes(extracted):
         assert ok, (name, text)
 
 
+def test_pattern_holds_every_prbs5_window():
+    p = driverbench.prbs(5)
+    assert len(p) == 31 and sum(p) == 16
+    sampled = driverbench.PATTERN[driverbench.SKIP - 4:]
+    windows = {tuple(sampled[k:k + 5]) for k in range(len(sampled) - 4)}
+    assert len(windows) == 31      # every non-zero 5-bit history is seen by some sampled bit
+
+
 def test_eye_closes_on_a_stuck_output():
     """An output stuck at its last value has no eye; a clean copy of the bits has a full one."""
-    bits, ui = driverbench.prbs7(), 10.0
+    bits, ui = driverbench.PATTERN, 10.0
     t = np.arange(0, len(bits) * ui, ui / 50)
     clean = np.array([bits[int(x // ui)] for x in t], dtype=float)
     assert driverbench.eye(t, clean, bits, ui)[0] > 0.99

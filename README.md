@@ -258,24 +258,37 @@ datasheet (`views/datasheets/NAME.md`).
 
 ## Output drivers (hard blocks)
 
-`odslice/drivers.py` draws three pad output stages with klayout.db (the CML loads are the kit's rppd PCell,
+`odslice/layout/drivers.py` draws the pad output stages with klayout.db (the CML loads are the kit's rppd PCell,
 run in `klayout -zz`); hand CDLs in `cells/drivers/`; kit DRC (all rule sets) zero and kit LVS match in CI
-(`tests/test_drivers.py`, with damaged copies: PAD label moved, drain vias removed, load terminal cut,
-OUTP/OUTN swapped, Metal1 sliver):
+(`tests/layout/test_drivers.py`, with damaged copies: PAD label moved, drain vias removed, load terminal cut,
+OUTP/OUTN swapped, mirror diode cut, Metal1 sliver):
 
-| block | what | devices | load (stated) |
-|---|---|---|---|
-| INVDRV | CMOS push-pull, driven by PREDRV_X1 | sg13_hv_pmos 40/0.40 (8 x 5u), sg13_hv_nmos 20/0.45 (4 x 5u) | 50 ohm to VTT = 1.65 V + 5 pF |
-| ODDRV | open-drain pull-down, gate from PREDRV_X1 NG | sg13_hv_nmos 20/0.45 (4 x 5u) | 1 kohm off-chip pull-up to VDDIO + 5 pF |
-| CMLDRV | class A current-mode: NMOS pair + tail source, rppd loads | pair 2 x 40/0.45, tail 80/1.0 (VBIAS 1.574 V = 4 mA), rppd 10u x 3.6u = 100 ohm | on-chip loads + 2 pF per output |
+| block | what | devices | load (stated) | predriver |
+|---|---|---|---|---|
+| INVDRV_X1 | CMOS push-pull | sg13_hv_pmos 40/0.40 (8 x 5u), sg13_hv_nmos 20/0.45 (4 x 5u) | 50 ohm to VTT = 1.65 V + 5 pF | PREDRV_X1 |
+| INVDRV_X4 | CMOS push-pull | pmos 160/0.40 (16 x 10u), nmos 80/0.45 (8 x 10u) | 50 ohm to VTT + 5 pF | PREDRV_X4 |
+| INVDRV_X8 | CMOS push-pull | pmos 320/0.40 (32 x 10u), nmos 160/0.45 (16 x 10u) | 50 ohm to VTT + 5 pF | PREDRV_X4 (no X8 yet: reports/unmet.md) |
+| ODDRV_X1 | open-drain pull-down | nmos 20/0.45 (4 x 5u) | 1 kohm off-chip pull-up to VDDIO + 5 pF | PREDRV_X1 (NG) |
+| ODDRV_X4 | open-drain pull-down | nmos 80/0.45 (8 x 10u) | 250 ohm off-chip pull-up to VDDIO + 5 pF | PREDRV_X4 (NG) |
+| CMLDRV | class A current-mode: NMOS pair + tail, rppd loads, on-chip bias | pair 2 x 40/0.45, tail 80/1.0 mirrored 8:1 from a diode-connected 10/1.0 on pin IREF, rppd 10u x 3.6u = 100 ohm | on-chip loads + 2 pF per output; IREF = 0.5 mA (stated reference current) | differential input |
+
+Views: `views/odslice_drivers.lef` (CLASS BLOCK macros written from the GDS, prBoundary at the origin, pins on
+the labelled metal, OBS for all other Metal1/Metal2; every block narrower than one pad pitch, 80 um from the kit
+IO LEF; `tests/views/test_driver_lef.py` compares every LEF pin with the GDS pin shape, with moved-pin,
+moved-label and too-wide copies) and `views/odslice_drivers_{tt_27,ss_125}.lib` (`make driver-lib`,
+`odslice/char/driverlib.py`: input pin capacitances, the arcs input -> PAD over 3 input slews x 3 load
+capacitances with the stated termination, the output pin's load range as min/max_capacitance; OpenSTA reads them
+without a warning and times PREDRV_Xn + INVDRV_Xn from A to PAD, `tests/char/test_driverlib.py`).
 
 `make drivers` (CI regenerates and compares) measures on the extracted blocks at tt_27 and ss_125
 (`make drivers-ff`, `make drivers-150` for the others, into build/): settled VOL/VOH and swing, average supply
-current at 50 Mb/s, delay, the PRBS7 eye at 25..1600 Mb/s and the maximum rate with the eye open to 60 % of the
-swing, and the supply sensitivity S = (dVo/dVDD)/(Vo/VDD) (the current-mode text's eq. 1.12) of the swing for a
-1 % VDDIO step: `reports/drivers.md`. DC tests (stated in `driverbench.dc_test`): CMLDRV reaches its stated
-0.81 V differential swing within 10 % in the extracted netlist (0.812 V at tt_27). Datasheets:
-`Library('odslice').cell('CMLDRV').datasheet()` -> `views/datasheets/CMLDRV.md`.
+current at 50 Mb/s, delay, 10-90 % edge, the PRBS5 eye on a sqrt(2) rate grid until it closes (the maximum rate
+with the eye open to 60 % of the swing and the next rate, measured closed), and the supply sensitivity
+S = (dVo/dVDD)/(Vo/VDD) (the current-mode text's eq. 1.12) of the swing for a 1 % VDDIO step; CMLDRV's tail
+current and swing at all four corners; the stated targets (INVDRV_X8 swing >= 80 % of the ideal VDDIO/2 into
+50 ohm at ss_125; CMLDRV tail 4 mA +/- 5 % and swing 0.81 V +/- 10 % at four corners) with their verdict:
+`reports/drivers.md`. Misses stand in `reports/unmet.md`. The bench costs about 4 minutes of CPU (236 s user+sys
+measured on the loaded 8-core machine, 140 s wall), i.e. about 2 minutes of wall time on CI's 2 cores.
 
 ## Measured times
 

@@ -3,12 +3,14 @@
 odslice CMLDRV: class A current-mode (CML) pad output driver.
 hand-written schematic; LVS compares build/drivers/CMLDRV.gds against it.
 Differential NMOS pair MA (gate INP, drain OUTN) / MB (gate INN, drain OUTP) steers the tail current of
-MT (gate VBIAS, biased from outside) into two rppd loads RN (OUTN) / RP (OUTP) to VDDIO.
+MT into two rppd loads RN (OUTN) / RP (OUTP) to VDDIO. MT is biased on chip: MR, one finger of MT's
+geometry (10u / 1.0u), diode-connected on pin IREF, mirrors 8:1. Stated reference: IREF = 0.5 mA, an
+external (or bandgap-derived) current sunk into IREF from VDDIO -> tail 4 mA at every corner.
 Polarity: OUTP is the drain of the INN device, so INP high (INP > INN) -> MA takes the tail current ->
 OUTN pulled down, OUTP at VDDIO: OUTP follows INP, OUTN follows INN (non-inverting INP -> OUTP).
 Design point (VDDIO 3.3 V, tt 27 C, no external load): tail 4 mA, loads ~100 ohm each, single-ended
 swing ~0.4 V (0.8 V differential).
-VBIAS = 1.57 V gives 4.00 mA at INP = INN = 2.7 V (ngspice, cornerMOShv mos_tt, cornerRES res_typ).
+IREF = 0.5 mA puts ~1.57 V on IREF (the old fixed VBIAS), 4.0 mA in MT (measured in reports/drivers.md).
 Input common mode 2.7 V (VDDIO - 0.6 V) keeps the pair saturated: INP/INN = 2.7 V +/- 0.5 V gives
 OUTP/OUTN = 3.300 / 2.895 V (0.405 V single-ended, 0.81 V differential), tail 4.03 mA, tail node 1.47 V
 (MT Vds > its overdrive). At +/-0.25 V the pair is not fully switched yet (0.29 V differential).
@@ -22,11 +24,11 @@ extracted ps is 0, hence ps=0 here (ps only enters the model for bends). The thi
 substrate under the resistor (pwell, tied to VSS by the ring).
 Layout: all NMOS and the loads inside one p+ substrate-tie ring (VSS); ThickGateOx over the MOS only.
 
-Pins: INP INN OUTP OUTN VBIAS VDDIO VSS. Hard block 25.60 x 32.76 um (build/drivers/CMLDRV.gds, odslice/layout/drivers.py); kit DRC and LVS in tests/test_drivers.py.
+Pins: INP INN OUTP OUTN IREF VDDIO VSS. Hard block 25.60 x 32.76 um (build/drivers/CMLDRV.gds, odslice/layout/drivers.py); kit DRC and LVS in tests/test_drivers.py.
 
 Measured (reports/drivers.md, extracted netlists):
 
-| driver | corner | VOL (V) | VOH (V) | swing (V) | I(VDDIO) (mA) | delay (ns) | eye at 25 / 50 / 100 / 200 / 400 / 800 / 1600 Mb/s | max rate (Mb/s) | S |
-|---|---|---|---|---|---|---|---|---|---|
-| CMLDRV | tt_27 | -0.408 | 0.404 | 0.812 | 3.96 | 0.15 | 1.00 / 1.00 / 1.00 / 1.00 / 1.00 / 0.99 / 0.88 | >= 1600 (top of the sweep) | 0.098 |
-| CMLDRV | ss_125 | -0.304 | 0.302 | 0.606 | 2.69 | 0.17 | 1.00 / 1.00 / 1.00 / 1.00 / 1.00 / 0.99 / 0.85 | >= 1600 (top of the sweep) | 0.216 |
+| driver | corner | VOL (V) | VOH (V) | swing (V) | I(VDDIO) (mA) | delay (ns) | 10-90 % edge (ns) | eye (Mb/s: eye/swing) | max rate (Mb/s) | first closed (Mb/s) | S |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| CMLDRV | tt_27 | -0.411 | 0.407 | 0.818 | 4.49 | 0.15 | 0.45 | 50: 1.000 / 1600: 0.882 / 2263: 0.750 / 3200: 0.543 | 2263 | 3200 | 0.101 |
+| CMLDRV | ss_125 | -0.414 | 0.411 | 0.825 | 4.32 | 0.17 | 0.51 | 50: 1.000 / 1131: 0.948 / 1600: 0.846 / 2263: 0.694 / 3200: 0.475 | 2263 | 3200 | 0.645 |
