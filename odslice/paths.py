@@ -23,6 +23,7 @@ BLOCKS = DATA / 'blocks'                    # committed demo block netlists
 VIEWS = DATA / 'views'                      # committed LEF, Verilog, Liberty, datasheets
 DATASHEETS = VIEWS / 'datasheets'
 LEF = VIEWS / 'odslice.lef'
+DRIVER_LEF = VIEWS / 'odslice_drivers.lef'      # the pad output-driver blocks (CLASS BLOCK)
 VERILOG = VIEWS / 'odslice.v'
 LAYOUT_PATHS = VIEWS / 'layout_paths.json'
 README = REPO / 'README.md'
@@ -46,3 +47,8 @@ def liberty(corner):
 
 def cell_gds(name):
     return GDS / f'{name}.gds'
+
+
+def driver_liberty(corner):
+    """The committed Liberty file of the driver blocks at a corner."""
+    return VIEWS / f'odslice_drivers_{corner}.lib'
