@@ -11,7 +11,7 @@ from ..tech.layers import DBU, RULES as R
 from . import sticks
 from .draw import CellDrawing, contact_column, frame, via1
 
-PLAN_TIMEOUT_S = 30.0
+PLAN_TIMEOUT_S = 30.0  # CPU seconds of the stick planner (process time: a loaded machine gives the same plan)
 
 
 def draw_logic(layout, sub, plan, t):

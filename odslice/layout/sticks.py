@@ -68,12 +68,12 @@ def pairings(sub, cap=24):
 
 def _orders(pairs, limit_s, max_breaks, cap=4000):
     """Column sequences with at most max_breaks diffusion breaks (depth-first, fewest first)."""
-    t0 = time.time()
+    t0 = time.process_time()
     n = len(pairs)
     found = []
 
     def rec(seq, used, breaks):
-        if time.time() - t0 > limit_s or len(found) >= cap or breaks > max_breaks:
+        if time.process_time() - t0 > limit_s or len(found) >= cap or breaks > max_breaks:
             return
         if len(seq) == n:
             found.append((breaks, list(seq)))
@@ -320,7 +320,7 @@ def plan_clustered(sub, ntracks, nlanes=None, per_cluster=3, limit_s=20.0):
     and orientation and route the whole row."""
     from types import SimpleNamespace
     nlanes = nlanes or {'n': 1, 'p': 2}
-    t0 = time.time()
+    t0 = time.process_time()
     options = []
     for devs in _clusters(sub):
         part = SimpleNamespace(name=sub.name, devices=devs)
@@ -339,7 +339,7 @@ def plan_clustered(sub, ntracks, nlanes=None, per_cluster=3, limit_s=20.0):
     for order in itertools.permutations(range(len(options))):
         for picks in itertools.product(*[options[i] for i in order]):
             for flips in itertools.product((False, True), repeat=len(picks)):
-                if time.time() - t0 > limit_s:
+                if time.process_time() - t0 > limit_s:
                     break
                 cols = [c for seq, f in zip(picks, flips) for c in (flip(seq) if f else seq)]
                 plan = _geometry(sub.name, cols)
@@ -361,13 +361,13 @@ def plan_cell(sub, ntracks, nlanes=None, limit_s=20.0):
         raise PlanError(f'{sub.name}: no transistors to place')
     if len(sub.devices) > 20 and len(_clusters(sub)) > 1:  # the flat search space is too large
         return plan_clustered(sub, ntracks, nlanes, limit_s=limit_s)
-    t0 = time.time()
+    t0 = time.process_time()
     best, tried = None, 0
     for max_breaks in range(0, len(sub.devices) // 2 + 1):
         for pairs in pairings(sub):
             for cols in _orders(pairs, limit_s, max_breaks):
                 tried += 1
-                if time.time() - t0 > limit_s:
+                if time.process_time() - t0 > limit_s:
                     break
                 plan = _geometry(sub.name, cols)
                 if best is not None and plan.width > best[0][0]:
@@ -380,7 +380,7 @@ def plan_cell(sub, ntracks, nlanes=None, limit_s=20.0):
                     cost = (plan.width, len(plan.lanes), max(plan.tracks.values(), default=0))
                     if best is None or cost < best[0]:
                         best = (cost, plan)
-        if best is not None or time.time() - t0 > limit_s:
+        if best is not None or time.process_time() - t0 > limit_s:
             break
     if best is None and len(_clusters(sub)) > 1:
         return plan_clustered(sub, ntracks, nlanes, limit_s=limit_s)
