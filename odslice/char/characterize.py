@@ -6,8 +6,9 @@ Conventions (also written into each Liberty header):
   internal energy (pJ) = VDDIO supply energy over the edge window minus C_load * VDDIO^2 on a rising output;
   input capacitance (pF) = charge delivered by the input source over an edge / VDDIO (at slew GRID_CAP);
   leakage (pW) = VDDIO * I(VDDIO) per input state (VDD has no devices).
-Each arc (input -> output, every output the input affects) is sensitized by the first side-input state
-(CDL pin order, 0 before 1) that makes the output follow the pin.
+Each arc (input -> output, every output the input affects) is simulated in every side-input state that makes
+the output follow (or invert) the pin, all states of one arc in one ngspice run; the Liberty has a `when` arc
+per state and an unconditional worst-case arc (odslice/char/liberty.py).
 """
 import os
 import resource
@@ -18,11 +19,11 @@ from .. import parallel
 from ..errors import OdsliceError
 from ..library import catalog
 from ..paths import VIEWS
-from .arcs import arcs
+from .arcs import timings
 from ..tech.corners import corner
 from .grid import LOADS, SLEWS
 from .liberty import write_liberty
-from .measure.delay import sim_arc
+from .measure.delay import sim_states
 from .measure.leakage import sim_leakage
 from .netlists import NETLIST_ENV, cell_netlist
 from ..verify.ngspice import REUSE_ENV
@@ -32,19 +33,22 @@ def _task(job):
     corner_name, cell, what = job
     if what == 'leak':
         return job, sim_leakage(cell, corner_name)
-    arc = next(a for a in arcs(cell) if a.key == what)
-    return job, sim_arc(cell, arc, corner_name)
+    timing = next(t for t in timings(cell) if t.key == what)
+    return job, sim_states(cell, timing.states, corner_name)
 
 
 def _jobs(corner_name):
+    """One leakage run per cell and one run per (input, output) pair with all its sensitizing states; the
+    longest runs first (states x netlist size), so that the pool does not end waiting on a long one."""
     jobs = []
     for cell in sorted(catalog.CELLS):
         kind = catalog.entry(cell)['kind']
         if kind in ('logic', 'tie'):
-            jobs.append((corner_name, cell, 'leak'))
+            jobs.append((0, (corner_name, cell, 'leak')))
         if kind == 'logic':
-            jobs += [(corner_name, cell, a.key) for a in arcs(cell)]
-    return jobs
+            size = len(cell_netlist(cell)[0])
+            jobs += [(len(t.states) * size, (corner_name, cell, t.key)) for t in timings(cell)]
+    return [j for _, j in sorted(jobs, key=lambda x: -x[0])]
 
 
 def run_pool(jobs, n_jobs, label=''):

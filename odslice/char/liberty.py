@@ -5,14 +5,20 @@ import os
 import re
 from pathlib import Path
 
+from ..errors import OdsliceError
 from ..library import catalog
 from ..library.function import cell_inputs
-from .arcs import arcs, cell_outputs
+from .arcs import cell_outputs, timings
 from ..tech.corners import corner
 from .grid import GRID_CAP, LOADS, SLEWS
 from .netlists import NETLIST_ENV, cell_area, cell_netlist
 
 SIG = 4                   # significant digits in the Liberty
+MAX_TRANSITION = SLEWS[-1]  # ns: the library max_transition (input pins and outputs), the largest input slew
+DELAY_KINDS = ('cell_rise', 'rise_transition', 'cell_fall', 'fall_transition')
+POWER_KINDS = ('rise_power', 'fall_power')
+DELAY_TMPL = f'delay_{len(SLEWS)}x{len(LOADS)}'
+ENERGY_TMPL = f'energy_{len(SLEWS)}x{len(LOADS)}'
 _READ = {}
 
 
@@ -32,7 +38,7 @@ def _table(kind, tmpl, grid_vals, ind):
             f'{ind}  values ( \\\n{body} \\\n{ind}  );\n{ind}}}\n')
 
 
-def _header(name, c):
+def _header(name, c, default_max_cap):
     v = c['vddio']
     note = ' INFORMATIVE corner (beyond the sign-off set)' if c['informative'] else ''
     idx = lambda ax: ', '.join(fmt(x) for x in ax)  # noqa: E731
@@ -41,7 +47,15 @@ def _header(name, c):
    Models: libs.tech/ngspice/models/cornerMOShv.lib {c["section"]}; VDDIO {v} V, VDD (core) {c["vdd"]} V, {c["temp"]} C.
    Thresholds: delay 50 % in -> 50 % out; slew 20-80 % (index_1 = input slew 20-80 %, ns).
    Grid (pad-side loads): slews {idx(SLEWS)} ns x loads {idx(LOADS)} pF.
-   Arcs: one per input, side inputs held at the first sensitizing state (see each timing group comment).
+   Arcs: every side-input state that sensitizes an input -> output pair is simulated. A pair with one such state
+   has one unconditional arc. A pair with several has a `when` arc (and sdf_cond) per state and an
+   unconditional default arc whose every table entry is the largest of the states' entries (worst case;
+   timing_sense non_unate where the states' senses differ); every state is kept as a `when` arc, also where
+   the states differ by less than 2 %. Default internal_power: mean of the states' energies.
+   Limits: max_transition {fmt(MAX_TRANSITION)} ns (the largest characterized input slew) on every pin.
+   Output max_capacitance: the load at which the slowest output transition (rise or fall, any arc and state)
+   at input slew {fmt(MAX_TRANSITION)} ns reaches max_transition, linear in load between the two table columns
+   that bracket it (as STA interpolates); default_max_capacitance is the smallest of them.
    Internal power (pJ) = VDDIO energy per edge minus C_load*VDDIO^2 on a rising output.
    Input capacitance: input charge over an edge / VDDIO at slew {SLEWS[GRID_CAP[0]]} ns, load {LOADS[GRID_CAP[1]]} pF;
    the ranges span the whole grid. Leakage (pW) = supply power per input state.
@@ -69,8 +83,8 @@ library (odslice_{name}) {{
   nom_process : 1;
   nom_temperature : {fmt(c["temp"])};
   nom_voltage : {fmt(v)};
-  default_max_transition : {fmt(SLEWS[-1])};
-  default_max_capacitance : {fmt(LOADS[-1])};
+  default_max_transition : {fmt(MAX_TRANSITION)};
+  default_max_capacitance : {fmt(default_max_cap)};
   default_input_pin_cap : 0;
   default_output_pin_cap : 0;
   default_inout_pin_cap : 0;
@@ -86,13 +100,13 @@ library (odslice_{name}) {{
     voltage : {fmt(v)};
   }}
   default_operating_conditions : {name};
-  lu_table_template (delay_7x7) {{
+  lu_table_template ({DELAY_TMPL}) {{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("{idx(SLEWS)}");
     index_2 ("{idx(LOADS)}");
   }}
-  power_lut_template (energy_7x7) {{
+  power_lut_template ({ENERGY_TMPL}) {{
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("{idx(SLEWS)}");
@@ -134,50 +148,134 @@ def _cell(cell, res):
         if when != '1':
             s += f'      when : "{when}";\n'
         s += f'      related_pg_pin : VDDIO;\n      value : {fmt(leak[when])};\n    }}\n'
-    cell_arcs = arcs(cell) if e['kind'] == 'logic' else []
+    cell_timings = timings(cell) if e['kind'] == 'logic' else []
     for pin in cell_inputs(cell):
-        # input capacitance from the pin's first arc (its bench loads the first output it drives)
-        grid = res[next(a for a in cell_arcs if a.pin == pin).key]
-        nom = grid[(SLEWS[GRID_CAP[0]], LOADS[GRID_CAP[1]])]
-        crs = [g['cap_rise'] for g in grid.values()]
-        cfs = [g['cap_fall'] for g in grid.values()]
+        # input capacitance from the pin's first timing (its bench loads the first output it drives): nominal
+        # from its first state, ranges over every state and grid point
+        first = next(tm for tm in cell_timings if tm.pin == pin)
+        by_state = res[first.key]
+        nom = by_state[first.states[0]][(SLEWS[GRID_CAP[0]], LOADS[GRID_CAP[1]])]
+        crs = [g['cap_rise'] for grid in by_state.values() for g in grid.values()]
+        cfs = [g['cap_fall'] for grid in by_state.values() for g in grid.values()]
         s += (f'    pin ({pin}) {{\n      direction : input;\n      related_power_pin : VDDIO;\n'
-              f'      related_ground_pin : VSS;\n      max_transition : {fmt(SLEWS[-1])};\n'
+              f'      related_ground_pin : VSS;\n      max_transition : {fmt(MAX_TRANSITION)};\n'
               f'      capacitance : {fmt((nom["cap_rise"] + nom["cap_fall"]) / 2)};\n'
               f'      rise_capacitance : {fmt(nom["cap_rise"])};\n'
               f'      rise_capacitance_range ({fmt(min(crs))}, {fmt(max(crs))});\n'
               f'      fall_capacitance : {fmt(nom["cap_fall"])};\n'
               f'      fall_capacitance_range ({fmt(min(cfs))}, {fmt(max(cfs))});\n    }}\n')
     for o, fn in ((o, catalog.outputs(cell)[o]) for o in cell_outputs(cell)):
-        out_arcs = [a for a in cell_arcs if a.out == o]
+        out_t = [tm for tm in cell_timings if tm.out == o]
         s += (f'    pin ({o}) {{\n      direction : output;\n      function : "{fn}";\n'
               f'      related_power_pin : VDDIO;\n      related_ground_pin : VSS;\n')
-        if out_arcs:
-            s += f'      max_capacitance : {fmt(LOADS[-1])};\n      max_transition : {fmt(SLEWS[-1])};\n'
-        for arc in out_arcs:
-            grid = res[arc.key]
-            side = ', '.join(f'{p}={v}' for p, v in arc.side) or 'none'
-            s += (f'      timing () {{\n        /* side inputs: {side} */\n        related_pin : "{arc.pin}";\n'
-                  f'        timing_sense : {arc.sense};\n        timing_type : combinational;\n')
-            for kind in ('cell_rise', 'rise_transition', 'cell_fall', 'fall_transition'):
-                s += _table(kind, 'delay_7x7', grid, '        ')
-            s += '      }\n'
-        for arc in out_arcs:
-            grid = res[arc.key]
-            s += (f'      internal_power () {{\n        related_pin : "{arc.pin}";\n'
-                  f'        related_pg_pin : VDDIO;\n')
-            for kind in ('rise_power', 'fall_power'):
-                s += _table(kind, 'energy_7x7', grid, '        ')
-            s += '      }\n'
+        if out_t:
+            s += (f'      max_capacitance : {fmt(max_capacitance(cell, o, res))};\n'
+                  f'      max_transition : {fmt(MAX_TRANSITION)};\n')
+        for tm in out_t:
+            for arc, grid, when in _groups(tm, res[tm.key], DELAY_KINDS, max):
+                side = ', '.join(f'{p}={v}' for p, v in arc.side) or 'none'
+                note = f'side inputs: {side}' if when else (
+                    f'worst case of {len(tm.states)} states' if tm.conditional else f'side inputs: {side}')
+                s += (f'      timing () {{\n        /* {note} */\n        related_pin : "{tm.pin}";\n')
+                if when:
+                    s += f'        when : "{arc.when}";\n        sdf_cond : "{arc.sdf_cond}";\n'
+                s += (f'        timing_sense : {arc.sense if when else tm.sense};\n'
+                      f'        timing_type : combinational;\n')
+                for kind in DELAY_KINDS:
+                    s += _table(kind, DELAY_TMPL, grid, '        ')
+                s += '      }\n'
+        for tm in out_t:
+            for arc, grid, when in _groups(tm, res[tm.key], POWER_KINDS, _mean):
+                s += f'      internal_power () {{\n        related_pin : "{tm.pin}";\n'
+                if when:
+                    s += f'        when : "{arc.when}";\n'
+                s += '        related_pg_pin : VDDIO;\n'
+                for kind in POWER_KINDS:
+                    s += _table(kind, ENERGY_TMPL, grid, '        ')
+                s += '      }\n'
         s += '    }\n'
     s += '  }\n'
     return s
 
 
+def _mean(vals):
+    return sum(vals) / len(vals)
+
+
+def _groups(tm, by_state, kinds, combine):
+    """(arc, grid, conditional?) per group of one input -> output pair: a `when` group per state, then the
+    unconditional one (COMBINE of the states' entries per grid point); just the unconditional one for a
+    single state."""
+    if not tm.conditional:
+        return [(tm.states[0], by_state[tm.states[0]], False)]
+    out = [(a, by_state[a], True) for a in tm.states]
+    points = by_state[tm.states[0]].keys()
+    default = {pt: {k: combine([by_state[a][pt][k] for a in tm.states]) for k in kinds} for pt in points}
+    return out + [(tm.states[0], default, False)]
+
+
+def worst_case(tm, by_state):
+    """The unconditional (worst-case) delay tables of one input -> output pair: {(slew, load): {kind: value}}."""
+    return _groups(tm, by_state, DELAY_KINDS, max)[-1][1]
+
+
+def max_capacitance(cell, out, res):
+    """pF: the load at which the slowest output transition of OUT (rise or fall, every arc and state) at input
+    slew MAX_TRANSITION reaches MAX_TRANSITION, linear in load between the bracketing table columns (rounded
+    to SIG digits, down). An output that stays below MAX_TRANSITION up to the last load column is an error: the
+    table must cover the range the limit allows (extend grid.LOADS)."""
+    rows = []
+    for tm in timings(cell):
+        if tm.out != out:
+            continue
+        for grid in res[tm.key].values():
+            for kind in ('rise_transition', 'fall_transition'):
+                rows.append([grid[(MAX_TRANSITION, l)][kind] for l in LOADS])
+    caps = [_crossing(r) for r in rows]
+    if any(c == 0 for c in caps):
+        raise OdsliceError(f'{cell} {out}: an output transition at the smallest load {LOADS[0]} pF already '
+                           f'reaches max_transition {MAX_TRANSITION} ns')
+    if all(c is None for c in caps):
+        worst = max(r[-1] for r in rows)
+        raise OdsliceError(f'{cell} {out}: output transition {worst:.3g} ns at the largest load {LOADS[-1]} pF '
+                           f'stays below max_transition {MAX_TRANSITION} ns; extend grid.LOADS so that the table '
+                           'covers the range max_capacitance allows')
+    return _round_down(min(c for c in caps if c is not None))
+
+
+def _crossing(row):
+    """The load where one table row (transition per load column) reaches MAX_TRANSITION, linear between the
+    columns; 0 when the first column is already there, None when the row stays below it."""
+    if row[0] >= MAX_TRANSITION:
+        return 0
+    for j in range(1, len(LOADS)):
+        if row[j] >= MAX_TRANSITION:
+            x0, x1, y0, y1 = LOADS[j - 1], LOADS[j], row[j - 1], row[j]
+            return x0 + (MAX_TRANSITION - y0) * (x1 - x0) / (y1 - y0)
+    return None
+
+
+def _round_down(x):
+    """SIG significant digits, rounded toward zero (a limit is never rounded above what was measured)."""
+    e = math.floor(math.log10(abs(x))) - SIG + 1
+    return math.floor(x / 10 ** e) * 10 ** e
+
+
+def library_max_capacitance(results):
+    """The smallest output max_capacitance over every logic cell (default_max_capacitance)."""
+    caps = []
+    for cell in sorted(catalog.CELLS):
+        if catalog.entry(cell)['kind'] != 'logic':
+            continue
+        res = {what: r for (_, cl, what), r in results.items() if cl == cell}
+        caps += [max_capacitance(cell, o, res) for o in cell_outputs(cell)]
+    return min(caps)
+
+
 def write_liberty(path, corner_name, results):
     """results: {(corner, cell, 'leak'|pin): data} from run_pool. Cells in catalog order by name."""
     c = corner(corner_name)
-    text = _header(corner_name, c)
+    text = _header(corner_name, c, library_max_capacitance(results))
     for cell in sorted(catalog.CELLS):
         res = {what: r for (_, cl, what), r in results.items() if cl == cell}
         text += _cell(cell, res)
@@ -189,7 +287,8 @@ def write_liberty(path, corner_name, results):
 
 
 def where_lines(lines):
-    """For each line: (cell, related pin, group) it lies in, read off the writer's fixed layout."""
+    """For each line: (cell, related pin, group) it lies in, read off the writer's fixed layout; the related pin
+    of a conditional arc reads 'PIN when STATE'."""
     cell = pin = group = ''
     out = []
     for ln in lines:
@@ -199,7 +298,10 @@ def where_lines(lines):
         m = re.match(r'\s*related_pin : "(\w+)"', ln)
         if m:
             pin = m.group(1)
-        m = re.match(r'\s*(\w+) \((delay|energy)_7x7\)', ln)
+        m = re.match(r'\s*when : "(.*)"', ln)
+        if m and pin:
+            pin = f'{pin} when {m.group(1)}'
+        m = re.match(r'\s*(\w+) \((delay|energy)_\d+x\d+\)', ln)
         if m:
             group = m.group(1)
         out.append((cell, pin, group))

@@ -89,7 +89,9 @@ def render(name, cdv=True):
                     v = {k: interp(_group(tg, k), *POINT) * 1e3 for k in
                          ('cell_rise', 'cell_fall', 'rise_transition', 'fall_transition')}
                     rel = str(tg['related_pin']).strip('"')
-                    out.append(f"| {tag} | {rel} -> {og.args[0]} | {v['cell_rise']:.0f} / {v['cell_fall']:.0f} | "
+                    when = tg.get('when')
+                    cond = ' when ' + str(when).strip('"') if when is not None else ''
+                    out.append(f"| {tag} | {rel} -> {og.args[0]}{cond} | {v['cell_rise']:.0f} / {v['cell_fall']:.0f} | "
                                f"{v['rise_transition']:.0f} / {v['fall_transition']:.0f} | {leak:.4g} |")
         out.append('')
     if cdv and e['kind'] == 'logic':

@@ -3,7 +3,7 @@
 Conventions follow the kit's sg13g2_stdcell.v: ports are the logic pins only; the supplies VSS, VDDIO, VDD
 appear as inout ports when USE_POWER_PINS is defined (the usual guard for power-aware netlists).
 Each logic module has a specify block with (input => output) = (rise, fall) path delays in ns: the tt_27 Liberty
-(views/odslice_tt_27.lib) values at slew SPEC_SLEW and load SPEC_LOAD when that file exists, else the
+(views/odslice_tt_27.lib) values of the unconditional (worst-case) arc at slew SPEC_SLEW and load SPEC_LOAD when that file exists, else the
 placeholder (1.0, 1.0) and a comment saying so.
 """
 import argparse
@@ -44,6 +44,8 @@ def _spec_delays(lib_path):
     for cg in lib.get_groups('cell'):
         for pg in cg.get_groups('pin'):
             for tg in pg.get_groups('timing'):
+                if tg.get('when') is not None:  # conditional arcs: the unconditional one is the worst case
+                    continue
                 pair = []
                 for kind in ('cell_rise', 'cell_fall'):
                     table = tg.get_groups(kind)[0]

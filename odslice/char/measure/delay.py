@@ -1,6 +1,7 @@
-"""Delay, output transition, internal energy and input capacitance of one arc over the NLDM grid: one ngspice run
-steps a .control loop over the grid points (alter load and input pulse, tran, meas); a point whose output did
-not settle is re-run with a 4x longer window."""
+"""Delay, output transition, internal energy and input capacitance of one arc over the NLDM grid, in every
+sensitizing state of its side inputs: one ngspice run steps a .control loop over the states and grid points (alter
+side inputs, load and input pulse, tran, meas); the points whose output did not settle are re-run with a 4x
+longer window."""
 from pathlib import Path
 
 from ...errors import OdsliceError
@@ -41,35 +42,49 @@ def _good(row, arc, v):
     return (min(d1, d2) > -1e-3 and min(t1, t2) > 0 and abs(v1 - want1) < SETTLED * v and abs(v2 - want2) < SETTLED * v)
 
 
-def sim_arc(cell, arc, corner_name, grid=None, workroot=None):
-    """Simulate one arc over the grid [(slew ns, load pF), ...]; returns ({(slew, load): values}, sims run).
-    values: cell_rise, cell_fall, rise_transition, fall_transition (ns), rise_power, fall_power (pJ),
+def sim_states(cell, states, corner_name, grid=None, workroot=None, name=None):
+    """Simulate every state (Arc of one input -> output pair) over the grid [(slew ns, load pF), ...] in one
+    ngspice run (the side inputs are altered between grid points); returns ({arc: {(slew, load): values}},
+    sims run). values: cell_rise, cell_fall, rise_transition, fall_transition (ns), rise_power, fall_power (pJ),
     cap_rise, cap_fall (pF)."""
     c = corner(corner_name)
+    states = list(states)
+    first = states[0]
+    if any((a.pin, a.out) != (first.pin, first.out) for a in states):
+        raise OdsliceError(f'{cell}: one bench simulates the states of one input -> output pair only')
     grid = grid or [(s, l) for s in SLEWS for l in LOADS]
     drive = max(1, catalog.entry(cell)['drive'])
-    workdir = Path(workroot or BUILD / 'char' / corner_name) / f'{cell}_{arc.key}'
+    workdir = Path(workroot or BUILD / 'char' / corner_name) / f'{cell}_{name or first.key}'
     v = c['vddio']
-    todo, out, sims = list(grid), {}, 0
+    side_pins = [p for p, _ in first.side]
+    todo = [(a, s, l) for a in states for s, l in grid]
+    out, sims = {a: {} for a in states}, 0
     for attempt in range(RETRIES + 1):
-        pts = [_point(s, l, drive, 4 ** attempt) for s, l in todo]
-        deck = render('arc.j2', **bench_head(cell, c, f'arc bench {arc.pin} -> {arc.out}'), pin=arc.pin,
-                       sense=arc.sense, side=dict(arc.side), points=pts, out=arc.out, out1=arc.out1, out2=arc.out2)
+        pts = [dict(_point(s, l, drive, 4 ** attempt), side=a.side, out1=a.out1, out2=a.out2) for a, s, l in todo]
+        deck = render('arc.j2', **bench_head(cell, c, f'arc bench {first.pin} -> {first.out}'), pin=first.pin,
+                       out=first.out, states=states, side_pins=side_pins, points=pts)
         stdout, ran = run(deck, workdir, name=f'bench{attempt or ""}')
         rows = records(stdout, 'RES', workdir)
         sims += len(pts) if ran else 0
         retry = []
-        for k, (s, l) in enumerate(todo):
+        for k, (a, s, l) in enumerate(todo):
             row = rows.get(k)
-            if row is None or len(row) != 10 or not _good(row, arc, v):
-                retry.append((s, l))
+            if row is None or len(row) != 10 or not _good(row, a, v):
+                retry.append((a, s, l))
                 continue
-            out[(s, l)] = _values(row, arc, v, l)
+            out[a][(s, l)] = _values(row, a, v, l)
         todo = retry
         if not todo:
             return out, sims
-    raise OdsliceError(f'{cell} {arc.pin}->{arc.out} at {corner_name}: no clean edges at (slew, load) {todo[:3]} after '
-                       f'{RETRIES} longer windows; see {workdir}/bench.log')
+    bad = [(a.when, s, l) for a, s, l in todo[:3]]
+    raise OdsliceError(f'{cell} {first.pin}->{first.out} at {corner_name}: no clean edges at (state, slew, load) '
+                       f'{bad} after {RETRIES} longer windows; see {workdir}/bench.log')
+
+
+def sim_arc(cell, arc, corner_name, grid=None, workroot=None):
+    """One state of one arc over the grid: ({(slew, load): values}, sims run)."""
+    res, sims = sim_states(cell, [arc], corner_name, grid, workroot)
+    return res[arc], sims
 
 
 def _values(row, arc, v, load):

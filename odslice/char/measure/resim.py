@@ -11,11 +11,12 @@ from ..netlists import bench_head
 from ..arcs import arcs
 
 
-def resim(cell, corner_name, slew, load, workroot):
-    """Re-simulate the first arc of a cell with the independent PWL bench (verify.j2) at one (slew ns, load pF);
-    returns (arc, {cell_rise, cell_fall, rise_transition, fall_transition} in ns)."""
+def resim(cell, corner_name, slew, load, workroot, arc=None):
+    """Re-simulate one arc (default: the cell's first) in its side-input state with the independent PWL bench
+    (verify.j2) at one (slew ns, load pF); returns (arc, {cell_rise, cell_fall, rise_transition, fall_transition}
+    in ns)."""
     c = corner(corner_name)
-    arc = arcs(cell)[0]
+    arc = arc or arcs(cell)[0]
     ramp = slew / (SLEW_HI - SLEW_LO)
     settle = 8.0 + 200.0 * load  # generous fixed window, independent of the grid benches
     t0, t1 = 0.2, 0.2 + ramp + settle
@@ -23,7 +24,8 @@ def resim(cell, corner_name, slew, load, workroot):
     deck = render('verify.j2', **bench_head(cell, c, 'independent check bench'), pin=arc.pin, side=dict(arc.side),
                    out=arc.out, out1=arc.out1, out2=arc.out2, t0=t0, t1=t1, ramp=ramp, load=load, stop=stop,
                    step=stop / 4000)
-    workdir = Path(workroot) / f'{cell}_{arc.key}_verify'
+    state = ''.join(f'{p}{v}' for p, v in arc.side)
+    workdir = Path(workroot) / f'{cell}_{arc.key}_{state}_verify'
     out = run_ngspice(deck, workdir)
     got = {}
     for key in ('din', 'dback', 'sin', 'sback'):

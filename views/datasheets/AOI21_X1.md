@@ -22,10 +22,28 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 |---|---|---|---|---|
 | tt_27 | A1 -> Y | 188 / 144 | 205 / 138 | 1.591 |
 | tt_27 | A2 -> Y | 204 / 146 | 227 / 138 | 1.591 |
-| tt_27 | B -> Y | 171 / 134 | 172 / 115 | 1.591 |
+| tt_27 | B -> Y when !A1&!A2 | 171 / 134 | 172 / 115 | 1.591 |
+| tt_27 | B -> Y when !A1&A2 | 199 / 119 | 206 / 105 | 1.591 |
+| tt_27 | B -> Y when A1&!A2 | 220 / 123 | 227 / 117 | 1.591 |
+| tt_27 | B -> Y | 220 / 134 | 227 / 117 | 1.591 |
 | ss_125 | A1 -> Y | 278 / 212 | 324 / 214 | 144.8 |
 | ss_125 | A2 -> Y | 303 / 219 | 356 / 214 | 144.8 |
-| ss_125 | B -> Y | 254 / 182 | 270 / 164 | 144.8 |
+| ss_125 | B -> Y when !A1&!A2 | 254 / 182 | 270 / 164 | 144.8 |
+| ss_125 | B -> Y when !A1&A2 | 301 / 162 | 324 / 150 | 144.8 |
+| ss_125 | B -> Y when A1&!A2 | 334 / 166 | 356 / 167 | 144.8 |
+| ss_125 | B -> Y | 334 / 182 | 356 / 167 | 144.8 |
+| ff_m40 | A1 -> Y | 136 / 109 | 138 / 102 | 10.22 |
+| ff_m40 | A2 -> Y | 147 / 108 | 153 / 102 | 10.22 |
+| ff_m40 | B -> Y when !A1&!A2 | 124 / 107 | 118 / 92 | 10.22 |
+| ff_m40 | B -> Y when !A1&A2 | 141 / 95 | 139 / 85 | 10.22 |
+| ff_m40 | B -> Y when A1&!A2 | 155 / 99 | 154 / 95 | 10.22 |
+| ff_m40 | B -> Y | 155 / 107 | 154 / 95 | 10.22 |
+| ss_150 (informative) | A1 -> Y | 286 / 223 | 336 / 229 | 667.8 |
+| ss_150 (informative) | A2 -> Y | 312 / 231 | 369 / 229 | 667.8 |
+| ss_150 (informative) | B -> Y when !A1&!A2 | 262 / 190 | 281 / 174 | 667.8 |
+| ss_150 (informative) | B -> Y when !A1&A2 | 311 / 169 | 336 / 158 | 667.8 |
+| ss_150 (informative) | B -> Y when A1&!A2 | 345 / 172 | 369 / 176 | 667.8 |
+| ss_150 (informative) | B -> Y | 345 / 190 | 369 / 176 | 667.8 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -34,4 +52,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | fall | 53.6 | 1.65 | 333 | 265 | 303 | 0.88 |
 | rise | 55.4 | 1.65 | 239 | 382 | 414 | 0.92 |
 
-Netlist characterized: extracted netlist build/pex/AOI21_X1.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/AOI21_X1.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

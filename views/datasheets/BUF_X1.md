@@ -20,6 +20,8 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 |---|---|---|---|---|
 | tt_27 | A -> Y | 151 / 159 | 94 / 80 | 2.251 |
 | ss_125 | A -> Y | 217 / 221 | 147 / 117 | 145.3 |
+| ff_m40 | A -> Y | 113 / 125 | 65 / 60 | 12.72 |
+| ss_150 (informative) | A -> Y | 225 / 229 | 152 / 123 | 590.1 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -28,4 +30,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | rise | 52.7 | 1.65 | 463 | 188 | 259 | 0.72 |
 | fall | 52.5 | 1.65 | 514 | 169 | 248 | 0.68 |
 
-Netlist characterized: extracted netlist build/pex/BUF_X1.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/BUF_X1.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

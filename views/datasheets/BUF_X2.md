@@ -20,6 +20,8 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 |---|---|---|---|---|
 | tt_27 | A -> Y | 149 / 161 | 59 / 54 | 3.359 |
 | ss_125 | A -> Y | 206 / 225 | 90 / 80 | 216.8 |
+| ff_m40 | A -> Y | 117 / 126 | 42 / 40 | 19.07 |
+| ss_150 (informative) | A -> Y | 214 / 233 | 94 / 84 | 879.6 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -28,4 +30,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | rise | 56.0 | 1.65 | 926 | 100 | 195 | 0.51 |
 | fall | 56.0 | 1.65 | 1026 | 90 | 198 | 0.45 |
 
-Netlist characterized: extracted netlist build/pex/BUF_X2.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/BUF_X2.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

@@ -20,6 +20,8 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 |---|---|---|---|---|
 | tt_27 | A -> Y | 132 / 144 | 42 / 39 | 6.692 |
 | ss_125 | A -> Y | 180 / 200 | 62 / 58 | 432.6 |
+| ff_m40 | A -> Y | 105 / 114 | 30 / 29 | 38.15 |
+| ss_150 (informative) | A -> Y | 187 / 207 | 65 / 61 | 1754 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -28,4 +30,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | rise | 63.0 | 1.65 | 1840 | 56 | 148 | 0.38 |
 | fall | 62.9 | 1.65 | 2045 | 51 | 154 | 0.33 |
 
-Netlist characterized: extracted netlist build/pex/BUF_X4.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/BUF_X4.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

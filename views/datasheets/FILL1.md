@@ -12,4 +12,4 @@ Layout picture: build/pictures/FILL1.png (made by `Library('odslice').cell('FILL
 | VDDIO | supply |  |
 | VDD | supply |  |
 
-Netlist characterized: no devices. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: no devices. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

@@ -20,6 +20,8 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 |---|---|---|---|---|
 | tt_27 | A -> Y | 63 / 53 | 48 / 42 | 4.493 |
 | ss_125 | A -> Y | 83 / 74 | 62 / 49 | 289.5 |
+| ff_m40 | A -> Y | 52 / 41 | 39 / 37 | 25.44 |
+| ss_150 (informative) | A -> Y | 85 / 76 | 64 / 50 | 1175 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -28,4 +30,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | fall | 57.3 | 1.65 | 2040 | 46 | 68 | 0.68 |
 | rise | 59.3 | 1.65 | 1836 | 53 | 74 | 0.72 |
 
-Netlist characterized: extracted netlist build/pex/INV_X4.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/INV_X4.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

@@ -23,6 +23,10 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 | tt_27 | B -> Y | 121 / 136 | 112 / 133 | 1.119 |
 | ss_125 | A -> Y | 157 / 199 | 155 / 206 | 73.19 |
 | ss_125 | B -> Y | 168 / 205 | 172 / 206 | 73.19 |
+| ff_m40 | A -> Y | 88 / 104 | 73 / 99 | 6.361 |
+| ff_m40 | B -> Y | 94 / 101 | 81 / 98 | 6.361 |
+| ss_150 (informative) | A -> Y | 161 / 210 | 161 / 220 | 297.6 |
+| ss_150 (informative) | B -> Y | 173 / 217 | 179 / 220 | 297.6 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -31,4 +35,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | fall | 53.6 | 1.65 | 333 | 265 | 295 | 0.90 |
 | rise | 52.9 | 1.65 | 463 | 188 | 215 | 0.88 |
 
-Netlist characterized: extracted netlist build/pex/NAND2_X1.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/NAND2_X1.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

@@ -23,6 +23,10 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 | tt_27 | B -> Y | 95 / 99 | 78 / 85 | 2.237 |
 | ss_125 | A -> Y | 115 / 141 | 97 / 127 | 145.9 |
 | ss_125 | B -> Y | 127 / 147 | 113 / 127 | 145.9 |
+| ff_m40 | A -> Y | 68 / 77 | 52 / 67 | 12.72 |
+| ff_m40 | B -> Y | 76 / 74 | 60 / 66 | 12.72 |
+| ss_150 (informative) | A -> Y | 118 / 149 | 100 / 136 | 592.8 |
+| ss_150 (informative) | B -> Y | 130 / 154 | 117 / 136 | 592.8 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -31,4 +35,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | fall | 57.0 | 1.65 | 664 | 142 | 172 | 0.82 |
 | rise | 56.3 | 1.65 | 926 | 100 | 126 | 0.79 |
 
-Netlist characterized: extracted netlist build/pex/NAND2_X2.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/NAND2_X2.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

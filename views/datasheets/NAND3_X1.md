@@ -26,6 +26,12 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 | ss_125 | A -> Y | 162 / 267 | 160 / 307 | 56.21 |
 | ss_125 | B -> Y | 174 / 286 | 177 / 307 | 56.21 |
 | ss_125 | C -> Y | 184 / 296 | 193 / 307 | 56.21 |
+| ff_m40 | A -> Y | 90 / 128 | 75 / 135 | 4.774 |
+| ff_m40 | B -> Y | 96 / 131 | 83 / 136 | 4.774 |
+| ff_m40 | C -> Y | 101 / 131 | 91 / 135 | 4.774 |
+| ss_150 (informative) | A -> Y | 166 / 284 | 166 / 330 | 228 |
+| ss_150 (informative) | B -> Y | 179 / 304 | 183 / 330 | 228 |
+| ss_150 (informative) | C -> Y | 188 / 315 | 200 / 330 | 228 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -34,4 +40,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | fall | 54.7 | 1.65 | 248 | 364 | 396 | 0.92 |
 | rise | 53.3 | 1.65 | 463 | 190 | 218 | 0.87 |
 
-Netlist characterized: extracted netlist build/pex/NAND3_X1.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/NAND3_X1.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

@@ -26,6 +26,12 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 | ss_125 | A -> Y | 125 / 197 | 108 / 209 | 112.4 |
 | ss_125 | B -> Y | 137 / 214 | 124 / 210 | 112.4 |
 | ss_125 | C -> Y | 148 / 225 | 142 / 210 | 112.4 |
+| ff_m40 | A -> Y | 73 / 98 | 56 / 95 | 9.544 |
+| ff_m40 | B -> Y | 80 / 100 | 64 / 96 | 9.544 |
+| ff_m40 | C -> Y | 86 / 100 | 73 / 94 | 9.544 |
+| ss_150 (informative) | A -> Y | 128 / 209 | 112 / 225 | 456 |
+| ss_150 (informative) | B -> Y | 141 / 228 | 129 / 225 | 456 |
+| ss_150 (informative) | C -> Y | 151 / 239 | 148 / 225 | 456 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -34,4 +40,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | fall | 60.4 | 1.65 | 494 | 202 | 237 | 0.85 |
 | rise | 57.9 | 1.65 | 923 | 104 | 133 | 0.78 |
 
-Netlist characterized: extracted netlist build/pex/NAND3_X2.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/NAND3_X2.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

@@ -29,6 +29,14 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 | ss_125 | B -> Y | 183 / 381 | 189 / 437 | 39.22 |
 | ss_125 | C -> Y | 194 / 403 | 205 / 437 | 39.22 |
 | ss_125 | D -> Y | 201 / 414 | 221 / 437 | 39.22 |
+| ff_m40 | A -> Y | 94 / 156 | 78 / 184 | 3.191 |
+| ff_m40 | B -> Y | 100 / 165 | 87 / 186 | 3.191 |
+| ff_m40 | C -> Y | 105 / 170 | 95 / 186 | 3.191 |
+| ff_m40 | D -> Y | 108 / 174 | 102 / 186 | 3.191 |
+| ss_150 (informative) | A -> Y | 174 / 374 | 178 / 471 | 158.8 |
+| ss_150 (informative) | B -> Y | 188 / 407 | 196 / 471 | 158.8 |
+| ss_150 (informative) | C -> Y | 199 / 432 | 213 / 471 | 158.8 |
+| ss_150 (informative) | D -> Y | 206 / 443 | 230 / 471 | 158.8 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -37,4 +45,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | fall | 56.5 | 1.65 | 197 | 473 | 505 | 0.94 |
 | rise | 54.0 | 1.65 | 463 | 192 | 223 | 0.86 |
 
-Netlist characterized: extracted netlist build/pex/NAND4_X1.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/NAND4_X1.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

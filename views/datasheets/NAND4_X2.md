@@ -29,6 +29,14 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 | ss_125 | B -> Y | 146 / 284 | 132 / 302 | 78.02 |
 | ss_125 | C -> Y | 157 / 314 | 152 / 302 | 78.02 |
 | ss_125 | D -> Y | 160 / 322 | 166 / 302 | 78.02 |
+| ff_m40 | A -> Y | 76 / 115 | 58 / 130 | 1.553e+05 |
+| ff_m40 | B -> Y | 84 / 125 | 66 / 132 | 1.553e+05 |
+| ff_m40 | C -> Y | 89 / 134 | 75 / 131 | 1.553e+05 |
+| ff_m40 | D -> Y | 91 / 136 | 82 / 130 | 1.553e+05 |
+| ss_150 (informative) | A -> Y | 133 / 263 | 119 / 325 | 316.3 |
+| ss_150 (informative) | B -> Y | 150 / 303 | 137 / 326 | 316.3 |
+| ss_150 (informative) | C -> Y | 161 / 336 | 158 / 326 | 316.3 |
+| ss_150 (informative) | D -> Y | 164 / 344 | 173 / 326 | 316.3 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -37,4 +45,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | fall | 63.3 | 1.65 | 392 | 266 | 297 | 0.90 |
 | rise | 59.2 | 1.65 | 924 | 106 | 135 | 0.79 |
 
-Netlist characterized: extracted netlist build/pex/NAND4_X2.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/NAND4_X2.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

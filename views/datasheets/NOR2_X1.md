@@ -23,6 +23,10 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 | tt_27 | B -> Y | 186 / 113 | 193 / 98 | 1.177 |
 | ss_125 | A -> Y | 262 / 138 | 305 / 118 | 101.3 |
 | ss_125 | B -> Y | 281 / 153 | 305 / 139 | 101.3 |
+| ff_m40 | A -> Y | 130 / 81 | 130 / 69 | 6.643 |
+| ff_m40 | B -> Y | 132 / 91 | 131 / 80 | 6.643 |
+| ss_150 (informative) | A -> Y | 270 / 143 | 317 / 124 | 444.1 |
+| ss_150 (informative) | B -> Y | 290 / 159 | 317 / 146 | 444.1 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -31,4 +35,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | fall | 52.3 | 1.65 | 514 | 168 | 196 | 0.86 |
 | rise | 54.4 | 1.65 | 241 | 373 | 403 | 0.93 |
 
-Netlist characterized: extracted netlist build/pex/NOR2_X1.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/NOR2_X1.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

@@ -23,6 +23,10 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 | tt_27 | B -> Y | 135 / 89 | 125 / 71 | 2.35 |
 | ss_125 | A -> Y | 185 / 105 | 195 / 74 | 202.6 |
 | ss_125 | B -> Y | 200 / 118 | 195 / 95 | 202.6 |
+| ff_m40 | A -> Y | 99 / 61 | 87 / 51 | 13.29 |
+| ff_m40 | B -> Y | 99 / 71 | 87 / 61 | 13.29 |
+| ss_150 (informative) | A -> Y | 191 / 109 | 203 / 78 | 887.9 |
+| ss_150 (informative) | B -> Y | 206 / 123 | 203 / 100 | 887.9 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -31,4 +35,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | fall | 55.1 | 1.65 | 1027 | 89 | 117 | 0.75 |
 | rise | 59.3 | 1.65 | 479 | 204 | 236 | 0.87 |
 
-Netlist characterized: extracted netlist build/pex/NOR2_X2.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/NOR2_X2.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

@@ -26,6 +26,12 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 | ss_125 | A -> Y | 367 / 142 | 481 / 121 | 112.5 |
 | ss_125 | B -> Y | 420 / 160 | 481 / 142 | 112.5 |
 | ss_125 | C -> Y | 439 / 166 | 481 / 162 | 112.5 |
+| ff_m40 | A -> Y | 172 / 84 | 202 / 70 | 6.769 |
+| ff_m40 | B -> Y | 188 / 94 | 203 / 81 | 6.769 |
+| ff_m40 | C -> Y | 196 / 98 | 203 / 92 | 6.769 |
+| ss_150 (informative) | A -> Y | 378 / 147 | 499 / 127 | 521.5 |
+| ss_150 (informative) | B -> Y | 434 / 166 | 499 / 150 | 521.5 |
+| ss_150 (informative) | C -> Y | 454 / 172 | 499 / 171 | 521.5 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -34,4 +40,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | fall | 52.7 | 1.65 | 514 | 169 | 198 | 0.86 |
 | rise | 55.7 | 1.65 | 163 | 565 | 588 | 0.96 |
 
-Netlist characterized: extracted netlist build/pex/NOR3_X1.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/NOR3_X1.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

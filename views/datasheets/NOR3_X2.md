@@ -26,6 +26,12 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 | ss_125 | A -> Y | 256 / 110 | 325 / 79 | 225 |
 | ss_125 | B -> Y | 306 / 127 | 327 / 100 | 225 |
 | ss_125 | C -> Y | 327 / 132 | 327 / 118 | 225 |
+| ff_m40 | A -> Y | 127 / 64 | 137 / 52 | 13.54 |
+| ff_m40 | B -> Y | 141 / 76 | 140 / 62 | 13.54 |
+| ff_m40 | C -> Y | 150 / 80 | 139 / 73 | 13.54 |
+| ss_150 (informative) | A -> Y | 264 / 114 | 338 / 83 | 1043 |
+| ss_150 (informative) | B -> Y | 316 / 132 | 339 / 105 | 1043 |
+| ss_150 (informative) | C -> Y | 338 / 136 | 339 / 125 | 1043 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -34,4 +40,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | fall | 55.8 | 1.65 | 1027 | 90 | 120 | 0.75 |
 | rise | 62.6 | 1.65 | 325 | 318 | 342 | 0.93 |
 
-Netlist characterized: extracted netlist build/pex/NOR3_X2.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/NOR3_X2.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

@@ -29,6 +29,14 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 | ss_125 | B -> Y | 567 / 167 | 700 / 150 | 115.7 |
 | ss_125 | C -> Y | 623 / 176 | 700 / 171 | 115.7 |
 | ss_125 | D -> Y | 644 / 176 | 700 / 185 | 115.7 |
+| ff_m40 | A -> Y | 217 / 87 | 292 / 73 | 6.827 |
+| ff_m40 | B -> Y | 249 / 98 | 295 / 84 | 6.827 |
+| ff_m40 | C -> Y | 272 / 103 | 295 / 95 | 6.827 |
+| ff_m40 | D -> Y | 282 / 104 | 294 / 103 | 6.827 |
+| ss_150 (informative) | A -> Y | 492 / 153 | 724 / 136 | 559.3 |
+| ss_150 (informative) | B -> Y | 586 / 174 | 726 / 159 | 559.3 |
+| ss_150 (informative) | C -> Y | 644 / 183 | 726 / 181 | 559.3 |
+| ss_150 (informative) | D -> Y | 667 / 183 | 726 / 196 | 559.3 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -37,4 +45,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | fall | 53.1 | 1.65 | 514 | 171 | 201 | 0.85 |
 | rise | 57.6 | 1.65 | 123 | 773 | 775 | 1.00 |
 
-Netlist characterized: extracted netlist build/pex/NOR4_X1.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/NOR4_X1.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

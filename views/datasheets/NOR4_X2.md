@@ -29,6 +29,14 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 | ss_125 | B -> Y | 415 / 135 | 492 / 106 | 230.1 |
 | ss_125 | C -> Y | 485 / 143 | 492 / 128 | 230.1 |
 | ss_125 | D -> Y | 495 / 137 | 492 / 137 | 230.1 |
+| ff_m40 | A -> Y | 154 / 67 | 202 / 55 | -6.571e+04 |
+| ff_m40 | B -> Y | 186 / 81 | 209 / 65 | -6.571e+04 |
+| ff_m40 | C -> Y | 215 / 86 | 209 / 75 | -6.571e+04 |
+| ff_m40 | D -> Y | 220 / 85 | 209 / 83 | -6.571e+04 |
+| ss_150 (informative) | A -> Y | 325 / 117 | 501 / 90 | 1112 |
+| ss_150 (informative) | B -> Y | 429 / 140 | 511 / 112 | 1112 |
+| ss_150 (informative) | C -> Y | 502 / 148 | 511 / 135 | 1112 |
+| ss_150 (informative) | D -> Y | 513 / 142 | 511 / 146 | 1112 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -37,4 +45,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | fall | 56.5 | 1.65 | 1025 | 91 | 122 | 0.75 |
 | rise | 66.3 | 1.65 | 245 | 446 | 440 | 1.02 |
 
-Netlist characterized: extracted netlist build/pex/NOR4_X2.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/NOR4_X2.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

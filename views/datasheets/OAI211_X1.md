@@ -23,12 +23,44 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 |---|---|---|---|---|
 | tt_27 | A1 -> Y | 193 / 185 | 208 / 203 | 1.129 |
 | tt_27 | A2 -> Y | 203 / 212 | 208 / 234 | 1.129 |
-| tt_27 | B -> Y | 133 / 231 | 144 / 234 | 1.129 |
-| tt_27 | C -> Y | 139 / 235 | 156 / 234 | 1.129 |
+| tt_27 | B -> Y when !A1&A2&C | 133 / 231 | 144 / 234 | 1.129 |
+| tt_27 | B -> Y when A1&!A2&C | 131 / 194 | 122 / 203 | 1.129 |
+| tt_27 | B -> Y when A1&A2&C | 139 / 175 | 130 / 184 | 1.129 |
+| tt_27 | B -> Y | 139 / 231 | 144 / 234 | 1.129 |
+| tt_27 | C -> Y when !A1&A2&B | 139 / 235 | 156 / 234 | 1.129 |
+| tt_27 | C -> Y when A1&!A2&B | 137 / 198 | 134 / 203 | 1.129 |
+| tt_27 | C -> Y when A1&A2&B | 146 / 177 | 141 / 184 | 1.129 |
+| tt_27 | C -> Y | 146 / 235 | 156 / 234 | 1.129 |
 | ss_125 | A1 -> Y | 287 / 284 | 330 / 324 | 80.38 |
 | ss_125 | A2 -> Y | 307 / 328 | 330 / 372 | 80.38 |
-| ss_125 | B -> Y | 186 / 364 | 222 / 372 | 80.38 |
-| ss_125 | C -> Y | 195 / 372 | 239 / 372 | 80.38 |
+| ss_125 | B -> Y when !A1&A2&C | 186 / 364 | 222 / 372 | 80.38 |
+| ss_125 | B -> Y when A1&!A2&C | 184 / 305 | 189 / 324 | 80.38 |
+| ss_125 | B -> Y when A1&A2&C | 196 / 270 | 200 / 291 | 80.38 |
+| ss_125 | B -> Y | 196 / 364 | 222 / 372 | 80.38 |
+| ss_125 | C -> Y when !A1&A2&B | 195 / 372 | 239 / 372 | 80.38 |
+| ss_125 | C -> Y when A1&!A2&B | 193 / 314 | 206 / 324 | 80.38 |
+| ss_125 | C -> Y when A1&A2&B | 206 / 278 | 216 / 291 | 80.38 |
+| ss_125 | C -> Y | 206 / 372 | 239 / 372 | 80.38 |
+| ff_m40 | A1 -> Y | 139 / 135 | 139 / 142 | 349.2 |
+| ff_m40 | A2 -> Y | 143 / 154 | 140 / 166 | 349.2 |
+| ff_m40 | B -> Y when !A1&A2&C | 102 / 165 | 103 / 166 | 349.2 |
+| ff_m40 | B -> Y when A1&!A2&C | 100 / 139 | 88 / 144 | 349.2 |
+| ff_m40 | B -> Y when A1&A2&C | 106 / 128 | 92 / 134 | 349.2 |
+| ff_m40 | B -> Y | 106 / 165 | 103 / 166 | 349.2 |
+| ff_m40 | C -> Y when !A1&A2&B | 107 / 165 | 112 / 166 | 349.2 |
+| ff_m40 | C -> Y when A1&!A2&B | 105 / 139 | 96 / 143 | 349.2 |
+| ff_m40 | C -> Y when A1&A2&B | 111 / 126 | 101 / 133 | 349.2 |
+| ff_m40 | C -> Y | 111 / 165 | 112 / 166 | 349.2 |
+| ss_150 (informative) | A1 -> Y | 296 / 302 | 342 / 348 | 335.1 |
+| ss_150 (informative) | A2 -> Y | 317 / 349 | 342 / 401 | 335.1 |
+| ss_150 (informative) | B -> Y when !A1&A2&C | 192 / 388 | 231 / 401 | 335.1 |
+| ss_150 (informative) | B -> Y when A1&!A2&C | 189 / 325 | 197 / 348 | 335.1 |
+| ss_150 (informative) | B -> Y when A1&A2&C | 201 / 287 | 207 / 313 | 335.1 |
+| ss_150 (informative) | B -> Y | 201 / 388 | 231 / 401 | 335.1 |
+| ss_150 (informative) | C -> Y when !A1&A2&B | 201 / 397 | 249 / 401 | 335.1 |
+| ss_150 (informative) | C -> Y when A1&!A2&B | 198 / 334 | 214 / 348 | 335.1 |
+| ss_150 (informative) | C -> Y when A1&A2&B | 211 / 295 | 224 / 313 | 335.1 |
+| ss_150 (informative) | C -> Y | 211 / 397 | 249 / 401 | 335.1 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -37,4 +69,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | fall | 55.3 | 1.65 | 247 | 370 | 407 | 0.91 |
 | rise | 55.0 | 1.65 | 241 | 377 | 417 | 0.90 |
 
-Netlist characterized: extracted netlist build/pex/OAI211_X1.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/OAI211_X1.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

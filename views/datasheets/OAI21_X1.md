@@ -22,10 +22,28 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 |---|---|---|---|---|
 | tt_27 | A1 -> Y | 187 / 145 | 203 / 140 | 1.402 |
 | tt_27 | A2 -> Y | 197 / 164 | 203 / 162 | 1.402 |
-| tt_27 | B -> Y | 129 / 172 | 142 / 162 | 1.402 |
+| tt_27 | B -> Y when !A1&A2 | 129 / 172 | 142 / 162 | 1.402 |
+| tt_27 | B -> Y when A1&!A2 | 128 / 146 | 120 / 140 | 1.402 |
+| tt_27 | B -> Y when A1&A2 | 135 / 127 | 127 / 116 | 1.402 |
+| tt_27 | B -> Y | 135 / 172 | 142 / 162 | 1.402 |
 | ss_125 | A1 -> Y | 278 / 213 | 322 / 217 | 104.4 |
 | ss_125 | A2 -> Y | 298 / 242 | 322 / 251 | 104.4 |
-| ss_125 | B -> Y | 181 / 260 | 217 / 251 | 104.4 |
+| ss_125 | B -> Y when !A1&A2 | 181 / 260 | 217 / 251 | 104.4 |
+| ss_125 | B -> Y when A1&!A2 | 179 / 220 | 185 / 217 | 104.4 |
+| ss_125 | B -> Y when A1&A2 | 190 / 185 | 195 / 175 | 104.4 |
+| ss_125 | B -> Y | 190 / 260 | 217 / 251 | 104.4 |
+| ff_m40 | A1 -> Y | 136 / 110 | 136 / 103 | 8.09 |
+| ff_m40 | A2 -> Y | 139 / 124 | 137 / 120 | 8.09 |
+| ff_m40 | B -> Y when !A1&A2 | 100 / 127 | 102 / 120 | 8.09 |
+| ff_m40 | B -> Y when A1&!A2 | 98 / 108 | 86 / 103 | 8.09 |
+| ff_m40 | B -> Y when A1&A2 | 104 / 98 | 91 / 90 | 8.09 |
+| ff_m40 | B -> Y | 104 / 127 | 102 / 120 | 8.09 |
+| ss_150 (informative) | A1 -> Y | 287 / 224 | 334 / 232 | 441.6 |
+| ss_150 (informative) | A2 -> Y | 308 / 256 | 334 / 269 | 441.6 |
+| ss_150 (informative) | B -> Y when !A1&A2 | 186 / 275 | 226 / 269 | 441.6 |
+| ss_150 (informative) | B -> Y when A1&!A2 | 183 / 232 | 192 / 232 | 441.6 |
+| ss_150 (informative) | B -> Y when A1&A2 | 195 / 195 | 203 / 187 | 441.6 |
+| ss_150 (informative) | B -> Y | 195 / 275 | 226 / 269 | 441.6 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -34,4 +52,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | fall | 54.2 | 1.65 | 331 | 270 | 305 | 0.89 |
 | rise | 54.7 | 1.65 | 241 | 375 | 413 | 0.91 |
 
-Netlist characterized: extracted netlist build/pex/OAI21_X1.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/OAI21_X1.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

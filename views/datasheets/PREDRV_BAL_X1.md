@@ -28,6 +28,14 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 | ss_125 | OE -> PG | 208 / 201 | 223 / 204 | 195.3 |
 | ss_125 | A -> NG | 249 / 307 | 294 / 310 | 195.3 |
 | ss_125 | OE -> NG | 366 / 493 | 296 / 372 | 195.3 |
+| ff_m40 | A -> PG | 105 / 102 | 89 / 99 | 14.63 |
+| ff_m40 | OE -> PG | 112 / 99 | 101 / 98 | 14.63 |
+| ff_m40 | A -> NG | 122 / 168 | 127 / 158 | 14.63 |
+| ff_m40 | OE -> NG | 180 / 263 | 126 / 192 | 14.63 |
+| ss_150 (informative) | A -> PG | 200 / 206 | 208 / 217 | 826 |
+| ss_150 (informative) | OE -> PG | 214 / 212 | 232 / 218 | 826 |
+| ss_150 (informative) | A -> NG | 256 / 318 | 305 / 325 | 826 |
+| ss_150 (informative) | OE -> NG | 379 / 511 | 307 / 390 | 826 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -36,4 +44,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | fall | 54.5 | 1.65 | 333 | 270 | 293 | 0.92 |
 | rise | 56.1 | 1.65 | 354 | 262 | 279 | 0.94 |
 
-Netlist characterized: extracted netlist build/pex/PREDRV_BAL_X1.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/PREDRV_BAL_X1.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

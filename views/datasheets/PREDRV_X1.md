@@ -28,6 +28,14 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 | ss_125 | OE -> PG | 165 / 384 | 173 / 430 | 168 |
 | ss_125 | A -> NG | 466 / 131 | 578 / 116 | 168 |
 | ss_125 | OE -> NG | 593 / 265 | 578 / 142 | 168 |
+| ff_m40 | A -> PG | 90 / 189 | 77 / 198 | 12.88 |
+| ff_m40 | OE -> PG | 92 / 185 | 83 / 198 | 12.88 |
+| ff_m40 | A -> NG | 212 / 76 | 240 / 71 | 12.88 |
+| ff_m40 | OE -> NG | 272 / 145 | 240 / 73 | 12.88 |
+| ss_150 (informative) | A -> PG | 167 / 404 | 169 / 458 | 695.8 |
+| ss_150 (informative) | OE -> PG | 169 / 405 | 180 / 458 | 695.8 |
+| ss_150 (informative) | A -> NG | 482 / 135 | 601 / 122 | 695.8 |
+| ss_150 (informative) | OE -> NG | 615 / 274 | 601 / 150 | 695.8 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -36,4 +44,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | fall | 53.1 | 1.65 | 166 | 526 | 597 | 0.88 |
 | rise | 58.2 | 1.65 | 463 | 207 | 218 | 0.95 |
 
-Netlist characterized: extracted netlist build/pex/PREDRV_X1.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/PREDRV_X1.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

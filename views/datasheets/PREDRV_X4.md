@@ -28,6 +28,14 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 | ss_125 | OE -> PG | 97 / 191 | 79 / 165 | 588.7 |
 | ss_125 | A -> NG | 218 / 77 | 229 / 53 | 588.7 |
 | ss_125 | OE -> NG | 392 / 265 | 234 / 95 | 588.7 |
+| ff_m40 | A -> PG | 51 / 97 | 45 / 79 | 45.13 |
+| ff_m40 | OE -> PG | 57 / 97 | 50 / 79 | 45.13 |
+| ff_m40 | A -> NG | 113 / 38 | 96 / 41 | 45.13 |
+| ff_m40 | OE -> NG | 200 / 140 | 99 / 48 | 45.13 |
+| ss_150 (informative) | A -> PG | 90 / 187 | 73 / 176 | 2446 |
+| ss_150 (informative) | OE -> PG | 99 / 201 | 81 / 176 | 2446 |
+| ss_150 (informative) | A -> NG | 225 / 80 | 238 / 54 | 2446 |
+| ss_150 (informative) | OE -> NG | 406 / 274 | 244 / 100 | 2446 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 
@@ -36,4 +44,4 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 | fall | 61.4 | 1.65 | 662 | 153 | 203 | 0.76 |
 | rise | 78.5 | 1.65 | 1853 | 70 | 77 | 0.91 |
 
-Netlist characterized: extracted netlist build/pex/PREDRV_X4.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/PREDRV_X4.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

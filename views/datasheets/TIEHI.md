@@ -13,4 +13,4 @@ Layout picture: build/pictures/TIEHI.png (made by `Library('odslice').cell('TIEH
 | VDDIO | supply |  |
 | VDD | supply |  |
 
-Netlist characterized: extracted netlist build/pex/TIEHI.spice. Liberty: views/odslice_{tt_27,ss_125}.lib.
+Netlist characterized: extracted netlist build/pex/TIEHI.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.
