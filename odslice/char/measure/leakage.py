@@ -16,7 +16,10 @@ def sim_leakage(cell, corner_name, workroot=None):
     pins = cell_inputs(cell)
     states = [dict(zip(pins, s)) for s in itertools.product((0, 1), repeat=len(pins))]
     workdir = Path(workroot or BUILD / 'char' / corner_name) / f'{cell}_leak'
-    deck = render('leak.j2', **bench_head(cell, c, 'leakage bench'), inputs=pins, states=states)
+    # no KLU here: at ff_m40 KLU converged NAND4_X2 (A=1, B=C=D=0) to an operating point drawing 0.69 uA from
+    # VDDIO (the default solver: 0.8 fA); operating points are cheap, KLU only pays off in transients
+    head = dict(bench_head(cell, c, 'leakage bench'), klu=False)
+    deck = render('leak.j2', **head, inputs=pins, states=states)
     stdout, ran = run(deck, workdir)
     rows = records(stdout, 'LEAK', workdir)
     out = {}

@@ -18,7 +18,7 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 
 | corner | arc | delay rise / fall (ps) | slew rise / fall (ps) | leakage (pW) |
 |---|---|---|---|---|
-| tt_27 | A -> Y | 151 / 159 | 94 / 80 | 2.251 |
+| tt_27 | A -> Y | 151 / 159 | 94 / 80 | 2.25 |
 | ss_125 | A -> Y | 217 / 221 | 147 / 117 | 145.3 |
 | ff_m40 | A -> Y | 113 / 125 | 65 / 60 | 12.72 |
 | ss_150 (informative) | A -> Y | 225 / 229 | 152 / 123 | 590.1 |

@@ -18,7 +18,7 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 
 | corner | arc | delay rise / fall (ps) | slew rise / fall (ps) | leakage (pW) |
 |---|---|---|---|---|
-| tt_27 | A -> Y | 149 / 161 | 59 / 54 | 3.359 |
+| tt_27 | A -> Y | 149 / 161 | 59 / 54 | 3.35 |
 | ss_125 | A -> Y | 206 / 225 | 90 / 80 | 216.8 |
 | ff_m40 | A -> Y | 117 / 126 | 42 / 40 | 19.07 |
 | ss_150 (informative) | A -> Y | 214 / 233 | 94 / 84 | 879.6 |

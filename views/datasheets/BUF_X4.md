@@ -18,7 +18,7 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 
 | corner | arc | delay rise / fall (ps) | slew rise / fall (ps) | leakage (pW) |
 |---|---|---|---|---|
-| tt_27 | A -> Y | 132 / 144 | 42 / 39 | 6.692 |
+| tt_27 | A -> Y | 132 / 144 | 42 / 39 | 6.704 |
 | ss_125 | A -> Y | 180 / 200 | 62 / 58 | 432.6 |
 | ff_m40 | A -> Y | 105 / 114 | 30 / 29 | 38.15 |
 | ss_150 (informative) | A -> Y | 187 / 207 | 65 / 61 | 1754 |
