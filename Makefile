@@ -7,10 +7,10 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all venv build lef verilog pex func drc lvs char char-ff char-150 sweep block datasheets kit-compare crowbar drivers drivers-ff drivers-150 readme test clean
+.PHONY: all venv build lef verilog pex func drc lvs char char-ff char-150 temperature sweep block datasheets kit-compare crowbar drivers drivers-ff drivers-150 readme test clean
 
 # the main job: every committed view and report regenerated (git status stays clean when nothing changed)
-all: venv build lef drc lvs pex func char verilog block datasheets kit-compare crowbar drivers
+all: venv build lef drc lvs pex func char char-ff char-150 verilog block datasheets kit-compare temperature crowbar drivers
 
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -49,6 +49,9 @@ char-ff: pex
 
 char-150: pex
 	$(BIN)/odslice char --corner ss_150 --jobs $(JOBS)
+
+temperature: pex
+	$(BIN)/python -m odslice.reports.temperature --jobs $(JOBS)
 
 sweep: pex
 	$(BIN)/odslice sweep NOR3_X1 --temps=-40,27,125,150
