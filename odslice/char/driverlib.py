@@ -17,7 +17,6 @@ grid point. The output pin's min/max_capacitance is the grid's range (the load r
 """
 import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 
