@@ -7,20 +7,23 @@
 //   NG[i]   = !data & enabled                     NMOS gate: high pulls the pad down
 // so that the pad is Hi-Z (PG=1, NG=0) whenever it is not enabled. PG/NG of pads 0-5 leave through buffers;
 // pads 6 and 7 use the pre-skewed tri-state predriver cells (PREDRV_X1, PREDRV_X4) on the same signals.
+// Pads 6 and 7 retime their data at 3.3 V on CK (DFFR_X1 cleared by RST, DFF_X1) and latch OE[7] while CK is
+// high (DLATCH_X1); PARN = !(D[0]^D[1]^D[2]^D[3]) is a parity status output (XOR2/XNOR2).
 // Hand-written structural netlist: every odslice row cell is used at least once.
-module demo_predrv (D, OE, EN, RST, TEST, TDATA, PG, NG, OE_ANY);
+module demo_predrv (D, OE, EN, RST, TEST, TDATA, CK, PG, NG, OE_ANY, PARN);
   input  [7:0] D;
   input  [7:0] OE;
-  input  EN, RST, TEST, TDATA;
+  input  EN, RST, TEST, TDATA, CK;
   output [7:0] PG;
   output [7:0] NG;
-  output OE_ANY;
+  output OE_ANY, PARN;
 
   wire en_n, rst_n, test_n, tdata_n, en_eff, en_eff_n, en_eff_b;
   wire tsel_hi, tsel_lo, tie0, tie1;
   wire [5:0] m_n, dm, oe_n, pg_i, ng_i;
   wire oe_e0_n, oe_e0, oe_e1_n, oe_e1, oe_none_lo, oe_none_hi;
-  wire oe_e6_n, oe_e6, oe_e7_n, oe_e7, dm6, dm7, d6, d7;
+  wire oe_e6_n, oe_e6, oe_e7_n, oe_e7, dm7, d6, d7;
+  wire d6r, d7r, oe7l, p01, p23n;
 
   // ---- globals -------------------------------------------------------------------------------
   INV_X1  u_en_n    (.A(EN),     .Y(en_n));
@@ -50,7 +53,7 @@ module demo_predrv (D, OE, EN, RST, TEST, TDATA, PG, NG, OE_ANY);
   INV_X1 u_dm5 (.A(m_n[5]), .Y(dm[5]));
 
   // ---- enables ---------------------------------------------------------------------------------
-  NAND2_X1 u_oe0  (.A(OE[0]), .B(en_eff_b), .Y(oe_e0_n));
+  NAND2_X4 u_oe0  (.A(OE[0]), .B(en_eff_b), .Y(oe_e0_n));
   INV_X1   u_oe0b (.A(oe_e0_n), .Y(oe_e0));
   NAND2_X1 u_oe1  (.A(OE[1]), .B(en_eff_b), .Y(oe_e1_n));
   INV_X1   u_oe1b (.A(oe_e1_n), .Y(oe_e1));
@@ -61,7 +64,7 @@ module demo_predrv (D, OE, EN, RST, TEST, TDATA, PG, NG, OE_ANY);
 
   // ---- gate drivers: PG = NAND(dm, enabled), NG = NOR(dm, !enabled) ------------------------
   NAND2_X1 u_pg0 (.A(dm[0]), .B(oe_e0),   .Y(pg_i[0]));
-  NOR2_X1  u_ng0 (.A(dm[0]), .B(oe_e0_n), .Y(ng_i[0]));
+  NOR2_X4  u_ng0 (.A(dm[0]), .B(oe_e0_n), .Y(ng_i[0]));
   NAND2_X2 u_pg1 (.A(dm[1]), .B(oe_e1),   .Y(pg_i[1]));
   NOR2_X2  u_ng1 (.A(dm[1]), .B(oe_e1_n), .Y(ng_i[1]));
   NAND3_X1 u_pg2 (.A(dm[2]), .B(OE[2]),   .C(en_eff_b), .Y(pg_i[2]));
@@ -74,8 +77,8 @@ module demo_predrv (D, OE, EN, RST, TEST, TDATA, PG, NG, OE_ANY);
   NOR4_X2  u_ng5 (.A(dm[5]), .B(oe_n[5]), .C(en_n), .D(RST),   .Y(ng_i[5]));
 
   // ---- output buffers --------------------------------------------------------------------------
-  BUF_X4 u_pgb0 (.A(pg_i[0]), .Y(PG[0]));
-  BUF_X4 u_ngb0 (.A(ng_i[0]), .Y(NG[0]));
+  BUF_X16 u_pgb0 (.A(pg_i[0]), .Y(PG[0]));
+  BUF_X8  u_ngb0 (.A(ng_i[0]), .Y(NG[0]));
   BUF_X4 u_pgb1 (.A(pg_i[1]), .Y(PG[1]));
   BUF_X4 u_ngb1 (.A(ng_i[1]), .Y(NG[1]));
   BUF_X2 u_pgb2 (.A(pg_i[2]), .Y(PG[2]));
@@ -87,16 +90,18 @@ module demo_predrv (D, OE, EN, RST, TEST, TDATA, PG, NG, OE_ANY);
   BUF_X1 u_pgb5 (.A(pg_i[5]), .Y(PG[5]));
   BUF_X1 u_ngb5 (.A(ng_i[5]), .Y(NG[5]));
 
-  // ---- pads 6 and 7: data through the test mux of pads 0 and 1 polarity, PREDRV cells -------------
-  AOI22_X1  u_mux6 (.A1(D[6]), .A2(test_n), .B1(TDATA), .B2(TEST), .Y(dm6));  // dm6 = !data
-  OAI22_X1  u_mux7 (.A1(D[7]), .A2(TEST), .B1(TDATA), .B2(test_n), .Y(dm7));  // dm7 = !data
+  // ---- pads 6 and 7: data retimed on CK, the test mux, PREDRV cells --------------------------------
+  DFFR_X1   u_r6 (.D(D[6]), .CK(CK), .RN(rst_n), .Q(d6r));
+  DFF_X1    u_r7 (.D(D[7]), .CK(CK), .Q(d7r));
+  DLATCH_X1 u_l7 (.D(OE[7]), .G(CK), .Q(oe7l));
+  MUX2_X1   u_mux6 (.A(d6r), .B(TDATA), .S(TEST), .Y(d6));                   // d6 = TEST ? TDATA : data
+  OAI22_X1  u_mux7 (.A1(d7r), .A2(TEST), .B1(TDATA), .B2(test_n), .Y(dm7));  // dm7 = !data
   NAND2_X1 u_oe6  (.A(OE[6]), .B(en_eff_b), .Y(oe_e6_n));
   INV_X1   u_oe6b (.A(oe_e6_n), .Y(oe_e6));
-  NAND2_X1 u_oe7  (.A(OE[7]), .B(en_eff_b), .Y(oe_e7_n));
+  NAND2_X1 u_oe7  (.A(oe7l), .B(en_eff_b), .Y(oe_e7_n));
   INV_X1   u_oe7b (.A(oe_e7_n), .Y(oe_e7));
   // PREDRV: PG = !(A & OE), NG = !(A | !OE) with A = data: the same PG/NG as pads 0-5
-  INV_X1 u_d6 (.A(dm6), .Y(d6));
-  INV_X1 u_d7 (.A(dm7), .Y(d7));
+  INV_X8 u_d7 (.A(dm7), .Y(d7));
   PREDRV_X1 u_pd6 (.A(d6), .OE(oe_e6), .PG(PG[6]), .NG(NG[6]));
   PREDRV_X4 u_pd7 (.A(d7), .OE(oe_e7), .PG(PG[7]), .NG(NG[7]));
 
@@ -104,4 +109,9 @@ module demo_predrv (D, OE, EN, RST, TEST, TDATA, PG, NG, OE_ANY);
   NOR4_X1  u_oen_lo (.A(OE[0]), .B(OE[1]), .C(OE[2]), .D(OE[3]), .Y(oe_none_lo));
   NOR4_X2  u_oen_hi (.A(OE[4]), .B(OE[5]), .C(OE[6]), .D(OE[7]), .Y(oe_none_hi));
   NAND2_X1 u_oe_any (.A(oe_none_lo), .B(oe_none_hi), .Y(OE_ANY));
+
+  // ---- parity status: PARN = !(D[0]^D[1]^D[2]^D[3]) -------------------------------------------------
+  XOR2_X1  u_p01  (.A(D[0]), .B(D[1]), .Y(p01));
+  XNOR2_X1 u_p23  (.A(D[2]), .B(D[3]), .Y(p23n));
+  XOR2_X1  u_parn (.A(p01), .B(p23n), .Y(PARN));
 endmodule

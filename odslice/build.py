@@ -24,10 +24,11 @@ from .errors import OdsliceError
 from .layout import drivers, generator, lclayout
 from .layout.lclayout import LclayoutFailed
 from .library import catalog
+from .library.function import check_cell
 from .paths import BUILD, GDS, LAYOUT_PATHS, VERIFY
 from .tech import template
 from .tech.layers import DBU, LAYERS
-from .verify import cells as vcells
+from .verify import cells as vcells, frame
 from .verify import runners
 from .tech.layers import write_gds
 from .verify.context import PROBE, context_gds
@@ -36,7 +37,7 @@ LCLAYOUT_TIMEOUT_S = 60       # lclayout CPU seconds (load-independent, so paral
 LCLAYOUT_WALL_S = 180         # wall-clock cap on top (a stalled process)
 LCLAYOUT_WORK = BUILD / 'lclayout_flow'
 LAYOUT_ENV = 'ODSLICE_LAYOUT'  # 'lclayout' (no fallback: fail if rejected), 'klayout.db', unset: both
-ROW_KINDS = ('logic', 'tie')  # cells lclayout may draw
+ROW_KINDS = catalog.DEVICE_KINDS  # cells lclayout may draw
 
 
 @contextmanager
@@ -76,7 +77,9 @@ def _lclayout_candidate(name):
     """lclayout + post-pass into build/lclayout_flow/NAME/NAME.gds: (gds, note), or LclayoutFailed."""
     with _cell_lock(name):
         work = LCLAYOUT_WORK / name
-        raw = lclayout.run(name, work / 'raw', timeout=LCLAYOUT_WALL_S, cpu_timeout=LCLAYOUT_TIMEOUT_S)
+        # a catalog 'lclayout_cpu_s' raises the CPU budget of one cell (DFFR_X1: its router needs ~63 s CPU)
+        cpu = catalog.entry(name).get('lclayout_cpu_s', LCLAYOUT_TIMEOUT_S)
+        raw = lclayout.run(name, work / 'raw', timeout=max(LCLAYOUT_WALL_S, 3 * cpu), cpu_timeout=cpu)
         pp = lclayout.postpass(raw, name, work / f'{name}.gds')
     note = ('Metal2 pin stripes' if not pp['pads'] else
             f"Metal2 stripes {','.join(pp['stripes']) or '-'}, 0.38 pads {','.join(pp['pads'])}")
@@ -141,7 +144,7 @@ def build_all(names, jobs=0, log=parallel.say, out_dir=GDS):
     clean). Environment errors raise OdsliceError."""
     names = list(dict.fromkeys(names))  # a cell named twice is built once
     for n in names:
-        catalog.entry(n)
+        check_cell(n)  # the CDL and the catalog agree (pins, function), before anything is drawn
     force = _force()
     t0 = time.time()
     out_dir = Path(out_dir)
@@ -190,6 +193,9 @@ def build_all(names, jobs=0, log=parallel.say, out_dir=GDS):
         r['height'] = template()['row_height']
         if verdict.get(n):
             r['error'] = f'{n}: the {r["path"]} layout is not clean: {verdict[n]}; see {VERIFY / "build" / n}'
+        problems = frame.check(r['gds'], n)
+        if problems:  # DRC and LVS cannot see a cell that lacks its rails or wells in a row: its frame is checked
+            r['error'] = f'{n}: the {r["path"]} layout cannot abut in a row: ' + '; '.join(problems)
         r['seconds'] = round(r['seconds'], 2)
         (out_dir / f'{n}.json').write_text(json.dumps(
             {k: r.get(k) for k in ('cell', 'path', 'reason', 'seconds', 'width', 'note')}, indent=1) + '\n')

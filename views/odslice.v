@@ -90,6 +90,24 @@ module BUF_X1 (
 endmodule
 `endcelldefine
 
+// BUF_X16: logic, stage 1 X4, stage 2 X16, Y = A
+`celldefine
+module BUF_X16 (
+`ifdef USE_POWER_PINS
+    inout VSS,
+    inout VDDIO,
+    inout VDD,
+`endif
+    input A,
+    output Y
+);
+    assign Y = A;
+    specify
+        (A => Y) = (0.1699, 0.185);
+    endspecify
+endmodule
+`endcelldefine
+
 // BUF_X2: logic, stage 1 X1, stage 2 X2, Y = A
 `celldefine
 module BUF_X2 (
@@ -122,6 +140,104 @@ module BUF_X4 (
     assign Y = A;
     specify
         (A => Y) = (0.1321, 0.144);
+    endspecify
+endmodule
+`endcelldefine
+
+// BUF_X8: logic, stage 1 X2, stage 2 X8, Y = A
+`celldefine
+module BUF_X8 (
+`ifdef USE_POWER_PINS
+    inout VSS,
+    inout VDDIO,
+    inout VDD,
+`endif
+    input A,
+    output Y
+);
+    assign Y = A;
+    specify
+        (A => Y) = (0.175, 0.1902);
+    endspecify
+endmodule
+`endcelldefine
+
+// DFFR_X1: seq, master-slave as DFF_X1, keepers are clocked NAND2 with RN, Q <= D at posedge CK, Q = 0 while RN = 0
+`celldefine
+module DFFR_X1 (
+`ifdef USE_POWER_PINS
+    inout VSS,
+    inout VDDIO,
+    inout VDD,
+`endif
+    input D,
+    input CK,
+    input RN,
+    output reg Q
+);
+    reg notifier;
+    always @(posedge CK or negedge RN)
+        if (!RN) Q <= 1'b0;
+        else Q <= D;
+    always @(notifier) Q = 1'bx;  // a timing check violated
+    specify
+        (CK => Q) = (0.4516, 0.3688);
+        (RN => Q) = (0.327, 0.327);
+        $setuphold(posedge CK, D, 0.4606, 0.1697, notifier);
+        $recrem(posedge RN, posedge CK, 0, 0.7753, notifier);
+        $width(posedge CK, 0.1978, 0, notifier);
+        $width(negedge CK, 0.2007, 0, notifier);
+        $width(negedge RN, 0.2124, 0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+// DFF_X1: seq, master-slave, clocked inverters and keepers, two local clock inverters, Q <= D at posedge CK
+`celldefine
+module DFF_X1 (
+`ifdef USE_POWER_PINS
+    inout VSS,
+    inout VDDIO,
+    inout VDD,
+`endif
+    input D,
+    input CK,
+    output reg Q
+);
+    reg notifier;
+    always @(posedge CK)
+        Q <= D;
+    always @(notifier) Q = 1'bx;  // a timing check violated
+    specify
+        (CK => Q) = (0.4315, 0.3493);
+        $setuphold(posedge CK, D, 0.4606, 0.1517, notifier);
+        $width(posedge CK, 0.189, 0, notifier);
+        $width(negedge CK, 0.192, 0, notifier);
+    endspecify
+endmodule
+`endcelldefine
+
+// DLATCH_X1: seq, clocked inverter in, clocked keeper, one local clock inverter, latch: Q = D while G = 1
+`celldefine
+module DLATCH_X1 (
+`ifdef USE_POWER_PINS
+    inout VSS,
+    inout VDDIO,
+    inout VDD,
+`endif
+    input D,
+    input G,
+    output reg Q
+);
+    reg notifier;
+    always @(G or D)
+        if (G) Q = D;
+    always @(notifier) Q = 1'bx;  // a timing check violated
+    specify
+        (G => Q) = (0.2209, 0.3072);
+        (D => Q) = (0.2477, 0.2793);
+        $setuphold(negedge G, D, 1.236, 0, notifier);
+        $width(posedge G, 0.1306, 0, notifier);
     endspecify
 endmodule
 `endcelldefine
@@ -228,6 +344,46 @@ module INV_X4 (
 endmodule
 `endcelldefine
 
+// INV_X8: logic, 8 parallel X1 devices, Y = !A
+`celldefine
+module INV_X8 (
+`ifdef USE_POWER_PINS
+    inout VSS,
+    inout VDDIO,
+    inout VDD,
+`endif
+    input A,
+    output Y
+);
+    assign Y = ~A;
+    specify
+        (A => Y) = (0.05335, 0.04359);
+    endspecify
+endmodule
+`endcelldefine
+
+// MUX2_X1: logic, S inverter, AOI22 X1 network, output inverter X1, Y = (A&!S)|(B&S)
+`celldefine
+module MUX2_X1 (
+`ifdef USE_POWER_PINS
+    inout VSS,
+    inout VDDIO,
+    inout VDD,
+`endif
+    input A,
+    input B,
+    input S,
+    output Y
+);
+    assign Y = ((A & ~S) | (B & S));
+    specify
+        (A => Y) = (0.2125, 0.251);
+        (B => Y) = (0.2569, 0.2714);
+        (S => Y) = (0.2659, 0.2933);
+    endspecify
+endmodule
+`endcelldefine
+
 // NAND2_X1: logic, X1 network, Y = !(A&B)
 `celldefine
 module NAND2_X1 (
@@ -264,6 +420,26 @@ module NAND2_X2 (
     specify
         (A => Y) = (0.08671, 0.09906);
         (B => Y) = (0.09453, 0.0988);
+    endspecify
+endmodule
+`endcelldefine
+
+// NAND2_X4: logic, four X1 networks in parallel, Y = !(A&B)
+`celldefine
+module NAND2_X4 (
+`ifdef USE_POWER_PINS
+    inout VSS,
+    inout VDDIO,
+    inout VDD,
+`endif
+    input A,
+    input B,
+    output Y
+);
+    assign Y = ~(A & B);
+    specify
+        (A => Y) = (0.07413, 0.08352);
+        (B => Y) = (0.08302, 0.08187);
     endspecify
 endmodule
 `endcelldefine
@@ -396,6 +572,26 @@ module NOR2_X2 (
     specify
         (A => Y) = (0.1291, 0.07877);
         (B => Y) = (0.1352, 0.08885);
+    endspecify
+endmodule
+`endcelldefine
+
+// NOR2_X4: logic, four X1 networks in parallel, Y = !(A|B)
+`celldefine
+module NOR2_X4 (
+`ifdef USE_POWER_PINS
+    inout VSS,
+    inout VDDIO,
+    inout VDD,
+`endif
+    input A,
+    input B,
+    output Y
+);
+    assign Y = ~(A | B);
+    specify
+        (A => Y) = (0.1025, 0.06349);
+        (B => Y) = (0.1085, 0.07596);
     endspecify
 endmodule
 `endcelldefine
@@ -671,5 +867,45 @@ module TIELO (
     output Y
 );
     assign Y = 1'b0;
+endmodule
+`endcelldefine
+
+// XNOR2_X1: logic, NAND2 X1 + OAI21 X1 network, Y = (A&B)|(!A&!B)
+`celldefine
+module XNOR2_X1 (
+`ifdef USE_POWER_PINS
+    inout VSS,
+    inout VDDIO,
+    inout VDD,
+`endif
+    input A,
+    input B,
+    output Y
+);
+    assign Y = ((A & B) | (~A & ~B));
+    specify
+        (A => Y) = (0.2131, 0.2225);
+        (B => Y) = (0.2147, 0.2247);
+    endspecify
+endmodule
+`endcelldefine
+
+// XOR2_X1: logic, NOR2 X1 + AOI21 X1 network, Y = (A&!B)|(!A&B)
+`celldefine
+module XOR2_X1 (
+`ifdef USE_POWER_PINS
+    inout VSS,
+    inout VDDIO,
+    inout VDD,
+`endif
+    input A,
+    input B,
+    output Y
+);
+    assign Y = ((A & ~B) | (~A & B));
+    specify
+        (A => Y) = (0.2682, 0.2504);
+        (B => Y) = (0.2687, 0.2595);
+    endspecify
 endmodule
 `endcelldefine

@@ -224,7 +224,7 @@ def run(design, out=None, report=None, log=print, gds_dir=None, cell_lef=None, t
 
 def failures(res):
     """Why the strip is not signed off (empty: signed off): router, DRC, LVS, width, and timing at every corner
-    (setup slack >= 0 for the given period, no max transition / capacitance violation)."""
+    (setup and hold slack >= 0 for the given period, no max transition / capacitance violation)."""
     bad = []
     if res['drt_violations']:
         bad.append(f"router: {res['drt_violations']} violations")
@@ -240,6 +240,8 @@ def failures(res):
         elif r['slack'] < 0:
             bad.append(f"setup slack {r['slack']:.3f} ns at {c} for a {res['period']:g} ns period: worst path "
                        f"{r.get('start')} -> {r.get('end')}")
+        if r.get('hold_slack') is not None and r['hold_slack'] < 0:
+            bad.append(f"hold slack {r['hold_slack']:.3f} ns at {c}")
         if r.get('slew_violations') or r.get('cap_violations'):
             bad.append(f"STA {c}: {r.get('slew_violations')} max transition, {r.get('cap_violations')} max "
                        'capacitance violations')

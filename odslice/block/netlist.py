@@ -44,8 +44,8 @@ def check_instances(mod):
 
 
 def row_cells():
-    """Cells the demo block must use: every logic and tie cell except the reference-only ones."""
-    return [n for n, e in catalog.CELLS.items() if e['kind'] in ('logic', 'tie') and not e.get('reference')]
+    """Cells the demo block must use: every logic, tie and sequential cell except the reference-only ones."""
+    return [n for n, e in catalog.CELLS.items() if e['kind'] in catalog.DEVICE_KINDS and not e.get('reference')]
 
 
 def write_cdl(mod, path):

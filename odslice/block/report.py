@@ -62,6 +62,8 @@ def write_report(res, path):
     ]
     for c, r in res['sta'].items():
         lines.append(f"| worst setup slack {c} | {fmt_slack(r)} |")
+        if r.get('hold_slack') is not None:
+            lines.append(f"| worst hold slack {c} | {r['hold_slack']:.3f} ns |")
         if r.get('slew_violations') is not None:
             lines.append(f"| max transition / capacitance violations {c} | {r['slew_violations']} / "
                          f"{r['cap_violations']} |")

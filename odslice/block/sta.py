@@ -8,7 +8,7 @@ from ..errors import OdsliceError
 from ..library import catalog
 from ..paths import liberty as liberty_path
 
-CORNERS = ('tt_27', 'ss_125')
+CORNERS = ('tt_27', 'ss_125', 'ff_m40')  # setup at every corner; hold matters most at the fast ff_m40
 STA_TIMEOUT_S = 120
 LIB_WAIT_S = 0           # the flow does not wait for the Liberty files; tests may
 # STA constraints: a virtual clock; the block is combinational from core flops to the pad driver.
@@ -19,17 +19,36 @@ OUTPUT_LOAD_PF = 0.05    # a pad driver's gate (pg/ng) load
 
 
 # ------------------------------------------------------------------------------------------ STA
+def clock_ports(mod):
+    """Top inputs wired straight to a flip-flop clock or a latch enable pin."""
+    pins = {}
+    for n, e in catalog.CELLS.items():
+        if e['kind'] == 'seq':
+            pins[n] = e['seq'].get('clocked_on') or e['seq'].get('enable')
+    ins = set(mod.port_bits('input'))
+    return sorted({conn.get(pins[m]) for m, _, conn in mod.instances if m in pins} & ins)
+
+
 def write_sdc(mod, path, period=CLOCK_PERIOD_NS):
-    """Constraints for the flow (repair_timing) and for STA: a virtual clock of PERIOD ns."""
+    """Constraints for the flow (repair_timing) and for STA: the clock of PERIOD ns on the port that clocks the
+    design's flip-flops, or a virtual clock for a combinational strip between core flops and the pad drivers."""
     if not period or period <= 0:
         raise OdsliceError(f'clock period {period} ns: give a positive number')
     io = round(IO_DELAY_FRACTION * period, 4)
-    ins = ' '.join(mod.port_bits('input'))
+    clocks = clock_ports(mod)
+    ins = ' '.join(p for p in mod.port_bits('input') if p not in clocks)
     outs = ' '.join(mod.port_bits('output'))
-    Path(path).write_text(f"""# {mod.name}: combinational predriver between core flops and the pad drivers (odslice/block)
-create_clock -name vclk -period {period:g}
-set_input_delay {io:g} -clock vclk [get_ports {{{ins}}}]
-set_output_delay {io:g} -clock vclk [get_ports {{{outs}}}]
+    if clocks:
+        clk = f"create_clock -name clk -period {period:g} [get_ports {{{' '.join(clocks)}}}]\n" \
+              f"set_clock_transition {INPUT_SLEW_NS} [get_clocks clk]"
+        head = f'# {mod.name}: registers clocked by {", ".join(clocks)} (odslice/block)'
+    else:
+        clk = f'create_clock -name clk -period {period:g}'
+        head = f'# {mod.name}: combinational predriver between core flops and the pad drivers (odslice/block)'
+    Path(path).write_text(f"""{head}
+{clk}
+set_input_delay {io:g} -clock clk [get_ports {{{ins}}}]
+set_output_delay {io:g} -clock clk [get_ports {{{outs}}}]
 set_input_transition {INPUT_SLEW_NS} [get_ports {{{ins}}}]
 set_load {OUTPUT_LOAD_PF} [get_ports {{{outs}}}]
 """)

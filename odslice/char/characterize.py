@@ -23,16 +23,50 @@ from .arcs import timings
 from ..tech.corners import corner
 from .grid import LOADS, SLEWS
 from .liberty import write_liberty
+from .measure import sequential
 from .measure.delay import sim_states
 from .measure.leakage import sim_leakage
 from .netlists import NETLIST_ENV, cell_netlist
 from ..verify.ngspice import REUSE_ENV
 
 
+def seq_tasks(cell):
+    """The measurements of a sequential cell (each one job): clock-to-Q, constraints, pulse widths, and the clear
+    arc (ff with clear), the data arc (latch) or the data pin capacitance (ff)."""
+    r = sequential.roles(cell)
+    out = ['leak', 'c2q', 'constraints', 'mpw']
+    out += ['clear'] if r['clear'] else []
+    out += ['data'] if r['type'] == 'latch' else ['dcap']
+    return out[1:]  # 'leak' is added with the logic cells
+
+
+def _constraint_kinds(cell):
+    r = sequential.roles(cell)
+    return ['setup_r', 'setup_f', 'hold_r', 'hold_f'] + (['recovery', 'removal'] if r['clear'] else [])
+
+
+def _pulse_kinds(cell):
+    r = sequential.roles(cell)
+    return ['clock_high'] + ([] if r['type'] == 'latch' else ['clock_low']) + (['clear_low'] if r['clear'] else [])
+
+
+SEQ_TASKS = {
+    'c2q': sequential.sim_c2q,
+    'constraints': lambda cell, c: sequential.constraints(cell, c, _constraint_kinds(cell)),
+    'mpw': lambda cell, c: sequential.pulse_widths(cell, c, _pulse_kinds(cell)),
+    'clear': lambda cell, c: sequential.sim_arc_grid(cell, c, 'clear'),
+    'data': lambda cell, c: sequential.sim_arc_grid(cell, c, 'data'),
+    'dcap': sequential.data_pin_cap,
+}
+
+
 def _task(job):
     corner_name, cell, what = job
     if what == 'leak':
         return job, sim_leakage(cell, corner_name)
+    if what in SEQ_TASKS:
+        res = SEQ_TASKS[what](cell, corner_name)
+        return job, (res, 0)
     timing = next(t for t in timings(cell) if t.key == what)
     return job, sim_states(cell, timing.states, corner_name)
 
@@ -43,11 +77,14 @@ def _jobs(corner_name):
     jobs = []
     for cell in sorted(catalog.CELLS):
         kind = catalog.entry(cell)['kind']
-        if kind in ('logic', 'tie'):
+        if kind in catalog.DEVICE_KINDS:
             jobs.append((0, (corner_name, cell, 'leak')))
         if kind == 'logic':
             size = len(cell_netlist(cell)[0])
             jobs += [(len(t.states) * size, (corner_name, cell, t.key)) for t in timings(cell)]
+        if kind == 'seq':  # the searches run longest: first
+            size = 100 * len(cell_netlist(cell)[0])
+            jobs += [(size, (corner_name, cell, what)) for what in seq_tasks(cell)]
     return [j for _, j in sorted(jobs, key=lambda x: -x[0])]
 
 
@@ -78,7 +115,7 @@ def main(corners, jobs=0, outdir=None):
     outdir = Path(outdir or VIEWS)
     if outdir.resolve() == VIEWS.resolve():
         schematic = [c for c, e in sorted(catalog.CELLS.items())
-                     if e['kind'] in ('logic', 'tie') and not cell_netlist(c)[1].startswith('extracted')]
+                     if e['kind'] in catalog.DEVICE_KINDS and not cell_netlist(c)[1].startswith('extracted')]
         if schematic:
             raise OdsliceError(f'no extracted netlist for {", ".join(schematic[:5])}'
                                f'{" ..." if len(schematic) > 5 else ""}: the committed Liberty is characterized '

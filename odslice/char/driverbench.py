@@ -87,9 +87,15 @@ def cdl_pins(name):
     raise OdsliceError(f'{drivers.cdl_path(name)} holds no .SUBCKT {name}')
 
 
+def stale(name):
+    """The block's extracted netlist is missing or older than its GDS (a redrawn block is extracted again)."""
+    path, gds = PEX_DIR / f'{name}.spice', drivers.OUT_DIR / f'{name}.gds'
+    return not path.is_file() or (gds.is_file() and gds.stat().st_mtime > path.stat().st_mtime)
+
+
 def netlist(name):
     path = PEX_DIR / f'{name}.spice'
-    if not path.is_file():
+    if stale(name):
         path = extract(name)
     return path.read_text(), f'extracted netlist build/drivers/pex/{name}.spice'
 
@@ -299,7 +305,7 @@ def targets(res, bias):
 def report(corners=('tt_27', 'ss_125'), names=None, path=REPORT, jobs=0, cml_corners=CML_CORNERS):
     names = names or [n for n in drivers.NAMES if n in LOADS]
     for n in names:  # extract serially before the pool (one Magic run each)
-        if not (PEX_DIR / f'{n}.spice').is_file():
+        if stale(n):
             extract(n)
     todo = [(n, c) for c in corners for n in names]
     if 'CMLDRV' in names:   # DC-only bias runs at the corners the table does not sweep

@@ -130,7 +130,7 @@ def _first_cross(t, v, level):
 
 def measure(corners=CORNERS, names=drivers.NAMES, jobs=0):
     for n in names:
-        if not (db.PEX_DIR / f'{n}.spice').is_file():
+        if db.stale(n):
             db.extract(n)
     todo = [(n, cn, si, li) for cn in corners for n in names for si in range(len(SLEWS)) for li in range(3)]
     res = {}

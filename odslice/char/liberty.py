@@ -8,6 +8,7 @@ from pathlib import Path
 from ..errors import OdsliceError
 from ..library import catalog
 from ..library.function import cell_inputs
+from . import liberty_seq
 from .arcs import cell_outputs, timings
 from ..tech.corners import corner
 from .grid import GRID_CAP, LOADS, SLEWS
@@ -55,13 +56,16 @@ def _header(name, c, default_max_cap):
    Limits: max_transition {fmt(MAX_TRANSITION)} ns (the largest characterized input slew) on every pin.
    Output max_capacitance: the load at which the slowest output transition (rise or fall, any arc and state)
    at input slew {fmt(MAX_TRANSITION)} ns reaches max_transition, linear in load between the two table columns
-   that bracket it (as STA interpolates); default_max_capacitance is the smallest of them.
+   that bracket it (as STA interpolates), or the largest load of the table where the transition stays below
+   max_transition there (strong drives: the measured range limits them); default_max_capacitance is the
+   smallest of them.
    Internal power (pJ) = VDDIO energy per edge minus C_load*VDDIO^2 on a rising output.
    Input capacitance: input charge over an edge / VDDIO at slew {SLEWS[GRID_CAP[0]]} ns, load {LOADS[GRID_CAP[1]]} pF;
    the ranges span the whole grid. Leakage (pW) = supply power per input state.
    Netlists ({NETLIST_ENV}={os.environ.get(NETLIST_ENV, 'auto')}): {_netlist_summary()}.
    Values rounded to {SIG} significant digits. Internal fall energy can be negative: charge the input
-   couples into VDDIO through the PFET gate capacitance, returned on the opposite edge. */
+   couples into VDDIO through the PFET gate capacitance, returned on the opposite edge.
+{liberty_seq.header_note()}*/
 library (odslice_{name}) {{
   technology (cmos);
   delay_model : table_lookup;
@@ -112,11 +116,11 @@ library (odslice_{name}) {{
     index_1 ("{idx(SLEWS)}");
     index_2 ("{idx(LOADS)}");
   }}
-'''
+''' + liberty_seq.templates(fmt)
 
 
 def _netlist_summary():
-    src = [cell_netlist(c)[1].split()[0] for c, e in sorted(catalog.CELLS.items()) if e['kind'] in ('logic', 'tie')]
+    src = [cell_netlist(c)[1].split()[0] for c, e in sorted(catalog.CELLS.items()) if e['kind'] in catalog.DEVICE_KINDS]
     return f"{src.count('extracted')} extracted (build/pex), {src.count('schematic')} schematic (cells/*.cdl)"
 
 
@@ -132,7 +136,7 @@ def _cell(cell, res):
     area, area_src = cell_area(cell)
     s = f'  cell ({cell}) {{\n'
     s += f'    /* {e["sizing"]}; area {area_src} */\n'
-    if e['kind'] in ('logic', 'tie'):
+    if e['kind'] in catalog.DEVICE_KINDS:
         s += f'    /* netlist: {cell_netlist(cell)[1]} */\n'
     s += f'    area : {fmt(area)};\n'
     s += _pg_pins('    ')
@@ -148,6 +152,8 @@ def _cell(cell, res):
         if when != '1':
             s += f'      when : "{when}";\n'
         s += f'      related_pg_pin : VDDIO;\n      value : {fmt(leak[when])};\n    }}\n'
+    if e['kind'] == 'seq':
+        return s + liberty_seq.cell_groups(cell, res, fmt, _table, GRID_CAP, MAX_TRANSITION)
     cell_timings = timings(cell) if e['kind'] == 'logic' else []
     for pin in cell_inputs(cell):
         # input capacitance from the pin's first timing (its bench loads the first output it drives): nominal
@@ -222,8 +228,9 @@ def worst_case(tm, by_state):
 def max_capacitance(cell, out, res):
     """pF: the load at which the slowest output transition of OUT (rise or fall, every arc and state) at input
     slew MAX_TRANSITION reaches MAX_TRANSITION, linear in load between the bracketing table columns (rounded
-    to SIG digits, down). An output that stays below MAX_TRANSITION up to the last load column is an error: the
-    table must cover the range the limit allows (extend grid.LOADS)."""
+    to SIG digits, down). An output that stays below MAX_TRANSITION up to the last load column (the strong
+    drives) is limited by the table instead: its max_capacitance is the last load, so that STA never reads
+    beyond what was measured."""
     rows = []
     for tm in timings(cell):
         if tm.out != out:
@@ -236,10 +243,7 @@ def max_capacitance(cell, out, res):
         raise OdsliceError(f'{cell} {out}: an output transition at the smallest load {LOADS[0]} pF already '
                            f'reaches max_transition {MAX_TRANSITION} ns')
     if all(c is None for c in caps):
-        worst = max(r[-1] for r in rows)
-        raise OdsliceError(f'{cell} {out}: output transition {worst:.3g} ns at the largest load {LOADS[-1]} pF '
-                           f'stays below max_transition {MAX_TRANSITION} ns; extend grid.LOADS so that the table '
-                           'covers the range max_capacitance allows')
+        return LOADS[-1]
     return _round_down(min(c for c in caps if c is not None))
 
 
@@ -349,3 +353,9 @@ def interp(table, slew, load):
     ty = (load - y[j]) / (y[j + 1] - y[j])
     return float((1 - tx) * (1 - ty) * z[i, j] + tx * (1 - ty) * z[i + 1, j]
                  + (1 - tx) * ty * z[i, j + 1] + tx * ty * z[i + 1, j + 1])
+
+
+def read_text_group(text):
+    """A Liberty text parsed by liberty-parser (a copy under test, not a file)."""
+    from liberty.parser import parse_liberty
+    return parse_liberty(text)

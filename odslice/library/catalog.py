@@ -41,7 +41,33 @@ CELLS['PREDRV_BAL_X1'] = dict(kind='logic', function=_PREDRV, drive=1, reference
 for n in (1, 2, 4, 8):
     CELLS[f'FILL{n}'] = dict(kind='fill', function='', drive=0, sizing=f'{n} site(s)', sites=n)
 
+# strong drives (parallel X1 devices / X1 networks; BUF first stage at fan-out 4)
+_NO_LCL = 'lclayout times out (60 s CPU, measured): klayout.db sticks'
+CELLS['INV_X8'] = dict(kind='logic', function='!A', drive=8, sizing='8 parallel X1 devices', layout=_NO_LCL)
+CELLS['BUF_X8'] = dict(kind='logic', function='A', drive=8, sizing='stage 1 X2, stage 2 X8', layout=_NO_LCL)
+CELLS['BUF_X16'] = dict(kind='logic', function='A', drive=16, sizing='stage 1 X4, stage 2 X16', layout=_NO_LCL)
+CELLS['NAND2_X4'] = dict(kind='logic', function=_GATES['NAND2'], drive=4, sizing='four X1 networks in parallel',
+                         layout=_NO_LCL)
+CELLS['NOR2_X4'] = dict(kind='logic', function=_GATES['NOR2'], drive=4, sizing='four X1 networks in parallel',
+                        layout=_NO_LCL)  # lclayout: 37.7 s CPU when idle, over 60 s CPU at load ~23 (measured)
+# MUX2 (pins A B S Y as our other cells; the kit's sg13g2_mux2 names them A0 A1 S X), XOR2, XNOR2
+CELLS['MUX2_X1'] = dict(kind='logic', function='(A&!S)|(B&S)', drive=1,
+                        sizing='S inverter, AOI22 X1 network, output inverter X1')
+CELLS['XOR2_X1'] = dict(kind='logic', function='(A&!B)|(!A&B)', drive=1, sizing='NOR2 X1 + AOI21 X1 network')
+CELLS['XNOR2_X1'] = dict(kind='logic', function='(A&B)|(!A&!B)', drive=1, sizing='NAND2 X1 + OAI21 X1 network')
+# sequential cells (kind 'seq'): 'seq' names the state element in Liberty ff()/latch() terms; the output Q is IQ.
+# Static, clocked inverters and clocked keepers with local clock inverters, X1 devices.
+CELLS['DFF_X1'] = dict(kind='seq', function='', drive=1, seq=dict(type='ff', next_state='D', clocked_on='CK'),
+                       sizing='master-slave, clocked inverters and keepers, two local clock inverters')
+CELLS['DFFR_X1'] = dict(kind='seq', function='', drive=1,
+                        seq=dict(type='ff', next_state='D', clocked_on='CK', clear='!RN'),
+                        sizing='master-slave as DFF_X1, keepers are clocked NAND2 with RN',
+                        lclayout_cpu_s=300)  # lclayout needs 62.5 s CPU (measured); the 60 s default times out
+CELLS['DLATCH_X1'] = dict(kind='seq', function='', drive=1, seq=dict(type='latch', data_in='D', enable='G'),
+                          sizing='clocked inverter in, clocked keeper, one local clock inverter')
+
 SUPPLIES = ('VSS', 'VDDIO', 'VDD')
+DEVICE_KINDS = ('logic', 'tie', 'seq')  # cells drawn from their CDL's devices (the others are templates)
 
 
 class UnknownCell(KeyError):
@@ -59,7 +85,10 @@ def entry(name):
 
 def outputs(name):
     """{output pin: function string} ({} for a cell without logic); single-output cells drive Y."""
-    fn = entry(name)['function']
+    e = entry(name)
+    if e['kind'] == 'seq':
+        return {'Q': 'IQ'}
+    fn = e['function']
     if isinstance(fn, dict):
         return dict(fn)
     return {'Y': fn} if fn else {}

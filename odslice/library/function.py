@@ -121,3 +121,23 @@ def depends(cell, out, pin):
     table, pins = truth_table(cell, out), cell_inputs(cell)
     k = pins.index(pin)
     return any(v != table[key[:k] + (1 - key[k],) + key[k + 1:]] for key, v in table.items())
+
+
+def check_cell(cell, cdl_file=None):
+    """The hand CDL and the catalog entry describe the same cell: the CDL's input pins are exactly the pins the
+    catalog function reads, its output pins exactly the catalog outputs. A CDL that lost (or gained) a pin
+    would otherwise build, pass DRC and LVS against itself, and only fail much later. Raises OdsliceError."""
+    e = catalog.entry(cell)
+    path = cdl_file or catalog.cdl_path(cell)
+    sub = cdl.parse(path, cell)
+    fns = catalog.outputs(cell)
+    if e['kind'] not in ('logic', 'tie'):
+        return sub
+    used = set().union(*(function_pins(parse_function(f)) for f in fns.values()))
+    if set(sub.inputs) != used:
+        raise OdsliceError(f'{path}: input pins {sorted(sub.inputs)} differ from the pins of the catalog function '
+                           f'{sorted(used)} of {cell}; fix the CDL or odslice/library/catalog.py')
+    if set(sub.outputs) != set(fns):
+        raise OdsliceError(f'{path}: output pins {sorted(sub.outputs)} differ from the catalog outputs {sorted(fns)} '
+                           f'of {cell}; fix the CDL or odslice/library/catalog.py')
+    return sub

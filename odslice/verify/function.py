@@ -31,7 +31,7 @@ from ..library import catalog, cdl
 from ..paths import BUILD, GDS as GDS_DIR, PEX as PEX_DIR
 from ..tech.corners import corner
 from ..tech.layers import DBU, LAYERS
-from . import pex
+from . import pex, sequence
 from .ngspice import kit_models, render, run_ngspice
 
 WORK = BUILD / 'func'
@@ -123,6 +123,8 @@ def check(cell, corner_name, netlist=None, workdir=None):
     workdir = Path(workdir or WORK / corner_name / cell)
     if kind in ('tap', 'fill'):
         return check_structure(cell, netlist, workdir)
+    if kind == 'seq':
+        return sequence.check(cell, corner_name, netlist, workdir)
     deck, steps, ins, v = bench(cell, corner_name, netlist)
     outs = list(catalog.outputs(cell))
     for o in outs:

@@ -46,12 +46,13 @@ def render(template, **kw):
 REUSE_ENV = 'ODSLICE_REUSE'  # =1: reuse a run whose deck is unchanged (resume an interrupted characterization)
 
 
-def run(deck, workdir, timeout=RUN_TIMEOUT, name='bench'):
-    """Run one deck in batch mode in workdir; returns (stdout, ran). ran is False when ODSLICE_REUSE=1 and
-    workdir holds this deck's finished run (a run that did not finish is never reused)."""
+def run(deck, workdir, timeout=RUN_TIMEOUT, name='bench', reuse=False):
+    """Run one deck in batch mode in workdir; returns (stdout, ran). ran is False when reuse is allowed (the
+    characterization benches, whose every result is in stdout), ODSLICE_REUSE=1 and workdir holds this deck's
+    finished run (a run that did not finish is never reused)."""
     workdir = Path(workdir)
     sp, out = workdir / f'{name}.sp', workdir / f'{name}.out'
-    if os.environ.get(REUSE_ENV) == '1' and out.is_file() and sp.is_file() and sp.read_text() == deck:
+    if reuse and os.environ.get(REUSE_ENV) == '1' and out.is_file() and sp.is_file() and sp.read_text() == deck:
         text = out.read_text()
         if text.endswith(DONE + '\n'):
             return text[:-len(DONE) - 1], False

@@ -52,6 +52,11 @@ def render(name, cdv=True):
         out.append('Function: ' + '; '.join(f'{o} = {f}' for o, f in fn.items()))
     elif fn:
         out.append(f'Function: {outs[0]} = {fn}')
+    elif e['kind'] == 'seq':
+        q = e['seq']
+        out.append('Function: ' + (f"latch, Q = {q['data_in']} while {q['enable']} = 1" if q['type'] == 'latch' else
+                                   f"Q <= {q['next_state']} at the rising edge of {q['clocked_on']}" +
+                                   (f", Q = 0 while {q['clear'].lstrip('!')} = 0" if q.get('clear') else '')))
     else:
         out.append(f"Function: none ({e['kind']} cell)")
     out += [f"Sizing: {e['sizing']}. Devices: sg13_hv_nmos / sg13_hv_pmos at 3.3 V "
@@ -72,6 +77,8 @@ def render(name, cdv=True):
             cap = f"{float(g['rise_capacitance']) * 1e3:.3g} / {float(g['fall_capacitance']) * 1e3:.3g}"
         out.append(f'| {p} | {d} | {cap} |')
     out.append('')
+    if e['kind'] == 'seq' and corners:
+        out += seq_timing(name, corners)
     if e['kind'] == 'logic' and corners:
         out += [f'Timing at input slew {POINT[0]} ns (20-80 %), load {POINT[1] * 1e3:g} fF, delay at 50 %:', '',
                 '| corner | arc | delay rise / fall (ps) | slew rise / fall (ps) | leakage (pW) |',
@@ -104,14 +111,46 @@ def render(name, cdv=True):
             out.append(f"| {edge} | {r['c_total'] * 1e15:.1f} | {r['dv']:.2f} | {r['iavg'] * 1e6:.0f} | "
                        f"{r['estimate'] * 1e12:.0f} | {r['simulated'] * 1e12:.0f} | {r['ratio']:.2f} |")
         out.append('')
-    src = cell_netlist(name)[1] if e['kind'] in ('logic', 'tie') else 'no devices'
+    src = cell_netlist(name)[1] if e['kind'] in catalog.DEVICE_KINDS else 'no devices'
     out.append(f'Netlist characterized: {src}. Liberty: views/odslice_{{{",".join(corners)}}}.lib.')
     return '\n'.join(out) + '\n'
 
 
+def seq_timing(name, corners):
+    """Clock-to-Q at the sheet's point, the worst setup/hold (recovery/removal) of the tables, pulse widths."""
+    out = [f'Timing at clock slew {POINT[0]} ns, load {POINT[1] * 1e3:g} fF; constraints: the largest entry of each '
+           'table (ns):', '',
+           '| corner | clock -> Q rise / fall (ps) | setup r / f | hold r / f | recovery / removal | min pulse (ns) |',
+           '|---|---|---|---|---|---|']
+    for c in corners:
+        cg = _group(_lib(c), 'cell', name)
+        if cg is None:
+            continue
+        cq, cons, mpw = '', {}, []
+        for pg in cg.get_groups('pin'):
+            for attr in ('min_pulse_width_high', 'min_pulse_width_low'):
+                if pg.get(attr) is not None:
+                    mpw.append(f"{pg.args[0]} {attr[16:]} {float(pg[attr]):.3f}")
+            for tg in pg.get_groups('timing'):
+                tt = str(tg['timing_type']).strip('"')
+                if tt in ('rising_edge',):
+                    cq = (f"{interp(_group(tg, 'cell_rise'), *POINT) * 1e3:.0f} / "
+                          f"{interp(_group(tg, 'cell_fall'), *POINT) * 1e3:.0f}")
+                for k in ('rise_constraint', 'fall_constraint'):
+                    t = _group(tg, k)
+                    if t is not None:
+                        cons[(tt.split('_')[0], k[0])] = max(float(v) for row in t.get_array('values') for v in row)
+        g = lambda kind, rf: f"{cons[(kind, rf)]:.3f}" if (kind, rf) in cons else '-'  # noqa: E731
+        tag = c + (' (informative)' if CORNERS[c]['informative'] else '')
+        out.append(f"| {tag} | {cq} | {g('setup', 'r')} / {g('setup', 'f')} | {g('hold', 'r')} / {g('hold', 'f')} | "
+                   f"{g('recovery', 'r')} / {g('removal', 'r')} | {'; '.join(mpw)} |")
+    out.append('')
+    return out
+
+
 def write(name, cdv=True):
     """views/datasheets/NAME.md; only from the cell's extracted netlist (the committed sheets quote it)."""
-    if catalog.entry(name)['kind'] in ('logic', 'tie') and not cell_netlist(name)[1].startswith('extracted'):
+    if catalog.entry(name)['kind'] in catalog.DEVICE_KINDS and not cell_netlist(name)[1].startswith('extracted'):
         raise OdsliceError(f'no extracted netlist for {name} (build/pex/{name}.spice): the datasheet quotes the '
                            'extracted cell; run `make pex` first')
     SHEETS.mkdir(parents=True, exist_ok=True)

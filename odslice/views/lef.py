@@ -12,7 +12,7 @@ from ..library import catalog, cdl
 from ..paths import DRIVER_LEF, GDS, LEF as LEF_PATH
 from ..tech import SITE_NAME, template
 from ..tech.layers import DBU, LAYERS
-CLASS = {'logic': 'CORE', 'tie': None, 'tap': 'CORE WELLTAP', 'fill': 'CORE SPACER'}
+CLASS = {'logic': 'CORE', 'seq': 'CORE', 'tie': None, 'tap': 'CORE WELLTAP', 'fill': 'CORE SPACER'}
 
 
 def _f(v):
@@ -229,9 +229,7 @@ def write_driver_lef(path=DRIVER_LEF, gds_dir=drivers.OUT_DIR):
     """views/odslice_drivers.lef: one CLASS BLOCK MACRO per driver block (drivers.NAMES order), from the GDS."""
     body = []
     for name in drivers.NAMES:
-        gds = Path(gds_dir) / f'{name}.gds'
-        if not gds.exists():
-            drivers.build(name, gds_dir)
+        gds = drivers.build(name, gds_dir)  # drawn now: a block left in build/ by an older source is never read
         body += [driver_macro(name, gds), '']
     head = ['VERSION 5.8 ;', 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', 'UNITS', '  DATABASE MICRONS 1000 ;',
             'END UNITS', '']

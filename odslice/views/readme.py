@@ -56,6 +56,11 @@ def cells_table():
     for name, e in catalog.CELLS.items():
         w = float(sizes[name]) if name in sizes else None
         fn = '; '.join(f'{o} = {f}' for o, f in catalog.outputs(name).items()) or '-'
+        if e['kind'] == 'seq':
+            q = e['seq']
+            fn = (f"latch: Q = {q['data_in']} while {q['enable']}" if q['type'] == 'latch' else
+                  f"Q <= {q['next_state']} at rise of {q['clocked_on']}" +
+                  (f"; clear {q['clear']}" if q.get('clear') else ''))
         out.append(f"| {name} | {fn} | {e['sizing']} | "
                    f"{w if w is not None else '?'} | {round(w * h, 3) if w is not None else '?'} | "
                    f"{paths.get(name, {}).get('path', '?')} |")

@@ -46,15 +46,26 @@ def _spec_delays(lib_path):
             for tg in pg.get_groups('timing'):
                 if tg.get('when') is not None:  # conditional arcs: the unconditional one is the worst case
                     continue
+                key = (str(cg.args[0]).strip('"'), str(tg['related_pin']).strip('"'), str(pg.args[0]).strip('"'))
+                if tg.get_groups('rise_constraint'):  # setup/hold/recovery/removal: the worst (largest) entry
+                    kind = str(tg['timing_type']).strip('"')
+                    vals = [float(v) for g in ('rise_constraint', 'fall_constraint') for t in tg.get_groups(g)
+                            for row in t.get_array('values') for v in row]
+                    out[key + (kind,)] = max(vals)
+                    continue
                 pair = []
                 for kind in ('cell_rise', 'cell_fall'):
+                    if not tg.get_groups(kind):  # a clear arc has only a falling output
+                        continue
                     table = tg.get_groups(kind)[0]
                     i1 = [float(x) for x in table['index_1'][0].value.split(',')]
                     i2 = [float(x) for x in table['index_2'][0].value.split(',')]
                     vals = table.get_array('values')
                     pair.append(float(vals[_index(i1, SPEC_SLEW)][_index(i2, SPEC_LOAD)]))
-                out[(str(cg.args[0]).strip('"'), str(tg['related_pin']).strip('"'),
-                     str(pg.args[0]).strip('"'))] = tuple(pair)
+                out[key] = tuple(pair) if len(pair) == 2 else (pair[0], pair[0])
+            for attr in ('min_pulse_width_high', 'min_pulse_width_low'):
+                if pg.get(attr) is not None:
+                    out[(str(cg.args[0]).strip('"'), str(pg.args[0]).strip('"'), attr)] = float(pg[attr])
     return out
 
 
@@ -67,8 +78,61 @@ def _index(axis, value):
 
 # --- writer -------------------------------------------------------------------------------------------
 
+def seq_module(cell, delays):
+    """A flip-flop or latch: behaviour, path delays, and the timing checks ($setuphold, $recrem, $width) with the
+    worst constraint of the Liberty tables; a notifier makes a violation drive Q to x."""
+    e = catalog.entry(cell)
+    s = e['seq']
+    latch = s['type'] == 'latch'
+    ck = s['enable'] if latch else s['clocked_on']
+    d = s['data_in'] if latch else s['next_state']
+    clr = s.get('clear', '').lstrip('!') or None
+    ins = [d, ck] + ([clr] if clr else [])
+    lines = [f'// {cell}: {e["kind"]}, {e["sizing"]}, ' +
+             (f'latch: Q = {d} while {ck} = 1' if latch else f'Q <= {d} at posedge {ck}' +
+              (f', Q = 0 while {clr} = 0' if clr else '')),
+             '`celldefine', f'module {cell} (', '`ifdef USE_POWER_PINS', '    inout VSS,', '    inout VDDIO,',
+             '    inout VDD,', '`endif'] + [f'    input {p},' for p in ins] + ['    output reg Q', ');',
+                                                                            '    reg notifier;']
+    if latch:
+        lines += [f'    always @({ck} or {d})', f'        if ({ck}) Q = {d};']
+    elif clr:
+        lines += [f'    always @(posedge {ck} or negedge {clr})', f'        if (!{clr}) Q <= 1\'b0;',
+                  f'        else Q <= {d};']
+    else:
+        lines += [f'    always @(posedge {ck})', f'        Q <= {d};']
+    lines.append("    always @(notifier) Q = 1'bx;  // a timing check violated")
+    get = lambda *k: delays.get((cell,) + k)  # noqa: E731
+    lines.append('    specify')
+    rise, fall = get(ck, 'Q') or PLACEHOLDER
+    lines.append(f'        ({ck} => Q) = ({rise:.4g}, {fall:.4g});')
+    if latch:
+        rise, fall = get(d, 'Q') or PLACEHOLDER
+        lines.append(f'        ({d} => Q) = ({rise:.4g}, {fall:.4g});')
+    if clr:
+        rise, fall = get(clr, 'Q') or PLACEHOLDER
+        lines.append(f'        ({clr} => Q) = ({rise:.4g}, {fall:.4g});')
+    edge = 'negedge' if latch else 'posedge'
+    su = get(ck, d, f'setup_{"falling" if latch else "rising"}')
+    ho = get(ck, d, f'hold_{"falling" if latch else "rising"}')
+    lines.append(f'        $setuphold({edge} {ck}, {d}, {max(su or 0, 0):.4g}, {max(ho or 0, 0):.4g}, notifier);')
+    if clr:
+        rec, rem = get(ck, clr, 'recovery_rising'), get(ck, clr, 'removal_rising')
+        lines.append(f'        $recrem(posedge {clr}, posedge {ck}, {max(rec or 0, 0):.4g}, {max(rem or 0, 0):.4g}, '
+                     'notifier);')
+    for pin, attr, e_ in ((ck, 'min_pulse_width_high', 'posedge'), (ck, 'min_pulse_width_low', 'negedge'),
+                          (clr, 'min_pulse_width_low', 'negedge')):
+        w = get(pin, attr) if pin else None
+        if w:
+            lines.append(f'        $width({e_} {pin}, {w:.4g}, 0, notifier);')
+    lines += ['    endspecify', 'endmodule', '`endcelldefine', '']
+    return '\n'.join(lines)
+
+
 def module(cell, delays):
     e = catalog.entry(cell)
+    if e['kind'] == 'seq':
+        return seq_module(cell, delays)
     sub = cdl.parse(catalog.cdl_path(cell), cell)
     ins, fns = sub.inputs, catalog.outputs(cell)
     outs = [p for p in sub.pins if p in fns]

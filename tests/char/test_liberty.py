@@ -207,7 +207,10 @@ def test_limits_agree_with_the_tables(path):
                 assert xs[-1] == max_tran and ys[0] < cap <= ys[-1], (cell, pin, cap, ys)
             worst = lambda load: max(bilinear(tb, max_tran, load) for tb in tabs)  # noqa: E731
             # rounded down to 4 digits: at max_capacitance the transition is max_transition (to the tables'
-            # 4-digit rounding), one unit of the 4th digit above it the transition is beyond
+            # 4-digit rounding), one unit of the 4th digit above it the transition is beyond; or, for a drive whose
+            # transition stays below max_transition over the whole table, the table's last load
+            if cap == ys[-1] and worst(cap) < max_tran:
+                continue
             assert abs(worst(cap) - max_tran) <= 1e-3 * max_tran, (cell, pin, cap, worst(cap))
     assert _attr(lib, 'default_max_capacitance') == min(caps)
 

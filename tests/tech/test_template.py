@@ -173,3 +173,17 @@ def test_router_timeout(tmp_path, built):
     assert 'timed out after 1 s' in lines[0] and 'ODSLICE_OPENROAD_TIMEOUT' in lines[0], lines
     assert _views_digest() == before
     assert (ROOT / 'reports' / 'demo_predrv.md').read_bytes() == report
+
+
+def test_every_cdl_agrees_with_its_catalog_entry():
+    from odslice.library import catalog
+    from odslice.library.function import check_cell
+    for cell in catalog.CELLS:
+        check_cell(cell)
+
+
+def test_cdl_that_lost_a_pin_is_refused():
+    """NAND2_X1 with B tied inside (a copy): the catalog function reads B, the CDL has no such pin."""
+    from odslice.library.function import check_cell
+    with pytest.raises(OdsliceError, match=r"input pins \['A'\] differ from the pins of the catalog function"):
+        check_cell('NAND2_X1', CASES / 'nand2_lost_pin.cdl')

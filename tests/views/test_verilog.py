@@ -117,6 +117,9 @@ def test_every_module_has_supplies_and_specify():
         assert body, cell
         for sup in catalog.SUPPLIES:
             assert f'inout {sup}' in body.group(1), (cell, sup)
+        if e['kind'] == 'seq':
+            assert '$setuphold(' in body.group(1) and '$width(' in body.group(1), cell
+            continue
         for o in _outputs(cell):
             for pin in _inputs(cell):
                 if function.depends(cell, o, pin):

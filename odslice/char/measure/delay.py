@@ -63,7 +63,7 @@ def sim_states(cell, states, corner_name, grid=None, workroot=None, name=None):
         pts = [dict(_point(s, l, drive, 4 ** attempt), side=a.side, out1=a.out1, out2=a.out2) for a, s, l in todo]
         deck = render('arc.j2', **bench_head(cell, c, f'arc bench {first.pin} -> {first.out}'), pin=first.pin,
                        out=first.out, states=states, side_pins=side_pins, points=pts)
-        stdout, ran = run(deck, workdir, name=f'bench{attempt or ""}')
+        stdout, ran = run(deck, workdir, name=f'bench{attempt or ""}', reuse=True)
         rows = records(stdout, 'RES', workdir)
         sims += len(pts) if ran else 0
         retry = []

@@ -20,7 +20,7 @@ def sim_leakage(cell, corner_name, workroot=None):
     # VDDIO (the default solver: 0.8 fA); operating points are cheap, KLU only pays off in transients
     head = dict(bench_head(cell, c, 'leakage bench'), klu=False)
     deck = render('leak.j2', **head, inputs=pins, states=states)
-    stdout, ran = run(deck, workdir)
+    stdout, ran = run(deck, workdir, reuse=True)
     rows = records(stdout, 'LEAK', workdir)
     out = {}
     for k, st in enumerate(states):

@@ -1,0 +1,22 @@
+* odslice INV_X8: Y = !A, drive X8 (8 parallel X1 devices)
+* hand-written schematic; LVS compares the layout against it.
+* X1 devices: NFET W=1.0u L=0.45u (Gat.a3), PFET W=2.0u L=0.4u (Gat.a4), sg13_hv at 3.3 V.
+.SUBCKT INV_X8 A Y VSS VDDIO VDD
+*.PININFO A:I Y:O VSS:B VDDIO:B VDD:B
+MN0 Y A VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MN1 Y A VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MN2 Y A VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MN3 Y A VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MN4 Y A VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MN5 Y A VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MN6 Y A VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MN7 Y A VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MP0 Y A VDDIO VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+MP1 Y A VDDIO VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+MP2 Y A VDDIO VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+MP3 Y A VDDIO VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+MP4 Y A VDDIO VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+MP5 Y A VDDIO VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+MP6 Y A VDDIO VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+MP7 Y A VDDIO VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+.ENDS

@@ -1,0 +1,71 @@
+"""The physical frame every cell must have to abut in a row, checked on the GDS (not only the absence of DRC
+errors, which a cell without wells or rails would also show): prBoundary one row high and a whole number of sites
+wide at the origin; VSS and VDDIO Metal1 rails along the full width, centred on the row edges, with their pin
+shapes and labels; the Metal3 core VDD track across the cell; NWell from the template's well edge to mid VDDIO
+rail and ThickGateOx over the whole cell (the HV template), DigiBnd over the cell."""
+import klayout.db as kdb
+
+from ..tech import template
+from ..tech.layers import LAYERS, nm
+
+
+def _region(ly, cell, name):
+    return kdb.Region(cell.begin_shapes_rec(ly.layer(*LAYERS[name]))).merged()
+
+
+def _covers(region, box):
+    return (kdb.Region(box) - region).is_empty()
+
+
+def _label(ly, cell, layer, text):
+    it = cell.begin_shapes_rec(ly.layer(*LAYERS[layer]))
+    while not it.at_end():
+        sh = it.shape()
+        if sh.is_text() and sh.text_string == text:
+            return (it.trans() * sh.text.trans.disp.to_p()) if hasattr(sh.text.trans.disp, 'to_p') else \
+                it.trans() * kdb.Point(sh.text.trans.disp.x, sh.text.trans.disp.y)
+        it.next()
+    return None
+
+
+def check(gds, name):
+    """[problem] of a cell's frame (empty: the cell can abut in a row)."""
+    t = template()
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(name)
+    if cell is None:
+        return [f'{gds} has no cell {name}']
+    probs = []
+    box = _region(ly, cell, 'prBoundary').bbox()
+    h, site = nm(t['row_height']), nm(t['site_width'])
+    if box.empty() or box.left != 0 or box.bottom != 0 or box.height() != h:
+        return [f'prBoundary {box} is not (0, 0) .. (w, {t["row_height"]})']
+    w = box.width()
+    if w % site:
+        probs.append(f'width {w} nm is not a whole number of {site} nm sites')
+    rw = nm(t['rail_width'])
+    for net, y in (('VSS', 0), ('VDDIO', h)):
+        rail = kdb.Box(0, y - rw // 2, w, y + rw // 2)
+        if not _covers(_region(ly, cell, 'Metal1'), rail):
+            probs.append(f'{net} Metal1 rail does not span the cell at y={y} nm')
+        if not _covers(_region(ly, cell, 'Metal1.pin'), rail):
+            probs.append(f'{net} rail has no Metal1 pin shape over the full width')
+        p = _label(ly, cell, 'Metal1.text', net)
+        if p is None or not kdb.Region(rail).interacting(kdb.Region(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))).count():
+            probs.append(f'{net} label missing or off its rail')
+    vy, vw = nm(t['vdd_m3_y']), nm(t['vdd_m3_width'])
+    if not _covers(_region(ly, cell, 'Metal3'), kdb.Box(0, vy - vw // 2, w, vy + vw // 2)):
+        probs.append('the Metal3 VDD track does not span the cell')
+    if _label(ly, cell, 'Metal3.text', 'VDD') is None:
+        probs.append('the Metal3 VDD track has no VDD label')
+    well = kdb.Box(0, nm(t['nwell_y']), w, h)
+    if not _covers(_region(ly, cell, 'NWell'), well):
+        probs.append(f'NWell does not cover y {t["nwell_y"]} .. {t["row_height"]} um across the cell')
+    if not (_region(ly, cell, 'NWell') - kdb.Region(well)).is_empty():
+        probs.append('NWell outside the template band (would meet the row below)')
+    if not _covers(_region(ly, cell, 'ThickGateOx'), box):
+        probs.append('ThickGateOx does not cover the cell (HV template)')
+    if not _covers(_region(ly, cell, 'DigiBnd'), box):
+        probs.append('DigiBnd does not cover the cell')
+    return probs

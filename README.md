@@ -21,22 +21,49 @@ the committed views in `views/` and the reports in `reports/`.
 
 ```
 odslice tech check                      # our tech-file rules vs the kit's rule JSON, by rule name
-odslice build CELL | build --all [--jobs N]
-odslice drc --batch                     # kit run_drc.py, all rule sets, --no_density: cells in context + abutment array
-odslice lvs --all                       # kit KLayout LVS against the hand CDL, pass only on a parsed match
-odslice char --corner tt_27 --corner ss_125
-odslice sweep CELL --temps -40,27,125,150
+odslice build CELL... | build --all     # layout (lclayout first, klayout.db fallback), each cell kit-DRC/LVS checked
+odslice drc [CELL...]                   # kit run_drc.py, every rule set, --no_density: cells in context + abutment
+odslice lvs [CELL...]                   # kit KLayout LVS against the hand CDL, pass only on a parsed match
+odslice char --corner tt_27 --corner ss_125 [--out DIR]
+odslice sweep CELL --temps=-40,27,125,150
 odslice block demo_predrv               # the committed demo netlist blocks/demo_predrv.v (report in reports/)
 odslice block PATH.v [--top NAME] [--period NS] [--out DIR]   # your RTL or gate-level netlist
 ```
+
+Every verb takes `--jobs N` (default: one process per CPU this process may use, i.e. the affinity mask, so
+`taskset -c 0,1` means two) and explains itself with `--help`. Exit codes: 0 done and clean; 1 a check failed
+(DRC, LVS, function, timing: the report or run folder is printed); 2 a usage or environment error, one line on
+stderr saying what is wrong and what to do. Bad input never changes `views/` or `reports/` (tested for every
+verb in `tests/test_cli.py`); the committed Liberty and datasheets are written only from extracted netlists.
 
 Python: `from odslice import Library; Library('odslice').cell('NOR3_X1').datasheet()`.
 
 Environment: `ODSLICE_BUILD` moves the build folder (default `build/`); `ODSLICE_OPENROAD_TIMEOUT` (s, default
 600) bounds placement and routing; `ODSLICE_NETLIST=cdl|pex` forces the netlist characterized (default: the
-extracted one when it exists); `ODSLICE_REUSE=1` resumes an interrupted characterization. Errors (unknown cell,
-missing PDK_ROOT, malformed CDL, tech file missing a rule, unwritable build folder, router timeout) are one
-line on stderr and exit 2, and never touch `views/` or `reports/` (tested).
+extracted one when it exists); `ODSLICE_REUSE=1` resumes an interrupted characterization (only runs that
+finished are reused); `ODSLICE_DEBUG=1` shows the traceback of an internal error. Ctrl-C stops every running
+simulator and checker.
+
+## Package: one folder per flow stage
+
+Imports go down the flow only, never up, and no module uses another's private names (`tests/test_structure.py`
+walks the imports, with a planted upward import and a planted cycle that it must catch).
+
+| package | what |
+|---|---|
+| `odslice/paths.py`, `parallel.py`, `errors.py` | the repository and build paths (the one module that knows them); the one process pool (affinity-sized, progress, Ctrl-C); the error type |
+| `odslice/tech/` | tech file `sg13g2_tech.py` (rules by kit name, layers), `kit.py` (every kit path), `rowtemplate.py` (pad pitch, site, rows, tap pitch), `corners.py`, `layers.py`, `check.py` (`odslice tech check`) |
+| `odslice/library/` | `catalog.py` (one short entry per cell), `cdl.py` (hand CDL reader, kit model ranges), `function.py` (the logic every view derives from) |
+| `odslice/layout/` | `draw.py` (primitives), `sticks.py` + `generator.py` (klayout.db path), `lclayout.py` (LibreCell path + post-pass), `drivers.py` (driver blocks) |
+| `odslice/verify/` | `runners.py` (kit DRC/LVS, parsed results, verdict cache), `context.py` (context rows, abutment array, batches), `cells.py` (cell DRC/LVS), `kitcopy.py` (XOR), `pex.py` (Magic RC + netgen), `ngspice.py` (the one simulator runner), `function.py` (post-extraction function check) |
+| `odslice/build.py` | the one module above layout and verify that chooses a cell's layout path |
+| `odslice/char/` | `arcs.py`, `grid.py`, `netlists.py`, `measure/` (one procedure per file: delay, leakage, resim, cdv), `liberty.py` (writer, reader, diff), `characterize.py`, `sweep.py`, `crowbar.py`, `driverbench.py` |
+| `odslice/views/` | `lef.py`, `verilog.py`, `datasheet.py`, `readme.py` |
+| `odslice/block/` | `netlist.py`, `floorplan.py`, `openroad.py`, `gds.py`, `sta.py`, `report.py`, `flow.py` |
+| `odslice/reports/` | `kitcompare.py` |
+
+Tests mirror the packages (`tests/tech`, `tests/layout`, `tests/verify`, `tests/char`, `tests/views`,
+`tests/block`, `tests/reports`).
 
 ## Template
 
@@ -76,7 +103,7 @@ of 0.42 um holds a 1.0 um NFET and a 2.0 um PFET (X1), a four-track Metal1 chann
 keeps NW.c1/NW.d1 0.62 apart from the NWell edge) and 0.48 um rails with M1.e spacing to the straps.
 
 **Layout paths.** `odslice build` first runs LibreCell's lclayout with our tech file
-(`odslice/lclayout_flow.py`; deterministic with PYTHONHASHSEED=0 under `setarch -R`), then a klayout.db
+(`odslice/layout/lclayout.py`; deterministic with PYTHONHASHSEED=0 under `setarch -R`), then a klayout.db
 post-pass adds what lclayout cannot express (ThickGateOx, DigiBnd, HV NWell and pSD to mid-rail, the Metal3
 core VDD, labelled rails and 0.20 x 0.80 Metal2 pin stripes) and the cell is accepted only when the kit DRC
 is zero and LVS matches in its context row. Otherwise the same cell is generated by our own klayout.db
@@ -84,11 +111,11 @@ generator below, and `views/layout_paths.json` records which path made each cell
 
 **Cell architecture (klayout.db generator).** A cell is a row of gate columns (one GatPoly column shared by an NFET below and a PFET
 above; L 0.45 um over N and 0.40 um over P, Gat.a3/Gat.a4), with shared diffusion between columns. The column
-order comes from the hand CDL: `odslice/sticks.py` searches the orders with the fewest diffusion breaks and
+order comes from the hand CDL: `odslice/layout/sticks.py` searches the orders with the fewest diffusion breaks and
 routes each net on one Metal1 channel track (a slot's N strap rises to its net's track, the P strap drops to
 its track; tracks crossing a slot must lie between them: a small constraint graph with networkx), joins
 contiguous gate columns of one net with a GatPoly bar, and only where Metal1 cannot be planar puts an
-internal net on a Metal2 lane over the diffusion (AOI/OAI inner nodes). `odslice/layout.py` draws it with
+internal net on a Metal2 lane over the diffusion (AOI/OAI inner nodes). `odslice/layout/generator.py` draws it with
 klayout.db. ThickGateOx, NWell, pSD and DigiBnd cover the whole cell to mid-rail, so rows abut and flipped
 rows share rails, wells and implants. Logic cells have no ties: TAP cells (well and substrate ties, CLASS
 CORE WELLTAP) are placed at the tap pitch above.
@@ -198,9 +225,20 @@ Widths from the committed LEF (`views/odslice.lef`), generated from the layout.
 | FILL2 | - | 2 site(s) | 1.0 | 5.88 | klayout.db |
 | FILL4 | - | 4 site(s) | 2.0 | 11.76 | klayout.db |
 | FILL8 | - | 8 site(s) | 4.0 | 23.52 | klayout.db |
+| INV_X8 | Y = !A | 8 parallel X1 devices | 9.0 | 52.92 | klayout.db |
+| BUF_X8 | Y = A | stage 1 X2, stage 2 X8 | 11.0 | 64.68 | klayout.db |
+| BUF_X16 | Y = A | stage 1 X4, stage 2 X16 | 21.0 | 123.48 | klayout.db |
+| NAND2_X4 | Y = !(A&B) | four X1 networks in parallel | 9.0 | 52.92 | klayout.db |
+| NOR2_X4 | Y = !(A|B) | four X1 networks in parallel | 9.0 | 52.92 | klayout.db |
+| MUX2_X1 | Y = (A&!S)|(B&S) | S inverter, AOI22 X1 network, output inverter X1 | 7.0 | 41.16 | lclayout |
+| XOR2_X1 | Y = (A&!B)|(!A&B) | NOR2 X1 + AOI21 X1 network | 6.0 | 35.28 | lclayout |
+| XNOR2_X1 | Y = (A&B)|(!A&!B) | NAND2 X1 + OAI21 X1 network | 6.0 | 35.28 | lclayout |
+| DFF_X1 | Q <= D at rise of CK | master-slave, clocked inverters and keepers, two local clock inverters | 14.0 | 82.32 | lclayout |
+| DFFR_X1 | Q <= D at rise of CK; clear !RN | master-slave as DFF_X1, keepers are clocked NAND2 with RN | 20.0 | 117.6 | lclayout |
+| DLATCH_X1 | latch: Q = D while G | clocked inverter in, clocked keeper, one local clock inverter | 7.0 | 41.16 | lclayout |
 <!-- cells-table:end -->
 
-Views per cell: hand CDL `cells/NAME.cdl`, layout source (`odslice/sticks.py` + `odslice/layout.py`), LEF
+Views per cell: hand CDL `cells/NAME.cdl`, layout source (`odslice/layout/sticks.py` + `odslice/layout/generator.py`), LEF
 (`views/odslice.lef`), Verilog with specify (`views/odslice.v`), Liberty per corner (`views/odslice_CORNER.lib`),
 datasheet (`views/datasheets/NAME.md`).
 
@@ -209,7 +247,16 @@ datasheet (`views/datasheets/NAME.md`).
 - DRC: the kit's `run_drc.py --no_density --mp=1` with every rule set (never `--disable_extra_rules`);
   violations counted per rule from the `.lyrdb`. Cells are checked in their row context (TAP | cell | TAP; a
   TAP beside an inverter; a FILL between TAPs beside an inverter) and in an abutment array (every row cell next
-  to every other, TAPs at the tap pitch, flipped rows sharing rails).
+  to every other, TAPs at the tap pitch, flipped rows sharing rails). Rows are checked in batches: many rows
+  in one GDS (each row its own cell tree, 20 um apart), one kit run per CPU; each violation maps back to its row
+  by the cell it lies in (deep mode) or by position, and a marker that cannot be placed fails every row of the
+  batch (`verify/cells.py`, tested with a planted fault among clean rows). The kit runner's start-up dominates a
+  small row, so the cost grows far slower than the cell count.
+- One honest pass per run: a verdict is stored under the hash of exactly what was checked (GDS bytes without
+  timestamps, netlist, top cell, deck file), so the build's acceptance check and the verification step share
+  it; any changed byte is a new check (`verify/runners.py`). The build checks every cell it writes (lclayout
+  layouts before acceptance, klayout.db drawings and fallbacks after) and exits 1 if one is not clean; a broken
+  environment (no `PYTHON_EXE`, an unfinished runner) is an error, never a reason to switch layout paths.
 - LVS: the kit's `run_lvs.py` on the same context rows against the hand CDLs; pass only on a match read from
   the `.lvsdb`.
 - No kit copy: Activ, GatPoly and Metal1 of every cell XOR-compared with every sg13g2_stdcell cell.
@@ -226,13 +273,13 @@ datasheet (`views/datasheets/NAME.md`).
 
 ## Extraction, function and characterization
 
-- Extraction: Magic RC (`odslice/pex.py`, `odslice/tcl/pex.tcl`) of every cell into `build/pex/CELL.spice`,
+- Extraction: Magic RC (`odslice/verify/pex.py`, `odslice/tcl/pex.tcl`) of every cell into `build/pex/CELL.spice`,
   pins in CDL order; device count, W and L checked against the CDL and netgen LVS. Logic cells have no ties:
   the extracted wrapper ties the NWell to VDDIO and the substrate to VSS (as the TAP cells do in a row).
-- Function after extraction (`odslice/funccheck.py`): ngspice walks every input state and every single-input
+- Function after extraction (`odslice/verify/function.py`): ngspice walks every input state and every single-input
   transition at tt_27 and ss_125 and compares the settled output with the catalog function (TIE cells: DC
   level; TAP/FILL: ports, no devices, and the bulks they tie in a row).
-- Corners (`odslice/characterize.py`):
+- Corners (`odslice/tech/corners.py`; characterization in `odslice/char/`):
 
 | corner | models | VDDIO | VDD (core) | temperature | status |
 |---|---|---|---|---|---|
@@ -260,8 +307,22 @@ datasheet (`views/datasheets/NAME.md`).
   at which its slowest transition at input slew 2 ns reaches 2 ns, interpolated in the measured table (tested
   against the read-back tables, with a damaged copy claiming 0.5 pF).
 - Re-simulation: every arc of every cell in every state, at both committed corners, by an independent PWL bench
-  at one seeded off-grid point per run (`ODSLICE_RESIM_SEED` reproduces a run), within 5 %; a halved delay is
-  caught. Misses are rows of `reports/unmet.md`.
+  at one seeded off-grid point per run (the seed derives from the committed tt_27 tables unless
+  `ODSLICE_RESIM_SEED` names one), within 5 %; a halved delay is caught. A miss must stand in `reports/unmet.md`
+  and may not exceed the figure recorded there.
+- Sequential cells (DFF_X1, DFFR_X1 with asynchronous active-low RN, DLATCH_X1 transparent high;
+  `odslice/char/measure/sequential.py`, `odslice/char/liberty_seq.py`, bench `benches/seq.j2`): clock-to-Q (and
+  the latch's D-to-Q, the clear arc RN -> Q) over the 7x9 grid of clock slew x load; setup/hold and
+  recovery/removal as 2x2 constraint tables at data and clock slews 0.05 and 2 ns, each the smallest separation
+  at which the intended value is captured with clock-to-Q at most 10 % above its value at a generous separation
+  and held to the end, found by bisection (11 halvings, all open searches of a cell in one ngspice run per step);
+  minimum pulse widths (clock high/low, clear low) the same way; clock pin capacitance and clock internal power
+  from the clock toggling without an output change. `ff` / `latch` groups read by OpenSTA and mapped by yosys
+  `dfflibmap`. An independent plain deck (tests/char/test_sequential.py) re-measures one clock-to-Q (off-grid)
+  and one setup value per flip-flop within 10 %, and a halved setup is caught. After extraction a sequence test
+  (capture, hold while D moves, 100 ns static hold, clear in either clock phase; `odslice/verify/sequence.py`)
+  runs at tt_27 and ss_125. Verilog models with `$setuphold`, `$recrem`, `$width` and a notifier run the same
+  sequence in iverilog (`-gspecify`), and a data edge inside the setup window gives x.
 - Predrivers: PREDRV_X1 / PREDRV_X4 (two outputs PG, NG; PG = !(A&OE), NG = !(A|!OE)) go through the same
   flow as every cell (lclayout for X1; X4 by the klayout.db stick generator, as lclayout finds no placement in
   60 s). The NOR2 series PFETs were widened from 0.5 to 1.0 um: with 0.5 (and 0.75) NG needed more than 1.2 ns
