@@ -10,6 +10,7 @@ from ..tech import SITE_NAME, kit_file, template
 from ..tech.kit import TECH_LEF
 
 THREADS = 4
+TINY_DESIGN = 8           # instances below which global placement keeps its initial placement only
 OPENROAD_TIMEOUT_S = 600
 # Metal4 straps joining the rows' VSS / VDDIO rails (Metal1) and VDD stripes (Metal3)
 M4_WIDTH = 0.80
@@ -42,7 +43,8 @@ def render_flow(mod, fp, out, verilog, cell_lef=CELL_LEF, sdc=None, liberty=None
         vdd_offsets=[o for o in (t['vdd_m3_y'], round(h + (h - t['vdd_m3_y']), 3)) if o < fp['rows'] * h],
         m4_w=M4_WIDTH, m4_space=M4_SPACING, m4_pitch=M4_PITCH, m4_offset=M4_OFFSET,
         density=fp['density'], sdc=sdc, liberty=liberty, dont_use=list(dont_use),
-        setup_margin=SETUP_MARGIN_NS)
+        setup_margin=SETUP_MARGIN_NS,
+        tiny=len(mod.instances) < TINY_DESIGN)  # Nesterov placement diverges on a few cells (GPL-0305)
     path = Path(out) / 'flow.tcl'
     path.write_text(text)
     return path

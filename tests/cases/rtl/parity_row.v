@@ -1,11 +1,13 @@
-// parity_row: a one-row design for the block tests (tests/block/test_flow.py): XOR logic (no XOR cell in the
-// library, so abc builds it from NAND/NOR/OAI). At a 1.8 ns period it misses timing at ss_125 as placed and
-// repair_timing (sizing) closes it; at 1.0 ns it cannot be closed and the command must exit 1 naming the path.
+// parity_row: a two-row design for the block tests (tests/block/test_flow.py): an 8-bit parity tree (XOR2 cells)
+// whose result fans out to four outputs and an enable gate. At MET_PERIOD it misses timing at ss_125 as placed
+// and repair_timing closes it; at MISSED_PERIOD it cannot be closed and the command must exit 1 naming the path.
 module parity_row (
-  input  [2:0] d,
+  input  [7:0] d,
+  input        en,
   output       par,
-  output       par_n
+  output [3:0] q
 );
-  assign par   = ^d;
-  assign par_n = ~(d[0] ^ d[1]);
+  wire p = ^d;
+  assign par = p & en;
+  assign q = {4{p}} ^ d[3:0];
 endmodule

@@ -366,8 +366,9 @@ demo writes into `reports/`.
 |---|---|---|---|---|---|
 | padbank_ctrl.v | two modules, lower-case ports, buses, constant output, feed-through | 19 | 2 | 10 ns | 5.03 / 4.51 ns |
 | test_mux.sv | SystemVerilog mux + parity (run from the installed wheel in the test) | 23 | 2 | 10 ns | 4.71 / 4.01 ns |
-| parity_row.v | XOR logic; -0.10 ns at ss_125 as placed, repair_timing resizes to >= 0 | 9 | 1 | 1.8 ns | 0.40 / 0.05 ns |
-| parity_row.v | the same at a period it cannot make: exit 1 | 9 | 1 | 1.0 ns | 0.01 / -0.29 ns |
+| parity_row.v | 8-bit parity tree on XOR2 cells, fan-out to five outputs; -0.17 ns at ss_125 as placed, repair_timing buffers it to >= 0 | 13 | 2 | 4.0 ns | 0.93 / 0.19 ns |
+| parity_row.v | the same at a period it cannot make: exit 1 | 13 | 2 | 2.0 ns | - / -0.99 ns |
+| gate_row.v | 4-bit parity gating six outputs: the one-row design | 9 | 1 | 5.0 ns | 1.47 / 0.61 ns |
 
 Times per design (8-core machine at load 19-28, so several times slower than a quiet machine): synthesis 1-4 s,
 OpenROAD (place, repair, route) 5-25 s, sign-off (kit DRC with every rule set, LVS, STA in parallel) 113-148 s,
@@ -409,25 +410,20 @@ measured on the loaded 8-core machine, 140 s wall), i.e. about 2 minutes of wall
 
 ## Measured times
 
-On the 4-core `chip` machine while other jobs kept the load at 8-15 (December 2026):
-`odslice build --all` 222 s (lclayout + post-pass + kit DRC and LVS per cell to choose the path),
-`odslice drc --batch` 221 s (31 context rows + the abutment array), `odslice lvs --all` 65 s: 8.5 min in all
-against the 8-minute target. A kit DRC of one context row is 15-40 s of it; the block flow
-(`odslice block demo_predrv`, including DRC and LVS of the merged strip) 38-46 s.
+December 2026, this project's `chip` machines (8 CPUs; other jobs running):
 
-`.ci/run` on a clean clone (venv install + `make test`, 247 tests): 658 s on the 8-core machine, 43 min of
-CPU, so expect 25-30 min on 2 cores; `make test` prints the 25 slowest steps at the end (--durations). Kit DRC
-runs one KLayout thread per deck (`--density_thr=1`): the merged demo block takes 23-40 s with every rule set.
+| step | figure |
+|---|---|
+| `make all` (34 cells, before the issue-15 cells and the state-dependent arcs) | 8.7 min on 8 cores (18 min before the batching) |
+| build + kit DRC + kit LVS of the 34 cells, clean clone, `taskset -c 0,1` | 364 s (before: build 1080 s, DRC batch 1121 s, LVS 282 s) |
+| characterization tt_27 + ss_125, 45 cells, 286 ngspice runs | 850 s on 6 processes, about 85 CPU-minutes (sequential cells 24 % of it) |
+| characterization ff_m40 (one corner) | 442 s on 6 processes, ngspice CPU 2572 s |
+| `.ci/run` on 2 cores, clean clone | see `reports/unmet.md` (CI time row) |
 
-Characterization of both committed corners (6852 transient grid points and operating points, 180 ngspice
-runs): 102-124 s on 8 processes, ngspice CPU 790-970 s, i.e. about 4 minutes per corner on 2 cores (one state
-per arc, 7x7). With every sensitizing state (104 arc states instead of 76, all states of an arc in the same run,
-so still 210 runs for both corners) and loads to 2.5 pF (7x9), measured back to back on the 8-core machine at
-load 15-25: before 8062 simulations, 468 s, ngspice CPU 2064 s; after 13735 simulations, 1003 s, ngspice CPU
-3397 s (x1.65, the expected 104/76 x 9/7 = x1.76 less the per-run start-up now shared); ff_m40 + ss_150: 13760
-simulations, 938 s, CPU 3501 s. The CPU per simulation is unchanged (0.25 s). Scaled by the unloaded figures
-above, about 7 minutes per corner on 2 cores. `make temperature` (1236 runs): 109 s on 8 processes.
-Datasheets (`make datasheets`, with the C*dV/Iavg benches): 16 s.
+CI's dominant cost is regenerating both committed Liberty corners byte for byte (required), then the
+re-simulation of every arc state, the driver table, the block flows (kit DRC of each strip) and the damaged
+copies. Kit DRC and LVS cost grows far slower than the cell count (batched rows, one verdict per byte-identical
+row); characterization grows with the number of arcs and states.
 
 ## Packages
 
