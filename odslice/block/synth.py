@@ -57,13 +57,15 @@ def liberty_cells(liberty):
 
 
 def logic_cells(liberty_names):
-    """The cells synthesis may map logic onto: single-output logic cells of the catalog that are not reference
-    cells and are in the Liberty. Everything else (PREDRV*, TAP, FILL*, TIEHI/TIELO, reference cells, Liberty
-    cells the catalog does not know) is dont_use; ties come only from hilomap."""
+    """The cells synthesis may map onto: single-output logic cells of the catalog that are not reference cells,
+    and the flip-flops and latches (dfflibmap), where the Liberty has them. Everything else (PREDRV*, TAP, FILL*,
+    TIEHI/TIELO, reference cells, Liberty cells the catalog does not know) is dont_use; ties come only from
+    hilomap."""
     out = []
     for n in liberty_names:
         e = catalog.CELLS.get(n)
-        if e and e['kind'] == 'logic' and not e.get('reference') and isinstance(e['function'], str):
+        if e and not e.get('reference') and (e['kind'] == 'seq' or
+                                            (e['kind'] == 'logic' and isinstance(e['function'], str))):
             out.append(n)
     return sorted(out)
 

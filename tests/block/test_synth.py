@@ -31,7 +31,7 @@ pytestmark = needs_yosys
 def allowed_cells():
     """Written from the catalog here, not taken from synth.logic_cells (which is under test)."""
     logic = {n for n, e in catalog.CELLS.items()
-             if e['kind'] == 'logic' and not e.get('reference') and not n.startswith('PREDRV')}
+             if e['kind'] in ('logic', 'seq') and not e.get('reference') and not n.startswith('PREDRV')}
     return logic | {'TIEHI', 'TIELO'}
 
 
@@ -158,7 +158,8 @@ def test_script_sets_dont_use_on_every_non_logic_cell(padbank):
     abc = next(ln for ln in script.splitlines() if ln.startswith('abc '))
     dont = set(re.findall(r'-dont_use (\S+)', abc))
     must = {n for n, e in catalog.CELLS.items()
-            if e['kind'] != 'logic' or e.get('reference') or not isinstance(e['function'], str)}
+            if e['kind'] not in ('logic', 'seq') or e.get('reference')
+            or (e['kind'] == 'logic' and not isinstance(e['function'], str))}
     assert must <= dont, must - dont
     assert not (dont & allowed_cells() - {'TIEHI', 'TIELO'})
     assert {'TIEHI', 'TIELO', 'TAP', 'FILL1', 'FILL8', 'PREDRV_X1', 'PREDRV_X4', 'PREDRV_BAL_X1'} <= dont
@@ -286,15 +287,20 @@ def test_slang_failure_falls_back_to_read_verilog(tmp_path, monkeypatch):
     assert _tie_and_buf_checks(synth.read_netlist(path)) == []
 
 
-def test_registers_are_an_error(tmp_path):
+def test_registers_map_with_dfflibmap_and_unmappable_ones_are_an_error(tmp_path):
+    """Flip-flops (with and without an asynchronous reset) map onto DFF_X1 / DFFR_X1; a register with both an
+    asynchronous set and reset has no cell in the library: a clear error, never a silent netlist."""
     rtl = tmp_path / 'regd.v'
-    rtl.write_text('module regd (input clk, input d, output reg q);\n'
-                   '  always @(posedge clk) q <= d;\nendmodule\n')
-    with pytest.raises(OdsliceError, match=r'1 register.*no flip-flop'):
-        synth.synthesize([rtl], 'regd', None, tmp_path / 'o')
-    # control: the same module without the register synthesizes
-    rtl.write_text('module regd (input clk, input d, output q);\n  assign q = d & clk;\nendmodule\n')
-    synth.synthesize([rtl], 'regd', None, tmp_path / 'o2')
+    rtl.write_text('module regd (input clk, input rst_n, input d, output reg q, output reg p);\n'
+                   '  always @(posedge clk) q <= d;\n'
+                   '  always @(posedge clk or negedge rst_n) if (!rst_n) p <= 1\'b0; else p <= d;\nendmodule\n')
+    net = synth.synthesize([rtl], 'regd', None, tmp_path / 'o').read_text()
+    assert re.search(r'^\s*DFF_X1\s', net, re.M) and re.search(r'^\s*DFFR_X1\s', net, re.M), net
+    rtl.write_text('module regd (input clk, input s, input r, input d, output reg q);\n'
+                   '  always @(posedge clk or posedge s or posedge r)\n'
+                   '    if (r) q <= 1\'b0; else if (s) q <= 1\'b1; else q <= d;\nendmodule\n')
+    with pytest.raises(OdsliceError, match=r'register|legalized'):
+        synth.synthesize([rtl], 'regd', None, tmp_path / 'o2')
 
 
 def test_rtl_errors(tmp_path):
@@ -443,10 +449,11 @@ def test_hand_netlist_read_as_is(tmp_path):
     connections as the plain text reading, nothing renamed or inserted."""
     mod = synth.read_netlist(DEMO, work=tmp_path)
     ref = hand_instances(DEMO)
-    assert mod.name == 'demo_predrv' and len(ref) == 68
+    assert mod.name == 'demo_predrv' and len(ref) == 73
     assert sorted(mod.instances, key=str) == ref
     assert mod.renamed == {} and mod.inserted == []
-    assert [n for n, _, _ in mod.ports] == ['D', 'OE', 'EN', 'RST', 'TEST', 'TDATA', 'PG', 'NG', 'OE_ANY']
+    assert [n for n, _, _ in mod.ports] == ['D', 'OE', 'EN', 'RST', 'TEST', 'TDATA', 'CK', 'PG', 'NG', 'OE_ANY',
+                                            'PARN']
     assert synth.is_gate_level(DEMO, work=tmp_path)
     # planted fault: a connection changed in a copy is seen
     damaged = DEMO.read_text().replace('.B(RST),     .Y(en_eff)', '.B(TEST),    .Y(en_eff)')
