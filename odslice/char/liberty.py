@@ -153,7 +153,7 @@ def _cell(cell, res):
             s += f'      when : "{when}";\n'
         s += f'      related_pg_pin : VDDIO;\n      value : {fmt(leak[when])};\n    }}\n'
     if e['kind'] == 'seq':
-        return s + liberty_seq.cell_groups(cell, res, fmt, _table, GRID_CAP, MAX_TRANSITION)
+        return s + liberty_seq.cell_groups(cell, res, fmt, _table, GRID_CAP, MAX_TRANSITION, (DELAY_TMPL, ENERGY_TMPL))
     cell_timings = timings(cell) if e['kind'] == 'logic' else []
     for pin in cell_inputs(cell):
         # input capacitance from the pin's first timing (its bench loads the first output it drives): nominal

@@ -60,9 +60,9 @@ def max_capacitance(grids, max_transition):
     return LOADS[-1]
 
 
-def cell_groups(cell, res, fmt, table, grid_cap, max_transition):
+def cell_groups(cell, res, fmt, table, grid_cap, max_transition, templates_=('delay', 'energy')):
     """The text after a sequential cell's leakage: state group, pins, arcs. res keys: c2q, constraints, mpw,
-    clear (ff with clear), data (latch), dcap (ff)."""
+    clear (ff with clear), data (latch), dcap (ff). templates_: the library's (delay, energy) table templates."""
     r = roles(cell)
     ck, d, clr, q = r['clock'], r['data'], r['clear'], r['out']
     latch = r['type'] == 'latch'
@@ -130,22 +130,22 @@ def cell_groups(cell, res, fmt, table, grid_cap, max_transition):
     s += (f'      timing () {{\n        related_pin : "{ck}";\n        timing_sense : non_unate;\n'
           f'        timing_type : rising_edge;\n')
     for kind in ('cell_rise', 'rise_transition', 'cell_fall', 'fall_transition'):
-        s += table(kind, 'delay_7x7', c2q, '        ')
+        s += table(kind, templates_[0], c2q, '        ')
     s += '      }\n'
     if latch:
         s += (f'      timing () {{\n        related_pin : "{d}";\n        timing_sense : positive_unate;\n'
               f'        timing_type : combinational;\n')
         for kind in ('cell_rise', 'rise_transition', 'cell_fall', 'fall_transition'):
-            s += table(kind, 'delay_7x7', res['data'], '        ')
+            s += table(kind, templates_[0], res['data'], '        ')
         s += '      }\n'
     if clr:
         s += (f'      timing () {{\n        related_pin : "{clr}";\n        timing_sense : positive_unate;\n'
               f'        timing_type : clear;\n')
         for kind in ('cell_fall', 'fall_transition'):
-            s += table(kind, 'delay_7x7', res['clear'], '        ')
+            s += table(kind, templates_[0], res['clear'], '        ')
         s += '      }\n'
     s += f'      internal_power () {{\n        related_pin : "{ck}";\n        related_pg_pin : VDDIO;\n'
     for kind in ('rise_power', 'fall_power'):
-        s += table(kind, 'energy_7x7', c2q, '        ')
+        s += table(kind, templates_[1], c2q, '        ')
     s += '      }\n    }\n  }\n'
     return s

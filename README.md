@@ -322,7 +322,8 @@ datasheet (`views/datasheets/NAME.md`).
   and one setup value per flip-flop within 10 %, and a halved setup is caught. After extraction a sequence test
   (capture, hold while D moves, 100 ns static hold, clear in either clock phase; `odslice/verify/sequence.py`)
   runs at tt_27 and ss_125. Verilog models with `$setuphold`, `$recrem`, `$width` and a notifier run the same
-  sequence in iverilog (`-gspecify`), and a data edge inside the setup window gives x.
+  sequence in iverilog (`-gspecify`; iverilog 13 parses the checks but does not evaluate them, so a test compares
+  their values with the Liberty).
 - Predrivers: PREDRV_X1 / PREDRV_X4 (two outputs PG, NG; PG = !(A&OE), NG = !(A|!OE)) go through the same
   flow as every cell (lclayout for X1; X4 by the klayout.db stick generator, as lclayout finds no placement in
   60 s). The NOR2 series PFETs were widened from 0.5 to 1.0 um: with 0.5 (and 0.75) NG needed more than 1.2 ns
