@@ -62,10 +62,13 @@ def _floats(text):
 
 
 def read_tables(path):
-    """{(cell, related pin, output pin, when or None): {quantity: (index_1, index_2, rows)}} via liberty-parser."""
+    """{(cell, related pin, output pin, when or None): {quantity: (index_1, index_2, rows)}} of the combinational
+    cells via liberty-parser (the sequential cells' groups are read in tests/char/test_sequential.py)."""
     lib = parse_liberty(Path(path).read_text())
     out = {}
     for cell in lib.get_groups('cell'):
+        if catalog.CELLS.get(str(cell.args[0]).strip('"'), {}).get('kind') == 'seq':
+            continue
         for pin in cell.get_groups('pin'):
             for timing in pin.get_groups('timing'):
                 when = timing.get('when')
