@@ -12,4 +12,4 @@ figure is met.
 | INVDRV_X8 predriver matched | a PREDRV strength sized for INVDRV_X8's gates (P 320u / N 160u, twice PREDRV_X4's design load) so X8 is at least as fast as X4 | benched with PREDRV_X4 (no PREDRV_X8 exists): 10-90 % edge 2.74 ns, max rate 283 Mb/s at ss_125 against 1.80 ns / 566 Mb/s for INVDRV_X4 | reports/drivers.md, extracted netlists, PRBS5 eye on the sqrt(2) rate grid |
 | crowbar report per predriver/driver pair | `odslice.char.crowbar` run on PREDRV_X1+INVDRV_X1, PREDRV_X4+INVDRV_X4, PREDRV_X4+INVDRV_X8 | not run (reports/crowbar.md covers the predrivers alone) | - |
 | driver blocks placed in a pad-slice block | the driver LEF blocks beside the predriver strip, routed, DRC 0 and LVS match merged | not built (views/odslice_drivers.lef is ready for it) | - |
-| CI time: `.ci/run` on a clean clone with `taskset -c 0,1` (issue 12) | 30 min for the 34-cell library; 60 min once the issue-15 cells, state-dependent arcs and four corners are in | not measured to the end: the 2-core run of this state was still going when the session stopped; measured parts: build + kit DRC + LVS of every cell and the block flows 537 s; characterization of the two committed corners about 85 CPU-minutes (45 cells, every arc state, 7x9 grid; sequential cells 24 %), so a whole run is projected at 75-90 min (under the 120-min platform limit) | `CI=true taskset -c 0,1 bash .ci/run` in a fresh clone (its log prints the total); characterization CPU from `odslice char` (ngspice CPU line) on 6 processes |
+| CI time: `.ci/run` on a clean clone with `taskset -c 0,1` (issue 12) | 30 min for the 34-cell library; 60 min once the issue-15 cells, state-dependent arcs and four corners are in | not measured to the end: the 2-core run of this state was still going when the session stopped; measured parts: the build (kit DRC + LVS of every cell), every block flow and the driver bench and driver Liberty tests took 1012 s on 2 cores (run of a486aae, stopped by the test fixed in 76f22b8); characterization of the two committed corners about 85 CPU-minutes (45 cells, every arc state, 7x9 grid; sequential cells 24 %), so a whole run is projected at 75-90 min (under the 120-min platform limit) | `CI=true taskset -c 0,1 bash .ci/run` in a fresh clone (its log prints the total); characterization CPU from `odslice char` (ngspice CPU line) on 6 processes |
