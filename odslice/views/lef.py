@@ -29,6 +29,20 @@ def _rects(region):
     return sorted(out)
 
 
+def _obs(ly, cell, pin_shapes, metals):
+    """OBS lines: every shape of each metal that is not one of the pin shapes [(metal, Region)]."""
+    obs = []
+    for metal in metals:
+        reg = kdb.Region(cell.begin_shapes_rec(ly.layer(*LAYERS[metal])))
+        for m, r in pin_shapes:
+            if m == metal:
+                reg -= r
+        rects = _rects(reg)
+        if rects:
+            obs += [f'    LAYER {metal} ;'] + [f'      RECT {_f(a)} {_f(b)} {_f(c)} {_f(d)} ;' for a, b, c, d in rects]
+    return ['  OBS'] + obs + ['  END'] if obs else []
+
+
 def _pin_shapes(ly, cell, metal):
     """{net: Region} for pin shapes (.pin datatype) named by a text label on the .text layer."""
     pins = kdb.Region(cell.begin_shapes_rec(ly.layer(*LAYERS[metal + '.pin'])))
@@ -76,16 +90,8 @@ def macro(name, gds_path):
         lines += ['    PORT', f'      LAYER {layer} ;']
         lines += [f'        RECT {_f(a)} {_f(b)} {_f(c)} {_f(d_)} ;' for a, b, c, d_ in _rects(shapes)]
         lines += ['    END', f'  END {pin}']
-    obs = []
-    for metal, pins in (('Metal1', m1), ('Metal2', m2)):
-        reg = kdb.Region(cell.begin_shapes_rec(ly.layer(*LAYERS[metal])))
-        for shapes in pins.values():
-            reg -= shapes
-        rects = _rects(reg)
-        if rects:
-            obs += [f'    LAYER {metal} ;'] + [f'      RECT {_f(a)} {_f(b)} {_f(c)} {_f(d)} ;' for a, b, c, d in rects]
-    if obs:
-        lines += ['  OBS'] + obs + ['  END']
+    lines += _obs(ly, cell, [(metal, r) for metal, pins in (('Metal1', m1), ('Metal2', m2)) for r in pins.values()],
+                  ('Metal1', 'Metal2'))
     lines.append(f'END {name}')
     return '\n'.join(lines)
 
@@ -209,18 +215,7 @@ def driver_macro(name, gds_path):
             lines.append(f'      LAYER {metal} ;')
             lines += [f'        RECT {_f(a)} {_f(b)} {_f(c)} {_f(d_)} ;' for a, b, c, d_ in _rects(reg)]
         lines += ['    END', f'  END {pin}']
-    obs = []
-    for metal in PIN_METALS:
-        reg = kdb.Region(cell.begin_shapes_rec(ly.layer(*LAYERS[metal])))
-        for per_pin in shapes.values():
-            for m, r in per_pin:
-                if m == metal:
-                    reg -= r
-        rects = _rects(reg)
-        if rects:
-            obs += [f'    LAYER {metal} ;'] + [f'      RECT {_f(a)} {_f(b)} {_f(c)} {_f(d)} ;' for a, b, c, d in rects]
-    if obs:
-        lines += ['  OBS'] + obs + ['  END']
+    lines += _obs(ly, cell, [mr for per_pin in shapes.values() for mr in per_pin], PIN_METALS)
     lines.append(f'END {name}')
     return '\n'.join(lines)
 
