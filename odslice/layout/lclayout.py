@@ -24,6 +24,7 @@ from ..errors import OdsliceError
 from ..library import catalog
 from ..library.cdl import parse
 from ..tech import TECH_FILE, template
+from ..tech.kit import reproducible_prefix
 from ..tech.layers import DBU, LAYERS, RULES, nm, write_gds
 from .draw import CellDrawing, frame
 MODEL_MAP = {'sg13_hv_nmos': 'nmos', 'sg13_hv_pmos': 'pmos'}
@@ -91,25 +92,6 @@ def _reason(text, rc):
     return f'exit code {rc}' + (f': {lines[-1][:160]}' if lines else '')
 
 
-def _deterministic_prefix():
-    """lclayout 0.0.18 is not reproducible run to run: its placer and router break ties by iterating sets
-    whose order follows hash(), and some hashed keys hold None (Transistor's threshold_voltage), whose
-    hash in Python 3.11 is its address, moved by ASLR. PYTHONHASHSEED=0 fixes the string hashes and
-    `setarch -R` (no address randomisation, for this process only) the rest, so one netlist gives one
-    layout. Returns the command prefix ([] when setarch is not usable here: then runs may differ)."""
-    import platform
-    import shutil
-    exe = shutil.which('setarch')
-    if not exe:
-        return []
-    cmd = [exe, platform.machine(), '-R']
-    try:
-        ok = subprocess.run(cmd + ['true'], capture_output=True, timeout=10).returncode == 0
-    except (OSError, subprocess.TimeoutExpired):
-        ok = False
-    return cmd if ok else []
-
-
 def _cpu_limit(seconds):
     def limit():
         import resource
@@ -129,7 +111,7 @@ def run(cell, outdir, timeout=60, placer=None, cpu_timeout=None):
     if gds.exists():
         gds.unlink()
     log = outdir / f'{cell}.log'
-    cmd = _deterministic_prefix() + [str(lclayout_exe()), '--output-dir', str(outdir), '--tech', str(TECH_FILE),
+    cmd = reproducible_prefix() + [str(lclayout_exe()), '--output-dir', str(outdir), '--tech', str(TECH_FILE),
            '--netlist', str(net), '--cell', cell]
     if placer:
         cmd += ['--placer', placer]

@@ -1,5 +1,9 @@
 """The IHP SG13G2 kit: where it is (PDK_ROOT) and the kit files odslice reads. The one module that knows kit paths."""
+import functools
 import os
+import platform
+import shutil
+import subprocess
 from pathlib import Path
 
 from ..errors import OdsliceError
@@ -55,3 +59,24 @@ def runner_python():
 def tool_env():
     """Environment for kit tools and benches: PDK=ihp-sg13g2 (the machine default may name another kit)."""
     return dict(os.environ, PDK='ihp-sg13g2', PDK_ROOT=str(kit_root().parent))
+
+
+@functools.lru_cache(maxsize=1)
+def reproducible_prefix():
+    """Command prefix that runs a tool without address-space randomisation (`setarch ARCH -R`).
+
+    Two tools are not reproducible run to run under ASLR: lclayout 0.0.18 breaks ties by iterating sets whose
+    order follows hash(), and some keys hold None, whose hash in Python 3.11 is its address; Magic 8.3 sums
+    extracted capacitances in an order that follows pointer hashes, so a coupling cap moves in its last digit
+    (measured: BUF_X8 and DFFR_X1 gave two different netlists over five runs, and a Liberty value one count
+    off). Without randomisation both give one result per input, also from another folder or environment.
+    Returns [] when setarch is not usable here (then runs may differ; tests/verify/test_pex.py says so)."""
+    exe = shutil.which('setarch')
+    if not exe:
+        return []
+    cmd = [exe, platform.machine(), '-R']
+    try:
+        ok = subprocess.run(cmd + ['true'], capture_output=True, timeout=10).returncode == 0
+    except (OSError, subprocess.TimeoutExpired):
+        ok = False
+    return cmd if ok else []

@@ -34,7 +34,7 @@ from ..errors import OdsliceError
 from ..library import catalog, cdl
 from ..paths import GDS as GDS_DIR, PEX as PEX_DIR, TCL as TCL_DIR
 from ..tech import kit_file, tool_env
-from ..tech.kit import MAGICRC, NETGEN_SETUP
+from ..tech.kit import MAGICRC, NETGEN_SETUP, reproducible_prefix
 
 WORK = PEX_DIR / 'work'
 TCL = TCL_DIR / 'pex.tcl'
@@ -208,7 +208,7 @@ def run_magic(gds, top, workdir, pins=()):
     workdir.mkdir(parents=True)
     env = dict(tool_env(),
                ODSLICE_GDS=str(Path(gds).resolve()), ODSLICE_CELL=top, ODSLICE_PINS=' '.join(pins))
-    cmd = [_tool('magic'), '-dnull', '-noconsole', '-rcfile', str(magicrc()), str(TCL)]
+    cmd = reproducible_prefix() + [_tool('magic'), '-dnull', '-noconsole', '-rcfile', str(magicrc()), str(TCL)]
     try:
         res = subprocess.run(cmd, cwd=workdir, env=env, capture_output=True, text=True, timeout=MAGIC_TIMEOUT,
                              stdin=subprocess.DEVNULL, start_new_session=True)

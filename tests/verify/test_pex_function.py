@@ -120,3 +120,17 @@ def test_netgen_catches_a_wrong_width(extracted, tmp_path):
     finally:
         lay.write_text(keep)
     assert pex.lvs(cell)[0]
+
+
+def test_extraction_is_reproducible(extracted, tmp_path):
+    """Magic under ASLR moved a coupling cap of BUF_X8 and DFFR_X1 in its last digit between runs (measured:
+    two netlists in five runs), which moved a Liberty value: the committed views could not regenerate
+    byte-identical. Every run must give the same netlist bytes."""
+    from odslice import paths
+    from odslice.tech.kit import reproducible_prefix
+    assert reproducible_prefix(), 'setarch -R is not usable here: extraction is not reproducible'
+    for cell in ('BUF_X8', 'DFFR_X1'):
+        sub = cdl.parse(catalog.cdl_path(cell), cell)
+        texts = {pex.run_magic(paths.GDS / f'{cell}.gds', cell, tmp_path / f'{cell}{k}', sub.pins)[0].read_text()
+                 for k in range(4)}
+        assert len(texts) == 1, f'{cell}: {len(texts)} different extractions in 4 runs'
