@@ -35,6 +35,9 @@ CELLS['PREDRV_X1'] = dict(kind='logic', function=_PREDRV, drive=1,
 CELLS['PREDRV_X4'] = dict(kind='logic', function=_PREDRV, drive=4,
                           sizing='four PREDRV_X1 networks in parallel; for an output pair Wp 160 / Wn 80 um',
                           layout='lclayout finds no placement within 60 s CPU (36 devices): klayout.db sticks')
+CELLS['PREDRV_X8'] = dict(kind='logic', function=_PREDRV, drive=8,
+                          sizing='eight PREDRV_X1 networks in parallel; for an output pair Wp 320 / Wn 160 um',
+                          layout='lclayout finds no placement within 60 s CPU (72 devices): klayout.db sticks')
 CELLS['PREDRV_BAL_X1'] = dict(kind='logic', function=_PREDRV, drive=1, reference=True,
                               sizing='balanced (no skew) reference: NAND2 Wn 1.0 series / Wp 1.5, '
                                      'NOR2 Wn 0.35 / Wp 2.0 series')
