@@ -58,6 +58,7 @@ CML_CORNERS = ('tt_27', 'ss_125', 'ff_m40', 'ss_150')   # tail current and swing
 RES_SECTION = {'mos_tt': 'res_typ', 'mos_ss': 'res_wcs', 'mos_ff': 'res_bcs'}  # cornerRES.lib per MOS corner
 # Stated targets (the Targets table of the report; a miss goes into reports/unmet.md):
 INV_TARGET = ('INVDRV_X8', 'ss_125', 0.80)   # swing >= 80 % of the ideal VDDIO / 2 into 50 ohm (double-terminated)
+SPEED_TARGET = ('INVDRV_X8', 'INVDRV_X4', 'ss_125')  # X8 with its predriver at least as fast as X4 (issue 18)
 CML_TAIL_TOL = 0.05    # tail current within +/- 5 % of CML_IREF x CML_MIRROR at all four corners
 CML_SWING_TOL = 0.10   # differential swing within +/- 10 % of CML_SWING at all four corners
 
@@ -293,6 +294,13 @@ def targets(res, bias):
         out.append((f'{name} swing into 50 ohm to VTT, {cn}', f'>= {frac:.0%} of the ideal VDDIO/2 = {ideal:.2f} V '
                     '(matched 50 ohm source, double-terminated line)', f'{sw:.3f} V ({sw / ideal:.0%})',
                     sw >= frac * ideal))
+    fast, ref, cn = SPEED_TARGET
+    if (fast, cn) in res and (ref, cn) in res:
+        a, b = res[(fast, cn)], res[(ref, cn)]
+        out.append((f'{fast} <- {drivers.PREDRIVER[fast]} 10-90 % edge, {cn}', f'<= {ref} ({b["edge_ns"]:.2f} ns)',
+                    f'{a["edge_ns"]:.2f} ns', a['edge_ns'] <= b['edge_ns']))
+        out.append((f'{fast} <- {drivers.PREDRIVER[fast]} max rate, {cn}', f'>= {ref} ({b["max_rate"]} Mb/s)',
+                    f'{a["max_rate"]} Mb/s', a['max_rate'] >= b['max_rate']))
     i0 = CML_IREF * CML_MIRROR
     for cn, b in bias.items():
         out.append((f'CMLDRV tail current, {cn}', f'{i0:.2f} mA +/- {CML_TAIL_TOL:.0%} (IREF {CML_IREF} mA x '

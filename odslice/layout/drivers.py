@@ -42,7 +42,7 @@ DRIVES = {
 }
 NAMES = tuple(DRIVES) + ('CMLDRV',)
 # the predriver each output stage is benched (and timed) with: the gate load per PREDRV strength
-PREDRIVER = {'INVDRV_X1': 'PREDRV_X1', 'INVDRV_X4': 'PREDRV_X4', 'INVDRV_X8': 'PREDRV_X4',
+PREDRIVER = {'INVDRV_X1': 'PREDRV_X1', 'INVDRV_X4': 'PREDRV_X4', 'INVDRV_X8': 'PREDRV_X8',
              'ODDRV_X1': 'PREDRV_X1', 'ODDRV_X4': 'PREDRV_X4'}
 
 # ------------------------------------------------------------------------------------------ numbers (um)

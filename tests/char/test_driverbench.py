@@ -40,7 +40,7 @@ def test_targets_stated_and_misses_in_unmet(table):
     text = path.read_text()
     assert '## Targets' in text and '## CMLDRV bias over corners' in text
     rows = [ln for ln in text.splitlines() if ln.endswith('| yes |') or ln.endswith('| NO |')]
-    assert len(rows) == 1 + 2 * len(driverbench.CML_CORNERS)
+    assert len(rows) == 1 + 2 + 2 * len(driverbench.CML_CORNERS)
     for corner in driverbench.CML_CORNERS:
         assert f'| CMLDRV tail current, {corner} |' in text
     unmet = UNMET.read_text()
@@ -48,6 +48,20 @@ def test_targets_stated_and_misses_in_unmet(table):
         if ln.endswith('| NO |'):
             figure = ln.split('|')[1].strip()
             assert figure in unmet, f'missed target not in reports/unmet.md: {figure}'
+
+
+def test_x8_speed_target_met_and_fails_a_slow_copy(table):
+    """INVDRV_X8 with its own predriver is at least as fast as INVDRV_X4 at ss_125 (edge and max rate); the same
+    rows with X8's edge and rate worse than X4's (e.g. X8 driven by PREDRV_X4, as before PREDRV_X8) are a miss."""
+    _, res = table
+    fast, ref, cn = driverbench.SPEED_TARGET
+    rows = [t for t in driverbench.targets(res, {}) if t[0].startswith(f'{fast} <- ')]
+    assert len(rows) == 2 and all(ok for *_, ok in rows), rows
+    slow = dict(res)
+    slow[(fast, cn)] = dict(res[(fast, cn)], edge_ns=res[(ref, cn)]['edge_ns'] * 1.5,
+                            max_rate=round(res[(ref, cn)]['max_rate'] / 2 ** 0.5))
+    bad = [t for t in driverbench.targets(slow, {}) if t[0].startswith(f'{fast} <- ')]
+    assert len(bad) == 2 and not any(ok for *_, ok in bad), bad
 
 
 def test_dc_test_passes(extracted):
