@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all venv build lef verilog pex func drc lvs char char-ff char-150 temperature sweep block datasheets kit-compare crowbar drivers drivers-ff drivers-150 driver-lib readme test clean
+.PHONY: all venv build lef verilog pex func drc lvs char char-ff char-150 temperature sweep block datasheets kit-compare crowbar drivers drivers-ff drivers-150 driver-lib padslice readme test clean
 
 # the main job: every committed view and report regenerated (git status stays clean when nothing changed)
 all: venv build lef drc lvs pex func char char-ff char-150 verilog block datasheets kit-compare temperature crowbar drivers driver-lib
@@ -73,6 +73,10 @@ drivers: pex
 
 driver-lib: pex
 	$(BIN)/python -m odslice.char.driverlib --jobs $(JOBS)
+
+# the pad slice: INVDRV_X8 below PREDRV_X8, one pad pitch wide, routed; DRC, LVS, STA (build/padslice/)
+padslice: lef
+	$(BIN)/python -m odslice.block.padslice
 
 drivers-ff: pex
 	$(BIN)/python -m odslice.char.driverbench --corner ff_m40 --out build/drivers/drivers_ff_m40.md

@@ -23,7 +23,8 @@ def merge_gds(def_path, out_gds, design, cells_gds_dir=GDS_DIR, cell_lef=CELL_LE
     opts = kdb.LoadLayoutOptions()
     cfg = opts.lefdef_config
     cfg.map_file = str(kit_file(KIT_MAP))
-    cfg.lef_files = [str(kit_file(TECH_LEF)), str(cell_lef)]
+    lefs = cell_lef if isinstance(cell_lef, (list, tuple)) else [cell_lef]   # the cells' LEF (and block LEFs)
+    cfg.lef_files = [str(kit_file(TECH_LEF))] + [str(p) for p in lefs]
     cfg.read_lef_with_def = False
     cfg.produce_net_props = True
     cfg.net_property_name = 'net'
