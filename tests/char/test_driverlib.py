@@ -67,13 +67,13 @@ def _delay(out):
 
 @pytest.mark.parametrize('corner', driverlib.CORNERS)
 def test_sta_times_predriver_plus_driver(corner, tmp_path):
-    """Paths A -> PAD through PREDRV_X1 -> INVDRV_X1 and PREDRV_X4 -> INVDRV_X8 with 5 pF on PAD: both timed
+    """Paths A -> PAD through PREDRV_X1 -> INVDRV_X1 and PREDRV_X8 -> INVDRV_X8 with 5 pF on PAD: both timed
     (the driver's input caps load the predriver's Liberty tables) with a delay in a plausible range."""
     v = tmp_path / 'top.v'
     v.write_text('module top (A, OE, PAD1, PAD8);\n  input A, OE;\n  output PAD1, PAD8;\n  wire pg1, ng1, pg8, ng8;\n'
                  '  PREDRV_X1 p1 (.A(A), .OE(OE), .PG(pg1), .NG(ng1));\n'
                  '  INVDRV_X1 d1 (.PG(pg1), .NG(ng1), .PAD(PAD1));\n'
-                 '  PREDRV_X4 p8 (.A(A), .OE(OE), .PG(pg8), .NG(ng8));\n'
+                 '  PREDRV_X8 p8 (.A(A), .OE(OE), .PG(pg8), .NG(ng8));\n'
                  '  INVDRV_X8 d8 (.PG(pg8), .NG(ng8), .PAD(PAD8));\nendmodule\n')
     core = REPO / 'views' / f'odslice_{corner}.lib'
     out = _sta(f'read_liberty {core}\nread_liberty {LIBS[corner]}\nread_verilog {v}\nlink_design top\n'

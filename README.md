@@ -324,9 +324,11 @@ datasheet (`views/datasheets/NAME.md`).
   runs at tt_27 and ss_125. Verilog models with `$setuphold`, `$recrem`, `$width` and a notifier run the same
   sequence in iverilog (`-gspecify`; iverilog 13 parses the checks but does not evaluate them, so a test compares
   their values with the Liberty).
-- Predrivers: PREDRV_X1 / PREDRV_X4 (two outputs PG, NG; PG = !(A&OE), NG = !(A|!OE)) go through the same
-  flow as every cell (lclayout for X1; X4 by the klayout.db stick generator, as lclayout finds no placement in
-  60 s). The NOR2 series PFETs were widened from 0.5 to 1.0 um: with 0.5 (and 0.75) NG needed more than 1.2 ns
+- Predrivers: PREDRV_X1 / PREDRV_X4 / PREDRV_X8 (two outputs PG, NG; PG = !(A&OE), NG = !(A|!OE)) go through
+  the same flow as every cell (lclayout for X1; X4 and X8 by the klayout.db stick generator, as lclayout finds no
+  placement in 60 s). PREDRV_X8 (for INVDRV_X8's gates, P 320u / N 160u) is eight X1 NAND2/NOR2 networks with
+  OE_N from two X2 inverters: 34 gate columns, 37.0 um, so it fits between two TAPs at the tap pitch (LU.a; with
+  four X1 inverters it was 39.0 um and the context row failed LU.a). The NOR2 series PFETs were widened from 0.5 to 1.0 um: with 0.5 (and 0.75) NG needed more than 1.2 ns
   to reach 90 % into 10 fF at ss_125 and the post-extraction function check failed. PREDRV_BAL_X1 is the
   balanced reference of the crowbar report (not used in the block).
 - Reports: `reports/temperature.md` (`make temperature`: delay and leakage of every cell from -40 to 150 C at the
@@ -386,7 +388,7 @@ OUTP/OUTN swapped, mirror diode cut, Metal1 sliver):
 |---|---|---|---|---|
 | INVDRV_X1 | CMOS push-pull | sg13_hv_pmos 40/0.40 (8 x 5u), sg13_hv_nmos 20/0.45 (4 x 5u) | 50 ohm to VTT = 1.65 V + 5 pF | PREDRV_X1 |
 | INVDRV_X4 | CMOS push-pull | pmos 160/0.40 (16 x 10u), nmos 80/0.45 (8 x 10u) | 50 ohm to VTT + 5 pF | PREDRV_X4 |
-| INVDRV_X8 | CMOS push-pull | pmos 320/0.40 (32 x 10u), nmos 160/0.45 (16 x 10u) | 50 ohm to VTT + 5 pF | PREDRV_X4 (no X8 yet: reports/unmet.md) |
+| INVDRV_X8 | CMOS push-pull | pmos 320/0.40 (32 x 10u), nmos 160/0.45 (16 x 10u) | 50 ohm to VTT + 5 pF | PREDRV_X8 |
 | ODDRV_X1 | open-drain pull-down | nmos 20/0.45 (4 x 5u) | 1 kohm off-chip pull-up to VDDIO + 5 pF | PREDRV_X1 (NG) |
 | ODDRV_X4 | open-drain pull-down | nmos 80/0.45 (8 x 10u) | 250 ohm off-chip pull-up to VDDIO + 5 pF | PREDRV_X4 (NG) |
 | CMLDRV | class A current-mode: NMOS pair + tail, rppd loads, on-chip bias | pair 2 x 40/0.45, tail 80/1.0 mirrored 8:1 from a diode-connected 10/1.0 on pin IREF, rppd 10u x 3.6u = 100 ohm | on-chip loads + 2 pF per output; IREF = 0.5 mA (stated reference current) | differential input |
@@ -405,9 +407,27 @@ current at 50 Mb/s, delay, 10-90 % edge, the PRBS5 eye on a sqrt(2) rate grid un
 with the eye open to 60 % of the swing and the next rate, measured closed), and the supply sensitivity
 S = (dVo/dVDD)/(Vo/VDD) (the current-mode text's eq. 1.12) of the swing for a 1 % VDDIO step; CMLDRV's tail
 current and swing at all four corners; the stated targets (INVDRV_X8 swing >= 80 % of the ideal VDDIO/2 into
-50 ohm at ss_125; CMLDRV tail 4 mA +/- 5 % and swing 0.81 V +/- 10 % at four corners) with their verdict:
+50 ohm at ss_125; INVDRV_X8 with PREDRV_X8 at least as fast as INVDRV_X4 at ss_125, 10-90 % edge and max rate; CMLDRV tail 4 mA +/- 5 % and swing 0.81 V +/- 10 % at four corners) with their verdict:
 `reports/drivers.md`. Misses stand in `reports/unmet.md`. The bench costs about 4 minutes of CPU (236 s user+sys
 measured on the loaded 8-core machine, 140 s wall), i.e. about 2 minutes of wall time on CI's 2 cores.
+
+### Pad slice (`make padslice`, `odslice/block/padslice.py`)
+
+A block of its own, one pad pitch wide (80 um from the kit IO LEF): INVDRV_X8 (the LEF block from
+`views/odslice_drivers.lef`) fixed at the bottom of the core, towards the pad, and PREDRV_X8 in the rows above
+(rows over the block and its 2 um halo are cut; TAPs at x = 0, 39, 78 um in every row: at most the tap pitch
+apart, aligned in all rows). The Metal4 PDN straps cross the block's VSS and VDDIO tie-ring pins, where a macro
+grid (`add_pdn_connect Metal1 Metal4`) drops the via stacks; OpenROAD routes pg, ng, A, OE and PAD. The merged
+GDS (cells and block GDS) passes the kit DRC (every rule set, --no_density, parsed DB: 0) and the kit LVS (deep,
+parsed lvsdb: match) against a flat CDL from cells/PREDRV_X8.cdl and cells/drivers/INVDRV_X8.cdl; OpenSTA times
+A -> pre -> drv -> PAD (5 pF) with views/odslice_CORNER.lib and views/odslice_drivers_CORNER.lib at tt_27 and
+ss_125. `tests/block/test_padslice.py` runs it once and cuts the driver's PG pin from its route in a damaged copy,
+which fails LVS. Outputs in build/padslice/ only (nothing committed).
+
+The crowbar report (`reports/crowbar.md`) also benches each predriver with its extracted output stage
+(PREDRV_X1 + INVDRV_X1, PREDRV_X4 + INVDRV_X4, PREDRV_X8 + INVDRV_X8 at tt_27, ss_125, ff_m40), the output
+devices' currents sensed at their supply-side terminals inside the extracted block; a damaged pair with the
+block's NG tied to PG (overlapping gate commands) is flagged by a test.
 
 ## Measured times
 
