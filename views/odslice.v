@@ -830,6 +830,30 @@ module PREDRV_X4 (
 endmodule
 `endcelldefine
 
+// PREDRV_X8: logic, eight PREDRV_X1 networks in parallel; for an output pair Wp 320 / Wn 160 um, PG = !(A&OE), NG = !(A|!OE)
+`celldefine
+module PREDRV_X8 (
+`ifdef USE_POWER_PINS
+    inout VSS,
+    inout VDDIO,
+    inout VDD,
+`endif
+    input A,
+    input OE,
+    output PG,
+    output NG
+);
+    assign PG = ~(A & OE);
+    assign NG = ~(A | ~OE);
+    specify
+        (A => PG) = (0.05888, 0.1076);
+        (OE => PG) = (0.06655, 0.111);
+        (A => NG) = (0.1258, 0.04599);
+        (OE => NG) = (0.2416, 0.1751);
+    endspecify
+endmodule
+`endcelldefine
+
 // TAP: tap, NWell tie to VDDIO, substrate tie to VSS
 `celldefine
 module TAP (

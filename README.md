@@ -220,6 +220,7 @@ Widths from the committed LEF (`views/odslice.lef`), generated from the layout.
 | TAP | - | NWell tie to VDDIO, substrate tie to VSS | 2.0 | 11.76 | klayout.db |
 | PREDRV_X1 | PG = !(A&OE); NG = !(A|!OE) | pre-skewed: PG NAND2 Wp 2.0 / Wn 0.5 series, NG NOR2 Wn 1.0 / Wp 1.0 series; for an output pair Wp 40 / Wn 20 um | 6.0 | 35.28 | lclayout |
 | PREDRV_X4 | PG = !(A&OE); NG = !(A|!OE) | four PREDRV_X1 networks in parallel; for an output pair Wp 160 / Wn 80 um | 21.0 | 123.48 | klayout.db |
+| PREDRV_X8 | PG = !(A&OE); NG = !(A|!OE) | eight PREDRV_X1 networks in parallel; for an output pair Wp 320 / Wn 160 um | 37.0 | 217.56 | klayout.db |
 | PREDRV_BAL_X1 | PG = !(A&OE); NG = !(A|!OE) | balanced (no skew) reference: NAND2 Wn 1.0 series / Wp 1.5, NOR2 Wn 0.35 / Wp 2.0 series | 7.0 | 41.16 | klayout.db |
 | FILL1 | - | 1 site(s) | 0.5 | 2.94 | klayout.db |
 | FILL2 | - | 2 site(s) | 1.0 | 5.88 | klayout.db |
