@@ -129,6 +129,9 @@ def _job(args):
 
 def pair_table(pairs=PAIRS, corners=PAIR_CORNERS, jobs=0, damage=None):
     """(markdown lines, {(pre, drv, corner): result}, [rows where the gate commands overlap]) of the pairs."""
+    for d in dict.fromkeys(d for _, d in pairs):   # extract serially before the pool (one Magic run each)
+        if driverbench.stale(d):
+            driverbench.extract(d)
     todo = [(p, d, c, None, damage) for p, d in pairs for c in corners]
     res = {}
     for _, ((p, d, c, _w, _d), r), err in parallel.run(_pair_job, todo, jobs, 'crowbar pair '):

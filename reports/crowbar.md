@@ -21,23 +21,23 @@ Bench (`odslice/benches/crowbar_pair.j2`): each predriver (extracted netlist) dr
 
 | pair | corner | edge | Q (pC) | Q / load | peak min(I_p, I_n) (mA) | non-overlap (ns) | pad delay (ns) | gates apart |
 |---|---|---|---|---|---|---|---|---|
-| PREDRV_X1 + INVDRV_X1 | tt_27 | data rise | 8.36e-05 | 0.00% | 0.00013 | 0.507 | 2.201 | yes |
-| PREDRV_X1 + INVDRV_X1 | tt_27 | data fall | 8.26e-06 | 0.00% | 2.92e-05 | 0.220 | 1.798 | yes |
-| PREDRV_X1 + INVDRV_X1 | ss_125 | data rise | 7.96e-05 | 0.00% | 7.43e-05 | 0.777 | 3.310 | yes |
-| PREDRV_X1 + INVDRV_X1 | ss_125 | data fall | 1.4e-05 | 0.00% | 1.95e-05 | 0.342 | 2.708 | yes |
-| PREDRV_X1 + INVDRV_X1 | ff_m40 | data rise | 0.00013 | 0.00% | 0.000421 | 0.374 | 1.579 | yes |
-| PREDRV_X1 + INVDRV_X1 | ff_m40 | data fall | 1.06e-05 | 0.00% | 3.92e-05 | 0.154 | 1.308 | yes |
-| PREDRV_X4 + INVDRV_X4 | tt_27 | data rise | 0.000853 | 0.00% | 0.00188 | 0.478 | 1.258 | yes |
-| PREDRV_X4 + INVDRV_X4 | tt_27 | data fall | 0.0231 | 0.13% | 0.28 | 0.233 | 1.018 | yes |
-| PREDRV_X4 + INVDRV_X4 | ss_125 | data rise | 0.000792 | 0.01% | 0.00109 | 0.732 | 1.872 | yes |
-| PREDRV_X4 + INVDRV_X4 | ss_125 | data fall | 0.00128 | 0.01% | 0.024 | 0.363 | 1.572 | yes |
-| PREDRV_X4 + INVDRV_X4 | ff_m40 | data rise | 0.000971 | 0.01% | 0.00384 | 0.355 | 0.916 | yes |
-| PREDRV_X4 + INVDRV_X4 | ff_m40 | data fall | 0.0829 | 0.44% | 0.965 | 0.162 | 0.719 | yes |
-| PREDRV_X8 + INVDRV_X8 | tt_27 | data rise | 0.00224 | 0.01% | 0.00633 | 0.489 | 1.035 | yes |
-| PREDRV_X8 + INVDRV_X8 | tt_27 | data fall | 0.195 | 1.13% | 1.65 | 0.242 | 0.840 | yes |
-| PREDRV_X8 + INVDRV_X8 | ss_125 | data rise | 0.00214 | 0.01% | 0.00375 | 0.748 | 1.535 | yes |
-| PREDRV_X8 + INVDRV_X8 | ss_125 | data fall | 0.067 | 0.43% | 0.494 | 0.378 | 1.304 | yes |
-| PREDRV_X8 + INVDRV_X8 | ff_m40 | data rise | 0.00225 | 0.01% | 0.0103 | 0.364 | 0.757 | yes |
-| PREDRV_X8 + INVDRV_X8 | ff_m40 | data fall | 0.455 | 2.42% | 4.19 | 0.165 | 0.590 | yes |
+| PREDRV_X1 + INVDRV_X1 | tt_27 | data rise | 8.36e-05 | 0.000485 % | 0.00013 | 0.507 | 2.201 | yes |
+| PREDRV_X1 + INVDRV_X1 | tt_27 | data fall | 8.26e-06 | 4.8e-05 % | 2.92e-05 | 0.220 | 1.798 | yes |
+| PREDRV_X1 + INVDRV_X1 | ss_125 | data rise | 7.96e-05 | 0.000509 % | 7.43e-05 | 0.777 | 3.310 | yes |
+| PREDRV_X1 + INVDRV_X1 | ss_125 | data fall | 1.4e-05 | 8.93e-05 % | 1.95e-05 | 0.342 | 2.708 | yes |
+| PREDRV_X1 + INVDRV_X1 | ff_m40 | data rise | 0.00013 | 0.000692 % | 0.000421 | 0.374 | 1.579 | yes |
+| PREDRV_X1 + INVDRV_X1 | ff_m40 | data fall | 1.06e-05 | 5.66e-05 % | 3.92e-05 | 0.154 | 1.308 | yes |
+| PREDRV_X4 + INVDRV_X4 | tt_27 | data rise | 0.000853 | 0.00495 % | 0.00188 | 0.478 | 1.258 | yes |
+| PREDRV_X4 + INVDRV_X4 | tt_27 | data fall | 0.0231 | 0.134 % | 0.28 | 0.233 | 1.018 | yes |
+| PREDRV_X4 + INVDRV_X4 | ss_125 | data rise | 0.000792 | 0.00506 % | 0.00109 | 0.732 | 1.872 | yes |
+| PREDRV_X4 + INVDRV_X4 | ss_125 | data fall | 0.00128 | 0.00819 % | 0.024 | 0.363 | 1.572 | yes |
+| PREDRV_X4 + INVDRV_X4 | ff_m40 | data rise | 0.000971 | 0.00517 % | 0.00384 | 0.355 | 0.916 | yes |
+| PREDRV_X4 + INVDRV_X4 | ff_m40 | data fall | 0.0829 | 0.441 % | 0.965 | 0.162 | 0.719 | yes |
+| PREDRV_X8 + INVDRV_X8 | tt_27 | data rise | 0.00224 | 0.013 % | 0.00633 | 0.489 | 1.035 | yes |
+| PREDRV_X8 + INVDRV_X8 | tt_27 | data fall | 0.195 | 1.13 % | 1.65 | 0.242 | 0.840 | yes |
+| PREDRV_X8 + INVDRV_X8 | ss_125 | data rise | 0.00214 | 0.0136 % | 0.00375 | 0.748 | 1.535 | yes |
+| PREDRV_X8 + INVDRV_X8 | ss_125 | data fall | 0.067 | 0.428 % | 0.494 | 0.378 | 1.304 | yes |
+| PREDRV_X8 + INVDRV_X8 | ff_m40 | data rise | 0.00225 | 0.012 % | 0.0103 | 0.364 | 0.757 | yes |
+| PREDRV_X8 + INVDRV_X8 | ff_m40 | data fall | 0.455 | 2.42 % | 4.19 | 0.165 | 0.590 | yes |
 
 The gate commands never overlap; largest crowbar charge 0.455 pC (PREDRV_X8 + INVDRV_X8, ff_m40, data fall).
