@@ -34,7 +34,7 @@ from .tech.layers import write_gds
 from .verify.context import PROBE, context_gds
 
 LCLAYOUT_TIMEOUT_S = 60       # lclayout CPU seconds (load-independent, so parallel builds agree)
-LCLAYOUT_WALL_S = 180         # wall-clock cap on top (a stalled process)
+LCLAYOUT_WALL_X = 10          # wall-clock cap = 10 x the CPU budget: only a stalled process meets it (an error)
 LCLAYOUT_WORK = BUILD / 'lclayout_flow'
 LAYOUT_ENV = 'ODSLICE_LAYOUT'  # 'lclayout' (no fallback: fail if rejected), 'klayout.db', unset: both
 ROW_KINDS = catalog.DEVICE_KINDS  # cells lclayout may draw
@@ -79,7 +79,7 @@ def _lclayout_candidate(name):
         work = LCLAYOUT_WORK / name
         # a catalog 'lclayout_cpu_s' raises the CPU budget of one cell (DFFR_X1: its router needs ~63 s CPU)
         cpu = catalog.entry(name).get('lclayout_cpu_s', LCLAYOUT_TIMEOUT_S)
-        raw = lclayout.run(name, work / 'raw', timeout=max(LCLAYOUT_WALL_S, 3 * cpu), cpu_timeout=cpu)
+        raw = lclayout.run(name, work / 'raw', timeout=LCLAYOUT_WALL_X * cpu, cpu_timeout=cpu)
         pp = lclayout.postpass(raw, name, work / f'{name}.gds')
     note = ('Metal2 pin stripes' if not pp['pads'] else
             f"Metal2 stripes {','.join(pp['stripes']) or '-'}, 0.38 pads {','.join(pp['pads'])}")

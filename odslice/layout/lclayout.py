@@ -122,7 +122,10 @@ def run(cell, outdir, timeout=60, placer=None, cpu_timeout=None):
                               preexec_fn=_cpu_limit(int(cpu_timeout)) if cpu_timeout else None)
     except subprocess.TimeoutExpired:
         log.write_text(f'TIMEOUT after {timeout} s\n')
-        raise LclayoutFailed(cell, f'timeout after {timeout:g} s') from None
+        # not a verdict on the cell: a wall-clock stop depends on the machine's load, and a fallback to the other
+        # generator would make the layout (and every view) depend on it (NAND4_X2 fell back at load 26)
+        raise OdsliceError(f'lclayout ran over {timeout:g} s wall clock on {cell} (CPU budget {cpu_timeout} s): '
+                           'the machine is overloaded or lclayout hangs; rerun with fewer --jobs') from None
     text = proc.stdout + proc.stderr
     log.write_text(f'# {" ".join(cmd)}\n' + text + f'\n# exit code {proc.returncode}, {time.monotonic() - t0:.1f} s\n')
     if cpu_timeout and proc.returncode in (-signal.SIGXCPU, -signal.SIGKILL):

@@ -200,3 +200,12 @@ def test_broken_environment_is_an_error_not_a_fallback(monkeypatch, tmp_path):
     with pytest.raises(OdsliceError, match='PYTHON_EXE'):
         build.build_cell('NOR2_X1', out_dir=tmp_path)
     assert not (tmp_path / 'NOR2_X1.json').exists()
+
+
+def test_wall_clock_stop_is_an_error_not_a_fallback(tmp_path):
+    """A wall-clock stop says the machine was loaded, not that lclayout cannot make the cell: it must not be an
+    LclayoutFailed (which the build answers with the other generator, changing the layout with the load)."""
+    with pytest.raises(OdsliceError) as info:
+        lclayout_flow.run('INV_X1', tmp_path, timeout=0.05, cpu_timeout=60)
+    assert not isinstance(info.value, lclayout_flow.LclayoutFailed)
+    assert 'wall clock' in str(info.value)
