@@ -88,6 +88,16 @@ def _cmd_block(args):
     return flow.main(args.design, top=args.top, period=args.period, out=args.out)
 
 
+def _cmd_orfs_platform(args):
+    from .views import orfs
+    return orfs.main(args.out)
+
+
+def _cmd_orfs_run(args):
+    from .block import orfs
+    return orfs.main(args.design, platform=args.platform, out=args.out, top=args.top, period=args.period)
+
+
 def build_parser():
     p = _Parser(prog='odslice', description='odslice: 3.3 V (sg13_hv) cells for IHP SG13G2 at pad pitch. '
                 'Exit 0: done and clean; 1: a check failed (report path printed); 2: usage or environment error.')
@@ -140,6 +150,24 @@ def build_parser():
                    help='clock period in ns for repair_timing and STA (virtual clock, default 10)')
     k.add_argument('--out', help='output folder (default build/block/TOP/)')
     k.set_defaults(func=_cmd_block)
+    op = sub.add_parser('orfs-platform', help='write an OpenROAD-flow-scripts platform folder from the library',
+                        description='config.mk (files, site, tie/fill/tap cells, dont_use), tapcell.tcl, pdn.tcl, '
+                        'make_tracks.tcl, LEF, Liberty (tt_27 typ, ss_125 slow, ff_m40 fast), the cells\' GDS and the '
+                        'KLayout technology, from views/ and build/gds. Use it with make -f $FLOW_HOME/Makefile '
+                        'PLATFORM_DIR=DIR DESIGN_CONFIG=... ; sign off with `odslice orfs-run`.')
+    op.add_argument('--out', help='platform folder (default build/orfs/platform)')
+    op.set_defaults(func=_cmd_orfs_platform)
+    orr = sub.add_parser('orfs-run', help='a design through ORFS on the odslice platform to a final GDS, then the '
+                         'kit DRC and LVS of that GDS',
+                         description='Sizes the pad-pitch strip as `odslice block` does, writes an ORFS design config, '
+                         'runs make (WORK_HOME under --out) to 6_final.gds, then the kit DRC (every rule set) and '
+                         'LVS (deep) on it. Exit 1 when DRC or LVS fail (report printed).')
+    orr.add_argument('design', help='a Verilog/SystemVerilog file (RTL or a netlist of library cells)')
+    orr.add_argument('--platform', help='an ORFS platform folder (default: write build/orfs/platform)')
+    orr.add_argument('--top', help='the top module (default: the one yosys finds)')
+    orr.add_argument('--period', type=_period, default=None, help='clock period in ns (virtual clock, default 10)')
+    orr.add_argument('--out', help='output folder (default build/orfs/runs/TOP/)')
+    orr.set_defaults(func=_cmd_orfs_run)
     return p
 
 

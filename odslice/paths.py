@@ -39,6 +39,8 @@ GDS = BUILD / 'gds'                         # one GDS per cell
 PEX = BUILD / 'pex'                         # extracted netlists
 VERIFY = BUILD / 'verify'                   # DRC / LVS run folders
 LOGS = BUILD / 'logs'                       # run times and machine load (never committed)
+ORFS = BUILD / 'orfs'                       # OpenROAD-flow-scripts: the generated platform and design runs
+ORFS_PLATFORM = ORFS / 'platform'          # `odslice orfs-platform` writes here unless --out is given
 
 def liberty(corner):
     """The committed Liberty file of a corner."""

@@ -25,8 +25,9 @@ from ..library import catalog
 from ..paths import BLOCKS, BUILD, CHECKOUT, GDS as GDS_DIR, LEF as CELL_LEF, REPORTS
 from ..tech import template
 from ..verify import runners
+from ..views.lef import check_views
 from . import synth
-from .floorplan import check_views, floorplan
+from .floorplan import floorplan
 from .gds import merge_gds, write_png
 from .netlist import Module, check_instances, row_cells, write_cdl
 from .openroad import render_flow, run_openroad

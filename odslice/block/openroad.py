@@ -6,17 +6,14 @@ from pathlib import Path
 
 from ..errors import OdsliceError
 from ..paths import LEF as CELL_LEF, TCL as TCL_DIR
-from ..tech import SITE_NAME, kit_file, template
+from ..tech import PDN_STRAPS, SITE_NAME, kit_file, template, vdd_stripe_offsets
 from ..tech.kit import TECH_LEF
 
 THREADS = 4
 TINY_DESIGN = 8           # instances below which global placement keeps its initial placement only
 OPENROAD_TIMEOUT_S = 600
-# Metal4 straps joining the rows' VSS / VDDIO rails (Metal1) and VDD stripes (Metal3)
-M4_WIDTH = 0.80
-M4_SPACING = 1.00
-M4_PITCH = 40.0
-M4_OFFSET = 9.0
+# Metal4 straps joining the rows' VSS / VDDIO rails (Metal1) and VDD stripes (Metal3): the template's
+M4_WIDTH, M4_SPACING, M4_PITCH, M4_OFFSET = (PDN_STRAPS[k] for k in ('width', 'spacing', 'pitch', 'offset'))
 SETUP_MARGIN_NS = 0.05   # repair_timing works to this much positive setup slack at ss_125
 
 
@@ -38,9 +35,8 @@ def render_flow(mod, fp, out, verilog, cell_lef=CELL_LEF, sdc=None, liberty=None
         pin_corner=2 * t['tap_width'], pin_min_dist=2 * t['m2_pitch'],
         tap_pitch=t['tap_pitch'], tap_distance=t['tap_distance'],
         rail_w=t['rail_width'], vdd_y=t['vdd_m3_y'], vdd_w=t['vdd_m3_width'],
-        # VDD stripe centres from the core bottom: row 0 is R0 (y), row 1 is MX (h - y); pitch two rows.
-        # pdngen's -offset of a horizontal stripe is to its centre line, from the core bottom. One row: the first.
-        vdd_offsets=[o for o in (t['vdd_m3_y'], round(h + (h - t['vdd_m3_y']), 3)) if o < fp['rows'] * h],
+        # VDD stripe centres from the core bottom (pdngen's -offset of a horizontal stripe is to its centre line)
+        vdd_offsets=vdd_stripe_offsets(fp['rows']),
         m4_w=M4_WIDTH, m4_space=M4_SPACING, m4_pitch=M4_PITCH, m4_offset=M4_OFFSET,
         density=fp['density'], sdc=sdc, liberty=liberty, dont_use=list(dont_use),
         setup_margin=SETUP_MARGIN_NS,

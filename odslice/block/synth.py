@@ -61,13 +61,7 @@ def logic_cells(liberty_names):
     and the flip-flops and latches (dfflibmap), where the Liberty has them. Everything else (PREDRV*, TAP, FILL*,
     TIEHI/TIELO, reference cells, Liberty cells the catalog does not know) is dont_use; ties come only from
     hilomap."""
-    out = []
-    for n in liberty_names:
-        e = catalog.CELLS.get(n)
-        if e and not e.get('reference') and (e['kind'] == 'seq' or
-                                            (e['kind'] == 'logic' and isinstance(e['function'], str))):
-            out.append(n)
-    return sorted(out)
+    return sorted(n for n in liberty_names if catalog.synthesis_cell(n))
 
 
 def dont_use_cells(liberty_names):

@@ -94,6 +94,15 @@ def outputs(name):
     return {'Y': fn} if fn else {}
 
 
+def synthesis_cell(name):
+    """True for a cell synthesis and the resizer may map onto: a single-output logic cell that is not a reference
+    cell, or a flip-flop / latch. PREDRV*, TAP, FILL*, TIEHI/TIELO (ties come from hilomap only), reference cells
+    and names the catalog does not know are not."""
+    e = CELLS.get(name)
+    return bool(e) and not e.get('reference') and (e['kind'] == 'seq' or
+                                                   (e['kind'] == 'logic' and isinstance(e['function'], str)))
+
+
 def cdl_path(name):
     entry(name)
     return CELLS_DIR / f'{name}.cdl'

@@ -152,3 +152,51 @@ proc odslice_fix_tap_corners {tap_master} {
 proc odslice_report_timing {tag} {
     puts "ODSLICE_TIMING $tag wns [sta::worst_slack -max] slew_viol [sta::max_slew_violation_count] cap_viol [sta::max_capacitance_violation_count]"
 }
+
+# The floorplan the template needs (the ORFS platform's tapcell.tcl and pdn.tcl): rows of SITE (site width,
+# row height as the template), the core a whole number of rows high, the lowest row R0 (VSS at its bottom, so
+# the VDD stripe offsets hold). Returns the number of rows; prints ODSLICE_ERROR and exits 3 otherwise.
+proc odslice_check_template {site site_w row_h} {
+    set block [ord::get_db_block]
+    set rows [$block getRows]
+    if {[llength $rows] == 0} {
+        puts "ODSLICE_ERROR no rows: initialize_floorplan with -site $site first"
+        exit 3
+    }
+    set lowest ""
+    foreach row $rows {
+        set s [$row getSite]
+        if {[$s getName] ne $site} {
+            puts "ODSLICE_ERROR row [$row getName] uses site [$s getName], not $site (set PLACE_SITE = $site)"
+            exit 3
+        }
+        if {abs([odslice_um [$s getWidth]] - $site_w) > 1e-6 || abs([odslice_um [$s getHeight]] - $row_h) > 1e-6} {
+            puts "ODSLICE_ERROR site $site is [odslice_um [$s getWidth]] x [odslice_um [$s getHeight]] um, expected $site_w x $row_h"
+            exit 3
+        }
+        if {$lowest eq "" || [[$row getBBox] yMin] < [[$lowest getBBox] yMin]} { set lowest $row }
+    }
+    set core [$block getCoreArea]
+    set h [expr {[odslice_um [$core yMax]] - [odslice_um [$core yMin]]}]
+    set n [expr {round($h / $row_h)}]
+    if {abs($n * $row_h - $h) > 1e-6 || $n != [llength $rows]} {
+        puts "ODSLICE_ERROR core height $h um is not [llength $rows] whole rows of $row_h um; give a CORE_AREA of whole rows"
+        exit 3
+    }
+    if {[$lowest getOrient] ne "R0"} {
+        puts "ODSLICE_ERROR the lowest row is [$lowest getOrient], expected R0"
+        exit 3
+    }
+    return $n
+}
+
+# ORFS runs a plain `pdngen` after its PDN_TCL; the odslice grid needs `pdngen -skip_trim` (see flow.tcl.j2).
+proc odslice_pdngen_skip_trim {} {
+    if {[info commands ::odslice_pdngen_plain] eq ""} {
+        rename ::pdngen ::odslice_pdngen_plain
+        proc ::pdngen {args} {
+            puts "ODSLICE_PDNGEN -skip_trim $args"
+            uplevel 1 [list ::odslice_pdngen_plain -skip_trim {*}$args]
+        }
+    }
+}

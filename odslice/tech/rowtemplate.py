@@ -11,6 +11,9 @@ from .kit import IO_LEF, kit_file
 
 TECH_FILE = Path(__file__).resolve().parent / 'sg13g2_tech.py'
 SITE_NAME = 'odslice_hvSite'
+# The strip's power grid (the block flow and the ORFS platform): vertical Metal4 straps, one VSS, VDDIO, VDD
+# triple per set, joining the rows' VSS / VDDIO rails (Metal1) and VDD stripes (Metal3).
+PDN_STRAPS = dict(layer='Metal4', width=0.80, spacing=1.00, pitch=40.0, offset=9.0)
 
 
 def load_tech(path=TECH_FILE):
@@ -74,3 +77,13 @@ def template():
     t['tap_pitch'] = float(int((max_pitch - t['gate_pitch']) / t['site_width']) * Fraction(str(t['site_width'])))
     t['tap_distance'] = round(t['tap_pitch'] / 2, 3)  # OpenROAD tapcell -distance (rows alternate)
     return t
+
+
+def vdd_stripe_offsets(rows=None):
+    """Centre lines (um from the core bottom) of the Metal3 VDD stripes pdngen draws at a pitch of two rows: row 0
+    is R0 (VDD at vdd_m3_y), row 1 is MX (row height - vdd_m3_y above its bottom). rows: keep only the offsets
+    inside a core of that many rows."""
+    t = template()
+    h = t['row_height']
+    offs = [t['vdd_m3_y'], round(h + (h - t['vdd_m3_y']), 3)]
+    return [o for o in offs if rows is None or o < rows * h]

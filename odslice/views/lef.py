@@ -274,3 +274,28 @@ def check_driver_pins(lef_path=DRIVER_LEF, gds_dir=drivers.OUT_DIR, names=None):
                 if not (gds - covered.get(lay, kdb.Region())).is_empty():
                     problems.append((name, pin, f'GDS {lay} pin shape {pin} not covered by the LEF'))
     return problems
+
+
+# ------------------------------------------------------------------------------------------ LEF = GDS
+def lef_macros(lef):
+    """{name: MACRO text} of a LEF file (as lef.macro writes it)."""
+    text = Path(lef).read_text()
+    return {m.group(1): m.group(0).strip()
+            for m in re.finditer(r'^MACRO (\S+)\n.*?^END \1$', text, re.M | re.S)}
+
+
+def check_views(names, gds_dir, lef):
+    """The router sees the LEF, DRC and LVS see the GDS: they must describe the same cells. Compares, per
+    cell, the MACRO that odslice.lef.macro() writes from the GDS with the one in the LEF. Returns problems."""
+    have = lef_macros(lef)
+    problems = []
+    for n in sorted(names):
+        gds = Path(gds_dir) / f'{n}.gds'
+        if n not in have:
+            problems.append(f'{n}: no MACRO in {lef}')
+            continue
+        want = macro(n, gds).strip()
+        if want != have[n]:
+            diff = [f'{a.strip()} | {b.strip()}' for a, b in zip(want.splitlines(), have[n].splitlines()) if a != b]
+            problems.append(f'{n}: {gds.name} and the LEF MACRO differ (GDS | LEF: {diff[0] if diff else "length"})')
+    return problems
