@@ -7,7 +7,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all venv build lef verilog pex func drc lvs char char-ff char-150 temperature sweep block datasheets kit-compare crowbar drivers drivers-ff drivers-150 driver-lib readme test clean
+.PHONY: all venv build lef verilog pex func drc lvs char char-ff char-150 temperature sweep block datasheets kit-compare crowbar drivers drivers-ff drivers-150 driver-lib orfs-platform orfs readme test clean
 
 # the main job: every committed view and report regenerated (git status stays clean when nothing changed)
 all: venv build lef drc lvs pex func char char-ff char-150 verilog block datasheets kit-compare temperature crowbar drivers driver-lib
@@ -58,6 +58,14 @@ sweep: pex
 
 block: build
 	$(BIN)/odslice block demo_predrv
+
+# OpenROAD-flow-scripts: the platform folder (build/orfs/platform), and one small design through ORFS to its final
+# GDS, then the kit DRC and LVS of that GDS (build/orfs/runs/gate_row/)
+orfs-platform: build
+	$(BIN)/odslice orfs-platform
+
+orfs: build
+	$(BIN)/odslice orfs-run tests/cases/rtl/gate_row.v --period 5
 
 datasheets: pex
 	$(BIN)/python -m odslice.views.datasheet

@@ -59,6 +59,10 @@ BAD = [
     (['block', 'demo_predrv', '--period', '0'], {}, '--period 0: give a positive clock period'),
     (['block', 'demo_predrv', '--period', 'fast'], {}, '--period fast: give a clock period in ns'),
     (['tech', 'check'], {'PDK_ROOT': None}, 'PDK_ROOT is not set'),
+    (['orfs-run', 'no/such/design.v'], {}, 'no/such/design.v: no such file'),
+    (['orfs-run', 'tests/cases/rtl/gate_row.v', '--platform', 'no/such/platform'], {}, 'no config.mk, not an ORFS'),
+    (['orfs-run', 'tests/cases/rtl/gate_row.v'], {'FLOW_HOME': None}, 'FLOW_HOME=(unset) is not an OpenROAD-flow'),
+    (['orfs-platform', '--out', 'README.md'], {}, 'exists and is not an earlier odslice ORFS platform'),
 ]
 
 
@@ -78,11 +82,12 @@ def test_readme_temps_form_parses():
     assert args.temps == [-40.0, 27.0, 125.0, 150.0]
 
 
-@pytest.mark.parametrize('verb', ['build', 'drc', 'lvs', 'char', 'sweep', 'block', 'tech'])
+@pytest.mark.parametrize('verb', ['build', 'drc', 'lvs', 'char', 'sweep', 'block', 'tech', 'orfs-platform',
+                                  'orfs-run'])
 def test_help_explains_each_verb(verb):
     r = _run([verb, '--help'])
     assert r.returncode == 0 and 'usage: odslice' in r.stdout
-    if verb not in ('block', 'tech'):
+    if verb not in ('block', 'tech', 'orfs-platform', 'orfs-run'):
         assert '--jobs' in r.stdout and 'CPU' in r.stdout
     if verb == 'char':
         assert 'ss_125' in r.stdout and 'ff_m40' in r.stdout

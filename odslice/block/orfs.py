@@ -125,16 +125,16 @@ def signoff(gds, routed_v, design, out, work_input):
 def run(design, platform=None, out=None, top=None, period=None, log=print):
     t_all = time.time()
     times = {}
+    period = CLOCK_PERIOD_NS if period is None else float(period)
+    if period <= 0:
+        raise OdsliceError(f'--period {period:g}: give a positive clock period in ns')
+    src, _ = source(design)
+    flow_home()
     if platform:
         platform = Path(platform).resolve()
     else:
         platform = platform_view.write_platform(ORFS_PLATFORM, log=log)
     platform_view.check_platform(platform)
-    period = CLOCK_PERIOD_NS if period is None else float(period)
-    if period <= 0:
-        raise OdsliceError(f'--period {period:g}: give a positive clock period in ns')
-    flow_home()
-    src, _ = source(design)
     t0 = time.time()
     if out:
         out = Path(out).resolve()

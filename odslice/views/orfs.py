@@ -199,16 +199,20 @@ def check_platform(path):
         if not (path / rel).is_file():
             raise OdsliceError(f'{cfg_path} names $(PLATFORM_DIR)/{rel}, which is missing; regenerate the platform')
     files = lambda var: [path / r for r in re.findall(r'\$\(PLATFORM_DIR\)/(\S+)', cfg[var])]  # noqa: E731
-    lef_text = ''.join(p.read_text() for p in files('TECH_LEF') + files('SC_LEF'))
+    cell_lef = ''.join(p.read_text() for p in files('SC_LEF'))
     site = cfg['PLACE_SITE']
-    if not re.search(rf'^SITE {re.escape(site)}\s*$', lef_text, re.M):
-        raise OdsliceError(f'{cfg_path}: PLACE_SITE {site} is not a SITE of its LEF files (the cells sit on '
-                           f'{SITE_NAME}); regenerate the platform')
+    used = set(re.findall(r'^\s+SITE (\S+) ;', cell_lef, re.M))
+    if used != {site}:
+        raise OdsliceError(f'{cfg_path}: PLACE_SITE is {site} but the cells of its SC_LEF sit on '
+                           f'{", ".join(sorted(used)) or "no SITE"}; regenerate the platform')
+    if not re.search(rf'^SITE {re.escape(site)}\s*$', cell_lef, re.M):
+        raise OdsliceError(f'{cfg_path}: SITE {site} is not defined in its SC_LEF; regenerate the platform')
     macros = set()
     for p in files('SC_LEF'):
         macros |= set(lef_macros(p))
+    tapcell = path / 'tapcell.tcl'
     need = cfg['FILL_CELLS'].split() + [cfg['TIEHI_CELL_AND_PORT'].split()[0], cfg['TIELO_CELL_AND_PORT'].split()[0]]
-    need += re.findall(r'-tapcell_master (\S+)', (path / 'tapcell.tcl').read_text()) if (path / 'tapcell.tcl').is_file() else []
+    need += re.findall(r'-tapcell_master (\S+)', tapcell.read_text()) if tapcell.is_file() else []
     missing = [n for n in need if n not in macros]
     if missing:
         raise OdsliceError(f'{cfg_path}: cells {", ".join(missing)} are not in the cell LEF; regenerate the platform')

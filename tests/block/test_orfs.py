@@ -1,0 +1,105 @@
+"""issue 13 item 6: a design through OpenROAD-flow-scripts on the generated odslice platform, then the kit DRC
+(every rule set, parsed lyrdb) and LVS (deep, parsed lvsdb) of ORFS's final GDS (`odslice orfs-run`); a damaged
+copy of that GDS must fail both; ORFS writes only under the run's folder (nothing under $FLOW_HOME)."""
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from odslice.block import gds as block_gds, orfs
+from odslice.library import catalog
+from odslice.paths import BUILD, REPO
+from odslice.tech import template
+
+ODSLICE = [sys.executable, '-m', 'odslice.cli']
+GATE_ROW = REPO / 'tests' / 'cases' / 'rtl' / 'gate_row.v'   # nine cells in one row
+PERIOD = 5.0
+
+
+def _tree_mtime(root):
+    newest = 0.0
+    for dirpath, _, files in os.walk(root):
+        for f in files:
+            try:
+                newest = max(newest, os.lstat(os.path.join(dirpath, f)).st_mtime)
+            except OSError:
+                pass
+    return newest
+
+
+@pytest.fixture(scope='module')
+def run(built):
+    out = BUILD / 'orfs' / 'pytest_gate_row'
+    home = orfs.flow_home()
+    t0 = time.time()
+    r = subprocess.run(ODSLICE + ['orfs-run', str(GATE_ROW), '--period', str(PERIOD), '--out', str(out)],
+                       capture_output=True, text=True, cwd=REPO, timeout=1800)
+    rj = out / 'result.json'
+    return dict(rc=r.returncode, stdout=r.stdout, stderr=r.stderr, out=out, start=t0, flow_home=home,
+                result=json.loads(rj.read_text()) if rj.is_file() else None, wall=time.time() - t0)
+
+
+def _ok(run):
+    assert run['rc'] == 0 and run['result'], run['stdout'][-3000:] + run['stderr'][-2000:]
+    return run['result']
+
+
+def test_orfs_final_gds_is_drc_clean_and_lvs_matches(run):
+    res = _ok(run)
+    print(f"ORFS gate_row: {run['wall']:.0f} s ({res['times']})")
+    assert Path(res['gds']).is_file() and res['gds'].endswith('6_final.gds')
+    assert res['drc_total'] == 0, res['drc']
+    assert res['lvs_match'], res['lvs_problems'][:10]
+    assert 'signed off' in Path(res['report']).read_text()
+    # the DRC ran every rule set and the LVS compared the whole strip (not a silent zero)
+    assert list((Path(res['out']) / 'drc').glob('*_full.lyrdb')) and list((Path(res['out']) / 'lvs').glob('*.lvsdb'))
+    # ORFS synthesized onto logic cells only (the platform's dont_use list held)
+    assert res['routed_cells'] > 0 and all(catalog.synthesis_cell(m) or catalog.CELLS[m]['kind'] == 'tie'
+                                           for m in res['routed_masters']), res['routed_masters']
+
+
+def test_orfs_strip_is_the_template(run):
+    """ORFS placed on the odslice site: one pad pitch wide, TAPs from tapcell.tcl, the supplies labelled on their
+    Metal4 straps (the PDN pins) so that LVS names VSS, VDDIO and VDD."""
+    import klayout.db as kdb
+    res = _ok(run)
+    t = template()
+    ly = kdb.Layout()
+    ly.read(res['gds'])
+    top = ly.cell(res['design_name'])
+    assert abs(top.dbbox().width() - t['pad_pitch']) < 1e-6
+    insts = {ly.cell(i.cell_index).name for i in top.each_inst()}
+    assert 'TAP' in insts and insts & {'FILL1', 'FILL2', 'FILL4', 'FILL8'}
+    labels = {s.text_string for s in top.shapes(ly.layer(50, 25)).each() if s.is_text()}
+    assert labels >= {'VSS', 'VDDIO', 'VDD'}, labels
+
+
+def test_orfs_writes_nothing_under_flow_home_or_the_repository(run):
+    _ok(run)
+    assert _tree_mtime(run['flow_home']) < run['start']
+    work = Path(run['result']['out']) / 'work'
+    assert (work / 'results').is_dir() and (work / 'logs').is_dir()
+    st = subprocess.run(['git', 'status', '--porcelain', '--untracked-files=all'], capture_output=True, text=True,
+                        cwd=REPO).stdout
+    assert not [ln for ln in st.splitlines() if 'results/' in ln or 'objects/' in ln or '6_final' in ln], st
+
+
+def test_damaged_final_gds_fails_drc_and_lvs(run, tmp_path):
+    """A copy of ORFS's GDS with VDD shorted to VDDIO (a Via1/Metal2/Via2 column) and a 0.10 um Metal1 square in
+    the empty top margin: the parsed results must show the Metal1 rules and an LVS mismatch."""
+    import klayout.db as kdb
+    res = _ok(run)
+    name = res['design_name']
+    bad = block_gds.short_vdd_to_vddio(res['gds'], tmp_path / f'{name}_short.gds', name)
+    ly = kdb.Layout()
+    ly.read(str(bad))
+    x, y = 40.0, res['floorplan']['die_h'] - 2.0
+    ly.cell(name).shapes(ly.layer(8, 0)).insert(kdb.DBox(x, y, x + 0.10, y + 0.10))
+    ly.write(str(bad))
+    so = orfs.signoff(bad, res['final_verilog'], name, tmp_path, tmp_path / 'input')
+    assert so['drc_total'] > 0 and any(r.startswith('M1.') for r in so['drc']), so['drc']
+    assert not so['lvs_match'] and any('VDD' in p for p in so['lvs_problems']), so['lvs_problems'][:10]
