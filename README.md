@@ -28,6 +28,8 @@ odslice char --corner tt_27 --corner ss_125 [--out DIR]
 odslice sweep CELL --temps=-40,27,125,150
 odslice block demo_predrv               # the committed demo netlist blocks/demo_predrv.v (report in reports/)
 odslice block PATH.v [--top NAME] [--period NS] [--out DIR]   # your RTL or gate-level netlist
+odslice orfs-platform [--out DIR]       # an OpenROAD-flow-scripts platform folder from the library
+odslice orfs-run PATH.v [--platform DIR] [--period NS] [--out DIR]   # ORFS to a final GDS, then kit DRC + LVS
 ```
 
 Every verb takes `--jobs N` (default: one process per CPU this process may use, i.e. the affinity mask, so
@@ -58,8 +60,8 @@ walks the imports, with a planted upward import and a planted cycle that it must
 | `odslice/verify/` | `runners.py` (kit DRC/LVS, parsed results, verdict cache), `context.py` (context rows, abutment array, batches), `cells.py` (cell DRC/LVS), `kitcopy.py` (XOR), `pex.py` (Magic RC + netgen), `ngspice.py` (the one simulator runner), `function.py` (post-extraction function check) |
 | `odslice/build.py` | the one module above layout and verify that chooses a cell's layout path |
 | `odslice/char/` | `arcs.py`, `grid.py`, `netlists.py`, `measure/` (one procedure per file: delay, leakage, resim, cdv), `liberty.py` (writer, reader, diff), `characterize.py`, `sweep.py`, `crowbar.py`, `driverbench.py` |
-| `odslice/views/` | `lef.py`, `verilog.py`, `datasheet.py`, `readme.py` |
-| `odslice/block/` | `netlist.py`, `floorplan.py`, `openroad.py`, `gds.py`, `sta.py`, `report.py`, `flow.py` |
+| `odslice/views/` | `lef.py`, `verilog.py`, `datasheet.py`, `readme.py`, `orfs.py` (the ORFS platform folder) |
+| `odslice/block/` | `netlist.py`, `floorplan.py`, `openroad.py`, `gds.py`, `sta.py`, `report.py`, `flow.py`, `orfs.py` (a design through ORFS, kit sign-off of its GDS) |
 | `odslice/reports/` | `kitcompare.py` |
 
 Tests mirror the packages (`tests/tech`, `tests/layout`, `tests/verify`, `tests/char`, `tests/views`,
@@ -374,6 +376,48 @@ demo writes into `reports/`.
 Times per design (8-core machine at load 19-28, so several times slower than a quiet machine): synthesis 1-4 s,
 OpenROAD (place, repair, route) 5-25 s, sign-off (kit DRC with every rule set, LVS, STA in parallel) 113-148 s,
 almost all of it the kit DRC; the demo at load 14-22: 0.2 s, 11 s, 85 s.
+
+## OpenROAD-flow-scripts: a platform folder generated from the library
+
+`odslice orfs-platform [--out DIR]` (`make orfs-platform`; `odslice/views/orfs.py`, templates
+`odslice/tcl/orfs_*.j2`) writes an ORFS platform into `build/orfs/platform` (never committed; regenerate it after
+the views change):
+
+| file | from |
+|---|---|
+| `config.mk` | `TECH_LEF` (the kit's `sg13g2_tech.lef`), `SC_LEF` (`views/odslice.lef`), `TYP/SLOW/FAST_LIB_FILES` (tt_27 / ss_125 / ff_m40; `LIB_FILES` = slow, as `odslice block`), `GDS_FILES` (every LEF macro's GDS, checked against its LEF MACRO first), `PLACE_SITE odslice_hvSite`, `TIEHI/TIELO Y`, `BUF_X1` as the minimum buffer and ABC driver, `FILL8..FILL1`, `DONT_USE_CELLS` (every cell that is not a single-output logic cell or a flip-flop / latch: TAP, FILL, TIEHI/TIELO, PREDRV*), `DONT_BUFFER_PORTS 1`, Metal2-Metal5 routing, IO pins on Metal2/Metal3 |
+| `tapcell.tcl` | TAP at both row ends and every 39.5 um (`tapcell -distance 19.75`), then the block flow's TAP corner fix |
+| `pdn.tcl` | the block flow's grid: VSS / VDDIO Metal1 followpins, the 1.2 V VDD Metal3 stripe of every row, Metal4 VSS/VDDIO/VDD straps joining the rows (the straps are the block's supply pins, so ORFS's GDS labels them for LVS); `pdngen` gets `-skip_trim` (one- and two-row strips lose their VDDIO straps without it) |
+| `make_tracks.tcl`, `setRC.tcl`, `odslice_util.tcl`, `cells_latch.v` | the template's tracks; Metal3 wire RC; the block flow's Tcl helpers (template check: site, whole rows, lowest row R0); yosys latch map onto DLATCH_X1 |
+| `odslice.lyt`, `sg13g2.map`, `sg13g2.lyp` | the kit's KLayout technology with the kit's layer map (ORFS's DEF + GDS merge) |
+| `platform.json` | every file's sha256: `orfs-run` refuses a platform that is incomplete or was edited, with one line |
+
+A user runs their design with it as with any ORFS platform:
+
+```
+make -f $FLOW_HOME/Makefile PLATFORM_DIR=build/orfs/platform DESIGN_CONFIG=my/config.mk WORK_HOME=my/work
+```
+
+where the design config sets `PLATFORM = odslice` and a `DIE_AREA` / `CORE_AREA` one pad pitch (80 um) wide with the
+core a whole number of 5.88 um rows (tapcell.tcl and pdn.tcl stop with `ODSLICE_ERROR` otherwise).
+`odslice orfs-run PATH.v` does exactly that (`make orfs` runs `tests/cases/rtl/gate_row.v`): it sizes the strip
+as `odslice block` does (odslice's yosys step, for the row count and the SDC only; ORFS synthesizes the RTL
+itself), writes `config.mk` (`odslice/tcl/orfs_design.mk.j2`), runs ORFS to `6_final.gds` with `WORK_HOME` under
+`build/orfs/runs/TOP/work` (nothing is written under `$FLOW_HOME`; tested), then the kit DRC (every rule set,
+`--no_density`, the parsed `_full.lyrdb`) and the kit LVS (`--run_mode=deep`, the parsed lvsdb) of that GDS
+against a CDL written from ORFS's `6_final.v`. ORFS's own `make drc` / `make lvs` are not used. Exit 1 when
+DRC or LVS fail, with the report path.
+
+| design | ORFS (synthesis to final GDS) | kit DRC + LVS | result |
+|---|---|---|---|
+| gate_row.v, 1 row, 5 ns | 59 s (6 cores, quiet machine); 110 s on 2 cores with other jobs running | 25 s; 52 s on 2 cores | DRC 0, LVS match |
+
+ORFS's steps themselves take about 45 s of it (CTS 10 s with no clock to build, the final report 10 s); the rest
+is ORFS's make start-up per step. Tests: `tests/views/test_orfs_platform.py` (contents against the library and
+template; a missing LEF, a wrong `PLACE_SITE`, a missing TAP cell and an edited `pdn.tcl` are each refused with
+one line, exit 2) and `tests/block/test_orfs.py` (gate_row through ORFS: DRC 0, LVS match, pad-pitch width, TAP and
+fillers placed, supply labels on Metal4, nothing under `$FLOW_HOME`; a damaged copy of the final GDS with VDD
+shorted to VDDIO and a Metal1 sliver fails both DRC and LVS): 189 s on 2 cores.
 
 ## Output drivers (hard blocks)
 
