@@ -14,6 +14,8 @@ to a final GDS:
   platform.json     what was written, with a sha256 per file (check_platform compares)
 The ORFS run and the kit sign-off of its GDS are odslice/block/orfs.py.
 """
+import contextlib
+import fcntl
 import hashlib
 import json
 import re
@@ -33,6 +35,7 @@ CORNERS = dict(typ='tt_27', slow='ss_125', fast='ff_m40')
 CELL_GDS = 'odslice.gds'
 LYT = 'odslice.lyt'
 MANIFEST = 'platform.json'
+FORMAT = 1                  # raise when this module writes a platform differently from the same inputs
 TAP = 'TAP'
 TIEHI, TIELO, BUF, INV, LATCH = 'TIEHI', 'TIELO', 'BUF_X1', 'INV_X1', 'DLATCH_X1'
 ABC_FANOUT = 4              # ABC_LOAD_IN_FF: this many X1 inverter inputs
@@ -98,13 +101,40 @@ def merge_cell_gds(names, gds_dir, out):
     return out
 
 
+@contextlib.contextmanager
+def _lock(out):
+    """One writer of a platform folder at a time, across processes (concurrent `odslice orfs-run`s)."""
+    lock = out.parent / f'.{out.name}.lock'
+    lock.parent.mkdir(parents=True, exist_ok=True)
+    with open(lock, 'w') as fh:
+        fcntl.flock(fh, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(fh, fcntl.LOCK_UN)
+
+
+def _inputs(out, lef, libs, gds_dir, macros):
+    """sha256 of everything the platform is written from (and the folder it is written to: the .lyt names it)."""
+    files = [lef, *libs.values(), *(Path(gds_dir) / f'{n}.gds' for n in macros), TCL / 'util.tcl',
+             *(TCL / tpl for tpl in TEMPLATES.values()),
+             *(kit_file(k) for k in (TECH_LEF, KLAYOUT_MAP, KLAYOUT_LYP))]
+    return dict(out=str(out), format=FORMAT, files={str(p): _sha(p) for p in files})
+
+
 def write_platform(out=None, lef=LEF, gds_dir=GDS, log=print):
-    """Write the platform folder; returns its path. OUT must be new, empty or an earlier odslice platform."""
+    """Write the platform folder (unless it is already written from the same inputs); returns its path. OUT must
+    be new, empty or an earlier odslice platform."""
     out = Path(out or ORFS_PLATFORM).resolve()
-    lef, gds_dir = Path(lef), Path(gds_dir)
     if out.exists() and (not out.is_dir() or (any(out.iterdir()) and not (out / MANIFEST).is_file())):
         raise OdsliceError(f'--out {out}: exists and is not an earlier odslice ORFS platform; give a new or empty '
                            'folder')
+    with _lock(out):
+        return _write_platform(out, Path(lef), Path(gds_dir), log)
+
+
+def _write_platform(out, lef, gds_dir, log):
+    lef, gds_dir = Path(lef), Path(gds_dir)
     if not lef.is_file():
         raise OdsliceError(f'{lef} missing: write the library LEF first (make lef)')
     libs = {k: liberty(c) for k, c in CORNERS.items()}
@@ -115,6 +145,14 @@ def write_platform(out=None, lef=LEF, gds_dir=GDS, log=print):
     no_gds = [n for n in macros if not (gds_dir / f'{n}.gds').is_file()]
     if no_gds:
         raise OdsliceError(f'no GDS for {", ".join(no_gds[:6])} in {gds_dir}: run `odslice build --all`')
+    inputs = _inputs(out, lef, libs, gds_dir, macros)
+    if (out / MANIFEST).is_file() and json.loads((out / MANIFEST).read_text()).get('inputs') == inputs:
+        try:
+            check_platform(out)
+            log(f'ORFS platform {PLATFORM}: {out} is up to date')
+            return out
+        except OdsliceError:
+            pass                        # damaged since: write it again
     bad = check_views(macros, gds_dir, lef)
     if bad:
         raise OdsliceError(f'{len(bad)} cell(s) differ between the GDS and the LEF ({bad[0]}); rebuild the GDS and '
@@ -161,7 +199,7 @@ def write_platform(out=None, lef=LEF, gds_dir=GDS, log=print):
         files = {str(p.relative_to(stage)): _sha(p) for p in sorted(stage.rglob('*')) if p.is_file()}
         manifest = dict(platform=PLATFORM, site=SITE_NAME, row_height=t['row_height'], pad_pitch=t['pad_pitch'],
                         tap=TAP, fill=fills, supplies=list(catalog.SUPPLIES), files=files,
-                        sources={str(lef): _sha(lef), **{str(p): _sha(p) for p in libs.values()}})
+                        inputs=inputs)
         (stage / MANIFEST).write_text(json.dumps(manifest, indent=1) + '\n')
         if out.exists():
             shutil.rmtree(out)

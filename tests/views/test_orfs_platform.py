@@ -122,3 +122,13 @@ def test_lef_that_differs_from_the_gds_is_refused(tmp_path, built):
     with pytest.raises(OdsliceError, match='INV_X1'):
         orfs.write_platform(tmp_path / 'platform', lef=lef, log=lambda *a: None)
     assert not (tmp_path / 'platform').exists()
+
+
+def test_rewritten_only_when_an_input_or_a_file_changed(platform):
+    msgs = []
+    assert orfs.write_platform(platform, log=msgs.append) == platform
+    assert msgs and 'up to date' in msgs[-1]
+    _sub(platform / 'pdn.tcl', '-width 0.48 -followpins', '-width 0.44 -followpins')
+    orfs.write_platform(platform, log=msgs.append)
+    assert 'up to date' not in msgs[-1] and '-width 0.48 -followpins' in (platform / 'pdn.tcl').read_text()
+    orfs.check_platform(platform)
