@@ -25,6 +25,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 from collections import Counter
 from pathlib import Path
@@ -201,19 +202,36 @@ def canonical(lines):
 # ------------------------------------------------------------------------------------------- extraction
 
 def run_magic(gds, top, workdir, pins=()):
-    """Run odslice/tcl/pex.tcl on gds/top in workdir; returns (raw RC netlist path, lvs netlist, .ext)."""
+    """Run odslice/tcl/pex.tcl on gds/top; returns (raw RC netlist path, lvs netlist, .ext) in workdir.
+
+    Magic sums coupling capacitances in an order that follows heap addresses, so a value can move in its last
+    digit with anything that shifts the heap: address randomisation (off: reproducible_prefix), the size of
+    the environment (Tcl copies it; measured: one longer variable changed BUF_X8's netlist) and the lengths of
+    the paths it handles. So Magic runs in a scratch folder of fixed name length, on copies with fixed names,
+    with an environment that holds only what it needs, and its results are moved to workdir."""
     workdir = Path(workdir)
     if workdir.exists():
         shutil.rmtree(workdir)
     workdir.mkdir(parents=True)
-    env = dict(tool_env(),
-               ODSLICE_GDS=str(Path(gds).resolve()), ODSLICE_CELL=top, ODSLICE_PINS=' '.join(pins))
-    cmd = reproducible_prefix() + [_tool('magic'), '-dnull', '-noconsole', '-rcfile', str(magicrc()), str(TCL)]
+    magic = _tool('magic')
+    scratch = Path(tempfile.mkdtemp(prefix='odslice-magic-', dir='/tmp'))  # '/tmp/odslice-magic-' + 8 characters
     try:
-        res = subprocess.run(cmd, cwd=workdir, env=env, capture_output=True, text=True, timeout=MAGIC_TIMEOUT,
-                             stdin=subprocess.DEVNULL, start_new_session=True)
-    except subprocess.TimeoutExpired:
-        raise PexError(f'magic ran over {MAGIC_TIMEOUT} s on {gds}; see {workdir}') from None
+        shutil.copyfile(gds, scratch / 'in.gds')
+        shutil.copyfile(TCL, scratch / 'pex.tcl')
+        env = {'PATH': f'{Path(magic).parent}:/usr/bin:/bin', 'PDK': 'ihp-sg13g2',
+               'PDK_ROOT': tool_env()['PDK_ROOT'], 'ODSLICE_GDS': 'in.gds', 'ODSLICE_CELL': top,
+               'ODSLICE_PINS': ' '.join(pins)}
+        cmd = reproducible_prefix() + [magic, '-dnull', '-noconsole', '-rcfile', str(magicrc()), 'pex.tcl']
+        try:
+            res = subprocess.run(cmd, cwd=scratch, env=env, capture_output=True, text=True, timeout=MAGIC_TIMEOUT,
+                                 stdin=subprocess.DEVNULL, start_new_session=True)
+        except subprocess.TimeoutExpired:
+            raise PexError(f'magic ran over {MAGIC_TIMEOUT} s on {gds}; see {workdir}') from None
+        for f in scratch.iterdir():
+            if f.name not in ('in.gds', 'pex.tcl'):
+                shutil.move(str(f), workdir / f.name)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
     (workdir / 'magic.log').write_text(res.stdout + res.stderr)
     out = workdir / f'{top}.spice', workdir / f'{top}_lvs.spice', workdir / f'{top}.ext'
     if res.returncode != 0 or not all(p.is_file() for p in out):

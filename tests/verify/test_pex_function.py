@@ -122,15 +122,19 @@ def test_netgen_catches_a_wrong_width(extracted, tmp_path):
     assert pex.lvs(cell)[0]
 
 
-def test_extraction_is_reproducible(extracted, tmp_path):
-    """Magic under ASLR moved a coupling cap of BUF_X8 and DFFR_X1 in its last digit between runs (measured:
-    two netlists in five runs), which moved a Liberty value: the committed views could not regenerate
-    byte-identical. Every run must give the same netlist bytes."""
+def test_extraction_is_reproducible(extracted, tmp_path, monkeypatch):
+    """Magic moved a coupling cap of BUF_X8 and DFFR_X1 in its last digit between runs (measured: under ASLR two
+    netlists in five runs; without ASLR, one more environment variable of 40 characters was enough), which moved
+    a Liberty value: CI could not regenerate the committed views byte-identical. Every run must give the same
+    netlist bytes, whatever the caller's environment and folder."""
     from odslice import paths
     from odslice.tech.kit import reproducible_prefix
     assert reproducible_prefix(), 'setarch -R is not usable here: extraction is not reproducible'
     for cell in ('BUF_X8', 'DFFR_X1'):
         sub = cdl.parse(catalog.cdl_path(cell), cell)
-        texts = {pex.run_magic(paths.GDS / f'{cell}.gds', cell, tmp_path / f'{cell}{k}', sub.pins)[0].read_text()
-                 for k in range(4)}
+        texts = set()
+        for k in range(4):
+            monkeypatch.setenv('ODSLICE_TEST_PADDING', 'x' * (37 * k))
+            work = tmp_path / ('w' * (k + 1)) / cell
+            texts.add(pex.run_magic(paths.GDS / f'{cell}.gds', cell, work, sub.pins)[0].read_text())
         assert len(texts) == 1, f'{cell}: {len(texts)} different extractions in 4 runs'
