@@ -218,7 +218,7 @@ def run_magic(gds, top, workdir, pins=()):
     try:
         shutil.copyfile(gds, scratch / 'in.gds')
         shutil.copyfile(TCL, scratch / 'pex.tcl')
-        env = {'PATH': f'{Path(magic).parent}:/usr/bin:/bin', 'PDK': 'ihp-sg13g2',
+        env = {'PATH': f'{Path(magic).parent}:/usr/bin:/bin', 'HOME': str(scratch), 'PDK': 'ihp-sg13g2',  # no HOME: Magic segfaults
                'PDK_ROOT': tool_env()['PDK_ROOT'], 'ODSLICE_GDS': 'in.gds', 'ODSLICE_CELL': top,
                'ODSLICE_PINS': ' '.join(pins)}
         cmd = reproducible_prefix() + [magic, '-dnull', '-noconsole', '-rcfile', str(magicrc()), 'pex.tcl']
