@@ -138,3 +138,14 @@ def cut_series_node(cell_name, kind, tag='series_cut'):
             c.shapes(li).insert(reg)
             return _save(ly, tag, cell_name), tuple(v * DBU for v in (cut.left, cut.bottom, cut.right, cut.top))
     raise AssertionError(f'{cell_name}: no contactless series node in the {kind} row: pick another cell')
+
+
+def widen(cell_name, layer, dx_um, tag):
+    """Every shape of the layer widened by dx_um on each side in x (e.g. every gate made longer), in the cell as
+    built."""
+    ly, c = _open(cell_name)
+    li = ly.layer(*L[layer])
+    reg = kdb.Region(c.begin_shapes_rec(li)).merged().sized(kdb.Vector(um(dx_um), 0))
+    c.shapes(li).clear()
+    c.shapes(li).insert(reg)
+    return _save(ly, tag, cell_name)

@@ -1,6 +1,14 @@
 """Library LEF written from the generated geometry: SITE, then one MACRO per cell with Metal2 signal pins,
 VSS/VDDIO Metal1 rails (SHAPE ABUTMENT), the Metal3 core VDD track and OBS for the internal metal.
-Layer names are the kit's routing layers (its tech LEF: libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef)."""
+Layer names are the kit's routing layers (its tech LEF: libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef).
+
+Antenna data (for OpenROAD's check_antennas / repair_antennas against the kit tech LEF's OXIDE1 ratios), from the
+layout with the kit antenna deck's own definitions (libs.tech/klayout/tech/drc/rule_decks/antenna.drc):
+  ANTENNAGATEAREA  area of gate = GatPoly AND Activ of every gate whose GatPoly the pin's net reaches;
+  ANTENNADIFFAREA  area of diffusion = Activ NOT GatPoly (N+ or P+) contacted by the pin's net (the drains an
+                   output connects to; the diode of ANTENNA_X1).
+Each is written on every signal pin where it is not zero (every input has a gate area, every output a diffusion
+area), with LAYER Metal2 (the pin layer) as the kit's LEF names its pin layer."""
 import re
 from pathlib import Path
 
@@ -12,7 +20,11 @@ from ..library import catalog, cdl
 from ..paths import DRIVER_LEF, GDS, LEF as LEF_PATH
 from ..tech import SITE_NAME, template
 from ..tech.layers import DBU, LAYERS
-CLASS = {'logic': 'CORE', 'seq': 'CORE', 'tie': None, 'tap': 'CORE WELLTAP', 'fill': 'CORE SPACER'}
+CLASS = {'logic': 'CORE', 'seq': 'CORE', 'tie': None, 'tap': 'CORE WELLTAP', 'fill': 'CORE SPACER',
+         'antenna': 'CORE ANTENNACELL'}
+# the conducting stack from diffusion and GatPoly up to the pins (Metal2) and the core VDD (Metal3)
+_STACK = (('sd', 'Cont'), ('GatPoly', 'Cont'), ('Cont', 'Metal1'), ('Metal1', 'Via1'), ('Via1', 'Metal2'),
+          ('Metal2', 'Via2'), ('Via2', 'Metal3'))
 
 
 def _f(v):
@@ -59,6 +71,53 @@ def _pin_shapes(ly, cell, metal):
     return out
 
 
+def _f4(v):
+    return f'{v:.4f}'
+
+
+def antenna_areas(ly, cell, pins):
+    """{pin: (gate area, diffusion area) um2} of the signal pins {pin: Metal2 pin Region}, from the layout:
+    the nets are extracted (Activ NOT GatPoly and GatPoly through Cont, Metal1, Via1, Metal2, Via2, Metal3), and a
+    pin's net is the one under its pin shape."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, cell, []))
+    lay = {n: l2n.make_layer(ly.layer(*LAYERS[n]), n) for n in
+           ('Activ', 'GatPoly', 'Cont', 'Metal1', 'Via1', 'Metal2', 'Via2', 'Metal3')}
+    gate = lay['Activ'] & lay['GatPoly']   # antenna.drc: gate = gatpoly_drw.and(activ_drw)
+    lay['sd'] = lay['Activ'] - lay['GatPoly']  # antenna.drc: diode = activ not gatpoly (nactiv_con + pactiv_con)
+    l2n.register(lay['sd'], 'sd')
+    for n in lay:
+        l2n.connect(lay[n])
+    for a, b in _STACK:
+        l2n.connect(lay[a], lay[b])
+    l2n.extract_netlist()
+    out = {}
+    for pin, reg in sorted(pins.items()):
+        x0, y0, x1, y1 = _rects(reg)[0]   # a rectangle of the pin: its centre lies on the pin's Metal2
+        net = l2n.probe_net(lay['Metal2'], kdb.DPoint((x0 + x1) / 2, (y0 + y1) / 2))
+        if net is None:
+            raise OdsliceError(f'{cell.name}: no net under the Metal2 pin {pin}')
+        poly = l2n.shapes_of_net(net, lay['GatPoly'], True)
+        sd = l2n.shapes_of_net(net, lay['sd'], True)
+        out[pin] = ((poly & gate.merged()).area() * DBU * DBU, sd.area() * DBU * DBU)
+    return out
+
+
+def read_antenna(lef_text):
+    """{(macro, pin): {'gate': um2, 'diff': um2}} of the ANTENNAGATEAREA / ANTENNADIFFAREA lines of a LEF."""
+    out, macro, pin = {}, None, None
+    for line in lef_text.splitlines():
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0] == 'MACRO':
+            macro, pin = tok[1], None
+        elif tok[0] == 'PIN' and macro:
+            pin = tok[1]
+        elif tok[0] in ('ANTENNAGATEAREA', 'ANTENNADIFFAREA') and pin:
+            out.setdefault((macro, pin), {})['gate' if tok[0] == 'ANTENNAGATEAREA' else 'diff'] = float(tok[1])
+    return out
+
+
 def macro(name, gds_path):
     """LEF text of one MACRO from its GDS."""
     e = catalog.entry(name)
@@ -75,6 +134,8 @@ def macro(name, gds_path):
     m1 = _pin_shapes(ly, cell, 'Metal1')
     m2 = _pin_shapes(ly, cell, 'Metal2')
     m3 = _pin_shapes(ly, cell, 'Metal3')
+    signal = {p: m2[p] for p in sub.pins if p not in catalog.SUPPLIES and p in m2}
+    ant = antenna_areas(ly, cell, signal)
     for pin in sub.pins:
         if pin in ('VSS', 'VDDIO'):
             layer, shapes, use, d = 'Metal1', m1.get(pin), 'GROUND' if pin == 'VSS' else 'POWER', 'INOUT'
@@ -87,6 +148,12 @@ def macro(name, gds_path):
         lines += [f'  PIN {pin}', f'    DIRECTION {d} ;', f'    USE {use} ;']
         if pin in ('VSS', 'VDDIO'):
             lines.append('    SHAPE ABUTMENT ;')
+        if pin in ant:
+            gate, diff = ant[pin]
+            if diff > 0:
+                lines.append(f'    ANTENNADIFFAREA {_f4(diff)} LAYER {layer} ;')
+            if gate > 0:
+                lines += ['    ANTENNAMODEL OXIDE1 ;', f'      ANTENNAGATEAREA {_f4(gate)} LAYER {layer} ;']
         lines += ['    PORT', f'      LAYER {layer} ;']
         lines += [f'        RECT {_f(a)} {_f(b)} {_f(c)} {_f(d_)} ;' for a, b, c, d_ in _rects(shapes)]
         lines += ['    END', f'  END {pin}']
