@@ -2,6 +2,19 @@
 // Supplies VSS, VDDIO (3.3 V), VDD (1.2 V core, pass-through) are ports only with USE_POWER_PINS.
 // specify path delays (rise, fall) in ns: odslice_tt_27.lib at input slew 0.1 ns, load 0.015 pF.
 `timescale 1ns/1ps
+// ANTENNA_X1: antenna, one N+/pwell antenna diode (kit dantenna) from A to VSS
+`celldefine
+module ANTENNA_X1 (
+`ifdef USE_POWER_PINS
+    inout VSS,
+    inout VDDIO,
+    inout VDD,
+`endif
+    input A
+);
+endmodule
+`endcelldefine
+
 // AOI211_X1: logic, X1 network, Y = !((A1&A2)|B|C)
 `celldefine
 module AOI211_X1 (

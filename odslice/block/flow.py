@@ -29,7 +29,7 @@ from . import synth
 from .floorplan import check_views, floorplan
 from .gds import merge_gds, write_png
 from .netlist import Module, check_instances, row_cells, write_cdl
-from .openroad import render_flow, run_openroad
+from .openroad import antenna_cell, render_flow, run_openroad
 from .report import fmt_slack, write_report, write_times
 from .sta import CLOCK_PERIOD_NS, liberty as sta_liberty, run_sta, write_sdc
 
@@ -135,7 +135,8 @@ def run(design, out=None, report=None, log=print, gds_dir=None, cell_lef=None, t
     unused = unused_inputs(mod)
     liberty_cells, _ = synth.liberty_cells(lib)
     repair_cells = synth.logic_cells(liberty_cells)           # what repair_design / repair_timing may insert
-    need = sorted(used | set(repair_cells) | {n for n, e in catalog.CELLS.items() if e['kind'] in ('tap', 'fill')})
+    need = sorted(used | set(repair_cells) | {n for n, e in catalog.CELLS.items()
+                                              if e['kind'] in ('tap', 'fill', 'antenna')})
     missing_gds = [n for n in need if not (gds_dir / f'{n}.gds').is_file()]
     if missing_gds:
         raise OdsliceError(f'no GDS for {", ".join(missing_gds)} in {gds_dir}: run `odslice build --all`')
@@ -208,6 +209,8 @@ def run(design, out=None, report=None, log=print, gds_dir=None, cell_lef=None, t
                width=design_json['die'][2] - design_json['die'][0],
                logic_cells=len(mod.instances), masters_used=sorted(used), row_cells_missing=missing_rc,
                drt_violations=orr['drt_violations'], tap_moves=orr['tap_moves'],
+               antenna_before_repair=orr['antenna_before_repair'], antenna_violations=orr['antenna_violations'],
+               antenna_cell=antenna_cell(), antenna_diodes=routed.cell_counts().get(antenna_cell(), 0),
                load_average=[round(v, 1) for v in os.getloadavg()], drc=dict(drc), drc_total=sum(drc.values()),
                lvs_match=lvs_match, lvs_problems=lvs_problems, sta=sta, png=str(out / f'{design}.png'),
                png_error=png_err, gds=str(gds), cdl=str(cdl_path), out=str(out),
@@ -228,6 +231,8 @@ def failures(res):
     bad = []
     if res['drt_violations']:
         bad.append(f"router: {res['drt_violations']} violations")
+    if res['antenna_violations']:
+        bad.append(f"antennas: {res['antenna_violations']} violating nets after repair_antennas (check_antennas)")
     if res['drc_total']:
         bad.append(f"DRC: {res['drc_total']} items")
     if not res['lvs_match']:

@@ -70,6 +70,10 @@ def write_cdl(mod, path):
         for dv in sub.devices:
             n = [netmap.get(x, f'{name}.{x}') for x in (dv.d, dv.g, dv.s, dv.b)]
             lines.append(f'M{name}.{dv.name} {" ".join(n)} {dv.model} w={dv.w:.3f}u l={dv.l:.3f}u')
+        for dd in sub.diodes:   # the antenna diode: A and P are what the kit's LVS compares
+            n = [netmap.get(x, f'{name}.{x}') for x in (dd.anode, dd.cathode)]
+            lines.append(f'D{name}.{dd.name} {" ".join(n)} {dd.model} w={dd.w:.3f}u l={dd.l:.3f}u '
+                         f'a={dd.area:.4f}p p={dd.perimeter:.3f}u')
     lines.append('.ENDS')
     Path(path).write_text('\n'.join(lines) + '\n')
     return path

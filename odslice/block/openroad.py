@@ -5,6 +5,7 @@ import subprocess
 from pathlib import Path
 
 from ..errors import OdsliceError
+from ..library import catalog
 from ..paths import LEF as CELL_LEF, TCL as TCL_DIR
 from ..tech import SITE_NAME, kit_file, template
 from ..tech.kit import TECH_LEF
@@ -17,6 +18,7 @@ M4_WIDTH = 0.80
 M4_SPACING = 1.00
 M4_PITCH = 40.0
 M4_OFFSET = 9.0
+ANTENNA_ITERATIONS = 3   # repair_antennas passes (diodes, then re-route) after global routing
 SETUP_MARGIN_NS = 0.05   # repair_timing works to this much positive setup slack at ss_125
 
 
@@ -43,11 +45,19 @@ def render_flow(mod, fp, out, verilog, cell_lef=CELL_LEF, sdc=None, liberty=None
         vdd_offsets=[o for o in (t['vdd_m3_y'], round(h + (h - t['vdd_m3_y']), 3)) if o < fp['rows'] * h],
         m4_w=M4_WIDTH, m4_space=M4_SPACING, m4_pitch=M4_PITCH, m4_offset=M4_OFFSET,
         density=fp['density'], sdc=sdc, liberty=liberty, dont_use=list(dont_use),
-        setup_margin=SETUP_MARGIN_NS,
+        setup_margin=SETUP_MARGIN_NS, antenna_cell=antenna_cell(), antenna_iterations=ANTENNA_ITERATIONS,
         tiny=len(mod.instances) < TINY_DESIGN)  # Nesterov placement diverges on a few cells (GPL-0305)
     path = Path(out) / 'flow.tcl'
     path.write_text(text)
     return path
+
+
+def antenna_cell():
+    """The catalog's antenna diode cell (CLASS CORE ANTENNACELL) repair_antennas inserts."""
+    cells = [n for n, e in catalog.CELLS.items() if e['kind'] == 'antenna']
+    if len(cells) != 1:
+        raise OdsliceError(f'the catalog has {len(cells)} antenna cells; repair_antennas needs exactly one')
+    return cells[0]
 
 
 def run_openroad(tcl, out, timeout=None):
@@ -77,10 +87,14 @@ def run_openroad(tcl, out, timeout=None):
     drv = re.findall(r'^ODSLICE_DRT_VIOLATIONS (\d+)$', text, re.M)
     if not drv:
         raise OdsliceError(f'OpenROAD did not report the router violation count; see {log}')
+    ant = {k: [int(v) for v in re.findall(rf'^ODSLICE_ANTENNA_{k} (\d+)$', text, re.M)] for k in ('GRT', 'DRT')}
+    if not ant['GRT'] or not ant['DRT']:
+        raise OdsliceError(f'OpenROAD did not report the antenna check (check_antennas); see {log}')
     tapfix = re.findall(r'^ODSLICE_TAPFIX (\S+ x \S+ -> \S+)$', text, re.M)
     timing = {m.group(1): dict(wns=_num(m.group(2)), slew_violations=int(m.group(3)), cap_violations=int(m.group(4)))
               for m in re.finditer(r'^ODSLICE_TIMING (\w+) wns (\S+) slew_viol (\d+) cap_viol (\d+)$', text, re.M)}
-    return dict(steps=steps, drt_violations=int(drv[-1]), tap_moves=tapfix, timing=timing, log=str(log))
+    return dict(steps=steps, drt_violations=int(drv[-1]), antenna_before_repair=ant['GRT'][-1],
+                antenna_violations=ant['DRT'][-1], tap_moves=tapfix, timing=timing, log=str(log))
 
 
 def _num(text):

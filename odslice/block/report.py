@@ -54,6 +54,9 @@ def write_report(res, path):
         f"{_ns(after.get('wns'))} (placement estimate); {res.get('routed_cells', res['logic_cells'])} logic/tie "
         'cells after repair |',
         f"| router | {res['drt_violations']} violations after detailed_route |",
+        f"| antennas (OpenROAD check_antennas, kit tech LEF ratios) | {res['antenna_before_repair']} violating nets "
+        f"after global_route, {res['antenna_diodes']} {res['antenna_cell']} inserted by repair_antennas, "
+        f"{res['antenna_violations']} after detailed_route |",
         f"| TAP moves | {len(res['tap_moves'])} ({'; '.join(res['tap_moves']) or 'none'}): TAPs in the two rows of a "
         'VDDIO rail must not meet corner to corner (pSD.a/pSD.b), see odslice_fix_tap_corners in odslice/tcl/util.tcl |',
         f"| DRC (kit run_drc.py, all rule sets, --no_density) | {res['drc_total']} "

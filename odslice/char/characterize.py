@@ -26,6 +26,7 @@ from .liberty import write_liberty
 from .measure import sequential
 from .measure.delay import sim_states
 from .measure.leakage import sim_leakage
+from .measure.pincap import sim_pincap
 from .netlists import NETLIST_ENV, cell_netlist
 from ..verify.ngspice import REUSE_ENV
 
@@ -64,6 +65,8 @@ def _task(job):
     corner_name, cell, what = job
     if what == 'leak':
         return job, sim_leakage(cell, corner_name)
+    if what == 'pincap':
+        return job, sim_pincap(cell, corner_name)
     if what in SEQ_TASKS:
         res = SEQ_TASKS[what](cell, corner_name)
         return job, (res, 0)
@@ -77,8 +80,10 @@ def _jobs(corner_name):
     jobs = []
     for cell in sorted(catalog.CELLS):
         kind = catalog.entry(cell)['kind']
-        if kind in catalog.DEVICE_KINDS:
+        if kind in catalog.DEVICE_KINDS + ('antenna',):
             jobs.append((0, (corner_name, cell, 'leak')))
+        if kind == 'antenna':  # no timing arcs: the input capacitance has its own bench
+            jobs.append((0, (corner_name, cell, 'pincap')))
         if kind == 'logic':
             size = len(cell_netlist(cell)[0])
             jobs += [(len(t.states) * size, (corner_name, cell, t.key)) for t in timings(cell)]

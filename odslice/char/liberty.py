@@ -136,7 +136,7 @@ def _cell(cell, res):
     area, area_src = cell_area(cell)
     s = f'  cell ({cell}) {{\n'
     s += f'    /* {e["sizing"]}; area {area_src} */\n'
-    if e['kind'] in catalog.DEVICE_KINDS:
+    if e['kind'] in catalog.DEVICE_KINDS + ('antenna',):
         s += f'    /* netlist: {cell_netlist(cell)[1]} */\n'
     s += f'    area : {fmt(area)};\n'
     s += _pg_pins('    ')
@@ -146,12 +146,25 @@ def _cell(cell, res):
         s += '    cell_leakage_power : 0;\n  }\n'
         return s
     leak = res['leak']
+    if e['kind'] == 'antenna':  # the router's diode: never for synthesis or sizing, no timing
+        s += '    dont_touch : true;\n    dont_use : true;\n'
     s += f'    cell_leakage_power : {fmt(sum(leak.values()) / len(leak))};\n'
     for when in sorted(leak):
         s += '    leakage_power () {\n'
         if when != '1':
             s += f'      when : "{when}";\n'
         s += f'      related_pg_pin : VDDIO;\n      value : {fmt(leak[when])};\n    }}\n'
+    if e['kind'] == 'antenna':
+        for pin, cap in sorted(res['pincap'].items()):
+            s += (f'    pin ({pin}) {{\n      /* reverse-biased diode: C = Q / VDDIO over the swing, range over the '
+                  f'DC levels */\n      direction : input;\n      related_power_pin : VDDIO;\n'
+                  f'      related_ground_pin : VSS;\n      max_transition : {fmt(MAX_TRANSITION)};\n'
+                  f'      capacitance : {fmt(cap["cap"])};\n'
+                  f'      rise_capacitance : {fmt(cap["cap"])};\n'
+                  f'      rise_capacitance_range ({fmt(cap["cap_min"])}, {fmt(cap["cap_max"])});\n'
+                  f'      fall_capacitance : {fmt(cap["cap"])};\n'
+                  f'      fall_capacitance_range ({fmt(cap["cap_min"])}, {fmt(cap["cap_max"])});\n    }}\n')
+        return s + '  }\n'
     if e['kind'] == 'seq':
         return s + liberty_seq.cell_groups(cell, res, fmt, _table, GRID_CAP, MAX_TRANSITION, (DELAY_TMPL, ENERGY_TMPL))
     cell_timings = timings(cell) if e['kind'] == 'logic' else []

@@ -6,20 +6,27 @@ from ..errors import OdsliceError
 from ..library import catalog, cdl
 from ..paths import LEF, PEX, cell_gds
 from ..tech import template
-from ..verify.ngspice import kit_models
+from ..verify.ngspice import kit_diodes, kit_models
 from .grid import SLEW_HI, SLEW_LO
 
 def x_line(dev):
     return f'X{dev.name} {dev.d} {dev.g} {dev.s} {dev.b} {dev.model} w={dev.w:g}u l={dev.l:g}u ng=1 m=1'
 
 
+def diode_x_line(dd):
+    return f'X{dd.name} {dd.anode} {dd.cathode} {dd.model} w={dd.w:g}u l={dd.l:g}u'
+
+
 def mos_to_x(text):
-    """M lines with sg13_hv_* models -> X subcircuit calls (the kit's devices are subcircuits in ngspice)."""
+    """M lines with sg13_hv_* models and D lines with the kit's diode models -> X subcircuit calls (the kit's
+    devices are subcircuits in ngspice; the diode subcircuit takes w and l only and derives its area from them)."""
     out = []
     for line in text.splitlines():
         tok = line.split()
         if tok and tok[0][0] in 'mM' and len(tok) > 5 and tok[5] in cdl.MODELS:
             line = 'X' + line.lstrip()
+        elif tok and tok[0][0] in 'dD' and len(tok) > 3 and tok[3] in cdl.DIODE_MODELS:
+            line = ' '.join(['X' + tok[0]] + tok[1:4] + [t for t in tok[4:] if t.split('=')[0].lower() in ('w', 'l')])
         out.append(line)
     return '\n'.join(out)
 
@@ -42,7 +49,8 @@ def cell_netlist(cell):
             raise OdsliceError(f'{pex} holds no .subckt {cell}: re-run the extraction or delete the file')
         return text, f'extracted netlist build/pex/{cell}.spice'
     sub = cdl.parse(catalog.cdl_path(cell), cell)
-    lines = [f'.subckt {cell} {" ".join(sub.pins)}'] + [x_line(d) for d in sub.devices] + ['.ends']
+    lines = [f'.subckt {cell} {" ".join(sub.pins)}'] + [x_line(d) for d in sub.devices] + \
+        [diode_x_line(d) for d in sub.diodes] + ['.ends']
     return '\n'.join(lines), f'schematic cells/{cell}.cdl (no parasitics)'
 
 
@@ -102,7 +110,9 @@ def bench_head(cell, corner_d, title, models=None):
     """The variables every bench's _head.j2 needs: corner, netlist (extracted when it exists), models, levels."""
     netlist, source = cell_netlist(cell)
     v = corner_d['vddio']
+    diodes = cdl.parse(catalog.cdl_path(cell), cell).diodes
     return dict(cell=cell, corner=corner_d, title=title, netlist=netlist, source=source,
+                diodes=kit_diodes() if diodes else '',   # the kit's diodes.lib, only for a cell with a diode
                 klu=source.startswith('extracted'),  # KLU is ~2x faster on RC netlists, slower on schematics
                 models=models or kit_models(), pins=cell_pins(cell), half=f'{v / 2:g}',
                 lo=f'{SLEW_LO * v:g}', hi=f'{SLEW_HI * v:g}')

@@ -1,5 +1,5 @@
-"""Cell layout with klayout.db: draws a stick plan (layout.sticks) on the odslice template, plus the TAP
-and FILL cells.
+"""Cell layout with klayout.db: draws a stick plan (layout.sticks) on the odslice template, plus the TAP,
+FILL and antenna diode cells.
 
 Every number comes from the tech file (rule values by kit rule name) or the template."""
 import klayout.db as kdb
@@ -7,7 +7,7 @@ import klayout.db as kdb
 from ..errors import OdsliceError
 from ..library import catalog, cdl
 from ..tech import template
-from ..tech.layers import DBU, RULES as R
+from ..tech.layers import DBU, RULES as R, nm
 from . import sticks
 from .draw import CellDrawing, contact_column, frame, via1
 
@@ -152,6 +152,48 @@ def draw_tap(layout, name, t):
     return c.cell
 
 
+def draw_antenna(layout, sub, sites, t):
+    """ANTENNA_X1: the CDL's dantenna diode as N+ Activ (w along x, l along y) under Recog.diode, in a ThickGateOx
+    window (the kit's Magic extracts ndiode outside ThickGateOx only), contacted and strapped up to a Metal2 pin
+    on the first channel track. The window keeps TGO.f / 2 of ThickGateOx to the cell sides (two windows side by
+    side leave TGO.f, and every other cell's ThickGateOx covers it) and TGO.f below it (a row at the core edge has
+    no ThickGateOx beneath)."""
+    if len(sub.diodes) != 1 or sub.devices:
+        raise OdsliceError(f'{sub.name}: an antenna cell holds one diode and no transistors in its CDL')
+    d = sub.diodes[0]
+    w = sites * t['site_width']
+    c = CellDrawing(layout, sub.name)
+    frame(c, w, t)
+    side = R['TGO.f'] / 2             # TGO.f: ThickGateOx kept at the sides of the window
+    bottom = R['TGO.f']               # TGO.f: and below it
+    xa0, xa1 = (w - d.w) / 2, (w + d.w) / 2
+    ya0 = bottom + R['TGO.b']         # TGO.b: window edge to the Activ
+    ya1 = ya0 + d.l
+    if xa0 < side + R['TGO.b'] - 1e-9 or ya1 > t['nwell_y'] - R['NW.d1'] + 1e-9:  # NW.d1: NWell to N+Activ
+        raise OdsliceError(f'{sub.name}: diode {d.w:g} x {d.l:g} um does not fit {sites} sites '
+                           f"(max w {w - 2 * (side + R['TGO.b']):g}, max l {t['nwell_y'] - R['NW.d1'] - ya0:g})")
+    c.box('Activ', xa0, ya0, xa1, ya1)
+    c.box('Recog.diode', xa0 - R['TGO.b'], ya0 - R['TGO.b'], xa1 + R['TGO.b'], ya1 + R['TGO.b'])
+    x = w / 2
+    c0, c1 = contact_column(c, x, ya0, ya1)
+    yt = t['channel_y'][0]
+    end = R['V1.a'] / 2 + R['V1.c']
+    sw = t['strap_width']
+    c.box('Metal1', xa0 + R['Cnt.c'] - R['M1.c1'], c0 - R['M1.c1'], xa1 - R['Cnt.c'] + R['M1.c1'], c1 + R['M1.c1'])
+    c.box('Metal1', x - sw / 2, c0 - R['M1.c1'], x + sw / 2, max(c1 + R['M1.c1'], yt + end))
+    via1(c, x, yt)
+    c.pin('Metal2', d.cathode, x - t['pin_width'] / 2, yt - t['pin_length'] / 2,
+          x + t['pin_width'] / 2, yt + t['pin_length'] / 2)
+    assert t['rail_width'] / 2 + R['M1.e'] <= c0 - R['M1.c1'] + 1e-9  # M1.e strap to the VSS rail
+    c.merge()
+    tgo = c.idx['ThickGateOx']
+    window = kdb.Box(nm(side), nm(bottom), nm(w - side), nm(ya1 + R['TGO.b']))
+    reg = kdb.Region(c.cell.shapes(tgo)) - kdb.Region(window)
+    c.cell.shapes(tgo).clear()
+    c.cell.shapes(tgo).insert(reg)
+    return c.cell
+
+
 def draw_fill(layout, name, sites, t):
     c = CellDrawing(layout, name)
     frame(c, sites * t['site_width'], t)
@@ -171,6 +213,9 @@ def generate(name):
     if e['kind'] == 'fill':
         draw_fill(layout, name, e['sites'], t)
         return layout, 'FILL template'
+    if e['kind'] == 'antenna':
+        draw_antenna(layout, cdl.parse(catalog.cdl_path(name), name), e['sites'], t)
+        return layout, 'antenna diode template'
     sub = cdl.parse(catalog.cdl_path(name), name)
     plan = sticks.plan_cell(sub, t['channel_tracks'], limit_s=PLAN_TIMEOUT_S)
     draw_logic(layout, sub, plan, t)

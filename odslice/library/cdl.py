@@ -1,4 +1,5 @@
-"""Reader for the hand-written cell CDL (one .SUBCKT per file, M devices with sg13_hv_* models)."""
+"""Reader for the hand-written cell CDL (one .SUBCKT per file, M devices with sg13_hv_* models, D devices with the
+kit's antenna diode)."""
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,6 +10,10 @@ MODELS = {'sg13_hv_nmos': 'n', 'sg13_hv_pmos': 'p'}
 # the kit model's geometry range per model, um: (L min, W min, W max per finger); L min is the drawn-gate rule
 MODEL_RANGE = {'sg13_hv_nmos': (0.45, 0.30, 10.0),   # Gat.a3: HV NFET L >= 0.45
                'sg13_hv_pmos': (0.40, 0.30, 10.0)}   # Gat.a4: HV PFET L >= 0.40
+
+# diode models: the kit's N+/pwell antenna diode (LVS deck rule_decks/diode_extraction.lvs, ngspice diodes.lib).
+# Terminal order as the kit's CDL (sg13g2_antennanp: DD1 VSS A dantenna): anode (pwell), cathode (N+ Activ).
+DIODE_MODELS = ('dantenna',)
 
 
 class CdlError(OdsliceError, ValueError):
@@ -29,11 +34,30 @@ class Device:
 
 
 @dataclass
+class Diode:
+    name: str
+    anode: str    # pwell / substrate
+    cathode: str  # N+ Activ
+    model: str
+    w: float  # um (drawn Activ along x)
+    l: float  # um (drawn Activ along y)
+
+    @property
+    def area(self):
+        return self.w * self.l
+
+    @property
+    def perimeter(self):
+        return 2 * (self.w + self.l)
+
+
+@dataclass
 class Subckt:
     name: str
     pins: list
     devices: list = field(default_factory=list)
     path: str = ''
+    diodes: list = field(default_factory=list)
 
     directions: dict = field(default_factory=dict)  # from *.PININFO: pin -> 'I' | 'O' | 'B'
 
@@ -55,6 +79,34 @@ def um_value(text, where):
     if not m:
         raise CdlError(f'{where}: cannot read the value "{text}" (write e.g. w=1.00u)')
     return float(m.group(1)) * {'u': 1.0, 'n': 1e-3, 'm': 1e-3 * 1e-3, '': 1e6}[m.group(2)]
+
+
+def _diode(tok, where):
+    """A D line: NAME ANODE CATHODE MODEL w=.. l=.. [a=.. p=..] (a, p, when given, must be w*l and 2(w+l))."""
+    if len(tok) < 4 or tok[3] not in DIODE_MODELS:
+        raise CdlError(f'{where}: a diode line needs NAME ANODE CATHODE MODEL w=.. l=.. with MODEL one of '
+                       f'{", ".join(DIODE_MODELS)}; got "{" ".join(tok)}"')
+    params = {}
+    for t in tok[4:]:
+        if '=' not in t:
+            raise CdlError(f'{where}: parameter "{t}" is not NAME=VALUE')
+        k, v = t.split('=', 1)
+        params[k.lower()] = v
+    if 'w' not in params or 'l' not in params:
+        raise CdlError(f'{where}: w= and l= are required')
+    d = Diode(tok[0], tok[1], tok[2], tok[3], um_value(params['w'], where), um_value(params['l'], where))
+    if 'a' in params:  # square metres: 1p = 1 um2, 608.4f = 0.6084 um2
+        m = re.fullmatch(r'([0-9.]+(?:e-?\d+)?)([pf]?)', params['a'].lower())
+        if not m:
+            raise CdlError(f'{where}: cannot read the area "{params["a"]}" (write e.g. a=0.6p)')
+        a = float(m.group(1)) * {'p': 1.0, 'f': 1e-3, '': 1e12}[m.group(2)]
+        if abs(a - d.area) > 1e-3 * d.area:
+            raise CdlError(f'{where}: a={params["a"]} is not w*l = {d.area:g} um2 (write a={d.area:g}p)')
+    if 'p' in params:
+        p = um_value(params['p'], where)
+        if abs(p - d.perimeter) > 1e-3 * d.perimeter:
+            raise CdlError(f'{where}: p={params["p"]} is not 2(w+l) = {d.perimeter:g} um (write p={d.perimeter:g}u)')
+    return d
 
 
 def parse(path, expect_name=None):
@@ -111,8 +163,12 @@ def parse(path, expect_name=None):
                 raise CdlError(f'{where}: {model} w={w:g}u is outside the model range {wmin:g}..{wmax:g}u; '
                                'use parallel devices for more')
             sub.devices.append(Device(tok[0], tok[1], tok[2], tok[3], tok[4], model, w, l, MODELS[model]))
+        elif head.startswith('D'):
+            if sub is None:
+                raise CdlError(f'{where}: device outside .SUBCKT')
+            sub.diodes.append(_diode(tok, where))
         else:
-            raise CdlError(f'{where}: cannot read "{line}" (expected .SUBCKT, M..., .ENDS or a * comment)')
+            raise CdlError(f'{where}: cannot read "{line}" (expected .SUBCKT, M..., D..., .ENDS or a * comment)')
     else:
         raise CdlError(f'{path}: no .ENDS; the .SUBCKT is not closed')
     if sub is None:
@@ -122,7 +178,7 @@ def parse(path, expect_name=None):
     for sup in ('VSS', 'VDDIO', 'VDD'):
         if sup not in sub.pins:
             raise CdlError(f'{path}: pin {sup} missing from .SUBCKT {sub.name} (every cell has VSS VDDIO VDD)')
-    nets = {n for d in sub.devices for n in (d.d, d.g, d.s, d.b)}
+    nets = {n for d in sub.devices for n in (d.d, d.g, d.s, d.b)} | {n for d in sub.diodes for n in (d.anode, d.cathode)}
     for p in sub.pins:
         if p not in nets and p not in ('VSS', 'VDDIO', 'VDD'):
             raise CdlError(f'{path}: pin {p} of {sub.name} connects to no device')

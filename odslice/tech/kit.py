@@ -21,6 +21,7 @@ LVS_RUNNER = 'libs.tech/klayout/tech/lvs/run_lvs.py'
 RULE_JSON = ('libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json',   # PCells
              'libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json')     # DRC deck
 MOS_HV = 'libs.tech/ngspice/models/cornerMOShv.lib'
+DIODES = 'libs.tech/ngspice/models/diodes.lib'   # dantenna (the antenna diode) as a subcircuit
 MOS_LV = 'libs.tech/ngspice/models/cornerMOSlv.lib'
 RES = 'libs.tech/ngspice/models/cornerRES.lib'
 OSDI_PSP = 'libs.tech/ngspice/osdi/psp103.osdi'

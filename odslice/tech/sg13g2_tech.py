@@ -32,6 +32,7 @@ RULES = {
     'Act.c':   (0.23, 'min'),   # Activ source/drain extension beyond GatPoly
     'Act.d':   (0.122, 'min'),  # Activ area (um2)
     'TGO.a':   (0.27, 'min'),   # ThickGateOx extension over Activ
+    'TGO.b':   (0.27, 'min'),   # ThickGateOx space to Activ outside it
     'TGO.c':   (0.34, 'min'),   # ThickGateOx extension over GatPoly over Activ
     'TGO.e':   (0.86, 'min'),   # ThickGateOx space
     'TGO.f':   (0.86, 'min'),   # ThickGateOx width
@@ -100,7 +101,7 @@ LAYERS = {
     'Metal1.pin': (8, 2), 'Metal1.text': (8, 25), 'pSD': (14, 0), 'DigiBnd': (16, 0), 'Via1': (19, 0),
     'Metal2': (10, 0), 'Metal2.pin': (10, 2), 'Metal2.text': (10, 25), 'Via2': (29, 0), 'Metal3': (30, 0),
     'Metal3.pin': (30, 2), 'Metal3.text': (30, 25), 'NWell': (31, 0), 'Substrate': (40, 0),
-    'ThickGateOx': (44, 0), 'prBoundary': (189, 4),
+    'ThickGateOx': (44, 0), 'Recog.diode': (99, 31), 'prBoundary': (189, 4),
 }
 
 # ---------------------------------------------------------------------------------------------

@@ -90,7 +90,7 @@ def drc_cell(name, gds=None, work=None):
 def drc_jobs(names):
     """The rows of the DRC batch: every cell in its context row, plus the abutment array of the row cells."""
     rows = [context_gds(n, VERIFY / 'drc' / n) for n in names]
-    row_cells = [n for n in names if catalog.entry(n)['kind'] in catalog.DEVICE_KINDS + ('fill',)]
+    row_cells = [n for n in names if catalog.entry(n)['kind'] in catalog.DEVICE_KINDS + ('fill', 'antenna')]
     if len(row_cells) > 1:
         rows.append(abutment_gds(row_cells, VERIFY / 'drc' / 'ABUT'))
     return rows

@@ -2,11 +2,14 @@
 errors, which a cell without wells or rails would also show): prBoundary one row high and a whole number of sites
 wide at the origin; VSS and VDDIO Metal1 rails along the full width, centred on the row edges, with their pin
 shapes and labels; the Metal3 core VDD track across the cell; NWell from the template's well edge to mid VDDIO
-rail and ThickGateOx over the whole cell (the HV template), DigiBnd over the cell."""
+rail and ThickGateOx over the whole cell (the HV template), DigiBnd over the cell. The one exception is an antenna
+diode's ThickGateOx window: it may open only where Recog.diode marks it, TGO.f / 2 in from each side (two windows
+side by side leave TGO.f between them) and TGO.f from the top and bottom edges, and no gate (GatPoly over Activ)
+may lie in it."""
 import klayout.db as kdb
 
 from ..tech import template
-from ..tech.layers import LAYERS, nm
+from ..tech.layers import LAYERS, RULES as R, nm
 
 
 def _region(ly, cell, name):
@@ -64,8 +67,14 @@ def check(gds, name):
         probs.append(f'NWell does not cover y {t["nwell_y"]} .. {t["row_height"]} um across the cell')
     if not (_region(ly, cell, 'NWell') - kdb.Region(well)).is_empty():
         probs.append('NWell outside the template band (would meet the row below)')
-    if not _covers(_region(ly, cell, 'ThickGateOx'), box):
-        probs.append('ThickGateOx does not cover the cell (HV template)')
+    window = kdb.Region(box) - _region(ly, cell, 'ThickGateOx')
+    side = nm(R['TGO.f'] / 2)
+    gates = _region(ly, cell, 'GatPoly') & _region(ly, cell, 'Activ')
+    if not window.is_empty() and (not (window - _region(ly, cell, 'Recog.diode').sized(nm(R['TGO.b']))).is_empty()
+                                  or not (window - kdb.Region(kdb.Box(side, 2 * side, w - side, h - 2 * side))).is_empty()
+                                  or not (window & gates).is_empty()):
+        probs.append('ThickGateOx does not cover the cell (HV template; only an antenna diode window '
+                     'around Recog.diode, TGO.f / 2 in from the sides and TGO.f from top and bottom, may open it)')
     if not _covers(_region(ly, cell, 'DigiBnd'), box):
         probs.append('DigiBnd does not cover the cell')
     return probs

@@ -13,7 +13,7 @@ import jinja2
 from ..errors import OdsliceError
 from ..paths import BENCHES
 from ..tech import kit_file, tool_env
-from ..tech.kit import MOS_HV, MOS_LV, OSDI_PSP, OSDI_R3
+from ..tech.kit import DIODES, MOS_HV, MOS_LV, OSDI_PSP, OSDI_R3
 
 RUN_TIMEOUT = 900         # s per ngspice run
 DONE = '* odslice: run complete'  # last line of a finished run's .out
@@ -22,6 +22,11 @@ DONE = '* odslice: run complete'  # last line of a finished run's .out
 def kit_models():
     """The kit's HV MOS corner library (cornerMOShv.lib)."""
     return kit_file(MOS_HV)
+
+
+def kit_diodes():
+    """The kit's diode models (diodes.lib: dantenna, dpantenna as subcircuits)."""
+    return kit_file(DIODES)
 
 
 def kit_models_lv():

@@ -59,8 +59,11 @@ def render(name, cdv=True):
                                    (f", Q = 0 while {q['clear'].lstrip('!')} = 0" if q.get('clear') else '')))
     else:
         out.append(f"Function: none ({e['kind']} cell)")
-    out += [f"Sizing: {e['sizing']}. Devices: sg13_hv_nmos / sg13_hv_pmos at 3.3 V "
-            f"({len(sub.devices)} in cells/{name}.cdl).", '',
+    devs = (f"Devices: sg13_hv_nmos / sg13_hv_pmos at 3.3 V ({len(sub.devices)} in cells/{name}.cdl)." if not sub.diodes
+            else 'Devices: ' + ', '.join(f'{d.model} {d.w:g} x {d.l:g} um (A {d.area:g} um2, P {d.perimeter:g} um) '
+                                          f'from {d.cathode} to {d.anode}' for d in sub.diodes) +
+            f' (cells/{name}.cdl); LEF ANTENNADIFFAREA of the pin: views/odslice.lef.')
+    out += [f"Sizing: {e['sizing']}. {devs}", '',
             f"Footprint: {width:g} x {t['row_height']:g} um = {round(width / t['site_width'])} sites of "
             f"odslice_hvSite; area {area:g} um2.",
             f"Layout picture: build/pictures/{name}.png (made by `Library('odslice').cell('{name}').datasheet()`).",
@@ -79,6 +82,17 @@ def render(name, cdv=True):
     out.append('')
     if e['kind'] == 'seq' and corners:
         out += seq_timing(name, corners)
+    if e['kind'] == 'antenna' and corners:
+        out += ['| corner | leakage (pW), mean of the input states | reverse diode leakage, A = VDDIO (pW) |',
+                '|---|---|---|']
+        for c in corners:
+            cg = _group(_lib(c), 'cell', name)
+            if cg is None:
+                continue
+            high = [float(g['value']) for g in cg.get_groups('leakage_power') if str(g['when']).strip('"') == 'A']
+            tag = c + (' (informative)' if CORNERS[c]['informative'] else '')
+            out.append(f"| {tag} | {float(cg['cell_leakage_power']):.4g} | {high[0] if high else 0:.4g} |")
+        out.append('')
     if e['kind'] == 'logic' and corners:
         out += [f'Timing at input slew {POINT[0]} ns (20-80 %), load {POINT[1] * 1e3:g} fF, delay at 50 %:', '',
                 '| corner | arc | delay rise / fall (ps) | slew rise / fall (ps) | leakage (pW) |',
@@ -111,7 +125,7 @@ def render(name, cdv=True):
             out.append(f"| {edge} | {r['c_total'] * 1e15:.1f} | {r['dv']:.2f} | {r['iavg'] * 1e6:.0f} | "
                        f"{r['estimate'] * 1e12:.0f} | {r['simulated'] * 1e12:.0f} | {r['ratio']:.2f} |")
         out.append('')
-    src = cell_netlist(name)[1] if e['kind'] in catalog.DEVICE_KINDS else 'no devices'
+    src = cell_netlist(name)[1] if e['kind'] in catalog.DEVICE_KINDS + ('antenna',) else 'no devices'
     out.append(f'Netlist characterized: {src}. Liberty: views/odslice_{{{",".join(corners)}}}.lib.')
     return '\n'.join(out) + '\n'
 

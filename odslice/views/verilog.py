@@ -139,10 +139,10 @@ def module(cell, delays):
     desc = ', '.join(f'{o} = {fns[o]}' for o in outs)
     lines = [f'// {cell}: {e["kind"]}, {e["sizing"]}' + (f', {desc}' if desc else ''),
              '`celldefine', f'module {cell} (']
+    decl = [f'input {p}' for p in ins] + [f'output {o}' for o in outs]
     ports = ['`ifdef USE_POWER_PINS', '    inout VSS,', '    inout VDDIO,', '    inout VDD' +
-             (',' if outs else ''), '`endif']
-    sig = [f'    input {p},' for p in ins] + [f'    output {o}' + (',' if k < len(outs) - 1 else '')
-                                               for k, o in enumerate(outs)]
+             (',' if decl else ''), '`endif']
+    sig = [f'    {d}' + (',' if k < len(decl) - 1 else '') for k, d in enumerate(decl)]
     lines += ports + sig + [');']
     for o in outs:
         lines.append(f'    assign {o} = {to_verilog_expr(parse_function(fns[o]))};')

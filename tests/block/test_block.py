@@ -46,6 +46,18 @@ def test_router_clean(flow):
     assert flow['drt_violations'] == 0
 
 
+def test_antenna_check_ran_and_is_clean(flow):
+    """check_antennas ran after global routing (before repair_antennas) and after detailed routing: 0 left."""
+    assert flow['antenna_before_repair'] >= 0 and flow['antenna_violations'] == 0, flow
+    assert 'check_antennas' in open(flow['report']).read()
+
+
+def test_antenna_violations_fail_the_strip():
+    res = dict(drt_violations=0, antenna_violations=2, drc_total=0, lvs_match=True, width=80.0, pad_pitch=80.0,
+               sta={})
+    assert block_flow.failures(res) == ['antennas: 2 violating nets after repair_antennas (check_antennas)']
+
+
 def test_strip_width_is_pad_pitch(flow):
     assert flow['width'] == pytest.approx(template()['pad_pitch'], abs=1e-6)
     assert flow['design']['core'][2] - flow['design']['core'][0] == pytest.approx(template()['pad_pitch'])

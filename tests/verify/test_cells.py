@@ -160,6 +160,16 @@ def test_lvs_catches_tap_without_nwell_tie(built, tmp_path):
     assert not match and problems
 
 
+@pytest.mark.parametrize('layer,box,tag', [
+    ('Recog.diode', (0, 0, 2.0, 5.88), 'no_recog'),        # no marker: the kit extracts no dantenna
+    ('Activ', (0.70, 0, 0.80, 5.88), 'small_diode'),       # diode 0.5 um wide: its area A is off by 17 %
+])
+def test_lvs_catches_a_damaged_antenna_diode(built, tmp_path, layer, box, tag):
+    bad = damage.move_edge('ANTENNA_X1', layer, box, tag)
+    match, problems = verify.lvs_cell('ANTENNA_X1', bad, tmp_path)
+    assert not match and problems
+
+
 def test_lvs_undamaged_copy_matches(built, tmp_path):
     bad = damage.swap_labels('AOI21_X1', 'A1', 'A1', 'undamaged')
     assert verify.lvs_cell('AOI21_X1', bad, tmp_path)[0]

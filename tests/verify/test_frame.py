@@ -31,6 +31,9 @@ def _damaged(cell, tmp_path, layer, keep=None, box=None):
 @pytest.mark.parametrize('cell,layer,box,needle', [
     ('FILL4', 'NWell', None, 'NWell does not cover'),
     ('FILL2', 'ThickGateOx', None, 'ThickGateOx does not cover'),
+    # the antenna diode's window: without its Recog.diode marker, or opened to the cell side
+    ('ANTENNA_X1', 'Recog.diode', None, 'ThickGateOx does not cover'),
+    ('ANTENNA_X1', 'ThickGateOx', (400, 0, 1600, 1000), 'ThickGateOx does not cover'),
     ('TAP', 'Metal1', (300, 5700, 1700, 6200), 'VDDIO Metal1 rail does not span'),
     ('FILL8', 'Metal3', (1000, 2000, 1500, 3500), 'Metal3 VDD track does not span'),
     ('FILL1', 'DigiBnd', None, 'DigiBnd does not cover'),

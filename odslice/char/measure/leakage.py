@@ -1,4 +1,5 @@
-"""Leakage: one operating point per input state, VDDIO and VDD power, in one ngspice run per cell."""
+"""Leakage: one operating point per input state, VDDIO and VDD power (and, for a cell with a diode on an input, the
+input source's power), in one ngspice run per cell."""
 import itertools
 from pathlib import Path
 
@@ -27,7 +28,10 @@ def sim_leakage(cell, corner_name, workroot=None):
         if k not in rows:
             raise OdsliceError(f'{cell} leakage state {st} at {corner_name}: no operating point; see {workdir}/bench.log')
         i_io, i_core = rows[k][:2]
-        out[when(st)] = -(c['vddio'] * i_io + c['vdd'] * i_core) * 1e12
+        # a diode on an input (the antenna cell) leaks from the input source: its power counts too
+        i_in = rows[k][2:2 + len(pins)] if head['diodes'] else []
+        out[when(st)] = 0.0 - (c['vddio'] * i_io + c['vdd'] * i_core +
+                          sum(v * c['vddio'] * i for v, i in zip(st.values(), i_in))) * 1e12
     return out, len(states) if ran else 0
 
 

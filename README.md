@@ -134,6 +134,7 @@ cell keeps the full 0.62 um.
 | Act.c | 0.23 | min |
 | Act.d | 0.122 | min |
 | TGO.a | 0.27 | min |
+| TGO.b | 0.27 | min |
 | TGO.c | 0.34 | min |
 | TGO.e | 0.86 | min |
 | TGO.f | 0.86 | min |
@@ -221,6 +222,7 @@ Widths from the committed LEF (`views/odslice.lef`), generated from the layout.
 | PREDRV_X1 | PG = !(A&OE); NG = !(A|!OE) | pre-skewed: PG NAND2 Wp 2.0 / Wn 0.5 series, NG NOR2 Wn 1.0 / Wp 1.0 series; for an output pair Wp 40 / Wn 20 um | 6.0 | 35.28 | lclayout |
 | PREDRV_X4 | PG = !(A&OE); NG = !(A|!OE) | four PREDRV_X1 networks in parallel; for an output pair Wp 160 / Wn 80 um | 21.0 | 123.48 | klayout.db |
 | PREDRV_BAL_X1 | PG = !(A&OE); NG = !(A|!OE) | balanced (no skew) reference: NAND2 Wn 1.0 series / Wp 1.5, NOR2 Wn 0.35 / Wp 2.0 series | 7.0 | 41.16 | klayout.db |
+| ANTENNA_X1 | - | one N+/pwell antenna diode (kit dantenna) from A to VSS | 2.0 | 11.76 | klayout.db |
 | FILL1 | - | 1 site(s) | 0.5 | 2.94 | klayout.db |
 | FILL2 | - | 2 site(s) | 1.0 | 5.88 | klayout.db |
 | FILL4 | - | 4 site(s) | 2.0 | 11.76 | klayout.db |
