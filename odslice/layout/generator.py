@@ -157,7 +157,15 @@ def draw_antenna(layout, sub, sites, t):
     window (the kit's Magic extracts ndiode outside ThickGateOx only), contacted and strapped up to a Metal2 pin
     on the first channel track. The window keeps TGO.f / 2 of ThickGateOx to the cell sides (two windows side by
     side leave TGO.f, and every other cell's ThickGateOx covers it) and TGO.f below it (a row at the core edge has
-    no ThickGateOx beneath)."""
+    no ThickGateOx beneath).
+
+    DigiBnd is opened by the same window. The kit's Magic tech reads DigiBnd as `digisub`, an isolated substrate
+    region (`substrate ... -dnwell,digisub`): a dantenna inside it gets that region as its anode terminal, the
+    terminal has no boundary with the ndiode, and Magic writes the diode as the equivalent square of the whole
+    region (`extract: Can't get capacitor L and W`; measured 2.245 x 2.245 um instead of 0.60 x 0.76). Outside
+    DigiBnd the anode is the global substrate and Magic measures the ndiode (N+ Activ AND Recog.diode AND NOT
+    ThickGateOx, cifin `layer ndiode`) as drawn. The window lies below the NWell edge (NW.d1 from it), so the
+    NWell edge and every neighbour's PFET stay inside DigiBnd (rule manual 8.1 relaxation unchanged)."""
     if len(sub.diodes) != 1 or sub.devices:
         raise OdsliceError(f'{sub.name}: an antenna cell holds one diode and no transistors in its CDL')
     d = sub.diodes[0]
@@ -186,11 +194,12 @@ def draw_antenna(layout, sub, sites, t):
           x + t['pin_width'] / 2, yt + t['pin_length'] / 2)
     assert t['rail_width'] / 2 + R['M1.e'] <= c0 - R['M1.c1'] + 1e-9  # M1.e strap to the VSS rail
     c.merge()
-    tgo = c.idx['ThickGateOx']
     window = kdb.Box(nm(side), nm(bottom), nm(w - side), nm(ya1 + R['TGO.b']))
-    reg = kdb.Region(c.cell.shapes(tgo)) - kdb.Region(window)
-    c.cell.shapes(tgo).clear()
-    c.cell.shapes(tgo).insert(reg)
+    for layer in ('ThickGateOx', 'DigiBnd'):
+        idx = c.idx[layer]
+        reg = kdb.Region(c.cell.shapes(idx)) - kdb.Region(window)
+        c.cell.shapes(idx).clear()
+        c.cell.shapes(idx).insert(reg)
     return c.cell
 
 

@@ -1,6 +1,8 @@
 # odslice RC extraction (Magic, kit magicrc). Run in the work directory by odslice/verify/pex.py:
 #   ODSLICE_GDS=path/CELL.gds ODSLICE_CELL=CELL ODSLICE_PINS='A Y VSS ..' magic -dnull -noconsole -rcfile KIT.magicrc pex.tcl
 # Writes CELL.spice (R + C + devices, extresist) and CELL_lvs.spice (devices only, for netgen).
+# ODSLICE_NO_RESIST=1 (set by pex.py only for a cell whose CDL holds diodes and no MOS transistor, i.e. ANTENNA_X1):
+# no resistance extraction (extract do resistance / extresist), C and devices only; pex.py says why.
 set gds  $::env(ODSLICE_GDS)
 set cell $::env(ODSLICE_CELL)
 gds read $gds
@@ -16,16 +18,17 @@ if {[info exists ::env(ODSLICE_PINS)]} {
 }
 select clear
 select top cell
-extract do resistance
+set resist [expr {![info exists ::env(ODSLICE_NO_RESIST)]}]
+if {$resist} { extract do resistance }
 extract all
 ext2sim labels on
 ext2sim
 extresist tolerance 10
-extresist all
+if {$resist} { extresist all }
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice rthresh 0
-ext2spice extresist on
+ext2spice extresist [expr {$resist ? "on" : "off"}]
 ext2spice
 # device-only netlist of the same extraction for LVS
 ext2spice extresist off

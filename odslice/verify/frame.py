@@ -5,7 +5,7 @@ shapes and labels; the Metal3 core VDD track across the cell; NWell from the tem
 rail and ThickGateOx over the whole cell (the HV template), DigiBnd over the cell. The one exception is an antenna
 diode's ThickGateOx window: it may open only where Recog.diode marks it, TGO.f / 2 in from each side (two windows
 side by side leave TGO.f between them) and TGO.f from the top and bottom edges, and no gate (GatPoly over Activ)
-may lie in it."""
+may lie in it; DigiBnd may be open inside that window and nowhere else (layout.generator.draw_antenna says why)."""
 import klayout.db as kdb
 
 from ..tech import template
@@ -75,6 +75,9 @@ def check(gds, name):
                                   or not (window & gates).is_empty()):
         probs.append('ThickGateOx does not cover the cell (HV template; only an antenna diode window '
                      'around Recog.diode, TGO.f / 2 in from the sides and TGO.f from top and bottom, may open it)')
-    if not _covers(_region(ly, cell, 'DigiBnd'), box):
-        probs.append('DigiBnd does not cover the cell')
+    # DigiBnd covers the cell; it may be open only inside the antenna window (where ThickGateOx is open, checked
+    # above): the kit's Magic reads DigiBnd as an isolated substrate and mis-sizes a diode inside it
+    digi_open = kdb.Region(box) - _region(ly, cell, 'DigiBnd')
+    if not (digi_open - window).is_empty():
+        probs.append('DigiBnd does not cover the cell (only the antenna diode window may open it)')
     return probs

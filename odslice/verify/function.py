@@ -10,6 +10,15 @@ Load CLOAD_FF on each output; 50 ps input ramps.
 
 TIE cells: DC operating point, TIEHI Y >= 0.9 VDDIO, TIELO Y <= 0.1 VDDIO.
 
+Antenna cells (a diode from the input to VSS, no transistor; odslice/benches/antenna.sp.j2): one operating point
+with the input A held by a source at three biases; the current into A must be
+  * A = VSS (0 V) and A = VDDIO (reverse bias, a signal's full swing): leakage only, |I| <= ANT_LEAK_MAX
+    (kit dantenna model on the extracted ANTENNA_X1 at 3.3 V: 0.48 nA tt 27 C, 2.6 nA at 125 C, 3.5 nA at 150 C;
+    a path of less than VDDIO / ANT_LEAK_MAX ~ 330 Mohm from A to a supply fails);
+  * A = VSS - ANT_FWD_V (a charge driving the net below VSS): the diode conducts, current out of A of at least
+    ANT_FWD_MIN (measured 22 nA at -40 C, 0.35 uA at 27 C, 1.4 uA at 125 C): a missing or open diode fails,
+    a reversed one fails both (it leaks at A = VDDIO and blocks below VSS).
+
 TAP and FILL (no simulation; the same at every corner):
   * the extracted netlist has exactly the ports VSS VDDIO VDD and no devices;
   * connectivity in the layout: a row [INV_X1, TAP] (TAP) or [INV_X1, FILL, TAP] (FILL) is flattened and
@@ -32,9 +41,12 @@ from ..paths import BUILD, GDS as GDS_DIR, PEX as PEX_DIR
 from ..tech.corners import corner
 from ..tech.layers import DBU, LAYERS
 from . import pex, sequence
-from .ngspice import kit_models, render, run_ngspice
+from .ngspice import kit_diodes, kit_models, render, run_ngspice
 
 WORK = BUILD / 'func'
+ANT_LEAK_MAX = 10e-9   # A: |I(A)| at A = VSS and A = VDDIO
+ANT_FWD_V = 0.8        # V below VSS
+ANT_FWD_MIN = 10e-9    # A: current out of A at A = VSS - ANT_FWD_V
 DEFAULT_CORNERS = ('tt_27', 'ss_125')
 STEP_NS = 2.0
 RAMP_NS = 0.05
@@ -125,6 +137,8 @@ def check(cell, corner_name, netlist=None, workdir=None):
         return check_structure(cell, netlist, workdir)
     if kind == 'seq':
         return sequence.check(cell, corner_name, netlist, workdir)
+    if kind == 'antenna':
+        return check_antenna(cell, corner_name, netlist, workdir)
     deck, steps, ins, v = bench(cell, corner_name, netlist)
     outs = list(catalog.outputs(cell))
     for o in outs:
@@ -187,6 +201,45 @@ def _at(data, t):
         return data[-1][1]
     (t0, v0), (t1, v1) = data[k - 1], data[k]
     return v0 if t1 == t0 else v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+
+
+# ------------------------------------------------------------------------------------------ antenna diode
+
+def check_antenna(cell, corner_name, netlist=None, workdir=None):
+    """(ok, details) of an antenna cell: leakage only at A = VSS and A = VDDIO, conduction below VSS (module doc)."""
+    c = corner(corner_name)
+    path = _netlist(cell, netlist)
+    sub = cdl.parse(catalog.cdl_path(cell), cell)
+    if len(sub.inputs) != 1 or sub.devices or not sub.diodes:
+        raise OdsliceError(f'{cell}: an antenna cell has one input, diodes and no transistors in its CDL')
+    pin = sub.inputs[0]
+    v = c['vddio']
+    biases = [('vss', 0.0), ('vddio', v), ('below', -ANT_FWD_V)]
+    deck = render('antenna.sp.j2', cell=cell, corner=c, source=str(path), netlist=path.read_text(),
+                  models=kit_models(), diodes=kit_diodes(), pins=sub.pins, pin=pin,
+                  biases=[(n, _fmt(x)) for n, x in biases])
+    workdir = Path(workdir or WORK / corner_name / cell)
+    out = run_ngspice(deck, workdir)
+    rows = {}
+    for line in out.splitlines():
+        tok = line.split()
+        if len(tok) == 3 and tok[0] == 'ANT':
+            rows[int(tok[1])] = float(tok[2])
+    if len(rows) != len(biases):
+        return False, f'no operating point; see {workdir}/bench.log'
+    # ngspice: i(Vx) flows from + through the source, i.e. the current into the cell's pin is -i(Vx)
+    into = {name: -rows[k] for k, (name, _) in enumerate(biases)}
+    fails = []
+    for name in ('vss', 'vddio'):
+        if abs(into[name]) > ANT_LEAK_MAX:
+            fails.append(f'{pin} = {name.upper()}: {into[name]:.3g} A into {pin}, more than leakage '
+                         f'({ANT_LEAK_MAX:.3g} A)')
+    if -into['below'] < ANT_FWD_MIN:
+        fails.append(f'{pin} = VSS - {ANT_FWD_V:g} V: {-into["below"]:.3g} A out of {pin}, the diode does not '
+                     f'conduct (need >= {ANT_FWD_MIN:.3g} A)')
+    det = (f'{pin} = VSS: {into["vss"]:.3g} A, {pin} = VDDIO ({v:g} V): {into["vddio"]:.3g} A, '
+           f'{pin} = VSS - {ANT_FWD_V:g} V: {-into["below"]:.3g} A out')
+    return (False, '; '.join(fails) + f' ({det})') if fails else (True, det)
 
 
 # ------------------------------------------------------------------------------------------ TAP / FILL

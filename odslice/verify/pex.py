@@ -15,10 +15,28 @@ Post-processing of Magic's netlist (see `postprocess`):
     capacitors that become shorted by this (well-resistance meshes) are dropped. The header of the
     netlist names the nets tied. A well net that also touches a device drain/source/gate is an error.
   * Devices stay X instances of the kit's subcircuits sg13_hv_nmos / sg13_hv_pmos (Magic writes
-    `Xn d g s b sg13_hv_nmos ad= pd= as= ps= w= l=`), as ngspice needs with cornerMOShv.lib.
+    `Xn d g s b sg13_hv_nmos ad= pd= as= ps= w= l=`), as ngspice needs with cornerMOShv.lib, and of the kit's
+    diode subcircuit dantenna (`Xn anode cathode dantenna l= w=`, diodes.lib: area w*l, perimeter 2(w+l)). A
+    dantenna's anode is the substrate (Magic's global `sub!`, written `sub`, or a DigiBnd region): tied to VSS.
 
-`compare_devices` checks transistor count, type, W and L against cells/CELL.cdl; `lvs` runs netgen with the
-kit setup on the device-only netlist (requires "Circuits match uniquely." and no "Property errors").
+Diode-only cells (ANTENNA_X1: diodes and no MOS in the CDL) are extracted without the resistance steps
+(`extract do resistance`, `extresist all`; ODSLICE_NO_RESIST in pex.tcl), C and devices only:
+  * Magic 8.3's resistance extraction cannot read a one-terminal device: ResReadDevice (resis/ResReadExt.c)
+    parses every .ext `device` line as a FET (substrate, gate, source, drain) and, for the diode's
+    `device dsubckt dantenna ... "A" 0 0 "sub!" 0 0`, looks up the attribute token "0" as the gate node and passes
+    a NULL node to ResNodeAddDevice: segfault (exit 139) inside `extract all` (gdb backtrace, December 2026),
+    whatever the diode's layout (also with DigiBnd removed).
+  * There is nothing for it to compute: extresist splits a net into resistors between the terminals of MOS
+    devices (gate, source, drain points) and the ports. A diode cell's only signal net A has one port and one
+    device, a diode whose junction is the whole Activ: no terminal-to-terminal path, no transistor input to
+    delay. The series resistance of the pin-to-diode path (Metal2 pin, Via1, Metal1 strap, two contacts:
+    order 10 ohm) with the diode's ~0.5 fF gives a time constant of order 1e-14 s, below every figure the Liberty
+    carries. The capacitances (to the substrate, rails and wells) are extracted as for every other cell.
+  Every cell with a transistor keeps the full RC flow; `resistance_extracted(sub)` is the one place that decides.
+
+`compare_devices` checks transistor count, type, W and L, and diode model, W, L, area and perimeter, against
+cells/CELL.cdl; `lvs` runs netgen with the kit setup on the device-only netlist (requires "Circuits match
+uniquely." and no "Property errors"; the kit setup compares dantenna w and l).
 """
 import argparse
 import re
@@ -32,6 +50,7 @@ from pathlib import Path
 from .. import parallel
 from ..errors import OdsliceError
 from ..library import catalog, cdl
+from ..library.cdl import DIODE_MODELS
 from ..paths import GDS as GDS_DIR, PEX as PEX_DIR, TCL as TCL_DIR
 from ..tech import kit_file, tool_env
 from ..tech.kit import MAGICRC, NETGEN_SETUP, reproducible_prefix
@@ -106,22 +125,49 @@ def devices(elems):
     return out
 
 
+def diodes(elems):
+    """[(name, anode, cathode, model, w_um, l_um)] of the kit diode X instances."""
+    out = []
+    for tok in elems:
+        if tok[0][0] in 'xXdD' and len(tok) > 3 and tok[3] in DIODE_MODELS:
+            p = {k.lower(): v for k, v in (t.split('=', 1) for t in tok[4:] if '=' in t)}
+            if 'w' not in p or 'l' not in p:
+                raise PexError(f'diode {tok[0]} without w= and l=: {" ".join(tok)}')
+            w, l = (cdl.um_value(p[k], tok[0]) for k in ('w', 'l'))
+            out.append((tok[0], tok[1], tok[2], tok[3], w, l))
+    return out
+
+
+def resistance_extracted(sub):
+    """False only for a diode-only cell (diodes and no MOS in the CDL): no extresist there (module doc)."""
+    return not (sub.diodes and not sub.devices)
+
+
+def _net_name(tok):
+    """Magic's .ext node name as ext2spice writes it: quotes off, trailing '#' off, a global's '!' off."""
+    return tok.strip('"').rstrip('#').rstrip('!')
+
+
 def well_nets(ext_path):
-    """{net: supply} for the NWell nodes (-> VDDIO) and the substrate node (-> VSS) in Magic's CELL.ext."""
+    """{net: supply} for the NWell nodes (-> VDDIO) and the substrate node and DigiBnd substrate regions
+    (-> VSS) in Magic's CELL.ext."""
     out = {}
     for line in Path(ext_path).read_text().splitlines():
         tok = line.split()
         if len(tok) > 6 and tok[0] == 'node' and tok[6] == 'nw':
-            out[tok[1].strip('"').rstrip('#')] = 'VDDIO'
+            out[_net_name(tok[1])] = 'VDDIO'
+        elif len(tok) > 6 and tok[0] == 'node' and tok[6] == 'digisub':
+            out[_net_name(tok[1])] = 'VSS'
         elif len(tok) > 1 and tok[0] == 'substrate':
-            out[tok[1].strip('"').rstrip('#')] = 'VSS'
+            out[_net_name(tok[1])] = 'VSS'
     return out
 
 
-def postprocess(text, cell, pins, wells, devices_only=False, gds=None):
+def postprocess(text, cell, pins, wells, devices_only=False, gds=None, resist=True):
     """Magic's ext2spice output -> .subckt CELL PINS (CDL order) with floating wells tied (see module doc).
     devices_only: drop R and C (the netgen input); gds: the extracted file named in the header (default
-    build/gds/CELL.gds). Returns (netlist text, {net: supply tied})."""
+    build/gds/CELL.gds); resist: whether resistance extraction ran (named in the header).
+    Returns (netlist text, {net: supply tied})."""
     name, ports, elems = read_subckt(text)
     if name != cell:
         raise PexError(f'extracted .subckt is {name}, expected {cell}')
@@ -129,6 +175,7 @@ def postprocess(text, cell, pins, wells, devices_only=False, gds=None):
         raise PexError(f'{cell}: extracted ports {ports} differ from the CDL pins {pins}: '
                        'check the pin labels in the layout')
     devs = devices(elems)
+    dios = diodes(elems)
     # nets that are bulk of a device and not ports, plus Magic's well / substrate nets
     tie = {}
     for net, sup in wells.items():
@@ -146,6 +193,12 @@ def postprocess(text, cell, pins, wells, devices_only=False, gds=None):
         b = base_node(d[4])
         if b in tie and tie[b] != SUPPLY_OF[d[5]]:
             raise PexError(f'{cell}: bulk net {b} of {d[0]} ({d[5]}MOS) would be tied to {tie[b]}')
+    for d in dios:  # dantenna: anode = substrate (-> VSS), cathode = a signal net, never a well
+        if base_node(d[2]) in tie:
+            raise PexError(f'{cell}: cathode of diode {d[0]} is the well/substrate net {base_node(d[2])}')
+        a = base_node(d[1])
+        if tie.get(a, a) != 'VSS':
+            raise PexError(f'{cell}: anode of diode {d[0]} is {a}, not the substrate / VSS')
 
     def ren(node):
         if node == '0':
@@ -157,6 +210,8 @@ def postprocess(text, cell, pins, wells, devices_only=False, gds=None):
         head = tok[0][0].upper()
         if head in 'XM' and len(tok) > 5 and tok[5] in MODELS:
             body.append(' '.join(['X' + tok[0].lstrip('xXmM')] + [ren(n) for n in tok[1:5]] + tok[5:]))
+        elif head in 'XD' and len(tok) > 3 and tok[3] in DIODE_MODELS:
+            body.append(' '.join(['X' + tok[0].lstrip('xXdD')] + [ren(n) for n in tok[1:3]] + tok[3:]))
         elif head == 'X' and len(tok) > 4 and tok[4] in RES_MODELS:
             body.append(' '.join([tok[0]] + [ren(n) for n in tok[1:4]] + tok[4:]))
         elif head in 'RC' and len(tok) >= 4:
@@ -171,11 +226,14 @@ def postprocess(text, cell, pins, wells, devices_only=False, gds=None):
     body = canonical(body)
     used = sorted(tie.items())
     head = [f'* {cell}: Magic RC extraction of {gds or f"build/gds/{cell}.gds"} (odslice/verify/pex.py, odslice/tcl/pex.tcl)',
-            f'* pins in the order of cells/{cell}.cdl; devices are X calls of the kit sg13_hv_* subcircuits',
+            f'* pins in the order of cells/{cell}.cdl; devices are X calls of the kit sg13_hv_* subcircuits'
+            + (' and diode subcircuits' if dios else ''),
             '* floating well/substrate nets tied here (no taps in the cell; TAP cells tie them in a row): '
             + (', '.join(f'{n} -> {s}' for n, s in used) or 'none'),
-            "* Magic's global substrate node 0 (capacitance to substrate) -> VSS",
-            f'.subckt {cell} {" ".join(pins)}']
+            "* Magic's global substrate node 0 (capacitance to substrate) -> VSS"]
+    if not resist:
+        head.append('* no resistance extraction: a diode-only cell (odslice/verify/pex.py says why); C and devices')
+    head.append(f'.subckt {cell} {" ".join(pins)}')
     return '\n'.join(head + body + ['.ends', '']), dict(tie)
 
 
@@ -200,14 +258,18 @@ def canonical(lines):
 
 # ------------------------------------------------------------------------------------------- extraction
 
-def run_magic(gds, top, workdir, pins=()):
-    """Run odslice/tcl/pex.tcl on gds/top in workdir; returns (raw RC netlist path, lvs netlist, .ext)."""
+def run_magic(gds, top, workdir, pins=(), resist=True):
+    """Run odslice/tcl/pex.tcl on gds/top in workdir; returns (raw RC netlist path, lvs netlist, .ext).
+    resist=False: no resistance extraction (diode-only cells only; see the module doc)."""
     workdir = Path(workdir)
     if workdir.exists():
         shutil.rmtree(workdir)
     workdir.mkdir(parents=True)
     env = dict(tool_env(),
                ODSLICE_GDS=str(Path(gds).resolve()), ODSLICE_CELL=top, ODSLICE_PINS=' '.join(pins))
+    env.pop('ODSLICE_NO_RESIST', None)
+    if not resist:
+        env['ODSLICE_NO_RESIST'] = '1'
     cmd = reproducible_prefix() + [_tool('magic'), '-dnull', '-noconsole', '-rcfile', str(magicrc()), str(TCL)]
     try:
         res = subprocess.run(cmd, cwd=workdir, env=env, capture_output=True, text=True, timeout=MAGIC_TIMEOUT,
@@ -230,12 +292,14 @@ def extract(cell, gds=None):
         raise PexError(f'{gds} missing: run `odslice build {cell}` (or `odslice build --all`) first')
     sub = cdl.parse(catalog.cdl_path(cell), cell)
     work = WORK / cell
-    raw, raw_lvs, ext = run_magic(gds, cell, work, sub.pins)
+    resist = resistance_extracted(sub)
+    raw, raw_lvs, ext = run_magic(gds, cell, work, sub.pins, resist=resist)
     wells = well_nets(ext)
-    text, tied = postprocess(raw.read_text(), cell, sub.pins, wells)
+    text, tied = postprocess(raw.read_text(), cell, sub.pins, wells, resist=resist)
     lvs_text, _ = postprocess(raw_lvs.read_text(), cell, sub.pins, wells, devices_only=True)
     (work / f'{cell}_lvs_tied.spice').write_text(lvs_text)
-    problems = compare_devices(sub, devices(read_subckt(text)[2]))
+    elems = read_subckt(text)[2]
+    problems = compare_devices(sub, devices(elems), diodes(elems))
     if problems:
         raise PexError(f'{cell}: extracted devices differ from cells/{cell}.cdl: ' + '; '.join(problems))
     out = PEX_DIR / f'{cell}.spice'
@@ -244,8 +308,11 @@ def extract(cell, gds=None):
     return out
 
 
-def compare_devices(sub, devs):
-    """Differences between the CDL devices and the extracted ones as (type, W, L) multisets, plus bulks."""
+def compare_devices(sub, devs, dios=()):
+    """Differences between the CDL devices and the extracted ones as (type, W, L) multisets, plus bulks; and
+    between the CDL diodes and the extracted ones (dios, from `diodes`) as (model, W, L, area, perimeter)
+    multisets, plus the anode on VSS. Area and perimeter are the kit's (diodes.lib: w*l, 2(w+l)), compared
+    after rounding to 1e-3 um2 / um like W and L."""
     want = Counter((d.kind, round(d.w, 3), round(d.l, 3)) for d in sub.devices)
     got = Counter((d[5], round(d[6], 3), round(d[7], 3)) for d in devs)
     probs = []
@@ -256,6 +323,16 @@ def compare_devices(sub, devs):
     for d in devs:
         if base_node(d[4]) != SUPPLY_OF[d[5]]:
             probs.append(f'{d[0]} bulk is {d[4]}, expected {SUPPLY_OF[d[5]]}')
+    key = lambda model, w, l: (model, round(w, 3), round(l, 3), round(w * l, 3), round(2 * (w + l), 3))  # noqa: E731
+    want = Counter(key(d.model, d.w, d.l) for d in sub.diodes)
+    got = Counter(key(d[3], d[4], d[5]) for d in dios)
+    if want != got:
+        miss, extra = want - got, got - want
+        probs.append(f'{len(sub.diodes)} diodes in the CDL, {len(dios)} extracted; missing {dict(miss)}, '
+                     f'extra {dict(extra)} (model, W um, L um, area um2, perimeter um)')
+    for d in dios:
+        if base_node(d[1]) != 'VSS':
+            probs.append(f'{d[0]} anode is {d[1]}, expected VSS (substrate)')
     return probs
 
 
@@ -264,6 +341,7 @@ def reference_spice(cell, path):
     sub = cdl.parse(catalog.cdl_path(cell), cell)
     lines = [f'.subckt {cell} {" ".join(sub.pins)}']
     lines += [f'X{d.name} {d.d} {d.g} {d.s} {d.b} {d.model} w={d.w:g}u l={d.l:g}u' for d in sub.devices]
+    lines += [f'X{d.name} {d.anode} {d.cathode} {d.model} w={d.w:g}u l={d.l:g}u' for d in sub.diodes]
     Path(path).write_text('\n'.join(lines + ['.ends', '']))
     return Path(path)
 
@@ -275,9 +353,11 @@ def lvs(cell):
     if not lay.is_file():
         raise PexError(f'{lay} missing: extract {cell} first')
     ref = reference_spice(cell, work / f'{cell}_ref.spice')
-    if not cdl.parse(catalog.cdl_path(cell), cell).devices:
+    sub = cdl.parse(catalog.cdl_path(cell), cell)
+    if not sub.devices and not sub.diodes:
         # netgen refuses empty circuits ("has no elements ... Not checked"): pins and zero devices suffice
-        n = len(devices(read_subckt(lay.read_text())[2]))
+        elems = read_subckt(lay.read_text())[2]
+        n = len(devices(elems)) + len(diodes(elems))
         return n == 0, ('no devices in the CDL nor the layout, pins equal (netgen skipped)' if n == 0
                         else f'{n} devices extracted from a cell without devices')
     setup = kit_file(NETGEN_SETUP)
@@ -300,7 +380,8 @@ def _job(cell):
     t0 = time.time()
     path = extract(cell)
     ok, msg = lvs(cell)
-    n = len(devices(read_subckt(path.read_text())[2]))
+    elems = read_subckt(path.read_text())[2]
+    n = len(devices(elems)) + len(diodes(elems))
     return cell, ok, msg, n, time.time() - t0
 
 

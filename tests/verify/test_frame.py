@@ -37,6 +37,9 @@ def _damaged(cell, tmp_path, layer, keep=None, box=None):
     ('TAP', 'Metal1', (300, 5700, 1700, 6200), 'VDDIO Metal1 rail does not span'),
     ('FILL8', 'Metal3', (1000, 2000, 1500, 3500), 'Metal3 VDD track does not span'),
     ('FILL1', 'DigiBnd', None, 'DigiBnd does not cover'),
+    # DigiBnd may open only inside the antenna window (where ThickGateOx is open): not above it, not in a logic cell
+    ('ANTENNA_X1', 'DigiBnd', (0, 3000, 2000, 4000), 'DigiBnd does not cover'),
+    ('INV_X1', 'DigiBnd', (430, 860, 1570, 2160), 'DigiBnd does not cover'),
 ])
 def test_damaged_physical_cell_is_named(built, tmp_path, cell, layer, box, needle):
     bad = _damaged(cell, tmp_path, layer, box=box)

@@ -4,11 +4,16 @@ Needs build/gds/*.gds (`odslice build --all`), magic, netgen and ngspice, PDK_RO
 Damaged copies (edited in tmp_path) must fail the function check."""
 import os
 import re
+import sys
+from pathlib import Path
 
 import pytest
 
 from odslice.library import catalog, cdl
 from odslice.verify import function as funccheck, pex
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+import damage  # noqa: E402
 
 os.environ.setdefault('PDK_ROOT', '/opt/pdk')
 JOBS = 2
@@ -29,9 +34,10 @@ def test_extraction_all_cells(extracted):
         name, ports, elems = pex.read_subckt(text)
         sub = cdl.parse(catalog.cdl_path(cell), cell)
         assert name == cell and ports == sub.pins          # same pins, same order as the CDL
-        devs = pex.devices(elems)
-        assert not pex.compare_devices(sub, devs)          # count, type, W, L, bulks
-        assert all(d[0].startswith('X') for d in devs)
+        devs, dios = pex.devices(elems), pex.diodes(elems)
+        assert not pex.compare_devices(sub, devs, dios)    # count, type, W, L, bulks; diodes W, L, A, P, anode
+        assert len(devs) == len(sub.devices) and len(dios) == len(sub.diodes)
+        assert all(d[0].startswith('X') for d in devs + dios)
 
 
 @pytest.mark.parametrize('corner', CORNERS)
@@ -134,3 +140,94 @@ def test_extraction_is_reproducible(extracted, tmp_path):
         texts = {pex.run_magic(paths.GDS / f'{cell}.gds', cell, tmp_path / f'{cell}{k}', sub.pins)[0].read_text()
                  for k in range(4)}
         assert len(texts) == 1, f'{cell}: {len(texts)} different extractions in 4 runs'
+
+
+# ------------------------------------------------------------------ antenna diode (ANTENNA_X1)
+
+def _extract_copy(gds, cell, work):
+    """Extract a (damaged) GDS into work, as pex.extract does but never into build/pex: the device problems."""
+    sub = cdl.parse(catalog.cdl_path(cell), cell)
+    raw, _, ext = pex.run_magic(gds, cell, work, sub.pins, resist=pex.resistance_extracted(sub))
+    text, _ = pex.postprocess(raw.read_text(), cell, sub.pins, pex.well_nets(ext))
+    elems = pex.read_subckt(text)[2]
+    return pex.compare_devices(sub, pex.devices(elems), pex.diodes(elems)), pex.diodes(elems)
+
+
+def test_antenna_diode_extracts_as_drawn(extracted):
+    """Magic extracts the CDL's dantenna: W 0.60, L 0.76 um (area 0.456 um2, perimeter 2.72 um), anode VSS."""
+    dios = pex.diodes(pex.read_subckt((pex.PEX_DIR / 'ANTENNA_X1.spice').read_text())[2])
+    assert [(d[1], d[2], d[3], d[4], d[5]) for d in dios] == [('VSS', 'A', 'dantenna', 0.6, 0.76)]
+
+
+@pytest.mark.parametrize('tag,damaged', [
+    # diode 0.5 um wide instead of 0.6: W, area and perimeter differ
+    ('small_diode', lambda: damage.move_edge('ANTENNA_X1', 'Activ', (0.70, 0, 0.80, 5.88), 'pex_small_diode')),
+    # DigiBnd over the diode window (the first layout): Magic writes the 2.245 um equivalent square
+    ('digibnd_over_diode', lambda: damage.add_box('ANTENNA_X1', 'DigiBnd', (0, 0, 2.0, 5.88), 'pex_digibnd')),
+    # no Recog.diode: no diode at all
+    ('no_recog', lambda: damage.move_edge('ANTENNA_X1', 'Recog.diode', (0, 0, 2.0, 5.88), 'pex_no_recog')),
+])
+def test_damaged_antenna_diode_fails_the_device_comparison(built, tmp_path, tag, damaged):
+    probs, dios = _extract_copy(damaged(), 'ANTENNA_X1', tmp_path / tag)
+    assert probs and any('diodes in the CDL' in p for p in probs), (probs, dios)
+    # control: the intact klayout.db layout through the same steps compares clean
+    good, _ = _extract_copy(damage.klayout_db_copy('ANTENNA_X1'), 'ANTENNA_X1', tmp_path / 'intact')
+    assert good == []
+
+
+def test_compare_devices_diode_fields():
+    sub = cdl.parse(catalog.cdl_path('ANTENNA_X1'), 'ANTENNA_X1')
+    ok = ('X0', 'VSS', 'A', 'dantenna', 0.6, 0.76)
+    assert pex.compare_devices(sub, [], [ok]) == []
+    bad = {'missing': [], 'twice': [ok, ok], 'smaller': [ok[:4] + (0.5, 0.76)],
+           'w and l swapped (kit netgen compares w, l)': [ok[:4] + (0.76, 0.6)],
+           'anode not VSS': [('X0', 'sub', 'A', 'dantenna', 0.6, 0.76)]}
+    for what, dios in bad.items():
+        assert pex.compare_devices(sub, [], dios), what
+
+
+def test_antenna_netgen_catches_a_wrong_diode_width(extracted):
+    work = pex.WORK / 'ANTENNA_X1'
+    lay = work / 'ANTENNA_X1_lvs_tied.spice'
+    keep = lay.read_text()
+    try:
+        assert 'w=0.6u' in keep
+        lay.write_text(keep.replace('w=0.6u', 'w=0.5u'))
+        ok, msg = pex.lvs('ANTENNA_X1')
+        assert not ok, msg
+    finally:
+        lay.write_text(keep)
+    assert pex.lvs('ANTENNA_X1')[0]
+
+
+def test_resistance_extraction_skipped_only_for_the_diode_cell(extracted, tmp_path):
+    """Only a diode-only cell (kind antenna) is extracted without extresist; every other cell keeps R.
+    Magic 8.3 segfaults in extresist on the diode's .ext line (pex module doc): if this Magic stops crashing,
+    this test says so, and the exception can be reconsidered."""
+    for cell in catalog.CELLS:
+        sub = cdl.parse(catalog.cdl_path(cell), cell)
+        assert pex.resistance_extracted(sub) == (catalog.entry(cell)['kind'] != 'antenna'), cell
+    for cell in ('INV_X1', 'TIEHI', 'DFF_X1'):
+        assert any(t[0].startswith('R') for t in pex.read_subckt((pex.PEX_DIR / f'{cell}.spice').read_text())[2])
+    text = (pex.PEX_DIR / 'ANTENNA_X1.spice').read_text()
+    assert 'no resistance extraction' in text and re.search(r'^C\d+ A ', text, re.M)
+    sub = cdl.parse(catalog.cdl_path('ANTENNA_X1'), 'ANTENNA_X1')
+    from odslice import paths
+    with pytest.raises(pex.PexError, match='magic failed'):
+        pex.run_magic(paths.GDS / 'ANTENNA_X1.gds', 'ANTENNA_X1', tmp_path / 'resist', sub.pins, resist=True)
+
+
+@pytest.mark.parametrize('what,edit', [
+    ('100 ohm from A to VSS', lambda t: t.replace('\n.ends', '\nR_short A VSS 100\n.ends')),
+    ('10 Mohm from A to VDDIO', lambda t: t.replace('\n.ends', '\nR_leak A VDDIO 10Meg\n.ends')),
+    ('diode removed', lambda t: re.sub(r'^X\S+ VSS A dantenna .*\n', '', t, flags=re.M)),
+    ('diode reversed', lambda t: re.sub(r'^(X\S+) VSS A dantenna', r'\1 A VSS dantenna', t, flags=re.M)),
+])
+def test_antenna_function_damage_fails(extracted, tmp_path, what, edit):
+    text = (pex.PEX_DIR / 'ANTENNA_X1.spice').read_text()
+    bad_text = edit(text)
+    assert bad_text != text, what
+    bad = tmp_path / 'ANTENNA_X1.spice'
+    bad.write_text(bad_text)
+    ok, details = funccheck.check('ANTENNA_X1', 'tt_27', netlist=bad, workdir=tmp_path / 'run')
+    assert not ok, (what, details)

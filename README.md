@@ -278,9 +278,15 @@ datasheet (`views/datasheets/NAME.md`).
 - Extraction: Magic RC (`odslice/verify/pex.py`, `odslice/tcl/pex.tcl`) of every cell into `build/pex/CELL.spice`,
   pins in CDL order; device count, W and L checked against the CDL and netgen LVS. Logic cells have no ties:
   the extracted wrapper ties the NWell to VDDIO and the substrate to VSS (as the TAP cells do in a row).
+  ANTENNA_X1: the dantenna diode is checked for W, L, area and perimeter (netgen: w, l). Its layout opens DigiBnd
+  with the ThickGateOx window (the kit's Magic reads DigiBnd as an isolated substrate and sized a diode inside it
+  as the 2.245 um square of that region), and it is extracted without extresist (C and devices only): Magic 8.3's
+  resistance extraction segfaults on a one-terminal device, and a one-port, one-diode net has no resistor
+  network to compute (reasons and measurements in the `pex.py` docstring).
 - Function after extraction (`odslice/verify/function.py`): ngspice walks every input state and every single-input
   transition at tt_27 and ss_125 and compares the settled output with the catalog function (TIE cells: DC
-  level; TAP/FILL: ports, no devices, and the bulks they tie in a row).
+  level; TAP/FILL: ports, no devices, and the bulks they tie in a row; ANTENNA_X1: leakage only, at most 10 nA,
+  with A at VSS and at VDDIO, and at least 10 nA out of A at VSS - 0.8 V).
 - Corners (`odslice/tech/corners.py`; characterization in `odslice/char/`):
 
 | corner | models | VDDIO | VDD (core) | temperature | status |

@@ -13,5 +13,4 @@ figure is met.
 | crowbar report per predriver/driver pair | `odslice.char.crowbar` run on PREDRV_X1+INVDRV_X1, PREDRV_X4+INVDRV_X4, PREDRV_X4+INVDRV_X8 | not run (reports/crowbar.md covers the predrivers alone) | - |
 | driver blocks placed in a pad-slice block | the driver LEF blocks beside the predriver strip, routed, DRC 0 and LVS match merged | not built (views/odslice_drivers.lef is ready for it) | - |
 | CI time: `.ci/run` on a clean clone with `taskset -c 0,1` (issue 12) | 30 min for the 34-cell library; 60 min once the issue-15 cells, state-dependent arcs and four corners are in | not measured to the end: the 2-core run of this state was still going when the session stopped; measured parts: the build (kit DRC + LVS of every cell), every block flow and the driver bench and driver Liberty tests took 1012 s on 2 cores (run of a486aae, stopped by the test fixed in 76f22b8); characterization of the two committed corners about 85 CPU-minutes (45 cells, every arc state, 7x9 grid; sequential cells 24 %), so a whole run is projected at 75-90 min (under the 120-min platform limit) | `CI=true taskset -c 0,1 bash .ci/run` in a fresh clone (its log prints the total); characterization CPU from `odslice char` (ngspice CPU line) on 6 processes |
-| ANTENNA_X1 extracted netlist (Magic RC, as every other cell) | the Liberty and datasheet of ANTENNA_X1 from its extracted netlist | Magic (kit magicrc) segfaults (exit 139) in the resistance extraction of ANTENNA_X1; its plain extraction gives `dantenna l=2.245u w=2.245u` instead of 0.60 x 0.76 um. ANTENNA_X1's Liberty and datasheet are therefore from the schematic (diode only): pin A 0.451 fF at tt_27 without its Metal1/Metal2 strap; kit KLayout LVS extracts the diode at A 0.456 um2, P 2.72 um (match) | `magic -dnull -rcfile ihp-sg13g2.magicrc` with odslice/tcl/pex.tcl on build/gds/ANTENNA_X1.gds (also with extresist removed: no crash, wrong diode size) |
 | Antenna repair after detailed routing | check_antennas 0 after detailed_route on any strip the router finishes | demo_predrv: 0 after global route, 0 after detailed route (no diode needed). Stress case (the same strip with every ANTENNAGATEAREA / 50): 5 violating nets after global route, 31 ANTENNA_X1 inserted, 0 at global-route level, but 2 left after detailed_route; with / 1000, repair_antennas wants ~250 diodes and detailed placement fails (no free sites in the 9-row strip) | the flow runs repair_antennas once after global_route (before the fillers); there is no second repair + incremental detailed_route after detailed routing (as ORFS does). Measured with OpenROAD on the demo netlist and a scaled LEF copy (/tmp script, not a test) |

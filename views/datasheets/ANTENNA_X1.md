@@ -8,7 +8,7 @@ Layout picture: build/pictures/ANTENNA_X1.png (made by `Library('odslice').cell(
 
 | pin | direction | C rise / fall (fF), tt_27 |
 |---|---|---|
-| A | input | 0.451 / 0.451 |
+| A | input | 0.638 / 0.638 |
 | VSS | supply |  |
 | VDDIO | supply |  |
 | VDD | supply |  |
@@ -20,4 +20,4 @@ Layout picture: build/pictures/ANTENNA_X1.png (made by `Library('odslice').cell(
 | ff_m40 | 181.8 | 363.5 |
 | ss_150 (informative) | 4381 | 8762 |
 
-Netlist characterized: schematic cells/ANTENNA_X1.cdl (no parasitics). Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.
+Netlist characterized: extracted netlist build/pex/ANTENNA_X1.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.
