@@ -120,7 +120,8 @@ def main(corners, jobs=0, outdir=None):
     outdir = Path(outdir or VIEWS)
     if outdir.resolve() == VIEWS.resolve():
         schematic = [c for c, e in sorted(catalog.CELLS.items())
-                     if e['kind'] in catalog.DEVICE_KINDS and not cell_netlist(c)[1].startswith('extracted')]
+                     if e['kind'] in catalog.DEVICE_KINDS + ('antenna',)
+                     and not cell_netlist(c)[1].startswith('extracted')]
         if schematic:
             raise OdsliceError(f'no extracted netlist for {", ".join(schematic[:5])}'
                                f'{" ..." if len(schematic) > 5 else ""}: the committed Liberty is characterized '
