@@ -136,6 +136,7 @@ cell keeps the full 0.62 um.
 | Act.c | 0.23 | min |
 | Act.d | 0.122 | min |
 | TGO.a | 0.27 | min |
+| TGO.b | 0.27 | min |
 | TGO.c | 0.34 | min |
 | TGO.e | 0.86 | min |
 | TGO.f | 0.86 | min |
@@ -224,6 +225,7 @@ Widths from the committed LEF (`views/odslice.lef`), generated from the layout.
 | PREDRV_X4 | PG = !(A&OE); NG = !(A|!OE) | four PREDRV_X1 networks in parallel; for an output pair Wp 160 / Wn 80 um | 21.0 | 123.48 | klayout.db |
 | PREDRV_X8 | PG = !(A&OE); NG = !(A|!OE) | eight PREDRV_X1 networks in parallel; for an output pair Wp 320 / Wn 160 um | 37.0 | 217.56 | klayout.db |
 | PREDRV_BAL_X1 | PG = !(A&OE); NG = !(A|!OE) | balanced (no skew) reference: NAND2 Wn 1.0 series / Wp 1.5, NOR2 Wn 0.35 / Wp 2.0 series | 7.0 | 41.16 | klayout.db |
+| ANTENNA_X1 | - | one N+/pwell antenna diode (kit dantenna) from A to VSS | 2.0 | 11.76 | klayout.db |
 | FILL1 | - | 1 site(s) | 0.5 | 2.94 | klayout.db |
 | FILL2 | - | 2 site(s) | 1.0 | 5.88 | klayout.db |
 | FILL4 | - | 4 site(s) | 2.0 | 11.76 | klayout.db |
@@ -279,9 +281,15 @@ datasheet (`views/datasheets/NAME.md`).
 - Extraction: Magic RC (`odslice/verify/pex.py`, `odslice/tcl/pex.tcl`) of every cell into `build/pex/CELL.spice`,
   pins in CDL order; device count, W and L checked against the CDL and netgen LVS. Logic cells have no ties:
   the extracted wrapper ties the NWell to VDDIO and the substrate to VSS (as the TAP cells do in a row).
+  ANTENNA_X1: the dantenna diode is checked for W, L, area and perimeter (netgen: w, l). Its layout opens DigiBnd
+  with the ThickGateOx window (the kit's Magic reads DigiBnd as an isolated substrate and sized a diode inside it
+  as the 2.245 um square of that region), and it is extracted without extresist (C and devices only): Magic 8.3's
+  resistance extraction segfaults on a one-terminal device, and a one-port, one-diode net has no resistor
+  network to compute (reasons and measurements in the `pex.py` docstring).
 - Function after extraction (`odslice/verify/function.py`): ngspice walks every input state and every single-input
   transition at tt_27 and ss_125 and compares the settled output with the catalog function (TIE cells: DC
-  level; TAP/FILL: ports, no devices, and the bulks they tie in a row).
+  level; TAP/FILL: ports, no devices, and the bulks they tie in a row; ANTENNA_X1: leakage only, at most 10 nA,
+  with A at VSS and at VDDIO, and at least 10 nA out of A at VSS - 0.8 V).
 - Corners (`odslice/tech/corners.py`; characterization in `odslice/char/`):
 
 | corner | models | VDDIO | VDD (core) | temperature | status |

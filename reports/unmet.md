@@ -10,3 +10,4 @@ figure is met.
 | Leakage at low temperature: every input state's operating point (ff_m40 Liberty; temperature report at -40 and 0 C) | the leakage of every state from a converged, physical operating point (fA-pA at -40 C) | ff_m40 Liberty NOR4_X2 cell_leakage_power 3.78e4 pW (state A&B&C&!D: 0.17 uA from VDDIO) against 6.8 pW for NOR4_X1; temperature report: OAI211_X1 ss -40 C 7.4e4 pW, NOR4_X2 / OAI211_X1 ss 0 C negative (-2.4e4 / -2.1e4 pW), OAI22_X1 ff -40 C 253 pW | `op` per input state in leak.j2. The same NOR4_X2 ff_m40 deck with abstol 1e-18 and/or gmin 1e-15..1e-18 gives 1e-13 to 3e-7 A for that state: the DC solution with stack nodes held only by off devices is ill-conditioned at low temperature (KLU made NAND4_X2 wrong too and is off for leakage now). Needs a transient-settled leakage measurement; not done yet |
 | CMLDRV tail current, ss_150 | 4.00 mA +/- 5 % (IREF 0.5 mA x 8, on-chip mirror) | 3.791 mA (-5.2 %); ss_125 3.824 mA, tt_27 3.990 mA, ff_m40 4.052 mA | driverbench.cml_bias: extracted CMLDRV (Magic RC), ideal 0.5 mA into IREF, settled I(VDDIO) - IREF, mos_ss + res_wcs at 150 C (informative corner); the mirror's Vds and channel-length mismatch (reference 1.57 V, tail node ~1.4 V) grows with temperature |
 | CI time: `.ci/run` on a clean clone with `taskset -c 0,1` (issue 12) | 30 min for the 34-cell library; 60 min once the issue-15 cells, state-dependent arcs and four corners are in | not measured to the end: the 2-core run of this state was still going when the session stopped; measured parts: the build (kit DRC + LVS of every cell), every block flow and the driver bench and driver Liberty tests took 1012 s on 2 cores (run of a486aae, stopped by the test fixed in 76f22b8); characterization of the two committed corners about 85 CPU-minutes (45 cells, every arc state, 7x9 grid; sequential cells 24 %), so a whole run is projected at 75-90 min (under the 120-min platform limit) | `CI=true taskset -c 0,1 bash .ci/run` in a fresh clone (its log prints the total); characterization CPU from `odslice char` (ngspice CPU line) on 6 processes |
+| Antenna repair after detailed routing | check_antennas 0 after detailed_route on any strip the router finishes | demo_predrv: 0 after global route, 0 after detailed route (no diode needed). Stress case (the same strip with every ANTENNAGATEAREA / 50): 5 violating nets after global route, 31 ANTENNA_X1 inserted, 0 at global-route level, but 2 left after detailed_route; with / 1000, repair_antennas wants ~250 diodes and detailed placement fails (no free sites in the 9-row strip) | the flow runs repair_antennas once after global_route (before the fillers); there is no second repair + incremental detailed_route after detailed routing (as ORFS does). Measured with OpenROAD on the demo netlist and a scaled LEF copy (/tmp script, not a test) |
