@@ -21,7 +21,7 @@ import klayout.db as kdb
 
 from . import parallel
 from .errors import OdsliceError
-from .layout import drivers, generator, lclayout
+from .layout import drivers, generator, lclayout, levelshifter
 from .layout.lclayout import LclayoutFailed
 from .library import catalog
 from .library.function import check_cell
@@ -37,7 +37,7 @@ LCLAYOUT_TIMEOUT_S = 60       # lclayout CPU seconds (load-independent, so paral
 LCLAYOUT_WALL_S = 180         # wall-clock cap on top (a stalled process)
 LCLAYOUT_WORK = BUILD / 'lclayout_flow'
 LAYOUT_ENV = 'ODSLICE_LAYOUT'  # 'lclayout' (no fallback: fail if rejected), 'klayout.db', unset: both
-ROW_KINDS = catalog.DEVICE_KINDS  # cells lclayout may draw
+ROW_KINDS = ('logic', 'tie', 'seq')  # cells lclayout may draw (level shifters: two wells, thin oxide: no)
 
 
 @contextmanager
@@ -63,6 +63,8 @@ def _force():
 def _plan(name, force):
     """('lclayout', '') when lclayout is to be tried, else ('klayout.db', reason)."""
     e = catalog.entry(name)
+    if e['kind'] == 'ls':
+        return 'klayout.db', 'level shifter: thin-oxide core stage in a VDD NWell island (layout.levelshifter)'
     if e['kind'] not in ROW_KINDS:
         return 'klayout.db', f"{e['kind']} cell: klayout.db template"
     if force == 'klayout.db':
@@ -88,7 +90,8 @@ def _lclayout_candidate(name):
 
 def _draw_klayout_db(name, out_dir):
     with _cell_lock(name):
-        layout, note = generator.generate(name)
+        gen = levelshifter if catalog.entry(name)['kind'] == 'ls' else generator
+        layout, note = gen.generate(name)
         gds = write_gds(layout, Path(out_dir) / f'{name}.gds')
     return gds, note
 

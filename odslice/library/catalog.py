@@ -66,8 +66,21 @@ CELLS['DFFR_X1'] = dict(kind='seq', function='', drive=1,
 CELLS['DLATCH_X1'] = dict(kind='seq', function='', drive=1, seq=dict(type='latch', data_in='D', enable='G'),
                           sizing='clocked inverter in, clocked keeper, one local clock inverter')
 
+# Level shifters 1.2 V core (VDD) -> VDDIO (issue 14), kind 'ls': a thin-oxide input stage on the Metal3 core VDD
+# (sg13_lv devices outside ThickGateOx, PFET in an NWell island tied to VDD), a cross-coupled HV latch and an HV
+# output stage on VDDIO. 'domain' names the supply of each input pin that is not on VDDIO (A swings 0..VDD).
+# Layout: odslice/layout/levelshifter.py (klayout.db, our own drawing).
+_LS_NOTE = 'lv inverter 0.5/1.0 on VDD, HV pull-downs 4 x 0.75, latch PFETs 0.30'
+CELLS['LSUP_X1'] = dict(kind='ls', function='A', drive=1, domain={'A': 'VDD'},
+                        sizing=f'{_LS_NOTE}, output X1')
+CELLS['LSUP_X4'] = dict(kind='ls', function='A', drive=4, domain={'A': 'VDD'},
+                        sizing=f'{_LS_NOTE}, output X1 then X4 from the other latch node')
+CELLS['LSUP_EN_X1'] = dict(kind='ls', function='A&EN', drive=1, domain={'A': 'VDD'},
+                           sizing=f'{_LS_NOTE}, output NOR2(X, !EN): EN = 0 holds Y = 0 (also with VDD off)')
+
 SUPPLIES = ('VSS', 'VDDIO', 'VDD')
-DEVICE_KINDS = ('logic', 'tie', 'seq')  # cells drawn from their CDL's devices (the others are templates)
+DEVICE_KINDS = ('logic', 'tie', 'seq', 'ls')  # cells drawn from their CDL's devices (the others are templates)
+LOGIC_KINDS = ('logic', 'ls')  # combinational cells with timing arcs
 
 
 class UnknownCell(KeyError):
@@ -97,3 +110,12 @@ def outputs(name):
 def cdl_path(name):
     entry(name)
     return CELLS_DIR / f'{name}.cdl'
+
+
+def pin_supply(name, pin):
+    """The supply a signal pin swings to: 'VDD' for a level shifter's core-side input, else 'VDDIO'."""
+    return entry(name).get('domain', {}).get(pin, 'VDDIO')
+
+
+def is_level_shifter(name):
+    return entry(name)['kind'] == 'ls'

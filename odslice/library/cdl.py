@@ -5,10 +5,14 @@ from pathlib import Path
 
 from ..errors import OdsliceError
 
-MODELS = {'sg13_hv_nmos': 'n', 'sg13_hv_pmos': 'p'}
+MODELS = {'sg13_hv_nmos': 'n', 'sg13_hv_pmos': 'p',
+          # thin-oxide 1.2 V devices: only the core-side input stage of the level shifters (LSUP_*)
+          'sg13_lv_nmos': 'n', 'sg13_lv_pmos': 'p'}
 # the kit model's geometry range per model, um: (L min, W min, W max per finger); L min is the drawn-gate rule
 MODEL_RANGE = {'sg13_hv_nmos': (0.45, 0.30, 10.0),   # Gat.a3: HV NFET L >= 0.45
-               'sg13_hv_pmos': (0.40, 0.30, 10.0)}   # Gat.a4: HV PFET L >= 0.40
+               'sg13_hv_pmos': (0.40, 0.30, 10.0),   # Gat.a4: HV PFET L >= 0.40
+               'sg13_lv_nmos': (0.13, 0.15, 10.0),   # Gat.a: 1.2 V L >= 0.13; Act.a: W >= 0.15
+               'sg13_lv_pmos': (0.13, 0.15, 10.0)}
 
 
 class CdlError(OdsliceError, ValueError):

@@ -131,7 +131,7 @@ def check_cell(cell, cdl_file=None):
     path = cdl_file or catalog.cdl_path(cell)
     sub = cdl.parse(path, cell)
     fns = catalog.outputs(cell)
-    if e['kind'] not in ('logic', 'tie'):
+    if e['kind'] not in ('logic', 'tie', 'ls'):
         return sub
     used = set().union(*(function_pins(parse_function(f)) for f in fns.values()))
     if set(sub.inputs) != used:

@@ -76,6 +76,14 @@ RULES = {
     'Mn.d':    (0.144, 'min'),  # Metal2..5 area (um2)
     'Vn.a':    (0.19, 'exact'),  # Via2..4 width
     'Vn.b':    (0.22, 'min'),   # Via2..4 space
+    # thin-oxide (1.2 V) devices of the level shifters' core-side stage, outside ThickGateOx
+    'Gat.a':   (0.13, 'min'),   # GatPoly width = L of the 1.2 V devices
+    'TGO.b':   (0.27, 'min'),   # ThickGateOx space to Activ (the thin-oxide devices)
+    'TGO.d':   (0.34, 'min'),   # ThickGateOx space to GatPoly over Activ (thin-oxide gates)
+    'NW.b1':   (1.80, 'min'),   # PWell width between NWell regions of different nets (VDD island vs VDDIO)
+    'NW.c':    (0.31, 'min'),   # NWell enclosure of P+Activ outside ThickGateOx
+    'NW.e':    (0.24, 'min'),   # NWell enclosure of NWell tie outside ThickGateOx
+    'pSD.i':   (0.30, 'min'),   # pSD enclosure of PFET gate outside ThickGateOx
     'LU.a':    (20.0, 'max'),   # max space P+Activ in NWell to an NWell tie
     'LU.b':    (20.0, 'max'),   # max space N+Activ in PWell to a substrate tie
 }

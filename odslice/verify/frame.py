@@ -2,11 +2,17 @@
 errors, which a cell without wells or rails would also show): prBoundary one row high and a whole number of sites
 wide at the origin; VSS and VDDIO Metal1 rails along the full width, centred on the row edges, with their pin
 shapes and labels; the Metal3 core VDD track across the cell; NWell from the template's well edge to mid VDDIO
-rail and ThickGateOx over the whole cell (the HV template), DigiBnd over the cell."""
+rail and ThickGateOx over the whole cell (the HV template), DigiBnd over the cell.
+
+Level shifters (catalog kind 'ls') differ by design: their VDDIO NWell band starts right of a core-side zone that
+holds an NWell island on VDD, and ThickGateOx has a hole there around the thin-oxide devices. Their frame: the band
+from its start to the right edge; every island NW.b1 from the left edge, from the row above (mid VDDIO rail) and
+from the band; the ThickGateOx hole off both row edges by at least TGO.f and open only to the left edge."""
 import klayout.db as kdb
 
+from ..library import catalog
 from ..tech import template
-from ..tech.layers import LAYERS, nm
+from ..tech.layers import LAYERS, RULES, nm
 
 
 def _region(ly, cell, name):
@@ -59,6 +65,8 @@ def check(gds, name):
         probs.append('the Metal3 VDD track does not span the cell')
     if _label(ly, cell, 'Metal3.text', 'VDD') is None:
         probs.append('the Metal3 VDD track has no VDD label')
+    if name in catalog.CELLS and catalog.entry(name)['kind'] == 'ls':
+        return probs + _ls_wells(ly, cell, t, w, h, box)
     well = kdb.Box(0, nm(t['nwell_y']), w, h)
     if not _covers(_region(ly, cell, 'NWell'), well):
         probs.append(f'NWell does not cover y {t["nwell_y"]} .. {t["row_height"]} um across the cell')
@@ -68,4 +76,33 @@ def check(gds, name):
         probs.append('ThickGateOx does not cover the cell (HV template)')
     if not _covers(_region(ly, cell, 'DigiBnd'), box):
         probs.append('DigiBnd does not cover the cell')
+    return probs
+
+
+def _ls_wells(ly, cell, t, w, h, box):
+    """The well and oxide frame of a level shifter (see the module docstring)."""
+    probs = []
+    nwell, y0 = _region(ly, cell, 'NWell'), nm(t['nwell_y'])
+    band = [p for p in nwell.each() if p.bbox().right == w and p.bbox().top == h]
+    if len(band) != 1:
+        return probs + ['no VDDIO NWell band reaching the right edge and mid VDDIO rail']
+    x0 = band[0].bbox().left
+    if not _covers(nwell, kdb.Box(x0, y0, w, h)):
+        probs.append(f'the VDDIO NWell band does not cover x {x0 / 1000:g} .. {w / 1000:g}, y {t["nwell_y"]} .. '
+                     f'{t["row_height"]} um')
+    if not (kdb.Region(band[0]) - kdb.Region(kdb.Box(0, y0, w, h))).is_empty():
+        probs.append('NWell outside the template band (would meet the row below)')
+    b1 = nm(RULES['NW.b1'])  # NW.b1: NWells of different nets (island on VDD, every neighbour's band on VDDIO)
+    for isl in (nwell - kdb.Region(band[0])).each():
+        bb = isl.bbox()
+        if bb.left < b1 or bb.top > h - b1 or bb.right > x0 - b1:
+            probs.append(f'NWell island {bb} closer than NW.b1 {RULES["NW.b1"]} to the cell edge, the row above '
+                         'or the VDDIO band')
+    f = nm(RULES['TGO.f'])  # TGO.f: the strips left along the row edges stand alone in a flipped pair
+    tgo = _region(ly, cell, 'ThickGateOx')
+    for hole in (kdb.Region(box) - tgo).each():
+        bb = hole.bbox()
+        if bb.bottom < f or bb.top > h - f or bb.right >= w:
+            probs.append(f'ThickGateOx hole {bb} not kept TGO.f {RULES["TGO.f"]} off the row edges or open to the '
+                         'right edge')
     return probs

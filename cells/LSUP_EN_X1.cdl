@@ -1,0 +1,34 @@
+* odslice LSUP_EN_X1: level shifter up with an enable on the VDDIO side: Y = A & EN. A on the 1.2 V core
+*   domain VDD; EN, Y on VDDIO (3.3 V). EN = 0 forces Y = 0 whatever the core does, also with VDD off (the
+*   latch then floats, but the output NOR ignores it): drive EN low before the core supply goes down.
+* Core side (1.2 V, thin oxide, outside ThickGateOx, PMOS in its own NWell tied to VDD):
+*   input inverter MNI/MPI sg13_lv W 0.5/1.0 L 0.13: it only drives the four AB pull-down gates (~3 um of HV gate).
+* VDDIO side (sg13_hv under ThickGateOx): cross-coupled latch. Pull-downs 4 x 0.75 = 3.0 um L 0.45 per side, gate
+*   driven at only VDD (1.08 V at ss): they must overpower the cross-coupled PFETs, which are minimum W 0.30 L 0.40
+*   (`python -m odslice.lsbench --sweep`, ss_125 at VDD 1.08 / VDDIO 3.6: Wpd 2.0 -> 3.0 cuts tr/tf 1191/1366 ->
+*   702/907 ps; PFET W 0.5 instead of 0.3 makes it 3368/5454 ps through contention; PFET L 0.8 speeds the rise
+*   but slows the fall, and Wpd 4.0 only trades the same way).
+* Output: Y = NOR(X, ENB) (NFETs 1.0 in parallel, series PFETs 2.0 + 2.0, as PREDRV's NOR2), ENB = !EN with an
+*   HV inverter Wn 1.0 / Wp 2.0 (EN is a static VDDIO-side control).
+* hand-written schematic; LVS compares the layout against it.
+.SUBCKT LSUP_EN_X1 A EN Y VSS VDDIO VDD
+*.PININFO A:I EN:I Y:O VSS:B VDDIO:B VDD:B
+MNI AB A VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
+MPI AB A VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1 m=1
+MN1A X A VSS VSS sg13_hv_nmos w=0.75u l=0.45u ng=1 m=1
+MN1B X A VSS VSS sg13_hv_nmos w=0.75u l=0.45u ng=1 m=1
+MN1C X A VSS VSS sg13_hv_nmos w=0.75u l=0.45u ng=1 m=1
+MN1D X A VSS VSS sg13_hv_nmos w=0.75u l=0.45u ng=1 m=1
+MN2A XB AB VSS VSS sg13_hv_nmos w=0.75u l=0.45u ng=1 m=1
+MN2B XB AB VSS VSS sg13_hv_nmos w=0.75u l=0.45u ng=1 m=1
+MN2C XB AB VSS VSS sg13_hv_nmos w=0.75u l=0.45u ng=1 m=1
+MN2D XB AB VSS VSS sg13_hv_nmos w=0.75u l=0.45u ng=1 m=1
+MP1 X XB VDDIO VDDIO sg13_hv_pmos w=0.30u l=0.40u ng=1 m=1
+MP2 XB X VDDIO VDDIO sg13_hv_pmos w=0.30u l=0.40u ng=1 m=1
+MN3 Y X VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MN4 Y ENB VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MP3 p1 X VDDIO VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+MP4 Y ENB p1 VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+MN5 ENB EN VSS VSS sg13_hv_nmos w=1.00u l=0.45u ng=1 m=1
+MP5 ENB EN VDDIO VDDIO sg13_hv_pmos w=2.00u l=0.40u ng=1 m=1
+.ENDS
