@@ -138,3 +138,51 @@ def cut_series_node(cell_name, kind, tag='series_cut'):
             c.shapes(li).insert(reg)
             return _save(ly, tag, cell_name), tuple(v * DBU for v in (cut.left, cut.bottom, cut.right, cut.top))
     raise AssertionError(f'{cell_name}: no contactless series node in the {kind} row: pick another cell')
+
+
+# ------------------------------------------------------------------ level shifters (layout.levelshifter)
+def _ls_save(cell_name, tag, edit):
+    """A level shifter as built (klayout.db is its only path), edited by edit(ly, cell)."""
+    ly, c = _open(cell_name)
+    edit(ly, c)
+    return _save(ly, tag, cell_name)
+
+
+def _replace(c, li, reg):
+    c.shapes(li).clear()
+    c.shapes(li).insert(reg)
+
+
+def ls_add(cell_name, layer, box_um, tag):
+    return _ls_save(cell_name, tag, lambda ly, c: c.shapes(ly.layer(*L[layer])).insert(
+        kdb.Box(*[um(v) for v in box_um])))
+
+
+def ls_cut(cell_name, layer, box_um, tag):
+    def edit(ly, c):
+        li = ly.layer(*L[layer])
+        before = kdb.Region(c.shapes(li))
+        after = before - kdb.Region(kdb.Box(*[um(v) for v in box_um]))
+        assert after.area() < before.area(), f'nothing of {layer} in the box: the damage no longer matches'
+        _replace(c, li, after)
+    return _ls_save(cell_name, tag, edit)
+
+
+def ls_shift(cell_name, layer, dx, tag):
+    def edit(ly, c):
+        li = ly.layer(*L[layer])
+        _replace(c, li, kdb.Region(c.shapes(li)).moved(um(dx), 0))
+    return _ls_save(cell_name, tag, edit)
+
+
+def ls_move_island(cell_name, dx, tag):
+    """The VDD NWell island (the NWell left of the VDDIO band) moved by dx um."""
+    from odslice.layout import levelshifter as ls
+
+    def edit(ly, c):
+        li = ly.layer(*L['NWell'])
+        reg = kdb.Region(c.shapes(li))
+        isl = reg & kdb.Region(kdb.Box(0, 0, um(ls.NW_X0 - 0.01), um(5.88)))
+        assert not isl.is_empty(), 'no island: the damage no longer matches the layout'
+        _replace(c, li, (reg - isl) + isl.moved(um(dx), 0))
+    return _ls_save(cell_name, tag, edit)

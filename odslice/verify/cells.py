@@ -11,7 +11,7 @@ from .. import parallel
 from ..errors import OdsliceError
 from ..library import catalog
 from ..paths import VERIFY
-from . import runners
+from . import runners, wells
 from .context import abutment_gds, batch_gds, context_cdl, context_gds
 
 BATCH_TOP = 'BATCH'
@@ -45,7 +45,8 @@ def _run_group(job):
 
 def drc_rows(rows, jobs=0, log=parallel.say):
     """rows: [(gds, topcell)]. [Counter(rule: items)] in the order of rows, each row as if checked alone, in as few
-    kit runs as there are CPUs. Rows checked before (same bytes) come from the cache."""
+    kit runs as there are CPUs. Rows checked before (same bytes) come from the cache. Each row also gets our own
+    NW.b1 check (verify.wells: the kit's is silent on the level shifters' VDD island), as rule NW.b1(odslice)."""
     out, todo = {}, []
     for gds, top in rows:
         hit = runners.cache_get(_row_key(gds, top))
@@ -77,7 +78,14 @@ def drc_rows(rows, jobs=0, log=parallel.say):
             for (gds, top), found in zip(group, per):
                 runners.cache_put(_row_key(gds, top), [[v.rule, v.cell, list(v.ys)] for v in found])
                 out[(str(gds), top)] = runners.count(found)
-    return [out[(str(gds), top)] for gds, top in rows]
+    res = []
+    for gds, top in rows:
+        c = Counter(out[(str(gds), top)])
+        n = wells.nw_b1(gds, top)
+        if n:
+            c[wells.RULE] = n
+        res.append(c)
+    return res
 
 
 def drc_cell(name, gds=None, work=None):

@@ -32,7 +32,7 @@ from ..paths import BUILD, GDS as GDS_DIR, PEX as PEX_DIR
 from ..tech.corners import corner
 from ..tech.layers import DBU, LAYERS
 from . import pex, sequence
-from .ngspice import kit_models, render, run_ngspice
+from .ngspice import kit_models, kit_models_lv, render, run_ngspice
 
 WORK = BUILD / 'func'
 DEFAULT_CORNERS = ('tt_27', 'ss_125')
@@ -87,45 +87,50 @@ def _fmt(x):
     return f'{x:.6g}'
 
 
-def bench(cell, corner_name, netlist=None):
-    """(deck text, steps) of the function bench; steps: [(input values, expected Y)]."""
-    c = corner(corner_name)
+def bench(cell, corner_name, netlist=None, corner_d=None, step_ns=STEP_NS):
+    """(deck text, steps) of the function bench; steps: [(input values, expected Y)]. corner_d: a corner dict
+    (tech.corners) to use instead of a named corner (the level shifters' stress corners). A level shifter's
+    core-side input swings 0..VDD; every other input 0..VDDIO. step_ns: the step length (default STEP_NS; the
+    level-shifter report also runs the 100 MHz half period, 5 ns)."""
+    c = corner_d or corner(corner_name)
     path = _netlist(cell, netlist)
     pins = cdl.parse(catalog.cdl_path(cell), cell).pins
     ins = cdl.parse(catalog.cdl_path(cell), cell).inputs
     fns = {o: f for o, f in catalog.outputs(cell).items()}
     v = c['vddio']
     steps, sources = [], {}
-    if catalog.entry(cell)['kind'] == 'logic':
+    if catalog.entry(cell)['kind'] in catalog.LOGIC_KINDS:
         seq = [bits(s, len(ins)) for s in walk(len(ins))]
         for k, p in enumerate(ins):
-            pts = [(0.0, seq[0][k] * v)]
+            lv = c['vdd'] if catalog.pin_supply(cell, p) == 'VDD' else v
+            pts = [(0.0, seq[0][k] * lv)]
             for j in range(1, len(seq)):
                 if seq[j][k] != seq[j - 1][k]:
-                    t = j * STEP_NS
-                    pts += [(t, seq[j - 1][k] * v), (t + RAMP_NS, seq[j][k] * v)]
-            pts.append(((len(seq)) * STEP_NS, seq[-1][k] * v))
+                    t = j * step_ns
+                    pts += [(t, seq[j - 1][k] * lv), (t + RAMP_NS, seq[j][k] * lv)]
+            pts.append(((len(seq)) * step_ns, seq[-1][k] * lv))
             sources[p] = ' '.join(f'{_fmt(t)}n {_fmt(x)}' for t, x in pts)
-        steps = [dict(tmid_s=(j + 0.6) * STEP_NS * 1e-9, tend_s=((j + 1) * STEP_NS - 0.01) * 1e-9,
+        steps = [dict(tmid_s=(j + 0.6) * step_ns * 1e-9, tend_s=((j + 1) * step_ns - 0.01) * 1e-9,
                       values=s, want={o: expected(f, dict(zip(ins, s))) for o, f in fns.items()})
                  for j, s in enumerate(seq)]
     deck = render('func.sp.j2',
         cell=cell, corner=c, source=str(path), netlist=path.read_text(), models=kit_models(),
-        pins=pins, outputs=list(fns), load=CLOAD_FF, sources=sources, steps=steps, tstep=STEP_NS, tmax=_fmt(STEP_NS / 100),
-        tstop=_fmt(len(steps) * STEP_NS))
+        models_lv=kit_models_lv() if catalog.is_level_shifter(cell) else '',
+        pins=pins, outputs=list(fns), load=CLOAD_FF, sources=sources, steps=steps, tstep=step_ns, tmax=_fmt(step_ns / 100),
+        tstop=_fmt(len(steps) * step_ns))
     return deck, steps, ins, v
 
 
-def check(cell, corner_name, netlist=None, workdir=None):
+def check(cell, corner_name, netlist=None, workdir=None, corner_d=None, step_ns=STEP_NS):
     """(ok, details) of the function check of one cell at one corner; netlist: a netlist file to check
-    instead of build/pex/CELL.spice (e.g. a damaged copy)."""
+    instead of build/pex/CELL.spice (e.g. a damaged copy); corner_d: a corner dict instead of a named corner."""
     kind = catalog.entry(cell)['kind']
     workdir = Path(workdir or WORK / corner_name / cell)
     if kind in ('tap', 'fill'):
         return check_structure(cell, netlist, workdir)
     if kind == 'seq':
         return sequence.check(cell, corner_name, netlist, workdir)
-    deck, steps, ins, v = bench(cell, corner_name, netlist)
+    deck, steps, ins, v = bench(cell, corner_name, netlist, corner_d, step_ns)
     outs = list(catalog.outputs(cell))
     for o in outs:
         (workdir / f'func_{o}.txt').unlink(missing_ok=True)

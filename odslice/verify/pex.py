@@ -40,7 +40,7 @@ WORK = PEX_DIR / 'work'
 TCL = TCL_DIR / 'pex.tcl'
 MAGIC_TIMEOUT = 120
 SUPPLY_OF = {'n': 'VSS', 'p': 'VDDIO'}
-MODELS = {'sg13_hv_nmos': 'n', 'sg13_hv_pmos': 'p'}
+MODELS = cdl.MODELS  # sg13_hv_* and (level shifters' core stage) sg13_lv_*
 RES_MODELS = ('rppd', 'rhigh', 'rsil')  # kit poly resistors: X a b substrate MODEL w= l= (driver blocks)
 
 
@@ -171,7 +171,8 @@ def postprocess(text, cell, pins, wells, devices_only=False, gds=None):
     body = canonical(body)
     used = sorted(tie.items())
     head = [f'* {cell}: Magic RC extraction of {gds or f"build/gds/{cell}.gds"} (odslice/verify/pex.py, odslice/tcl/pex.tcl)',
-            f'* pins in the order of cells/{cell}.cdl; devices are X calls of the kit sg13_hv_* subcircuits',
+            f'* pins in the order of cells/{cell}.cdl; devices are X calls of the kit sg13_hv_*'
+            + (' / sg13_lv_*' if any('_lv_' in ln for ln in body) else '') + ' subcircuits',
             '* floating well/substrate nets tied here (no taps in the cell; TAP cells tie them in a row): '
             + (', '.join(f'{n} -> {s}' for n, s in used) or 'none'),
             "* Magic's global substrate node 0 (capacitance to substrate) -> VSS",
@@ -253,9 +254,15 @@ def compare_devices(sub, devs):
         miss, extra = want - got, got - want
         probs.append(f'{len(sub.devices)} devices in the CDL, {len(devs)} extracted; missing {dict(miss)}, '
                      f'extra {dict(extra)} (type, W um, L um)')
+    # bulks: the supply of the device type, or the bulk the CDL gives a device of that (type, W, L) (the level
+    # shifters' thin-oxide PFET sits in an NWell island on VDD)
+    allowed = {}
+    for d in sub.devices:
+        allowed.setdefault((d.kind, round(d.w, 3), round(d.l, 3)), set()).add(d.b)
     for d in devs:
-        if base_node(d[4]) != SUPPLY_OF[d[5]]:
-            probs.append(f'{d[0]} bulk is {d[4]}, expected {SUPPLY_OF[d[5]]}')
+        ok = allowed.get((d[5], round(d[6], 3), round(d[7], 3)), {SUPPLY_OF[d[5]]})
+        if base_node(d[4]) not in ok:
+            probs.append(f'{d[0]} bulk is {d[4]}, expected {" or ".join(sorted(ok))}')
     return probs
 
 

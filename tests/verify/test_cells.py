@@ -10,7 +10,7 @@ from odslice.errors import OdsliceError
 from odslice.library import catalog
 from odslice.tech import kit_file, template
 from odslice.tech.kit import STDCELL_GDS
-from odslice.verify import cells as verify, runners
+from odslice.verify import cells as verify, runners, wells
 from odslice.verify.context import context_gds
 from odslice.verify.kitcopy import kit_copies
 from odslice.views import lef
@@ -75,6 +75,16 @@ DRC_DAMAGE = {
     'poly_space': ('NAND2_X1', lambda: damage.add_box('NAND2_X1', 'GatPoly', (1.345, 2.9, 1.645, 3.2), 'poly_space')),
     # NWell pulled up to 0.22 um below the PFET Activ (3.42): NW.c1 (0.31 inside DigiBnd, 0.62 outside)
     'nwell_c1': ('INV_X1', lambda: damage.move_edge('INV_X1', 'NWell', (0, 2.5, 2.0, 3.2), 'nwell_c1')),
+    # level shifters (layout.levelshifter): ThickGateOx over the thin-oxide gates (x 2.6..3.85 of the hole)
+    'ls_tgo_lv': ('LSUP_X1', lambda: damage.ls_add('LSUP_X1', 'ThickGateOx', (2.6, 0.88, 3.85, 3.95), 'tgo_lv')),
+    # ThickGateOx of LSUP_X4 moved 0.5 um left: its hole edge over the thin-oxide devices (TGO.c/d/e)
+    'ls_tgo_shift': ('LSUP_X4', lambda: damage.ls_shift('LSUP_X4', 'ThickGateOx', -0.5, 'tgo_shift')),
+    # the VDD island moved 0.3 um left: off the LV PFET (NW.c) and 1.55 from the left neighbour (our NW.b1)
+    'ls_island_left': ('LSUP_X1', lambda: damage.ls_move_island('LSUP_X1', -0.3, 'island_left')),
+    # the island widened to 1.2 um from the cell edge: only our NW.b1 sees it (the kit deck stays clean)
+    'ls_island_edge': ('LSUP_X1', lambda: damage.ls_add('LSUP_X1', 'NWell', (1.2, 2.05, 1.9, 3.90), 'island_edge')),
+    # the VDDIO NWell widened to 0.7 um from the island (x 4.5): our NW.b1
+    'ls_band_b1': ('LSUP_X4', lambda: damage.ls_add('LSUP_X4', 'NWell', (4.5, 2.52, 5.7, 5.88), 'band_b1')),
     # the same harness on an undamaged copy (the damage, not the harness, makes a row fail)
     'undamaged': ('NAND2_X1', lambda: damage.add_box('NAND2_X1', 'Metal1', (0, 0, 0, 0), 'undamaged')),
 }
@@ -86,6 +96,7 @@ def drc_damaged(built, tmp_path_factory):
     for tag, (cell, make) in DRC_DAMAGE.items():
         gds, top = context_gds(cell, tmp_path_factory.mktemp(tag), make())
         rows[tag] = (gds, top)
+    rows['nwb1_probe'] = wells.deck_probe(tmp_path_factory.mktemp('nwb1_probe'))
     return dict(zip(rows, verify.drc_rows(list(rows.values()), log=None)))
 
 
@@ -100,6 +111,33 @@ def test_drc_catches_gatpoly_space(drc_damaged):
 def test_drc_catches_nwell_enclosure(drc_damaged):
     res = drc_damaged['nwell_c1']
     assert res.get('NW.c1.dig', 0) + res.get('NW.c1', 0) >= 1, dict(res)  # the deck's DigiBnd variant
+
+
+def test_drc_catches_tgo_over_thin_gates(drc_damaged):
+    """ThickGateOx over the level shifter's 1.2 V devices: HV gate-length rules fire on the L 0.13 gates."""
+    res = drc_damaged['ls_tgo_lv']
+    assert res.get('Gat.a3', 0) + res.get('Gat.a4', 0) >= 1, dict(res)
+
+
+def test_drc_catches_tgo_shift(drc_damaged):
+    res = drc_damaged['ls_tgo_shift']
+    assert sum(res.get(r, 0) for r in ('TGO.c', 'TGO.d', 'TGO.e')) >= 1, dict(res)
+
+
+def test_nw_b1_catches_island_moved(drc_damaged):
+    res = drc_damaged['ls_island_left']
+    assert res.get(wells.RULE, 0) >= 1 and res.get('NW.c', 0) >= 1, dict(res)
+
+
+@pytest.mark.parametrize('tag', ['ls_island_edge', 'ls_band_b1'])
+def test_nw_b1_catches_wells_too_close(drc_damaged, tag):
+    """Only our NW.b1 sees these (measured: the kit deck's NW.b1 is silent on cells with devices)."""
+    assert drc_damaged[tag].get(wells.RULE, 0) >= 1, dict(drc_damaged[tag])
+
+
+def test_kit_nw_b1_fires_without_devices(drc_damaged):
+    """The evidence behind verify.wells: the kit's NW.b1 works on two device-less NWells 1.0 um apart."""
+    assert drc_damaged['nwb1_probe'].get('NW.b1', 0) >= 1, dict(drc_damaged['nwb1_probe'])
 
 
 def test_drc_clean_copy_passes(drc_damaged):
@@ -157,6 +195,25 @@ def test_lvs_catches_tap_without_nwell_tie(built, tmp_path):
     # the TAP's NWell-tie contacts removed: the inverter's PFET bulk no longer reaches VDDIO
     bad = damage.remove_contacts_in('TAP', (0.5, 4.3, 1.5, 5.3), 'no_ntap')
     match, problems = verify.lvs_cell('TAP', bad, tmp_path)
+    assert not match and problems
+
+
+LS_LVS_DAMAGE = {
+    # Via2 of the VDD stack (LV PFET source + island tie -> Metal3 VDD) cut: the core stage loses VDD
+    'vdd_via2_cut': ('LSUP_X1', lambda: damage.ls_cut('LSUP_X1', 'Via2', (2.6, 2.5, 3.0, 2.96), 'vdd_via2_cut')),
+    # the island joined to the VDDIO NWell: legal geometry, a VDD-VDDIO short through the wells
+    'island_to_band': ('LSUP_EN_X1', lambda: damage.ls_add('LSUP_EN_X1', 'NWell', (3.75, 2.52, 5.7, 3.5),
+                                                           'island_to_band')),
+    # the island's tie contacts removed: the LV PFET bulk floats
+    'island_tie_cut': ('LSUP_X1', lambda: damage.ls_cut('LSUP_X1', 'Cont', (2.09, 2.0, 2.39, 3.6), 'tie_cut')),
+    'en_y_swapped': ('LSUP_EN_X1', lambda: damage.swap_labels('LSUP_EN_X1', 'EN', 'Y', 'en_y_swapped')),
+}
+
+
+@pytest.mark.parametrize('tag', list(LS_LVS_DAMAGE))
+def test_lvs_catches_level_shifter_damage(built, tmp_path, tag):
+    cell, make = LS_LVS_DAMAGE[tag]
+    match, problems = verify.lvs_cell(cell, make(), tmp_path)
     assert not match and problems
 
 
