@@ -105,6 +105,50 @@ def short_vdd_to_vddio(gds, out_gds, design):
     return out_gds
 
 
+def break_vdd_stripe(gds, out_gds, design):
+    """A damaged copy for tests: one level shifter cut off the VDD supply. The Metal3 VDD stripe is broken on both
+    sides of a level-shifter instance that no Metal4 strap reaches (no Via3 over its span): the top cell's pdngen
+    stripe is cut there, and that instance's own Metal3 track is shortened 0.2 um at both ends (a copy of its cell
+    for this instance only). Returns (path, instance x0..x1 um)."""
+    import klayout.db as kdb
+    t = template()
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(design)
+    m3, v3 = ly.layer(30, 0), ly.layer(49, 0)
+    nm = lambda um: int(round(um / ly.dbu))  # noqa: E731
+    via3 = kdb.Region(top.begin_shapes_rec(v3))
+    gap, half = nm(0.2), nm(t['vdd_m3_width'] / 2 + 0.05)
+    for inst in top.each_inst():
+        name = inst.cell.name
+        if not name.startswith('LSUP_'):
+            continue
+        box = inst.bbox()
+        flipped = inst.trans.is_mirror()
+        vy = box.top - nm(t['vdd_m3_y']) if flipped else box.bottom + nm(t['vdd_m3_y'])
+        span = kdb.Box(box.left - gap, vy - half, box.right + gap, vy + half)
+        if not (via3 & kdb.Region(span)).is_empty():
+            continue
+        # the instance's own track, shortened at both ends (a private copy of its cell)
+        copy = ly.cell(ly.add_cell(f'{name}_vdd_cut'))
+        copy.copy_shapes(inst.cell)
+        own = kdb.Region(copy.shapes(m3)) - kdb.Region(kdb.Box(-gap, -nm(10), gap, nm(10))) - \
+            kdb.Region(kdb.Box(inst.cell.bbox().right - gap, -nm(10), inst.cell.bbox().right + gap, nm(10)))
+        copy.shapes(m3).clear()
+        copy.shapes(m3).insert(own)
+        inst.cell_index = copy.cell_index()
+        # the top cell's stripe cut at both ends of the instance
+        cuts = kdb.Region(kdb.Box(box.left - gap, vy - half, box.left + gap, vy + half)) + \
+            kdb.Region(kdb.Box(box.right - gap, vy - half, box.right + gap, vy + half))
+        stripe = kdb.Region(top.shapes(m3)) - cuts
+        top.shapes(m3).clear()
+        top.shapes(m3).insert(stripe)
+        Path(out_gds).parent.mkdir(parents=True, exist_ok=True)
+        ly.write(str(out_gds))
+        return out_gds, (box.left * ly.dbu, box.right * ly.dbu)
+    raise OdsliceError(f'{gds}: no level shifter away from the Metal4 VDD straps to cut off')
+
+
 # ------------------------------------------------------------------------------------------ picture
 def write_png(gds, design, png, width_px=1600):
     import klayout.db as kdb

@@ -79,7 +79,7 @@ def _jobs(corner_name):
         kind = catalog.entry(cell)['kind']
         if kind in catalog.DEVICE_KINDS:
             jobs.append((0, (corner_name, cell, 'leak')))
-        if kind == 'logic':
+        if kind in catalog.LOGIC_KINDS:
             size = len(cell_netlist(cell)[0])
             jobs += [(len(t.states) * size, (corner_name, cell, t.key)) for t in timings(cell)]
         if kind == 'seq':  # the searches run longest: first

@@ -58,13 +58,17 @@ def _pulse(v, period, delay):
     return f'PULSE(0 {v} {delay}n {EDGE}n {EDGE}n {period / 2 - EDGE}n {period}n)'
 
 
-def deck(cell, c, vdd, mode):
-    """The bench text of one mode: func (VDD min), dcd, powerup, powerdown, ramp."""
-    sub = cdl.parse(catalog.cdl_path(cell), cell)
-    text, source = netlist(cell)
+def deck(cell, c, vdd, mode, net=None):
+    """The bench text of one mode: func (VDD min, delay), dcd, powerup, powerdown, ramp, leak0 / leak1 (A static
+    low / high). net: (netlist text, source, pins, load fF) of another netlist with A, Y, VSS, VDDIO, VDD pins
+    (the kit comparison's schematics)."""
+    if net is None:
+        sub = cdl.parse(catalog.cdl_path(cell), cell)
+        net = netlist(cell) + (sub.pins, LOAD_FF[cell])
+    text, source, pins, load = net
     vddio = c['vddio']
     ctx = dict(cell=cell, corner=c, source=source, netlist=text, lv_models=kit_models_lv(), hv_models=kit_models(),
-               vdd=vdd, vddio=vddio, has_en='EN' in sub.pins, pins=sub.pins, load=LOAD_FF[cell], mode=mode,
+               vdd=vdd, vddio=vddio, has_en='EN' in pins, pins=pins, load=load, mode=mode,
                step=5, vddio_src=vddio, vdd_src=vdd, en_src=vddio)
     half = vddio / 2
     if mode in ('func', 'dcd'):
@@ -91,6 +95,9 @@ def deck(cell, c, vdd, mode):
         ctx.update(vdd_src=ramp, a_src=ramp, en_src=f'PWL(0 {vddio} 1u {vddio} 1.01u 0)', tstop=6000, step=1000)
         ctx['measures'] = ['meas tran y0 FIND v(Y) AT=0.9u', 'meas tran y FIND v(Y) AT=6u',
                            'meas tran i AVG i(Vvddio) FROM=5u TO=6u']
+    elif mode in ('leak0', 'leak1'):
+        ctx.update(a_src=vdd if mode == 'leak1' else 0, tstop=2000, step=1000)
+        ctx['measures'] = ['meas tran iio AVG i(Vvddio) FROM=1u TO=2u', 'meas tran icore AVG i(Vvdd) FROM=1u TO=2u']
     elif mode == 'ramp':
         ramp = f'PWL(0 0 1u 0 2u {vdd} 4u {vdd} 5u 0)'
         ctx.update(vdd_src=ramp, a_src=ramp, en_src=0, tstop=6000, step=500)
@@ -104,9 +111,22 @@ def _meas(stdout):
     return {m.group(1): float(m.group(2)) for m in re.finditer(r'^(\w+)\s*=\s*([-+0-9.eE]+)', stdout, re.M)}
 
 
-def sim(cell, c, vdd, mode, tag):
-    stdout, _ = run(deck(cell, c, vdd, mode), OUT / 'runs' / cell / c['name'] / tag, timeout=600, name=mode)
+def sim(cell, c, vdd, mode, tag, net=None):
+    stdout, _ = run(deck(cell, c, vdd, mode, net), OUT / 'runs' / cell / c['name'] / tag, timeout=600, name=mode)
     return _meas(stdout)
+
+
+def compare_row(cell, c, net=None):
+    """Delay (A 50 % -> Y 50 %, ps) and leakage (pW, mean of A low / high, both supplies) of a netlist at one
+    corner: the kit comparison's numbers."""
+    f = sim(cell, c, c['vdd'], 'func', 'cmp_delay', net)
+    leak = []
+    for mode in ('leak0', 'leak1'):
+        m = sim(cell, c, c['vdd'], mode, f'cmp_{mode}', net)
+        leak.append(-(c['vddio'] * m['iio'] + c['vdd'] * m['icore']) * 1e12)
+    ok = switches(f, c['vddio'])
+    return dict(tr_ps=round(f['tr'] * 1e12) if ok else None, tf_ps=round(f['tf'] * 1e12) if ok else None,
+                leak_pW=float(f'{sum(leak) / 2:.3g}'))
 
 
 def switches(m, vddio):

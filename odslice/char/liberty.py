@@ -10,7 +10,7 @@ from ..library import catalog
 from ..library.function import cell_inputs
 from . import liberty_seq
 from .arcs import cell_outputs, timings
-from ..tech.corners import corner
+from ..tech.corners import CORNERS, corner
 from .grid import GRID_CAP, LOADS, SLEWS
 from .netlists import NETLIST_ENV, cell_area, cell_netlist
 
@@ -18,6 +18,7 @@ SIG = 4                   # significant digits in the Liberty
 MAX_TRANSITION = SLEWS[-1]  # ns: the library max_transition (input pins and outputs), the largest input slew
 DELAY_KINDS = ('cell_rise', 'rise_transition', 'cell_fall', 'fall_transition')
 POWER_KINDS = ('rise_power', 'fall_power')
+VDD_POWER_KINDS = ('rise_power_vdd', 'fall_power_vdd')  # level shifters: energy from the core supply
 DELAY_TMPL = f'delay_{len(SLEWS)}x{len(LOADS)}'
 ENERGY_TMPL = f'energy_{len(SLEWS)}x{len(LOADS)}'
 _READ = {}
@@ -60,7 +61,10 @@ def _header(name, c, default_max_cap):
    max_transition there (strong drives: the measured range limits them); default_max_capacitance is the
    smallest of them.
    Internal power (pJ) = VDDIO energy per edge minus C_load*VDDIO^2 on a rising output.
-   Input capacitance: input charge over an edge / VDDIO at slew {SLEWS[GRID_CAP[0]]} ns, load {LOADS[GRID_CAP[1]]} pF;
+   Level shifters (is_level_shifter, LH): input A swings 0..VDD (core), related_power_pin VDD, thresholds at 50 % of
+   VDD; outputs and EN on VDDIO (std_cell_main_rail); a second internal_power group (related_pg_pin VDD) holds the
+   VDD energy per edge; input/output_voltage_range span the library corners' VDD / VDDIO.
+   Input capacitance: input charge over an edge / its swing (VDDIO; a level shifter's A: VDD) at slew {SLEWS[GRID_CAP[0]]} ns, load {LOADS[GRID_CAP[1]]} pF;
    the ranges span the whole grid. Leakage (pW) = supply power per input state.
    Netlists ({NETLIST_ENV}={os.environ.get(NETLIST_ENV, 'auto')}): {_netlist_summary()}.
    Values rounded to {SIG} significant digits. Internal fall energy can be negative: charge the input
@@ -124,11 +128,19 @@ def _netlist_summary():
     return f"{src.count('extracted')} extracted (build/pex), {src.count('schematic')} schematic (cells/*.cdl)"
 
 
-def _pg_pins(ind):
+def _pg_pins(ind, main_rail=False):
+    """The pg_pin groups; main_rail (level shifters): std_cell_main_rail on VDDIO, the output's rail."""
     out = ''
     for pin, typ in (('VDDIO', 'primary_power'), ('VDD', 'primary_power'), ('VSS', 'primary_ground')):
-        out += f'{ind}pg_pin ({pin}) {{\n{ind}  pg_type : {typ};\n{ind}  voltage_name : {pin};\n{ind}}}\n'
+        rail = f'{ind}  std_cell_main_rail : true;\n' if main_rail and pin == 'VDDIO' else ''
+        out += f'{ind}pg_pin ({pin}) {{\n{ind}  pg_type : {typ};\n{ind}  voltage_name : {pin};\n{rail}{ind}}}\n'
     return out
+
+
+def _ranges(key):
+    """(min, max) of a supply over the library corners (a level shifter's input / output voltage range)."""
+    vals = [c[key] for c in CORNERS.values()]
+    return f'{fmt(min(vals))}, {fmt(max(vals))}'
 
 
 def _cell(cell, res):
@@ -139,7 +151,10 @@ def _cell(cell, res):
     if e['kind'] in catalog.DEVICE_KINDS:
         s += f'    /* netlist: {cell_netlist(cell)[1]} */\n'
     s += f'    area : {fmt(area)};\n'
-    s += _pg_pins('    ')
+    ls = e['kind'] == 'ls'
+    s += _pg_pins('    ', main_rail=ls)
+    if ls:
+        s += '    is_level_shifter : true;\n    level_shifter_type : LH;\n'
     if e['kind'] in ('tap', 'fill'):
         s += '    dont_touch : true;\n    dont_use : true;\n'
         s += '    is_filler_cell : true;\n' if e['kind'] == 'fill' else '    /* well and substrate tie */\n'
@@ -154,7 +169,7 @@ def _cell(cell, res):
         s += f'      related_pg_pin : VDDIO;\n      value : {fmt(leak[when])};\n    }}\n'
     if e['kind'] == 'seq':
         return s + liberty_seq.cell_groups(cell, res, fmt, _table, GRID_CAP, MAX_TRANSITION, (DELAY_TMPL, ENERGY_TMPL))
-    cell_timings = timings(cell) if e['kind'] == 'logic' else []
+    cell_timings = timings(cell) if e['kind'] in catalog.LOGIC_KINDS else []
     for pin in cell_inputs(cell):
         # input capacitance from the pin's first timing (its bench loads the first output it drives): nominal
         # from its first state, ranges over every state and grid point
@@ -163,8 +178,14 @@ def _cell(cell, res):
         nom = by_state[first.states[0]][(SLEWS[GRID_CAP[0]], LOADS[GRID_CAP[1]])]
         crs = [g['cap_rise'] for grid in by_state.values() for g in grid.values()]
         cfs = [g['cap_fall'] for grid in by_state.values() for g in grid.values()]
-        s += (f'    pin ({pin}) {{\n      direction : input;\n      related_power_pin : VDDIO;\n'
-              f'      related_ground_pin : VSS;\n      max_transition : {fmt(MAX_TRANSITION)};\n'
+        rail = catalog.pin_supply(cell, pin)
+        extra = ''
+        if ls and rail == 'VDD':
+            extra = f'      level_shifter_data_pin : true;\n      input_voltage_range ({_ranges("vdd")});\n'
+        elif ls:
+            extra = '      level_shifter_enable_pin : true;\n'
+        s += (f'    pin ({pin}) {{\n      direction : input;\n      related_power_pin : {rail};\n'
+              f'      related_ground_pin : VSS;\n{extra}      max_transition : {fmt(MAX_TRANSITION)};\n'
               f'      capacitance : {fmt((nom["cap_rise"] + nom["cap_fall"]) / 2)};\n'
               f'      rise_capacitance : {fmt(nom["cap_rise"])};\n'
               f'      rise_capacitance_range ({fmt(min(crs))}, {fmt(max(crs))});\n'
@@ -174,6 +195,8 @@ def _cell(cell, res):
         out_t = [tm for tm in cell_timings if tm.out == o]
         s += (f'    pin ({o}) {{\n      direction : output;\n      function : "{fn}";\n'
               f'      related_power_pin : VDDIO;\n      related_ground_pin : VSS;\n')
+        if ls:
+            s += f'      output_voltage_range ({_ranges("vddio")});\n'
         if out_t:
             s += (f'      max_capacitance : {fmt(max_capacitance(cell, o, res))};\n'
                   f'      max_transition : {fmt(MAX_TRANSITION)};\n')
@@ -199,6 +222,16 @@ def _cell(cell, res):
                 for kind in POWER_KINDS:
                     s += _table(kind, ENERGY_TMPL, grid, '        ')
                 s += '      }\n'
+            if ls:  # the core supply's energy per edge, its own group
+                for arc, grid, when in _groups(tm, res[tm.key], VDD_POWER_KINDS, _mean):
+                    s += f'      internal_power () {{\n        related_pin : "{tm.pin}";\n'
+                    if when:
+                        s += f'        when : "{arc.when}";\n'
+                    s += '        related_pg_pin : VDD;\n'
+                    for kind in POWER_KINDS:
+                        vals = {pt: {kind: g[f'{kind}_vdd']} for pt, g in grid.items()}
+                        s += _table(kind, ENERGY_TMPL, vals, '        ')
+                    s += '      }\n'
         s += '    }\n'
     s += '  }\n'
     return s

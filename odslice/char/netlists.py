@@ -6,7 +6,7 @@ from ..errors import OdsliceError
 from ..library import catalog, cdl
 from ..paths import LEF, PEX, cell_gds
 from ..tech import template
-from ..verify.ngspice import kit_models
+from ..verify.ngspice import kit_models, kit_models_lv
 from .grid import SLEW_HI, SLEW_LO
 
 def x_line(dev):
@@ -102,7 +102,16 @@ def bench_head(cell, corner_d, title, models=None):
     """The variables every bench's _head.j2 needs: corner, netlist (extracted when it exists), models, levels."""
     netlist, source = cell_netlist(cell)
     v = corner_d['vddio']
+    pins = cell_pins(cell)
+    levels = {p: pin_level(cell, p, corner_d) for p in pins}  # each input's swing (a level shifter's A: VDD)
     return dict(cell=cell, corner=corner_d, title=title, netlist=netlist, source=source,
                 klu=source.startswith('extracted'),  # KLU is ~2x faster on RC netlists, slower on schematics
-                models=models or kit_models(), pins=cell_pins(cell), half=f'{v / 2:g}',
-                lo=f'{SLEW_LO * v:g}', hi=f'{SLEW_HI * v:g}')
+                models=models or kit_models(), pins=pins, half=f'{v / 2:g}',
+                lo=f'{SLEW_LO * v:g}', hi=f'{SLEW_HI * v:g}', levels=levels,
+                halves={p: f'{x / 2:g}' for p, x in levels.items()},
+                models_lv=kit_models_lv() if catalog.is_level_shifter(cell) else '')
+
+
+def pin_level(cell, pin, corner_d):
+    """V: the high level of an input pin at a corner (VDDIO; a level shifter's core-side input: VDD)."""
+    return corner_d['vdd'] if catalog.pin_supply(cell, pin) == 'VDD' else corner_d['vddio']

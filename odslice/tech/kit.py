@@ -10,6 +10,7 @@ from ..errors import OdsliceError
 
 IO_LEF = 'libs.ref/sg13g2_io/lef/sg13g2_io.lef'
 IO_GDS = 'libs.ref/sg13g2_io/gds/sg13g2_io.gds'
+IO_SPICE = 'libs.ref/sg13g2_io/spice/sg13g2_io.spi'   # schematics of the IO cells (sg13g2_LevelUp)
 STDCELL_GDS = 'libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds'
 STDCELL_LIB_TYP = 'libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib'
 TECH_LEF = 'libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef'

@@ -12,7 +12,7 @@ from ..library import catalog, cdl
 from ..paths import DRIVER_LEF, GDS, LEF as LEF_PATH
 from ..tech import SITE_NAME, template
 from ..tech.layers import DBU, LAYERS
-CLASS = {'logic': 'CORE', 'seq': 'CORE', 'tie': None, 'tap': 'CORE WELLTAP', 'fill': 'CORE SPACER'}
+CLASS = {'logic': 'CORE', 'ls': 'CORE', 'seq': 'CORE', 'tie': None, 'tap': 'CORE WELLTAP', 'fill': 'CORE SPACER'}
 
 
 def _f(v):

@@ -75,6 +75,30 @@ def test_vdd_shorted_to_vddio_fails_lvs(flow):
     assert any('VDD' in p for p in problems), problems[:10]
 
 
+def test_broken_vdd_stripe_fails_lvs(flow):
+    """Every strip input passes a level shifter, so the core VDD reaches devices and LVS sees it: a level shifter
+    cut off the Metal3 VDD stripe (both sides) must fail LVS."""
+    from pathlib import Path
+    work = Path(flow['out']) / 'damaged'
+    bad, _ = block_gds.break_vdd_stripe(flow['gds'], work / f'{DESIGN}_vdd_cut.gds', DESIGN)
+    match, problems = runners.run_lvs(bad, flow['cdl'], DESIGN, work / 'lvs_vdd_cut', deep=True)
+    assert not match and problems
+
+
+def test_every_input_is_level_shifted(tmp_path):
+    """Each strip input drives exactly one cell: the A pin of a level shifter."""
+    mod = synth.read_netlist(BLOCKS / f'{DESIGN}.v', work=tmp_path)
+    inputs = {p for p, d in mod.ports.items() if d == 'input'} if hasattr(mod, 'ports') else None
+    readers = {}
+    for master, inst, conns in mod.instances:
+        for pin, net in conns.items():
+            readers.setdefault(net, []).append((master, pin))
+    ins = inputs or {n for n in readers if n.split('[')[0] in ('D', 'OE', 'EN', 'RST', 'TEST', 'TDATA', 'CK')}
+    assert len(ins) == 21
+    for net in ins:
+        assert [(catalog.entry(m)['kind'], p) for m, p in readers[net]] == [('ls', 'A')], (net, readers[net])
+
+
 def test_report_regenerates_identically(flow):
     """reports/demo_predrv.md holds results only (run times go to build/): the main job leaves it unchanged."""
     from pathlib import Path

@@ -10,7 +10,7 @@ from ...paths import BUILD
 from ...tech.corners import corner
 from ..grid import SLEW_HI, SLEW_LO
 from ...verify.ngspice import records, render, run
-from ..netlists import bench_head
+from ..netlists import bench_head, pin_level
 from ..grid import LOADS, SLEWS
 
 RETRIES = 3               # each retry of an unsettled grid point lengthens its window 4x
@@ -35,7 +35,7 @@ def _point(slew, load, drive, stretch):
 
 
 def _good(row, arc, v):
-    d1, t1, d2, t2, e1, e2, q1, q2, v1, v2 = row
+    d1, t1, d2, t2, e1, e2, q1, q2, v1, v2 = row[:10]
     want1 = v if arc.out1 == 'rise' else 0.0
     want2 = v - want1
     # a failed meas leaves -1 (s); delays may be legitimately negative (slow input, light load)
@@ -69,10 +69,10 @@ def sim_states(cell, states, corner_name, grid=None, workroot=None, name=None):
         retry = []
         for k, (a, s, l) in enumerate(todo):
             row = rows.get(k)
-            if row is None or len(row) != 10 or not _good(row, a, v):
+            if row is None or len(row) not in (10, 12) or not _good(row, a, v):
                 retry.append((a, s, l))
                 continue
-            out[a][(s, l)] = _values(row, a, v, l)
+            out[a][(s, l)] = _values(row, a, v, l, pin_level(cell, a.pin, c), c['vdd'])
         todo = retry
         if not todo:
             return out, sims
@@ -87,8 +87,8 @@ def sim_arc(cell, arc, corner_name, grid=None, workroot=None):
     return res[arc], sims
 
 
-def _values(row, arc, v, load):
-    d1, t1, d2, t2, e1, e2, q1, q2, _, _ = row
+def _values(row, arc, v, load, vin=None, vdd=None):
+    d1, t1, d2, t2, e1, e2, q1, q2, _, _ = row[:10]
     e_out1, e_out2 = -v * e1 * 1e12, -v * e2 * 1e12  # pJ drawn from VDDIO over each edge window
     load_e = load * v * v                            # pJ into the load on a rising output
     first = {'rise': ('cell_rise', 'rise_transition', 'rise_power'),
@@ -98,6 +98,11 @@ def _values(row, arc, v, load):
         kd, kt, kp = first[out]
         res[kd], res[kt] = d * 1e9, t * 1e9
         res[kp] = e - (load_e if out == 'rise' else 0.0)
-    res['cap_rise'] = -q1 / v * 1e12
-    res['cap_fall'] = q2 / v * 1e12
+    if len(row) == 12:  # a level shifter: the core supply's energy per edge (no load term: the load is on VDDIO)
+        e3, e4 = row[10:]
+        for (e, out) in ((e3, arc.out1), (e4, arc.out2)):
+            res[f'{out}_power_vdd'] = -vdd * e * 1e12
+    vin = vin or v  # the input's swing: charge / swing (a level shifter's A swings to VDD)
+    res['cap_rise'] = -q1 / vin * 1e12
+    res['cap_fall'] = q2 / vin * 1e12
     return res
