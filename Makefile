@@ -7,10 +7,10 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: all venv build lef verilog pex func drc lvs char char-ff char-150 temperature sweep block datasheets kit-compare crowbar drivers drivers-ff drivers-150 driver-lib readme test clean
+.PHONY: all venv build lef verilog pex func drc lvs char char-ff char-150 levelshifters temperature sweep block datasheets kit-compare crowbar drivers drivers-ff drivers-150 driver-lib readme test clean
 
 # the main job: every committed view and report regenerated (git status stays clean when nothing changed)
-all: venv build lef drc lvs pex func char char-ff char-150 verilog block datasheets kit-compare temperature crowbar drivers driver-lib
+all: venv build lef drc lvs pex func char char-ff char-150 levelshifters verilog block datasheets kit-compare temperature crowbar drivers driver-lib
 
 venv: $(VENV)/.done
 $(VENV)/.done: pyproject.toml
@@ -50,6 +50,10 @@ char-ff: pex
 char-150: pex
 	$(BIN)/odslice char --corner ss_150 --jobs $(JOBS)
 
+# level shifters: function at the stress corners, VDD min, DCD, power sequencing -> reports/levelshifters.{md,json}
+levelshifters: pex
+	$(BIN)/python -m odslice.reports.levelshifters --jobs $(JOBS)
+
 temperature: pex
 	$(BIN)/python -m odslice.reports.temperature --jobs $(JOBS)
 
@@ -59,7 +63,7 @@ sweep: pex
 block: build
 	$(BIN)/odslice block demo_predrv
 
-datasheets: pex
+datasheets: pex levelshifters
 	$(BIN)/python -m odslice.views.datasheet
 
 kit-compare: char

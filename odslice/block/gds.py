@@ -123,7 +123,7 @@ def break_vdd_stripe(gds, out_gds, design):
         name = inst.cell.name
         if not name.startswith('LSUP_'):
             continue
-        box = inst.bbox()
+        box = inst.cell.bbox_per_layer(ly.layer(189, 4)).transformed(inst.trans)  # prBoundary, not the rails
         flipped = inst.trans.is_mirror()
         vy = box.top - nm(t['vdd_m3_y']) if flipped else box.bottom + nm(t['vdd_m3_y'])
         span = kdb.Box(box.left - gap, vy - half, box.right + gap, vy + half)
@@ -132,8 +132,9 @@ def break_vdd_stripe(gds, out_gds, design):
         # the instance's own track, shortened at both ends (a private copy of its cell)
         copy = ly.cell(ly.add_cell(f'{name}_vdd_cut'))
         copy.copy_shapes(inst.cell)
+        w = inst.cell.bbox_per_layer(ly.layer(189, 4)).right
         own = kdb.Region(copy.shapes(m3)) - kdb.Region(kdb.Box(-gap, -nm(10), gap, nm(10))) - \
-            kdb.Region(kdb.Box(inst.cell.bbox().right - gap, -nm(10), inst.cell.bbox().right + gap, nm(10)))
+            kdb.Region(kdb.Box(w - gap, -nm(10), w + gap, nm(10)))
         copy.shapes(m3).clear()
         copy.shapes(m3).insert(own)
         inst.cell_index = copy.cell_index()

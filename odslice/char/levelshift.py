@@ -169,11 +169,11 @@ def row(cell, c):
                 vdd_min=vdd_min(cell, c))
 
 
-def off_row(cell, c):
-    """Power sequencing of one cell at one corner dict (see module doc)."""
-    up = sim(cell, c, c['vdd'], 'powerup', 'powerup')
-    down = sim(cell, c, c['vdd'], 'powerdown', 'powerdown')
-    ramp = sim(cell, c, c['vdd'], 'ramp', 'ramp')
+def off_row(cell, c, net=None):
+    """Power sequencing of one cell at one corner dict (see module doc); net: another netlist (a damaged copy)."""
+    up = sim(cell, c, c['vdd'], 'powerup', 'powerup', net)
+    down = sim(cell, c, c['vdd'], 'powerdown', 'powerdown', net)
+    ramp = sim(cell, c, c['vdd'], 'ramp', 'ramp', net)
     return dict(cell=cell, corner=c['name'], vddio=c['vddio'], up_y=round(up['y'], 3), up_y_10us=round(up['y2'], 3),
                 up_i_nA=round(-up['i1'] * 1e9, 4), up_i_10us_nA=round(-up['i2'] * 1e9, 4),
                 down_y_before=round(down['y0'], 3), down_y=round(down['y'], 3), down_i_nA=round(-down['i'] * 1e9, 4),

@@ -354,6 +354,46 @@ def diff_liberty(a, b):
     return [where[k] + (x, y) for k, (x, y) in enumerate(zip(la, lb)) if x != y]
 
 
+def check_level_shifters(lib):
+    """[problem] of the level-shifter cells of a parsed Liberty: is_level_shifter, level_shifter_type LH, pg_pins
+    VDD / VDDIO / VSS with std_cell_main_rail on VDDIO, the core-side input related to VDD with an
+    input_voltage_range, every other pin and the output related to VDDIO, the output with an output_voltage_range,
+    and voltage_map entries for VDD, VDDIO and VSS."""
+    probs = []
+    text = str(lib)
+    for v in ('VDD', 'VDDIO', 'VSS'):
+        if not re.search(rf'voltage_map \({v},', text):
+            probs.append(f'library: no voltage_map for {v}')
+    for cell, e in sorted(catalog.CELLS.items()):
+        if e['kind'] != 'ls':
+            continue
+        g = group(lib, 'cell', cell)
+        if g is None:
+            probs.append(f'{cell}: missing')
+            continue
+        if str(g.get('is_level_shifter')).strip('"') != 'true':
+            probs.append(f'{cell}: is_level_shifter is not true')
+        if str(g.get('level_shifter_type')).strip('"') != 'LH':
+            probs.append(f'{cell}: level_shifter_type is not LH')
+        pgs = {str(p.args[0]).strip('"'): p for p in g.get_groups('pg_pin')}
+        if set(pgs) != {'VDD', 'VDDIO', 'VSS'}:
+            probs.append(f'{cell}: pg_pins {sorted(pgs)}')
+        elif str(pgs['VDDIO'].get('std_cell_main_rail')).strip('"') != 'true' or \
+                pgs['VDD'].get('std_cell_main_rail') is not None:
+            probs.append(f'{cell}: std_cell_main_rail not on VDDIO (alone)')
+        for p in g.get_groups('pin'):
+            name, d = str(p.args[0]).strip('"'), str(p['direction']).strip('"')
+            want = catalog.pin_supply(cell, name) if d == 'input' else 'VDDIO'
+            got = str(p.get('related_power_pin')).strip('"')
+            if got != want:
+                probs.append(f'{cell} pin {name}: related_power_pin {got}, expected {want}')
+            if d == 'input' and want == 'VDD' and p.get('input_voltage_range') is None:
+                probs.append(f'{cell} pin {name}: no input_voltage_range')
+            if d == 'output' and p.get('output_voltage_range') is None:
+                probs.append(f'{cell} pin {name}: no output_voltage_range')
+    return probs
+
+
 # --- reading ------------------------------------------------------------------------------------------
 
 def read(path):

@@ -73,7 +73,7 @@ def markdown(res):
               '## Power sequencing (VDD 0 V, VDDIO on)', '',
               'Power-up: VDDIO ramps 0 -> VDDIO in 1 us with VDD = 0 V, A = 0, EN = 0; Y at 5 us and 10 us; VDDIO '
               'current averaged over 4-5 us and 8.9-9.9 us (a crowbar path that grows with time would show as the '
-              'second above the first). Power-down: Y = 1 (A = 1, EN = 1), EN -> 0 at 1 us (LSUP_EN_X1), then VDD and '
+              'second more than 5 % + 1 pA above the first). Power-down: Y = 1 (A = 1, EN = 1), EN -> 0 at 1 us (LSUP_EN_X1), then VDD and '
               'A ramp to 0 from 2 to 3 us; Y and current at 5-6 us. VDD ramp: VDDIO on, EN = 0, A follows VDD, VDD '
               'ramps 0 -> VDD in 1 us, holds 2 us, ramps down in 1 us: the largest Y over both ramps (a glitch is Y '
               f'above {GLITCH:.0%} of VDDIO; LSUP_X1 / LSUP_X4 have no enable and simply follow A).', '',

@@ -59,8 +59,16 @@ def render(name, cdv=True):
                                    (f", Q = 0 while {q['clear'].lstrip('!')} = 0" if q.get('clear') else '')))
     else:
         out.append(f"Function: none ({e['kind']} cell)")
-    out += [f"Sizing: {e['sizing']}. Devices: sg13_hv_nmos / sg13_hv_pmos at 3.3 V "
-            f"({len(sub.devices)} in cells/{name}.cdl).", '',
+    if e['kind'] == 'ls':
+        lv = sum('_lv_' in d.model for d in sub.devices)
+        devices = (f"sg13_lv_nmos / sg13_lv_pmos on the 1.2 V core VDD ({lv}, outside ThickGateOx, the PFET in an NWell "
+                   f"island tied to VDD) and sg13_hv_nmos / sg13_hv_pmos at 3.3 V ({len(sub.devices) - lv}) in "
+                   f"cells/{name}.cdl. Level shifter, low to high: A on VDD (0..1.2 V), "
+                   f"{', '.join(p for p in sub.inputs if p != 'A') + ' and ' if len(sub.inputs) > 1 else ''}"
+                   "Y on VDDIO.")
+    else:
+        devices = f"sg13_hv_nmos / sg13_hv_pmos at 3.3 V ({len(sub.devices)} in cells/{name}.cdl)."
+    out += [f"Sizing: {e['sizing']}. Devices: {devices}", '',
             f"Footprint: {width:g} x {t['row_height']:g} um = {round(width / t['site_width'])} sites of "
             f"odslice_hvSite; area {area:g} um2.",
             f"Layout picture: build/pictures/{name}.png (made by `Library('odslice').cell('{name}').datasheet()`).",
@@ -79,7 +87,7 @@ def render(name, cdv=True):
     out.append('')
     if e['kind'] == 'seq' and corners:
         out += seq_timing(name, corners)
-    if e['kind'] == 'logic' and corners:
+    if e['kind'] in catalog.LOGIC_KINDS and corners:
         out += [f'Timing at input slew {POINT[0]} ns (20-80 %), load {POINT[1] * 1e3:g} fF, delay at 50 %:', '',
                 '| corner | arc | delay rise / fall (ps) | slew rise / fall (ps) | leakage (pW) |',
                 '|---|---|---|---|---|']
@@ -111,9 +119,44 @@ def render(name, cdv=True):
             out.append(f"| {edge} | {r['c_total'] * 1e15:.1f} | {r['dv']:.2f} | {r['iavg'] * 1e6:.0f} | "
                        f"{r['estimate'] * 1e12:.0f} | {r['simulated'] * 1e12:.0f} | {r['ratio']:.2f} |")
         out.append('')
+    if e['kind'] == 'ls':
+        out += level_shifter(name)
     src = cell_netlist(name)[1] if e['kind'] in catalog.DEVICE_KINDS else 'no devices'
     out.append(f'Netlist characterized: {src}. Liberty: views/odslice_{{{",".join(corners)}}}.lib.')
     return '\n'.join(out) + '\n'
+
+
+LS_DATA = paths.REPORTS / 'levelshifters.json'
+
+
+def level_shifter(name):
+    """Corners, VDD min, DCD and power sequencing of a level shifter, from reports/levelshifters.json (written from
+    the extracted netlist by `make levelshifters`)."""
+    if not LS_DATA.is_file():
+        return ['Level-shifter corners and power sequencing: not measured yet (`make levelshifters`).', '']
+    import json
+    data = json.loads(LS_DATA.read_text())
+    rows = [r for r in data['rows'] if r['cell'] == name]
+    off = [r for r in data['off'] if r['cell'] == name]
+    v = lambda x: '-' if x is None else f'{x:g}'  # noqa: E731
+    out = ['Level-shifter corners (reports/levelshifters.md; extracted netlist, A 0..VDD, delay A 50 % -> Y 50 %; '
+           'DCD = Y high time - 5 ns at 100 MHz; VDD min: lowest core VDD that still switches within 20 ns):', '',
+           '| corner | VDD / VDDIO (V) | function (100 MHz) | delay rise / fall (ps) | DCD (ps) | VDD min (V) |',
+           '|---|---|---|---|---|---|']
+    for r in rows:
+        out.append(f"| {r['corner']} | {r['vdd']:g} / {r['vddio']:g} | {'ok' if r['function'] else 'FAIL'} | "
+                   f"{v(r['tr_ps'])} / {v(r['tf_ps'])} | {v(r['dcd_ps'])} | {v(r['vdd_min'])} |")
+    out += ['', 'Power sequencing, VDD 0 V with VDDIO on (A = 0' + (', EN = 0' if name == 'LSUP_EN_X1' else '') +
+            '): output level and static VDDIO current after power-up (at 5 us and 10 us), output after VDD '
+            'power-down, largest output over a VDD ramp with VDDIO on' + (' and EN = 0' if name == 'LSUP_EN_X1' else
+                                                                          ' (no enable: Y follows A)') + ':', '',
+            '| corner | Y power-up 5 / 10 us (V) | I VDDIO 5 / 10 us (nA) | Y after power-down (V) | VDD ramp max Y (V) |',
+            '|---|---|---|---|---|']
+    for r in off:
+        out.append(f"| {r['corner']} | {r['up_y']:g} / {r['up_y_10us']:g} | {r['up_i_nA']:g} / {r['up_i_10us_nA']:g} | "
+                   f"{r['down_y']:g} | {r['ramp_ymax']:g} |")
+    out.append('')
+    return out
 
 
 def seq_timing(name, corners):

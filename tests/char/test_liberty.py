@@ -47,7 +47,7 @@ def recorded_miss():
     return float(re.search(r'\| up to ([0-9.]+) %', row).group(1)) / 100
 # off-grid points for the state test: between grid rows and columns, over the whole table
 STATE_POINTS = [(0.03, 0.003), (0.07, 0.01), (0.15, 0.025), (0.3, 0.07), (0.7, 0.17), (1.5, 0.35)]
-LOGIC = sorted(c for c, e in catalog.CELLS.items() if e['kind'] == 'logic')
+LOGIC = sorted(c for c, e in catalog.CELLS.items() if e['kind'] in catalog.LOGIC_KINDS)  # with level shifters
 QUANTITIES = ('cell_rise', 'cell_fall', 'rise_transition', 'fall_transition')
 
 
@@ -127,6 +127,29 @@ def test_opensta_reads_every_cell(path, tmp_path):
     assert not re.search(r'Warning|Error', out), out
     for cell in catalog.CELLS:
         assert re.search(rf'^Cell {cell}$', out, re.M), f'no report for {cell}'
+
+
+@pytest.mark.parametrize('path', ALL_LIBS, ids=ALL)
+def test_level_shifters_are_dual_rail(path):
+    """is_level_shifter, LH, pg_pins VDD/VDDIO/VSS with std_cell_main_rail on VDDIO, A related to VDD, Y to VDDIO,
+    voltage ranges and voltage_map (issue 14)."""
+    assert liberty.check_level_shifters(liberty.read(path)) == []
+
+
+def test_level_shifter_damage_is_caught():
+    """Copies with A related to VDDIO, without is_level_shifter, or with the main rail on VDD: the check names them."""
+    text = (REPO / 'views' / 'odslice_tt_27.lib').read_text()
+    i = text.index('cell (LSUP_X4)')
+    j = text.index('related_power_pin : VDD;', i)
+    wrong_rail = text[:j] + 'related_power_pin : VDDIO;' + text[j + len('related_power_pin : VDD;'):]
+    assert liberty.check_level_shifters(liberty.read_text_group(wrong_rail)) == [
+        'LSUP_X4 pin A: related_power_pin VDDIO, expected VDD']
+    k = text.index('is_level_shifter : true;', i)
+    no_flag = text[:k] + text[k + len('is_level_shifter : true;'):]
+    assert 'LSUP_X4: is_level_shifter is not true' in liberty.check_level_shifters(liberty.read_text_group(no_flag))
+    m = text.index('std_cell_main_rail : true;', i)
+    moved = text[:m] + text[m + len('std_cell_main_rail : true;'):]
+    assert any('std_cell_main_rail' in p for p in liberty.check_level_shifters(liberty.read_text_group(moved)))
 
 
 # --- state-dependent arcs: the default is the worst case ---------------------------------------------------

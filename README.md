@@ -178,6 +178,13 @@ cell keeps the full 0.62 um.
 | Mn.d | 0.144 | min |
 | Vn.a | 0.19 | exact |
 | Vn.b | 0.22 | min |
+| Gat.a | 0.13 | min |
+| TGO.b | 0.27 | min |
+| TGO.d | 0.34 | min |
+| NW.b1 | 1.8 | min |
+| NW.c | 0.31 | min |
+| NW.e | 0.24 | min |
+| pSD.i | 0.3 | min |
 | LU.a | 20.0 | max |
 | LU.b | 20.0 | max |
 | Mn.c1 | 0.05 | min (rule manual only) |
@@ -236,6 +243,9 @@ Widths from the committed LEF (`views/odslice.lef`), generated from the layout.
 | DFF_X1 | Q <= D at rise of CK | master-slave, clocked inverters and keepers, two local clock inverters | 14.0 | 82.32 | lclayout |
 | DFFR_X1 | Q <= D at rise of CK; clear !RN | master-slave as DFF_X1, keepers are clocked NAND2 with RN | 20.0 | 117.6 | lclayout |
 | DLATCH_X1 | latch: Q = D while G | clocked inverter in, clocked keeper, one local clock inverter | 7.0 | 41.16 | lclayout |
+| LSUP_X1 | Y = A | lv inverter 0.5/1.0 on VDD, HV pull-downs 4 x 0.75, latch PFETs 0.30, output X1 | 14.0 | 82.32 | klayout.db |
+| LSUP_X4 | Y = A | lv inverter 0.5/1.0 on VDD, HV pull-downs 4 x 0.75, latch PFETs 0.30, output X1 then X4 from the other latch node | 19.0 | 111.72 | klayout.db |
+| LSUP_EN_X1 | Y = A&EN | lv inverter 0.5/1.0 on VDD, HV pull-downs 4 x 0.75, latch PFETs 0.30, output NOR2(X, !EN): EN = 0 holds Y = 0 (also with VDD off) | 17.0 | 99.96 | klayout.db |
 <!-- cells-table:end -->
 
 Views per cell: hand CDL `cells/NAME.cdl`, layout source (`odslice/layout/sticks.py` + `odslice/layout/generator.py`), LEF
@@ -333,6 +343,33 @@ datasheet (`views/datasheets/NAME.md`).
   ss and ff models, the slowest corner per cell, inversions, the ff_m40 -> ss_125 spread; plot in
   build/temperature; CI regenerates the INV_X1 rows), `reports/demo_predrv.md` (`make block`),
   `reports/crowbar.md` (`make crowbar`, regenerated and compared in CI), `reports/kit_comparison.md` (`make kit-compare`, regenerated and compared in CI).
+
+## Level shifters (issue 14)
+
+`LSUP_X1`, `LSUP_X4` (Y = A) and `LSUP_EN_X1` (Y = A & EN) take A from the 1.2 V core: a thin-oxide inverter
+(sg13_lv_nmos / sg13_lv_pmos, L 0.13, outside ThickGateOx; the PFET in an NWell island tied to the Metal3 VDD by a
+Via1-Via2 stack) drives a cross-coupled HV latch (pull-downs 4 x 0.75 um, latch PFETs 0.30 um) and an HV output stage
+on VDDIO. EN (VDDIO side, active high) holds Y = 0 whatever the core does, also with VDD off. Layout:
+`odslice/layout/levelshifter.py` (klayout.db, our own drawing; the kit's `sg13g2_LevelUp` was studied, the XOR check
+covers it); catalog kind `ls` with `domain={'A': 'VDD'}`; the frame check knows the island and the ThickGateOx hole.
+
+- DRC: the kit deck in context and in the abutment array, plus our own NW.b1 (`verify/wells.py`: the kit's NW.b1 is
+  silent on cells with devices, its connectivity joins source and drain through the channel; a device-less probe
+  shows the rule itself works). Damaged copies: ThickGateOx over the LV gates, ThickGateOx shifted (kit DRC); island
+  moved, island widened toward the edge, VDDIO NWell widened toward the island (our NW.b1); Via2 of the VDD stack cut,
+  island tie cut, island merged into the VDDIO NWell, EN/Y swapped (LVS).
+- Characterization: A swings 0..VDD in every bench (thresholds at VDD/2, input capacitance per VDD), the LV models
+  are loaded beside the HV ones; Liberty with `is_level_shifter`, `level_shifter_type : LH`, pg_pins VDD / VDDIO / VSS,
+  `std_cell_main_rail` on VDDIO, A `related_power_pin : VDD` with `input_voltage_range`, Y on VDDIO with
+  `output_voltage_range`, a VDD internal_power group (`liberty.check_level_shifters`, with damaged copies).
+- `make levelshifters` (`odslice/char/levelshift.py`, `odslice/reports/levelshifters.py`): function after extraction,
+  delay, duty-cycle distortion at 100 MHz and the lowest VDD that still switches at the four corners, mos_sf / mos_fs
+  and the supply skews VDD 1.08 / VDDIO 3.6 and 1.32 / 3.0; power sequencing with VDD off (output, VDDIO current at
+  5 and 10 us, power-down, VDD-ramp glitch) -> `reports/levelshifters.md` and `.json` (the datasheets quote it).
+  The library's 2 ns function step is missed at the slow corners (reports/unmet.md); every corner passes at 100 MHz.
+- The demo block takes every input through a level shifter (LSUP_X4 for CK and TEST, LSUP_EN_X1 for D[4], D[5]
+  gated by the bank enable), so its VDD stripes carry the core stage's current; a copy with a level shifter cut off
+  the VDD stripe fails LVS. `reports/kit_comparison.md` compares LSUP_X1 with `sg13g2_LevelUp`.
 
 ## A design of your own: `odslice block PATH.v`
 
