@@ -182,7 +182,7 @@ def ls_move_island(cell_name, dx, tag):
     def edit(ly, c):
         li = ly.layer(*L['NWell'])
         reg = kdb.Region(c.shapes(li))
-        isl = reg & kdb.Region(kdb.Box(0, 0, um(ls.NW_X0 - 0.01), um(5.88)))
+        isl = reg & kdb.Region(kdb.Box(0, 0, um(ls.NW_X0 - 0.01), um(ls.TOP_STRIP_Y - 0.01)))
         assert not isl.is_empty(), 'no island: the damage no longer matches the layout'
         _replace(c, li, (reg - isl) + isl.moved(um(dx), 0))
     return _ls_save(cell_name, tag, edit)

@@ -24,7 +24,7 @@ from ..errors import OdsliceError
 from ..library import catalog
 from ..paths import BLOCKS, BUILD, CHECKOUT, GDS as GDS_DIR, LEF as CELL_LEF, REPORTS
 from ..tech import template
-from ..verify import runners
+from ..verify import runners, wells
 from . import synth
 from .floorplan import check_views, floorplan
 from .gds import merge_gds, write_png
@@ -199,6 +199,10 @@ def run(design, out=None, report=None, log=print, gds_dir=None, cell_lef=None, t
         times['picture'] = time.time() - t0
         (drc, times['DRC']), ((lvs_match, lvs_problems), times['LVS']), (sta, times['STA']) = \
             f_drc.result(), f_lvs.result(), f_sta.result()
+        drc = dict(drc)
+        n_b1 = wells.nw_b1(gds, design)  # our NW.b1 (the kit's is silent on the level shifters' VDD islands)
+        if n_b1:
+            drc[wells.RULE] = n_b1
     times['DRC+LVS+STA+picture (parallel)'] = time.time() - t_par
     times['total'] = time.time() - t_all
 

@@ -56,7 +56,7 @@ def write_report(res, path):
         f"| router | {res['drt_violations']} violations after detailed_route |",
         f"| TAP moves | {len(res['tap_moves'])} ({'; '.join(res['tap_moves']) or 'none'}): TAPs in the two rows of a "
         'VDDIO rail must not meet corner to corner (pSD.a/pSD.b), see odslice_fix_tap_corners in odslice/tcl/util.tcl |',
-        f"| DRC (kit run_drc.py, all rule sets, --no_density) | {res['drc_total']} "
+        f"| DRC (kit run_drc.py, all rule sets, --no_density; our NW.b1 of the VDD islands) | {res['drc_total']} "
         f"{'(clean)' if res['drc_total'] == 0 else ': ' + ', '.join(f'{k} {v}' for k, v in sorted(res['drc'].items()))} |",
         f"| LVS (kit run_lvs.py --run_mode=deep) | {'match' if res['lvs_match'] else 'MISMATCH: ' + '; '.join(res['lvs_problems'][:5])} |",
     ]

@@ -7,8 +7,10 @@ pins are Metal2 stripes. What differs from the logic cells (layout.generator):
   * Core side (x < 3.85): a thin-oxide inverter (sg13_lv_nmos / sg13_lv_pmos, L 0.13, Gat.a) outside
     ThickGateOx. Its PFET sits in an NWell island tied to VDD inside the cell (NWell tie + Metal1-Via1-Metal2-
     Via2-Metal3 stack onto the VDD track). Every other cell has NWell (at VDDIO) edge to edge, so the island keeps
-    NW.b1 (1.80, NWells of different nets) from the cell's left edge, from the row above (top edge 3.90 <= 5.88 -
-    1.80 - 0.18) and from this cell's own VDDIO NWell (which starts at x = 5.65): all with 0.05 margin. The kit
+    NW.b1 (1.80, NWells of different nets) from the cell's left edge, from this cell's VDDIO NWell band (which starts
+    at x = 5.65) and from the VDDIO NWell strip along the top edge (y 4.20 up): all with 0.05 margin. The strip keeps
+    the VDDIO well continuous along the row edge as in every other cell (measured: without it the abutment array
+    had NW.a, NW.b, pSD.b and LU.a items where level shifters in flipped rows met corner to corner). The kit
     deck's NW.b1 is silent on these cells (verify.wells explains it and checks the rule itself).
   * ThickGateOx covers the cell except a hole x 0..3.85, y 0.88..3.95 around the thin-oxide devices: TGO.b
     0.27 from their Activ and TGO.d 0.34 from their gates; the strips below (0.88) and above (1.93) the hole keep
@@ -25,20 +27,37 @@ from .draw import CellDrawing, contact_column
 
 NAMES = ('LSUP_X1', 'LSUP_X4', 'LSUP_EN_X1')
 
-# core (thin-oxide) side
-XL = 3.05                 # LV gate column
+# core (thin-oxide) side: the LV NFET (left) and the LV PFET in its VDD NWell island (right) side by side near the
+# bottom of the cell, so that the island ends low (y 2.35) and a VDDIO NWell strip 1.68 tall can run along the top
+# edge over the whole core-side zone (see TOP_STRIP_Y)
+XL = 3.05                 # LV PFET gate column
+XN = 0.805                # LV NFET gate column
 LV_L = R['Gat.a']         # Gat.a: thin-oxide L 0.13
-LV_N = (1.24, 1.74)       # LV NFET Activ y (W 0.5): TGO.d 0.34 (+0.02) above the 0.88 ThickGateOx strip
-LV_P = (2.40, 3.40)       # LV PFET Activ y (W 1.0), inside the VDD NWell island
-LV_ACT_X = (XL - 0.405, XL + 0.405)   # Cnt.a 0.16 + Cnt.c 0.07 + Cnt.f 0.11 beyond the 0.13 gate (Act.c)
-TIE_X = (2.09, 2.39)      # VDD NWell tie Activ: NW.e 0.24 inside the island (0.24 from x 1.85)
-ISLAND = (1.85, 2.05, 3.80, 3.90)     # VDD NWell: NW.b1 1.80 (+0.05) to the cell edge, row above, VDDIO NWell;
-#                                       NW.c 0.31 around the LV PFET Activ (y 2.40..3.40)
+LV_Y0 = 1.24              # LV Activ bottom: TGO.d 0.34 (+0.02) above the 0.88 ThickGateOx strip (TGO.b 0.27 kept)
+LV_N = (LV_Y0, LV_Y0 + 0.40)   # LV NFET Activ y (W 0.4)
+LV_P = (LV_Y0, LV_Y0 + 0.80)   # LV PFET Activ y (W 0.8)
+LV_HALF = 0.405           # Activ half-width around a gate: Cnt.a 0.16 + Cnt.c 0.07 + Cnt.f 0.11 + L / 2 (Act.c)
+LV_ACT_X = (XL - LV_HALF, XL + LV_HALF)
+LV_NACT_X = (XN - LV_HALF, XN + LV_HALF)   # 0.40 .. 1.21: TGO.b 0.27 from the left neighbour's ThickGateOx
+TIE_X = (2.09, 2.39)      # VDD NWell tie Activ: NW.e 0.24 inside the island (from x 1.85)
+ISLAND = (1.85, LV_Y0 - 0.31, 3.80, LV_P[1] + 0.31)   # VDD NWell: NW.c 0.31 around the PFET Activ and NW.e 0.24
+#                           around the tie; NW.d 0.31 (0.64) from the NFET Activ; NW.b1 1.80 (+0.05) from the cell's
+#                           left edge (x 1.85), from the VDDIO band (x 5.65) and from the top strip (y 4.20)
+TOP_STRIP_Y = 4.20        # VDDIO NWell + pSD over the whole core-side zone from here to mid rail (1.68 tall): NW.b1
+#                           1.85 above the island. The VDDIO well then runs along the VDDIO edge as in every cell, so
+#                           rows meet edge to edge (no NW.a / NW.b / pSD.b corners across the rail), the well stays one
+#                           region along the row (LU.a to the TAPs), and in a flipped row pair the strips of two level
+#                           shifters meet 3.36 tall (>= 2 x 1.495): the nBuLay the kit deck generates from NWell
+#                           (sized -1.495 / +0.495) stays one shape without notches (NBL.b 1.5). Measured: a 0.62 strip
+#                           gave NBL.b x16 in the abutment array (generated nBuLay pieces 0.76 apart across the rail),
+#                           no strip gave NW.a, NW.b, pSD.b and LU.a.
 TGO_X0 = 3.85             # ThickGateOx hole x 0 .. 3.85, y 0.88 .. 3.95: TGO.b 0.27 to the LV Activ, TGO.d 0.34 to
 #                           the LV gates; TGO.a 0.27 around the HV Activ from x 4.5 - 0.38
 TGO_HOLE = (0.0, 0.88, TGO_X0, 3.95)
 NW_X0 = 5.65              # VDDIO NWell (and its pSD) from here to the right edge: NW.b1 1.85 from the island
-A_PIN_X = 2.0
+A_PIN_X = 1.55            # A: poly contact on the gate bar and Metal2 pin stripe
+A_BAR = (0.76, 1.06)      # GatPoly bar joining the two LV gates below the Activ (Gat.d 0.18 to it)
+AB_M1_Y = 3.25            # Metal1 from the NFET drain over the VDD block to the PFET drain (M1.e 0.22 kept)
 # VDDIO side
 N_Y0 = 0.46               # NFET Activ bottom (as the template)
 WN = 0.75                 # latch pull-down fingers
@@ -95,46 +114,52 @@ def _frame(c, width, t):
     c.cell.shapes(c.idx['ThickGateOx']).insert(tgo)
     c.box('NWell', NW_X0, t['nwell_y'], width, h)
     c.box('pSD', NW_X0, t['nwell_y'], width, h)
+    c.box('NWell', 0, TOP_STRIP_Y, NW_X0, h)
+    c.box('pSD', 0, TOP_STRIP_Y, NW_X0, h)
 
 
 def _core(c, t, a_lane_y, ab_lane_y):
     """Thin-oxide inverter A -> AB on VDD, the NWell island, the VDD stack, the A pin. The A and AB Metal2
-    lanes start here at y a_lane_y / ab_lane_y (the caller draws them on to the HV bars)."""
-    x0, x1 = LV_ACT_X
-    xs, xd = XL - 0.255, XL + 0.255   # source / drain contact columns
+    lanes start here at y a_lane_y / ab_lane_y (the caller draws them on to the HV bars); returns the x where the AB
+    lane starts (the PFET drain)."""
+    xs, xd = XL - 0.255, XL + 0.255   # PFET source (VDD) / drain (AB) contact columns
+    ns, nd = XN - 0.255, XN + 0.255   # NFET source (VSS) / drain (AB)
     ext = R['Gat.c']
-    # devices
-    c.box('Activ', x0, LV_N[0], x1, LV_N[1])
-    c.box('Activ', x0, LV_P[0], x1, LV_P[1])
-    c.box('GatPoly', XL - LV_L / 2, LV_N[0] - ext, XL + LV_L / 2, LV_P[1] + ext)
+    # devices: gates joined by a GatPoly bar below the Activ, which carries the A contact
+    c.box('Activ', *LV_NACT_X[:1], LV_N[0], LV_NACT_X[1], LV_N[1])
+    c.box('Activ', LV_ACT_X[0], LV_P[0], LV_ACT_X[1], LV_P[1])
+    c.box('GatPoly', XN - LV_L / 2, A_BAR[0], XN + LV_L / 2, LV_N[1] + ext)
+    c.box('GatPoly', XL - LV_L / 2, A_BAR[0], XL + LV_L / 2, LV_P[1] + ext)
+    c.box('GatPoly', XN - LV_L / 2, A_BAR[0], XL + LV_L / 2, A_BAR[1])
     c.box('NWell', *ISLAND)
     # pSD.c 0.18 around the PFET Activ (x), pSD.i 0.30 around its gate (y)
-    c.box('pSD', x0 - 0.18, LV_P[0] - 0.30, x1 + 0.18, LV_P[1] + 0.30)
+    c.box('pSD', LV_ACT_X[0] - 0.18, LV_P[0] - 0.30, LV_ACT_X[1] + 0.18, LV_P[1] + 0.30)
     # NWell tie (N+ Activ in the island, no pSD: pSD.d1 0.03 kept)
     c.box('Activ', TIE_X[0], LV_P[0], TIE_X[1], LV_P[1])
     tie_y = c.diff_contacts((TIE_X[0] + TIE_X[1]) / 2, *LV_P)
-    # NFET: source to VSS, drain up to the PFET drain (AB)
-    n0, n1 = c.diff_contacts(xs, *LV_N)
-    c.strap(xs, 0, n1)
-    nd0, _ = c.diff_contacts(xd, *LV_N)
-    p0, p1 = c.diff_contacts(xd, *LV_P)
-    c.strap(xd, nd0, p1)
+    # NFET: source down to the VSS rail; drain up to the AB Metal1 over the VDD block, down to the PFET drain
+    _, n1 = c.diff_contacts(ns, *LV_N)
+    c.strap(ns, 0, n1)
+    nd0, _ = c.diff_contacts(nd, *LV_N)
+    c.strap(nd, nd0, AB_M1_Y + SW / 2)
+    p0, _ = c.diff_contacts(xd, *LV_P)
+    c.strap(xd, p0, AB_M1_Y + SW / 2)
+    c.box('Metal1', nd - SW / 2, AB_M1_Y - SW / 2, xd + SW / 2, AB_M1_Y + SW / 2)
     # PFET source + tie -> VDD: one Metal1 block, Via1 + Metal2 pad + Via2 onto the Metal3 track
     ps0, ps1 = c.diff_contacts(xs, *LV_P)
-    c.box('Metal1', TIE_X[0] + 0.02, min(ps0, tie_y[0]), xs + SW / 2, max(ps1, tie_y[1]))
     yv = t['vdd_m3_y']
+    c.box('Metal1', TIE_X[0] + 0.02, min(ps0, tie_y[0]), xs + SW / 2, max(ps1, tie_y[1]))
+    c.box('Metal1', xs - SW / 2, ps1 - 0.1, xs + SW / 2, yv + R['V1.a'] / 2 + R['V1.c1'])   # V1.c1 at the via
     c.square('Via1', xs, yv, R['V1.a'])
     c.square('Metal2', xs, yv, 0.38)   # Mn.d 0.144 um2 (0.38 x 0.38)
     c.square('Via2', xs, yv, R['Vn.a'])
-    # gate contact for A: poly pad left of the gate, between the two Activ rows
-    ya = 2.0   # between the NFET (top 1.74) and PFET / tie (bottom 2.40) Activ: Gat.d, Cnt.e
-    c.box('GatPoly', A_PIN_X - PAD / 2, ya - PAD / 2, XL, ya + PAD / 2)
+    # A: contact on the gate bar (Cnt.e 0.14 to the Activ above), Via1, Metal2 pin stripe up to the A lane
+    ya = (A_BAR[0] + A_BAR[1]) / 2
     c.square('Cont', A_PIN_X, ya, R['Cnt.a'])
-    c.box('Metal1', A_PIN_X - PAD / 2, min(ya - PAD / 2, a_lane_y - 0.145),
-          A_PIN_X + PAD / 2, max(ya + PAD / 2, a_lane_y + 0.145))
-    c.square('Via1', A_PIN_X, a_lane_y, R['V1.a'])
-    c.pin('Metal2', 'A', A_PIN_X - 0.10, 1.20, A_PIN_X + 0.10, 2.11)
-    # AB onto its lane
+    c.square('Metal1', A_PIN_X, ya, PAD)
+    c.square('Via1', A_PIN_X, ya, R['V1.a'])
+    c.pin('Metal2', 'A', A_PIN_X - 0.10, ya - 0.145, A_PIN_X + 0.10, max(a_lane_y + 0.10, ya + 0.72))
+    # AB onto its lane at the PFET drain
     c.square('Via1', xd, ab_lane_y, R['V1.a'])
     return xd
 

@@ -70,7 +70,7 @@ CELLS['DLATCH_X1'] = dict(kind='seq', function='', drive=1, seq=dict(type='latch
 # (sg13_lv devices outside ThickGateOx, PFET in an NWell island tied to VDD), a cross-coupled HV latch and an HV
 # output stage on VDDIO. 'domain' names the supply of each input pin that is not on VDDIO (A swings 0..VDD).
 # Layout: odslice/layout/levelshifter.py (klayout.db, our own drawing).
-_LS_NOTE = 'lv inverter 0.5/1.0 on VDD, HV pull-downs 4 x 0.75, latch PFETs 0.30'
+_LS_NOTE = 'lv inverter 0.4/0.8 on VDD, HV pull-downs 4 x 0.75, latch PFETs 0.30'
 CELLS['LSUP_X1'] = dict(kind='ls', function='A', drive=1, domain={'A': 'VDD'},
                         sizing=f'{_LS_NOTE}, output X1')
 CELLS['LSUP_X4'] = dict(kind='ls', function='A', drive=4, domain={'A': 'VDD'},

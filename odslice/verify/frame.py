@@ -83,21 +83,26 @@ def _ls_wells(ly, cell, t, w, h, box):
     """The well and oxide frame of a level shifter (see the module docstring)."""
     probs = []
     nwell, y0 = _region(ly, cell, 'NWell'), nm(t['nwell_y'])
-    band = [p for p in nwell.each() if p.bbox().right == w and p.bbox().top == h]
-    if len(band) != 1:
-        return probs + ['no VDDIO NWell band reaching the right edge and mid VDDIO rail']
-    x0 = band[0].bbox().left
-    if not _covers(nwell, kdb.Box(x0, y0, w, h)):
+    a = nm(RULES['NW.a'])
+    band = nwell.interacting(kdb.Region(kdb.Box(w - 1, h - 1, w, h)))  # the VDDIO well at the top right corner
+    if band.is_empty():
+        return probs + ['no VDDIO NWell at the top right corner']
+    # NW.a: a VDDIO strip at least NW.a tall along the whole top edge, so rows meet edge to edge as with any cell
+    if not _covers(band, kdb.Box(0, h - a, w, h)):
+        probs.append(f'the VDDIO NWell does not run along the whole top edge at least NW.a {RULES["NW.a"]} tall')
+    x0 = (band & kdb.Region(kdb.Box(0, y0, w, y0 + 1))).bbox().left  # where the full-height band starts
+    if not _covers(band, kdb.Box(x0, y0, w, h)):
         probs.append(f'the VDDIO NWell band does not cover x {x0 / 1000:g} .. {w / 1000:g}, y {t["nwell_y"]} .. '
                      f'{t["row_height"]} um')
-    if not (kdb.Region(band[0]) - kdb.Region(kdb.Box(0, y0, w, h))).is_empty():
+    if not (band - kdb.Region(kdb.Box(0, y0, w, h))).is_empty():
         probs.append('NWell outside the template band (would meet the row below)')
     b1 = nm(RULES['NW.b1'])  # NW.b1: NWells of different nets (island on VDD, every neighbour's band on VDDIO)
-    for isl in (nwell - kdb.Region(band[0])).each():
-        bb = isl.bbox()
-        if bb.left < b1 or bb.top > h - b1 or bb.right > x0 - b1:
-            probs.append(f'NWell island {bb} closer than NW.b1 {RULES["NW.b1"]} to the cell edge, the row above '
-                         'or the VDDIO band')
+    islands = nwell - band
+    for isl in islands.each():
+        if isl.bbox().left < b1:
+            probs.append(f'NWell island {isl.bbox()} closer than NW.b1 {RULES["NW.b1"]} to the left cell edge')
+    if islands.separation_check(band, b1).count():
+        probs.append(f'an NWell island is closer than NW.b1 {RULES["NW.b1"]} to the VDDIO NWell')
     f = nm(RULES['TGO.f'])  # TGO.f: the strips left along the row edges stand alone in a flipped pair
     tgo = _region(ly, cell, 'ThickGateOx')
     for hole in (kdb.Region(box) - tgo).each():

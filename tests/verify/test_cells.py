@@ -82,7 +82,7 @@ DRC_DAMAGE = {
     # the VDD island moved 0.3 um left: off the LV PFET (NW.c) and 1.55 from the left neighbour (our NW.b1)
     'ls_island_left': ('LSUP_X1', lambda: damage.ls_move_island('LSUP_X1', -0.3, 'island_left')),
     # the island widened to 1.2 um from the cell edge: only our NW.b1 sees it (the kit deck stays clean)
-    'ls_island_edge': ('LSUP_X1', lambda: damage.ls_add('LSUP_X1', 'NWell', (1.2, 2.05, 1.9, 3.90), 'island_edge')),
+    'ls_island_edge': ('LSUP_X1', lambda: damage.ls_add('LSUP_X1', 'NWell', (1.2, 2.05, 1.9, 3.30), 'island_edge')),
     # the VDDIO NWell widened to 0.7 um from the island (x 4.5): our NW.b1
     'ls_band_b1': ('LSUP_X4', lambda: damage.ls_add('LSUP_X4', 'NWell', (4.5, 2.52, 5.7, 5.88), 'band_b1')),
     # the same harness on an undamaged copy (the damage, not the harness, makes a row fail)
@@ -202,10 +202,10 @@ LS_LVS_DAMAGE = {
     # Via2 of the VDD stack (LV PFET source + island tie -> Metal3 VDD) cut: the core stage loses VDD
     'vdd_via2_cut': ('LSUP_X1', lambda: damage.ls_cut('LSUP_X1', 'Via2', (2.6, 2.5, 3.0, 2.96), 'vdd_via2_cut')),
     # the island joined to the VDDIO NWell: legal geometry, a VDD-VDDIO short through the wells
-    'island_to_band': ('LSUP_EN_X1', lambda: damage.ls_add('LSUP_EN_X1', 'NWell', (3.75, 2.52, 5.7, 3.5),
+    'island_to_band': ('LSUP_EN_X1', lambda: damage.ls_add('LSUP_EN_X1', 'NWell', (3.75, 1.5, 5.7, 3.5),
                                                            'island_to_band')),
     # the island's tie contacts removed: the LV PFET bulk floats
-    'island_tie_cut': ('LSUP_X1', lambda: damage.ls_cut('LSUP_X1', 'Cont', (2.09, 2.0, 2.39, 3.6), 'tie_cut')),
+    'island_tie_cut': ('LSUP_X1', lambda: damage.ls_cut('LSUP_X1', 'Cont', (2.09, 1.2, 2.39, 2.1), 'tie_cut')),
     'en_y_swapped': ('LSUP_EN_X1', lambda: damage.swap_labels('LSUP_EN_X1', 'EN', 'Y', 'en_y_swapped')),
 }
 

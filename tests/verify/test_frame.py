@@ -34,6 +34,10 @@ def _damaged(cell, tmp_path, layer, keep=None, box=None):
     ('TAP', 'Metal1', (300, 5700, 1700, 6200), 'VDDIO Metal1 rail does not span'),
     ('FILL8', 'Metal3', (1000, 2000, 1500, 3500), 'Metal3 VDD track does not span'),
     ('FILL1', 'DigiBnd', None, 'DigiBnd does not cover'),
+    # level shifters: the VDDIO strip along the top edge cut (rows would meet corner to corner), the ThickGateOx
+    # strip below the thin-oxide hole cut (the hole reaches the VSS edge)
+    ('LSUP_X1', 'NWell', (1000, 5000, 2000, 5880), 'does not run along the whole top edge'),
+    ('LSUP_X4', 'ThickGateOx', (500, 0, 1500, 1000), 'not kept TGO.f'),
 ])
 def test_damaged_physical_cell_is_named(built, tmp_path, cell, layer, box, needle):
     bad = _damaged(cell, tmp_path, layer, box=box)
