@@ -349,7 +349,12 @@ datasheet (`views/datasheets/NAME.md`).
 `LSUP_X1`, `LSUP_X4` (Y = A) and `LSUP_EN_X1` (Y = A & EN) take A from the 1.2 V core: a thin-oxide inverter
 (sg13_lv_nmos / sg13_lv_pmos, L 0.13, outside ThickGateOx; the PFET in an NWell island tied to the Metal3 VDD by a
 Via1-Via2 stack) drives a cross-coupled HV latch (pull-downs 4 x 0.75 um, latch PFETs 0.30 um) and an HV output stage
-on VDDIO. EN (VDDIO side, active high) holds Y = 0 whatever the core does, also with VDD off. Layout:
+on VDDIO. EN (VDDIO side, active high) holds Y = 0 whatever the core does, also with VDD off. The LV NFET and
+the islanded LV PFET sit side by side near the bottom of a 5.65 um core-side zone, so that a VDDIO NWell strip 1.68 um
+tall runs along the top edge: rows then meet edge to edge as with every cell, the VDDIO well stays one region for
+LU.a, and the nBuLay the kit deck generates from NWell (sized -1.495 / +0.495 um) has no notch when two level
+shifters meet across a shared VDDIO rail (measured: a 0.62 um strip gave NBL.b in the abutment array, no strip gave
+NW.a / NW.b / pSD.b / LU.a). Layout:
 `odslice/layout/levelshifter.py` (klayout.db, our own drawing; the kit's `sg13g2_LevelUp` was studied, the XOR check
 covers it); catalog kind `ls` with `domain={'A': 'VDD'}`; the frame check knows the island and the ThickGateOx hole.
 
