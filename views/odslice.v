@@ -362,7 +362,7 @@ module INV_X8 (
 endmodule
 `endcelldefine
 
-// LSUP_EN_X1: ls, lv inverter 0.5/1.0 on VDD, HV pull-downs 4 x 0.75, latch PFETs 0.30, output NOR2(X, !EN): EN = 0 holds Y = 0 (also with VDD off), Y = A&EN
+// LSUP_EN_X1: ls, lv inverter 0.4/0.8 on VDD, HV pull-downs 4 x 0.75, latch PFETs 0.30, output NOR2(X, !EN): EN = 0 holds Y = 0 (also with VDD off), Y = A&EN
 `celldefine
 module LSUP_EN_X1 (
 `ifdef USE_POWER_PINS
@@ -376,13 +376,13 @@ module LSUP_EN_X1 (
 );
     assign Y = (A & EN);
     specify
-        (A => Y) = (0.4214, 0.665);
+        (A => Y) = (0.4205, 0.683);
         (EN => Y) = (0.2215, 0.1668);
     endspecify
 endmodule
 `endcelldefine
 
-// LSUP_X1: ls, lv inverter 0.5/1.0 on VDD, HV pull-downs 4 x 0.75, latch PFETs 0.30, output X1, Y = A
+// LSUP_X1: ls, lv inverter 0.4/0.8 on VDD, HV pull-downs 4 x 0.75, latch PFETs 0.30, output X1, Y = A
 `celldefine
 module LSUP_X1 (
 `ifdef USE_POWER_PINS
@@ -395,12 +395,12 @@ module LSUP_X1 (
 );
     assign Y = A;
     specify
-        (A => Y) = (0.357, 0.6433);
+        (A => Y) = (0.3561, 0.6613);
     endspecify
 endmodule
 `endcelldefine
 
-// LSUP_X4: ls, lv inverter 0.5/1.0 on VDD, HV pull-downs 4 x 0.75, latch PFETs 0.30, output X1 then X4 from the other latch node, Y = A
+// LSUP_X4: ls, lv inverter 0.4/0.8 on VDD, HV pull-downs 4 x 0.75, latch PFETs 0.30, output X1 then X4 from the other latch node, Y = A
 `celldefine
 module LSUP_X4 (
 `ifdef USE_POWER_PINS
@@ -413,7 +413,7 @@ module LSUP_X4 (
 );
     assign Y = A;
     specify
-        (A => Y) = (0.699, 0.5275);
+        (A => Y) = (0.6976, 0.5464);
     endspecify
 endmodule
 `endcelldefine

@@ -243,9 +243,9 @@ Widths from the committed LEF (`views/odslice.lef`), generated from the layout.
 | DFF_X1 | Q <= D at rise of CK | master-slave, clocked inverters and keepers, two local clock inverters | 14.0 | 82.32 | lclayout |
 | DFFR_X1 | Q <= D at rise of CK; clear !RN | master-slave as DFF_X1, keepers are clocked NAND2 with RN | 20.0 | 117.6 | lclayout |
 | DLATCH_X1 | latch: Q = D while G | clocked inverter in, clocked keeper, one local clock inverter | 7.0 | 41.16 | lclayout |
-| LSUP_X1 | Y = A | lv inverter 0.5/1.0 on VDD, HV pull-downs 4 x 0.75, latch PFETs 0.30, output X1 | 14.0 | 82.32 | klayout.db |
-| LSUP_X4 | Y = A | lv inverter 0.5/1.0 on VDD, HV pull-downs 4 x 0.75, latch PFETs 0.30, output X1 then X4 from the other latch node | 19.0 | 111.72 | klayout.db |
-| LSUP_EN_X1 | Y = A&EN | lv inverter 0.5/1.0 on VDD, HV pull-downs 4 x 0.75, latch PFETs 0.30, output NOR2(X, !EN): EN = 0 holds Y = 0 (also with VDD off) | 17.0 | 99.96 | klayout.db |
+| LSUP_X1 | Y = A | lv inverter 0.4/0.8 on VDD, HV pull-downs 4 x 0.75, latch PFETs 0.30, output X1 | 14.0 | 82.32 | klayout.db |
+| LSUP_X4 | Y = A | lv inverter 0.4/0.8 on VDD, HV pull-downs 4 x 0.75, latch PFETs 0.30, output X1 then X4 from the other latch node | 19.0 | 111.72 | klayout.db |
+| LSUP_EN_X1 | Y = A&EN | lv inverter 0.4/0.8 on VDD, HV pull-downs 4 x 0.75, latch PFETs 0.30, output NOR2(X, !EN): EN = 0 holds Y = 0 (also with VDD off) | 17.0 | 99.96 | klayout.db |
 <!-- cells-table:end -->
 
 Views per cell: hand CDL `cells/NAME.cdl`, layout source (`odslice/layout/sticks.py` + `odslice/layout/generator.py`), LEF

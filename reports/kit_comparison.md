@@ -42,5 +42,5 @@ sg13g2_LevelUp is a sub-block of the kit's IO cells (no Liberty, not placeable o
 | cell | netlist | area (um2) | delay rise / fall (ps) | leakage (pW) |
 |---|---|---|---|---|
 | sg13g2_LevelUp | kit schematic | 95.19 | 541 / 632 | 214 |
-| LSUP_X1 | schematic | 82.32 | 255 / 487 | 46.3 |
-| LSUP_X1 | extracted (Magic RC) | 82.32 | 298 / 596 | 46.3 |
+| LSUP_X1 | schematic | 82.32 | 254 / 500 | 38.1 |
+| LSUP_X1 | extracted (Magic RC) | 82.32 | 296 / 614 | 38.1 |

@@ -12,60 +12,60 @@ Loads: LSUP_X1 10 fF, LSUP_EN_X1 10 fF, LSUP_X4 40 fF. A swings 0..VDD with 50 p
 
 | cell | corner | models, T | VDD / VDDIO (V) | function 5 ns | function 2 ns | tr / tf (ps) | DCD (ps) | VDD min (V) |
 |---|---|---|---|---|---|---|---|---|
-| LSUP_X1 | tt_27 | mos_tt, 27 C | 1.2 / 3.3 | ok | ok | 298 / 596 | 298 | 0.856 |
-| LSUP_X1 | ss_125 | mos_ss, 125 C | 1.08 / 3 | ok | FAIL | 676 / 1095 | 420 | 0.844 |
-| LSUP_X1 | ff_m40 | mos_ff, -40 C | 1.32 / 3.6 | ok | ok | 161 / 389 | 228 | 0.807 |
-| LSUP_X1 | ss_150 | mos_ss, 150 C | 1.08 / 3 | ok | FAIL | 671 / 1123 | 452 | 0.835 |
-| LSUP_X1 | sf_27 | mos_sf, 27 C | 1.2 / 3.3 | ok | ok | 358 / 617 | 259 | 0.905 |
-| LSUP_X1 | fs_27 | mos_fs, 27 C | 1.2 / 3.3 | ok | ok | 259 / 592 | 333 | 0.806 |
-| LSUP_X1 | sf_125 | mos_sf, 125 C | 1.08 / 3 | ok | ok | 632 / 944 | 312 | 0.835 |
-| LSUP_X1 | fs_m40 | mos_fs, -40 C | 1.32 / 3.6 | ok | ok | 178 / 461 | 284 | 0.82 |
-| LSUP_X1 | tt_27_v1.08_io3.6 | mos_tt, 27 C | 1.08 / 3.6 | ok | ok | 548 / 755 | 207 | 0.863 |
-| LSUP_X1 | tt_27_v1.32_io3 | mos_tt, 27 C | 1.32 / 3 | ok | ok | 212 / 570 | 359 | 0.846 |
-| LSUP_X1 | ss_125_v1.08_io3.6 | mos_ss, 125 C | 1.08 / 3.6 | ok | FAIL | 858 / 1150 | 292 | 0.872 |
-| LSUP_X1 | ss_125_v1.32_io3 | mos_ss, 125 C | 1.32 / 3 | ok | ok | 307 / 829 | 523 | 0.859 |
-| LSUP_X1 | ff_m40_v1.08_io3.6 | mos_ff, -40 C | 1.08 / 3.6 | ok | ok | 310 / 494 | 184 | 0.808 |
-| LSUP_X1 | ff_m40_v1.32_io3 | mos_ff, -40 C | 1.32 / 3 | ok | ok | 149 / 420 | 271 | 0.795 |
-| LSUP_X1 | sf_125_v1.08_io3.6 | mos_sf, 125 C | 1.08 / 3.6 | ok | ok | 847 / 1060 | 213 | 0.863 |
-| LSUP_X1 | sf_125_v1.32_io3 | mos_sf, 125 C | 1.32 / 3 | ok | ok | 279 / 696 | 416 | 0.833 |
-| LSUP_X1 | fs_m40_v1.08_io3.6 | mos_fs, -40 C | 1.08 / 3.6 | ok | ok | 335 / 583 | 248 | 0.826 |
-| LSUP_X1 | fs_m40_v1.32_io3 | mos_fs, -40 C | 1.32 / 3 | ok | ok | 168 / 501 | 334 | 0.814 |
-| LSUP_X4 | tt_27 | mos_tt, 27 C | 1.2 / 3.3 | ok | ok | 694 / 534 | -160 | 0.856 |
-| LSUP_X4 | ss_125 | mos_ss, 125 C | 1.08 / 3 | ok | FAIL | 1218 / 1072 | -146 | 0.854 |
-| LSUP_X4 | ff_m40 | mos_ff, -40 C | 1.32 / 3.6 | ok | ok | 476 / 316 | -160 | 0.807 |
-| LSUP_X4 | ss_150 | mos_ss, 150 C | 1.08 / 3 | ok | FAIL | 1259 / 1075 | -184 | 0.835 |
-| LSUP_X4 | sf_27 | mos_sf, 27 C | 1.2 / 3.3 | ok | ok | 713 / 596 | -116 | 0.905 |
-| LSUP_X4 | fs_27 | mos_fs, 27 C | 1.2 / 3.3 | ok | ok | 695 / 496 | -199 | 0.806 |
-| LSUP_X4 | sf_125 | mos_sf, 125 C | 1.08 / 3 | ok | ok | 1065 / 963 | -102 | 0.835 |
-| LSUP_X4 | fs_m40 | mos_fs, -40 C | 1.32 / 3.6 | ok | ok | 556 / 364 | -192 | 0.82 |
-| LSUP_X4 | tt_27_v1.08_io3.6 | mos_tt, 27 C | 1.08 / 3.6 | ok | ok | 806 / 819 | 13 | 0.863 |
-| LSUP_X4 | tt_27_v1.32_io3 | mos_tt, 27 C | 1.32 / 3 | ok | ok | 700 / 435 | -265 | 0.846 |
-| LSUP_X4 | ss_125_v1.08_io3.6 | mos_ss, 125 C | 1.08 / 3.6 | ok | FAIL | 1228 / 1228 | 1 | 0.872 |
-| LSUP_X4 | ss_125_v1.32_io3 | mos_ss, 125 C | 1.32 / 3 | ok | ok | 1006 / 613 | -393 | 0.859 |
-| LSUP_X4 | ff_m40_v1.08_io3.6 | mos_ff, -40 C | 1.08 / 3.6 | ok | ok | 548 / 506 | -42 | 0.808 |
-| LSUP_X4 | ff_m40_v1.32_io3 | mos_ff, -40 C | 1.32 / 3 | ok | ok | 527 / 317 | -210 | 0.795 |
-| LSUP_X4 | sf_125_v1.08_io3.6 | mos_sf, 125 C | 1.08 / 3.6 | ok | ok | 1139 / 1153 | 14 | 0.863 |
-| LSUP_X4 | sf_125_v1.32_io3 | mos_sf, 125 C | 1.32 / 3 | ok | ok | 855 / 539 | -316 | 0.833 |
-| LSUP_X4 | fs_m40_v1.08_io3.6 | mos_fs, -40 C | 1.08 / 3.6 | ok | ok | 630 / 578 | -52 | 0.826 |
-| LSUP_X4 | fs_m40_v1.32_io3 | mos_fs, -40 C | 1.32 / 3 | ok | ok | 619 / 369 | -249 | 0.814 |
-| LSUP_EN_X1 | tt_27 | mos_tt, 27 C | 1.2 / 3.3 | ok | ok | 348 / 619 | 271 | 0.856 |
-| LSUP_EN_X1 | ss_125 | mos_ss, 125 C | 1.08 / 3 | ok | FAIL | 746 / 1131 | 386 | 0.844 |
-| LSUP_EN_X1 | ff_m40 | mos_ff, -40 C | 1.32 / 3.6 | ok | ok | 199 / 405 | 206 | 0.807 |
-| LSUP_EN_X1 | ss_150 | mos_ss, 150 C | 1.08 / 3 | ok | FAIL | 745 / 1161 | 416 | 0.835 |
-| LSUP_EN_X1 | sf_27 | mos_sf, 27 C | 1.2 / 3.3 | ok | ok | 402 / 641 | 239 | 0.905 |
-| LSUP_EN_X1 | fs_27 | mos_fs, 27 C | 1.2 / 3.3 | ok | ok | 318 / 614 | 296 | 0.806 |
-| LSUP_EN_X1 | sf_125 | mos_sf, 125 C | 1.08 / 3 | ok | ok | 690 / 976 | 287 | 0.835 |
-| LSUP_EN_X1 | fs_m40 | mos_fs, -40 C | 1.32 / 3.6 | ok | ok | 229 / 478 | 249 | 0.82 |
-| LSUP_EN_X1 | tt_27_v1.08_io3.6 | mos_tt, 27 C | 1.08 / 3.6 | ok | ok | 594 / 775 | 181 | 0.863 |
-| LSUP_EN_X1 | tt_27_v1.32_io3 | mos_tt, 27 C | 1.32 / 3 | ok | ok | 278 / 597 | 319 | 0.846 |
-| LSUP_EN_X1 | ss_125_v1.08_io3.6 | mos_ss, 125 C | 1.08 / 3.6 | ok | FAIL | 924 / 1176 | 252 | 0.872 |
-| LSUP_EN_X1 | ss_125_v1.32_io3 | mos_ss, 125 C | 1.32 / 3 | ok | ok | 396 / 866 | 470 | 0.859 |
-| LSUP_EN_X1 | ff_m40_v1.08_io3.6 | mos_ff, -40 C | 1.08 / 3.6 | ok | ok | 344 / 510 | 166 | 0.808 |
-| LSUP_EN_X1 | ff_m40_v1.32_io3 | mos_ff, -40 C | 1.32 / 3 | ok | ok | 201 / 440 | 240 | 0.795 |
-| LSUP_EN_X1 | sf_125_v1.08_io3.6 | mos_sf, 125 C | 1.08 / 3.6 | ok | FAIL | 900 / 1084 | 185 | 0.863 |
-| LSUP_EN_X1 | sf_125_v1.32_io3 | mos_sf, 125 C | 1.32 / 3 | ok | ok | 347 / 728 | 382 | 0.833 |
-| LSUP_EN_X1 | fs_m40_v1.08_io3.6 | mos_fs, -40 C | 1.08 / 3.6 | ok | ok | 379 / 600 | 221 | 0.826 |
-| LSUP_EN_X1 | fs_m40_v1.32_io3 | mos_fs, -40 C | 1.32 / 3 | ok | ok | 237 / 524 | 287 | 0.814 |
+| LSUP_X1 | tt_27 | mos_tt, 27 C | 1.2 / 3.3 | ok | ok | 296 / 614 | 317 | 0.856 |
+| LSUP_X1 | ss_125 | mos_ss, 125 C | 1.08 / 3 | ok | FAIL | 671 / 1126 | 455 | 0.854 |
+| LSUP_X1 | ff_m40 | mos_ff, -40 C | 1.32 / 3.6 | ok | ok | 161 / 399 | 238 | 0.807 |
+| LSUP_X1 | ss_150 | mos_ss, 150 C | 1.08 / 3 | ok | FAIL | 668 / 1153 | 485 | 0.835 |
+| LSUP_X1 | sf_27 | mos_sf, 27 C | 1.2 / 3.3 | ok | ok | 355 / 634 | 279 | 0.905 |
+| LSUP_X1 | fs_27 | mos_fs, 27 C | 1.2 / 3.3 | ok | ok | 258 / 610 | 352 | 0.806 |
+| LSUP_X1 | sf_125 | mos_sf, 125 C | 1.08 / 3 | ok | ok | 626 / 966 | 340 | 0.835 |
+| LSUP_X1 | fs_m40 | mos_fs, -40 C | 1.32 / 3.6 | ok | ok | 177 / 474 | 297 | 0.82 |
+| LSUP_X1 | tt_27_v1.08_io3.6 | mos_tt, 27 C | 1.08 / 3.6 | ok | ok | 543 / 781 | 238 | 0.863 |
+| LSUP_X1 | tt_27_v1.32_io3 | mos_tt, 27 C | 1.32 / 3 | ok | ok | 211 / 584 | 372 | 0.846 |
+| LSUP_X1 | ss_125_v1.08_io3.6 | mos_ss, 125 C | 1.08 / 3.6 | ok | FAIL | 852 / 1183 | 331 | 0.872 |
+| LSUP_X1 | ss_125_v1.32_io3 | mos_ss, 125 C | 1.32 / 3 | ok | ok | 306 / 846 | 540 | 0.859 |
+| LSUP_X1 | ff_m40_v1.08_io3.6 | mos_ff, -40 C | 1.08 / 3.6 | ok | ok | 307 / 512 | 204 | 0.808 |
+| LSUP_X1 | ff_m40_v1.32_io3 | mos_ff, -40 C | 1.32 / 3 | ok | ok | 149 / 430 | 281 | 0.795 |
+| LSUP_X1 | sf_125_v1.08_io3.6 | mos_sf, 125 C | 1.08 / 3.6 | ok | FAIL | 838 / 1085 | 247 | 0.863 |
+| LSUP_X1 | sf_125_v1.32_io3 | mos_sf, 125 C | 1.32 / 3 | ok | ok | 278 / 709 | 430 | 0.833 |
+| LSUP_X1 | fs_m40_v1.08_io3.6 | mos_fs, -40 C | 1.08 / 3.6 | ok | ok | 334 / 608 | 275 | 0.826 |
+| LSUP_X1 | fs_m40_v1.32_io3 | mos_fs, -40 C | 1.32 / 3 | ok | ok | 167 / 514 | 346 | 0.814 |
+| LSUP_X4 | tt_27 | mos_tt, 27 C | 1.2 / 3.3 | ok | ok | 692 / 553 | -139 | 0.856 |
+| LSUP_X4 | ss_125 | mos_ss, 125 C | 1.08 / 3 | ok | FAIL | 1214 / 1102 | -111 | 0.854 |
+| LSUP_X4 | ff_m40 | mos_ff, -40 C | 1.32 / 3.6 | ok | ok | 475 / 327 | -148 | 0.807 |
+| LSUP_X4 | ss_150 | mos_ss, 150 C | 1.08 / 3 | ok | FAIL | 1255 / 1105 | -150 | 0.835 |
+| LSUP_X4 | sf_27 | mos_sf, 27 C | 1.2 / 3.3 | ok | ok | 710 / 614 | -96 | 0.905 |
+| LSUP_X4 | fs_27 | mos_fs, 27 C | 1.2 / 3.3 | ok | ok | 692 / 516 | -177 | 0.806 |
+| LSUP_X4 | sf_125 | mos_sf, 125 C | 1.08 / 3 | ok | ok | 1061 / 984 | -76 | 0.835 |
+| LSUP_X4 | fs_m40 | mos_fs, -40 C | 1.32 / 3.6 | ok | ok | 554 / 379 | -176 | 0.82 |
+| LSUP_X4 | tt_27_v1.08_io3.6 | mos_tt, 27 C | 1.08 / 3.6 | ok | ok | 803 / 845 | 42 | 0.863 |
+| LSUP_X4 | tt_27_v1.32_io3 | mos_tt, 27 C | 1.32 / 3 | ok | ok | 698 / 450 | -248 | 0.846 |
+| LSUP_X4 | ss_125_v1.08_io3.6 | mos_ss, 125 C | 1.08 / 3.6 | ok | FAIL | 1223 / 1260 | 37 | 0.872 |
+| LSUP_X4 | ss_125_v1.32_io3 | mos_ss, 125 C | 1.32 / 3 | ok | ok | 1002 / 631 | -371 | 0.852 |
+| LSUP_X4 | ff_m40_v1.08_io3.6 | mos_ff, -40 C | 1.08 / 3.6 | ok | ok | 546 / 524 | -22 | 0.808 |
+| LSUP_X4 | ff_m40_v1.32_io3 | mos_ff, -40 C | 1.32 / 3 | ok | ok | 525 / 328 | -198 | 0.795 |
+| LSUP_X4 | sf_125_v1.08_io3.6 | mos_sf, 125 C | 1.08 / 3.6 | ok | ok | 1133 / 1175 | 43 | 0.863 |
+| LSUP_X4 | sf_125_v1.32_io3 | mos_sf, 125 C | 1.32 / 3 | ok | ok | 852 / 553 | -299 | 0.833 |
+| LSUP_X4 | fs_m40_v1.08_io3.6 | mos_fs, -40 C | 1.08 / 3.6 | ok | ok | 628 / 605 | -24 | 0.826 |
+| LSUP_X4 | fs_m40_v1.32_io3 | mos_fs, -40 C | 1.32 / 3 | ok | ok | 616 / 383 | -233 | 0.814 |
+| LSUP_EN_X1 | tt_27 | mos_tt, 27 C | 1.2 / 3.3 | ok | ok | 347 / 637 | 290 | 0.856 |
+| LSUP_EN_X1 | ss_125 | mos_ss, 125 C | 1.08 / 3 | ok | FAIL | 741 / 1162 | 421 | 0.854 |
+| LSUP_EN_X1 | ff_m40 | mos_ff, -40 C | 1.32 / 3.6 | ok | ok | 199 / 415 | 216 | 0.807 |
+| LSUP_EN_X1 | ss_150 | mos_ss, 150 C | 1.08 / 3 | ok | FAIL | 741 / 1190 | 450 | 0.835 |
+| LSUP_EN_X1 | sf_27 | mos_sf, 27 C | 1.2 / 3.3 | ok | ok | 399 / 658 | 259 | 0.905 |
+| LSUP_EN_X1 | fs_27 | mos_fs, 27 C | 1.2 / 3.3 | ok | ok | 317 / 632 | 315 | 0.806 |
+| LSUP_EN_X1 | sf_125 | mos_sf, 125 C | 1.08 / 3 | ok | ok | 684 / 998 | 315 | 0.835 |
+| LSUP_EN_X1 | fs_m40 | mos_fs, -40 C | 1.32 / 3.6 | ok | ok | 229 / 491 | 262 | 0.82 |
+| LSUP_EN_X1 | tt_27_v1.08_io3.6 | mos_tt, 27 C | 1.08 / 3.6 | ok | ok | 589 / 801 | 212 | 0.863 |
+| LSUP_EN_X1 | tt_27_v1.32_io3 | mos_tt, 27 C | 1.32 / 3 | ok | ok | 277 / 610 | 333 | 0.846 |
+| LSUP_EN_X1 | ss_125_v1.08_io3.6 | mos_ss, 125 C | 1.08 / 3.6 | ok | FAIL | 918 / 1209 | 292 | 0.872 |
+| LSUP_EN_X1 | ss_125_v1.32_io3 | mos_ss, 125 C | 1.32 / 3 | ok | ok | 395 / 882 | 488 | 0.859 |
+| LSUP_EN_X1 | ff_m40_v1.08_io3.6 | mos_ff, -40 C | 1.08 / 3.6 | ok | ok | 342 / 527 | 186 | 0.808 |
+| LSUP_EN_X1 | ff_m40_v1.32_io3 | mos_ff, -40 C | 1.32 / 3 | ok | ok | 200 / 450 | 249 | 0.795 |
+| LSUP_EN_X1 | sf_125_v1.08_io3.6 | mos_sf, 125 C | 1.08 / 3.6 | ok | FAIL | 891 / 1109 | 218 | 0.863 |
+| LSUP_EN_X1 | sf_125_v1.32_io3 | mos_sf, 125 C | 1.32 / 3 | ok | ok | 346 / 741 | 396 | 0.833 |
+| LSUP_EN_X1 | fs_m40_v1.08_io3.6 | mos_fs, -40 C | 1.08 / 3.6 | ok | ok | 377 / 625 | 248 | 0.826 |
+| LSUP_EN_X1 | fs_m40_v1.32_io3 | mos_fs, -40 C | 1.32 / 3 | ok | ok | 237 / 536 | 299 | 0.814 |
 
 Highest VDD min per cell over all corners: LSUP_X1 0.905 V, LSUP_X4 0.905 V, LSUP_EN_X1 0.905 V.
 
@@ -75,17 +75,17 @@ Power-up: VDDIO ramps 0 -> VDDIO in 1 us with VDD = 0 V, A = 0, EN = 0; Y at 5 u
 
 | cell | corner | VDDIO (V) | power-up Y 5 / 10 us (V) | I VDDIO 5 / 10 us (nA) | power-down Y before / after (V) | I (nA) | VDD ramp: max Y (V) | verdict |
 |---|---|---|---|---|---|---|---|---|
-| LSUP_X1 | tt_27 | 3.3 | 0 / 0 | 0.0022 / 0.0015 | 3.3 / 3.3 | -0.0023 | 3.3 | Y not defined with VDD off (latch keeps / picks a state), current flat |
-| LSUP_X1 | ss_125 | 3 | 0 / 0 | 0.0777 / 0.0772 | 3 / 3 | 0.0244 | 3 | Y not defined with VDD off (latch keeps / picks a state), current flat |
-| LSUP_X1 | ff_m40 | 3.6 | 0 / 0 | 0.0048 / 0.0042 | 3.6 / 3.6 | -0.0006 | 3.6 | Y not defined with VDD off (latch keeps / picks a state), current flat |
-| LSUP_X1 | ss_150 | 3 | 0 / 0 | 0.3021 / 0.3021 | 3 / 3 | 0.1364 | 3 | Y not defined with VDD off (latch keeps / picks a state), current flat |
-| LSUP_X4 | tt_27 | 3.3 | 3.3 / 0 | 0.01 / 0.0046 | 3.3 / 3.3 | -0.0009 | 3.3 | Y not defined with VDD off (latch keeps / picks a state), current flat |
-| LSUP_X4 | ss_125 | 3 | 3 / 0 | 0.1187 / 0.1123 | 3 / 3 | 0.1 | 3 | Y not defined with VDD off (latch keeps / picks a state), current flat |
-| LSUP_X4 | ff_m40 | 3.6 | 3.6 / 0 | 0.0107 / 0.0065 | 3.6 / 3.6 | 0.0033 | 3.6 | Y not defined with VDD off (latch keeps / picks a state), current flat |
-| LSUP_X4 | ss_150 | 3 | 3 / 0 | 0.4241 / 0.4235 | 3 / 3 | 0.4182 | 3 | Y not defined with VDD off (latch keeps / picks a state), current flat |
-| LSUP_EN_X1 | tt_27 | 3.3 | 0 / 0 | 0.0022 / 0.0015 | 3.3 / 0 | -0.0016 | 0 | held low, no glitch, current flat |
-| LSUP_EN_X1 | ss_125 | 3 | 0 / 0 | 0.0693 / 0.0696 | 3 / 0 | 0.0684 | 0 | held low, no glitch, current flat |
-| LSUP_EN_X1 | ff_m40 | 3.6 | 0 / 0 | 0.0048 / 0.0042 | 3.6 / 0 | 0.0029 | 0 | held low, no glitch, current flat |
-| LSUP_EN_X1 | ss_150 | 3 | 0 / 0 | 0.2756 / 0.2766 | 3 / 0 | 0.3101 | 0 | held low, no glitch, current flat |
+| LSUP_X1 | tt_27 | 3.3 | 0 / 0 | 0.0022 / 0.0015 | 3.3 / 3.3 | -0.0015 | 3.3 | Y not defined with VDD off (latch keeps / picks a state), current flat |
+| LSUP_X1 | ss_125 | 3 | 0 / 0 | 0.078 / 0.0773 | 3 / 3 | 0.0246 | 3 | Y not defined with VDD off (latch keeps / picks a state), current flat |
+| LSUP_X1 | ff_m40 | 3.6 | 0 / 0 | 0.0048 / 0.0042 | 3.6 / 3.6 | -0.0004 | 3.6 | Y not defined with VDD off (latch keeps / picks a state), current flat |
+| LSUP_X1 | ss_150 | 3 | 0 / 0 | 0.3022 / 0.3021 | 3 / 3 | 0.1355 | 3 | Y not defined with VDD off (latch keeps / picks a state), current flat |
+| LSUP_X4 | tt_27 | 3.3 | 3.3 / 0 | 0.0104 / 0.0049 | 3.3 / 3.3 | -0.0003 | 3.3 | Y not defined with VDD off (latch keeps / picks a state), current flat |
+| LSUP_X4 | ss_125 | 3 | 3 / 0 | 0.1217 / 0.1129 | 3 / 3 | 0.1004 | 3 | Y not defined with VDD off (latch keeps / picks a state), current flat |
+| LSUP_X4 | ff_m40 | 3.6 | 3.6 / 0 | 0.0109 / 0.0066 | 3.6 / 3.6 | 0.0035 | 3.6 | Y not defined with VDD off (latch keeps / picks a state), current flat |
+| LSUP_X4 | ss_150 | 3 | 3 / 0 | 0.4253 / 0.4235 | 3 / 3 | 0.4173 | 3 | Y not defined with VDD off (latch keeps / picks a state), current flat |
+| LSUP_EN_X1 | tt_27 | 3.3 | 0 / 0 | 0.0021 / 0.0015 | 3.3 / 0 | -0.0009 | 0 | held low, no glitch, current flat |
+| LSUP_EN_X1 | ss_125 | 3 | 0 / 0 | 0.0695 / 0.0697 | 3 / 0 | 0.0686 | 0 | held low, no glitch, current flat |
+| LSUP_EN_X1 | ff_m40 | 3.6 | 0 / 0 | 0.0048 / 0.0042 | 3.6 / 0 | 0.0032 | 0 | held low, no glitch, current flat |
+| LSUP_EN_X1 | ss_150 | 3 | 0 / 0 | 0.2757 / 0.2766 | 3 / 0 | 0.3092 | 0 | held low, no glitch, current flat |
 
 Use LSUP_EN_X1 where Y must be defined while the core is off: drive EN low before VDD goes down (EN = 0 holds Y = 0 through the output NOR, whatever the latch does). LSUP_X1 / LSUP_X4 draw only leakage with VDD off, but their output is whatever state the latch keeps or picks.

@@ -13,4 +13,4 @@ figure is met.
 | crowbar report per predriver/driver pair | `odslice.char.crowbar` run on PREDRV_X1+INVDRV_X1, PREDRV_X4+INVDRV_X4, PREDRV_X4+INVDRV_X8 | not run (reports/crowbar.md covers the predrivers alone) | - |
 | driver blocks placed in a pad-slice block | the driver LEF blocks beside the predriver strip, routed, DRC 0 and LVS match merged | not built (views/odslice_drivers.lef is ready for it) | - |
 | CI time: `.ci/run` on a clean clone with `taskset -c 0,1` (issue 12) | 30 min for the 34-cell library; 60 min once the issue-15 cells, state-dependent arcs and four corners are in | not measured to the end: the 2-core run of this state was still going when the session stopped; measured parts: the build (kit DRC + LVS of every cell), every block flow and the driver bench and driver Liberty tests took 1012 s on 2 cores (run of a486aae, stopped by the test fixed in 76f22b8); characterization of the two committed corners about 85 CPU-minutes (45 cells, every arc state, 7x9 grid; sequential cells 24 %), so a whole run is projected at 75-90 min (under the 120-min platform limit) | `CI=true taskset -c 0,1 bash .ci/run` in a fresh clone (its log prints the total); characterization CPU from `odslice char` (ngspice CPU line) on 6 processes |
-| Level shifters: post-extraction function check at the library's 2 ns step (issue 14; every output within 10 % of its rail at 60 % of the step, 1.2 ns after the input edge; 10 fF, LSUP_X4 40 fF) | every level shifter at every corner | LSUP_X1, LSUP_X4 and LSUP_EN_X1 miss at ss_125, ss_150 and ss_125_v1.08_io3.6, LSUP_EN_X1 also at sf_125_v1.08_io3.6 (e.g. LSUP_X1 ss_125: Y 0.604 V 1.2 ns after A falls, limit 0.30 V; LSUP_X4 ss_150: Y 1.08 V after A rises, limit 2.70 V); all 54 cell-corner rows pass at the 100 MHz half period (5 ns) | verify.function walk on the extracted netlists at 2 ns and 5 ns steps (`make levelshifters`, reports/levelshifters.md). The slow edge is the latch node pulled up by the 0.30 um cross-coupled PFET after contention (LSUP_X1 tf 1095 ps, LSUP_X4 tr 1218 ps at ss_125; the kit's sg13g2_LevelUp schematic has the same topology). Not done: an output stage driven from the falling edges of both latch nodes, or a pull-up assist on the latch |
+| Level shifters: post-extraction function check at the library's 2 ns step (issue 14; every output within 10 % of its rail at 60 % of the step, 1.2 ns after the input edge; 10 fF, LSUP_X4 40 fF) | every level shifter at every corner | LSUP_X1, LSUP_X4 and LSUP_EN_X1 miss at ss_125, ss_150 and ss_125_v1.08_io3.6, LSUP_X1 and LSUP_EN_X1 also at sf_125_v1.08_io3.6 (e.g. LSUP_X1 ss_125: Y 0.928 V 1.2 ns after A falls, limit 0.30 V; LSUP_X4 ss_150: Y 1.155 V after A rises, limit 2.70 V); all 54 cell-corner rows pass at the 100 MHz half period (5 ns) | verify.function walk on the extracted netlists at 2 ns and 5 ns steps (`make levelshifters`, reports/levelshifters.md). The slow edge is the latch node pulled up by the 0.30 um cross-coupled PFET after contention (LSUP_X1 tf 1126 ps, LSUP_X4 tr 1214 ps at ss_125; the kit's sg13g2_LevelUp schematic has the same topology and is slower at tt_27). Not done: an output stage driven from the falling edges of both latch nodes, or a pull-up assist on the latch |
