@@ -84,7 +84,7 @@ def _jobs(corner_name):
             jobs.append((0, (corner_name, cell, 'leak')))
         if kind == 'antenna':  # no timing arcs: the input capacitance has its own bench
             jobs.append((0, (corner_name, cell, 'pincap')))
-        if kind == 'logic':
+        if kind in catalog.LOGIC_KINDS:
             size = len(cell_netlist(cell)[0])
             jobs += [(len(t.states) * size, (corner_name, cell, t.key)) for t in timings(cell)]
         if kind == 'seq':  # the searches run longest: first

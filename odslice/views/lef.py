@@ -20,7 +20,7 @@ from ..library import catalog, cdl
 from ..paths import DRIVER_LEF, GDS, LEF as LEF_PATH
 from ..tech import SITE_NAME, template
 from ..tech.layers import DBU, LAYERS
-CLASS = {'logic': 'CORE', 'seq': 'CORE', 'tie': None, 'tap': 'CORE WELLTAP', 'fill': 'CORE SPACER',
+CLASS = {'logic': 'CORE', 'ls': 'CORE', 'seq': 'CORE', 'tie': None, 'tap': 'CORE WELLTAP', 'fill': 'CORE SPACER',
          'antenna': 'CORE ANTENNACELL'}
 # the conducting stack from diffusion and GatPoly up to the pins (Metal2) and the core VDD (Metal3)
 _STACK = (('sd', 'Cont'), ('GatPoly', 'Cont'), ('Cont', 'Metal1'), ('Metal1', 'Via1'), ('Via1', 'Metal2'),

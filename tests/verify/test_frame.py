@@ -40,6 +40,10 @@ def _damaged(cell, tmp_path, layer, keep=None, box=None):
     # DigiBnd may open only inside the antenna window (where ThickGateOx is open): not above it, not in a logic cell
     ('ANTENNA_X1', 'DigiBnd', (0, 3000, 2000, 4000), 'DigiBnd does not cover'),
     ('INV_X1', 'DigiBnd', (430, 860, 1570, 2160), 'DigiBnd does not cover'),
+    # level shifters: the VDDIO strip along the top edge cut (rows would meet corner to corner), the ThickGateOx
+    # strip below the thin-oxide hole cut (the hole reaches the VSS edge)
+    ('LSUP_X1', 'NWell', (1000, 5000, 2000, 5880), 'does not run along the whole top edge'),
+    ('LSUP_X4', 'ThickGateOx', (500, 0, 1500, 1000), 'not kept TGO.f'),
 ])
 def test_damaged_physical_cell_is_named(built, tmp_path, cell, layer, box, needle):
     bad = _damaged(cell, tmp_path, layer, box=box)
