@@ -88,14 +88,13 @@ def test_broken_vdd_stripe_fails_lvs(flow):
 def test_every_input_is_level_shifted(tmp_path):
     """Each strip input drives exactly one cell: the A pin of a level shifter."""
     mod = synth.read_netlist(BLOCKS / f'{DESIGN}.v', work=tmp_path)
-    inputs = {p for p, d in mod.ports.items() if d == 'input'} if hasattr(mod, 'ports') else None
+    inputs = [f'{name}[{b}]' if bits else name for name, d, bits in mod.ports if d == 'input' for b in (bits or [None])]
     readers = {}
-    for master, inst, conns in mod.instances:
+    for master, _, conns in mod.instances:
         for pin, net in conns.items():
             readers.setdefault(net, []).append((master, pin))
-    ins = inputs or {n for n in readers if n.split('[')[0] in ('D', 'OE', 'EN', 'RST', 'TEST', 'TDATA', 'CK')}
-    assert len(ins) == 21
-    for net in ins:
+    assert len(inputs) == 21
+    for net in inputs:
         assert [(catalog.entry(m)['kind'], p) for m, p in readers[net]] == [('ls', 'A')], (net, readers[net])
 
 
