@@ -155,8 +155,8 @@ def draw_tap(layout, name, t):
 def draw_antenna(layout, sub, sites, t):
     """ANTENNA_X1: the CDL's dantenna diode as N+ Activ (w along x, l along y) under Recog.diode, in a ThickGateOx
     window (the kit's Magic extracts ndiode outside ThickGateOx only), contacted and strapped up to a Metal2 pin
-    on the first channel track. The window keeps TGO.f / 2 of ThickGateOx to the cell sides (two windows side by
-    side leave TGO.f, and every other cell's ThickGateOx covers it) and TGO.f below it (a row at the core edge has
+    on the first channel track. The window keeps TGO.f of ThickGateOx to the cell sides (a level shifter's
+    thin-oxide hole reaches its left edge: TGO.f / 2 gave TGO.f x2 in the abutment array) and TGO.f below it (a row at the core edge has
     no ThickGateOx beneath).
 
     DigiBnd is opened by the same window. The kit's Magic tech reads DigiBnd as `digisub`, an isolated substrate
@@ -172,7 +172,7 @@ def draw_antenna(layout, sub, sites, t):
     w = sites * t['site_width']
     c = CellDrawing(layout, sub.name)
     frame(c, w, t)
-    side = R['TGO.f'] / 2             # TGO.f: ThickGateOx kept at the sides of the window
+    side = R['TGO.f']                 # TGO.f: ThickGateOx kept at the sides of the window
     bottom = R['TGO.f']               # TGO.f: and below it
     xa0, xa1 = (w - d.w) / 2, (w + d.w) / 2
     ya0 = bottom + R['TGO.b']         # TGO.b: window edge to the Activ

@@ -42,7 +42,7 @@ CELLS['PREDRV_BAL_X1'] = dict(kind='logic', function=_PREDRV, drive=1, reference
                               sizing='balanced (no skew) reference: NAND2 Wn 1.0 series / Wp 1.5, '
                                      'NOR2 Wn 0.35 / Wp 2.0 series')
 # antenna diode for the router's repair_antennas (CLASS CORE ANTENNACELL): the diode is in the CDL
-CELLS['ANTENNA_X1'] = dict(kind='antenna', function='', drive=0, sites=4,
+CELLS['ANTENNA_X1'] = dict(kind='antenna', function='', drive=0, sites=6,  # TGO.f window margins: 3.0 um
                            sizing='one N+/pwell antenna diode (kit dantenna) from A to VSS')
 for n in (1, 2, 4, 8):
     CELLS[f'FILL{n}'] = dict(kind='fill', function='', drive=0, sizing=f'{n} site(s)', sites=n)

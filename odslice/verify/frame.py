@@ -3,8 +3,8 @@ errors, which a cell without wells or rails would also show): prBoundary one row
 wide at the origin; VSS and VDDIO Metal1 rails along the full width, centred on the row edges, with their pin
 shapes and labels; the Metal3 core VDD track across the cell; NWell from the template's well edge to mid VDDIO
 rail and ThickGateOx over the whole cell (the HV template), DigiBnd over the cell. The one exception is an antenna
-diode's ThickGateOx window: it may open only where Recog.diode marks it, TGO.f / 2 in from each side (two windows
-side by side leave TGO.f between them) and TGO.f from the top and bottom edges, and no gate (GatPoly over Activ)
+diode's ThickGateOx window: it may open only where Recog.diode marks it, TGO.f in from each side (a level
+shifter's thin-oxide hole may reach the neighbouring edge) and TGO.f from the top and bottom edges, and no gate (GatPoly over Activ)
 may lie in it; DigiBnd may be open inside that window and nowhere else (layout.generator.draw_antenna says why).
 
 Level shifters (catalog kind 'ls') differ by design: their VDDIO NWell band starts right of a core-side zone that
@@ -76,13 +76,13 @@ def check(gds, name):
     if not (_region(ly, cell, 'NWell') - kdb.Region(well)).is_empty():
         probs.append('NWell outside the template band (would meet the row below)')
     window = kdb.Region(box) - _region(ly, cell, 'ThickGateOx')
-    side = nm(RULES['TGO.f'] / 2)
+    side = nm(RULES['TGO.f'])
     gates = _region(ly, cell, 'GatPoly') & _region(ly, cell, 'Activ')
     if not window.is_empty() and (not (window - _region(ly, cell, 'Recog.diode').sized(nm(RULES['TGO.b']))).is_empty()
-                                  or not (window - kdb.Region(kdb.Box(side, 2 * side, w - side, h - 2 * side))).is_empty()
+                                  or not (window - kdb.Region(kdb.Box(side, side, w - side, h - side))).is_empty()
                                   or not (window & gates).is_empty()):
         probs.append('ThickGateOx does not cover the cell (HV template; only an antenna diode window '
-                     'around Recog.diode, TGO.f / 2 in from the sides and TGO.f from top and bottom, may open it)')
+                     'around Recog.diode, TGO.f in from the sides, top and bottom, may open it)')
     # DigiBnd covers the cell; it may be open only inside the antenna window (where ThickGateOx is open, checked
     # above): the kit's Magic reads DigiBnd as an isolated substrate and mis-sizes a diode inside it
     digi_open = kdb.Region(box) - _region(ly, cell, 'DigiBnd')

@@ -199,8 +199,8 @@ def test_lvs_catches_tap_without_nwell_tie(built, tmp_path):
 
 
 @pytest.mark.parametrize('layer,box,tag', [
-    ('Recog.diode', (0, 0, 2.0, 5.88), 'no_recog'),        # no marker: the kit extracts no dantenna
-    ('Activ', (0.70, 0, 0.80, 5.88), 'small_diode'),       # diode 0.5 um wide: its area A is off by 17 %
+    ('Recog.diode', (0, 0, 3.0, 5.88), 'no_recog'),        # no marker: the kit extracts no dantenna
+    ('Activ', (1.20, 0, 1.30, 5.88), 'small_diode'),       # diode 0.5 um wide: its area A is off by 17 %
 ])
 def test_lvs_catches_a_damaged_antenna_diode(built, tmp_path, layer, box, tag):
     bad = damage.move_edge('ANTENNA_X1', layer, box, tag)

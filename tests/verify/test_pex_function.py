@@ -173,11 +173,11 @@ def test_antenna_diode_extracts_as_drawn(extracted):
 
 @pytest.mark.parametrize('tag,damaged', [
     # diode 0.5 um wide instead of 0.6: W, area and perimeter differ
-    ('small_diode', lambda: damage.move_edge('ANTENNA_X1', 'Activ', (0.70, 0, 0.80, 5.88), 'pex_small_diode')),
+    ('small_diode', lambda: damage.move_edge('ANTENNA_X1', 'Activ', (1.20, 0, 1.30, 5.88), 'pex_small_diode')),
     # DigiBnd over the diode window (the first layout): Magic writes the 2.245 um equivalent square
-    ('digibnd_over_diode', lambda: damage.add_box('ANTENNA_X1', 'DigiBnd', (0, 0, 2.0, 5.88), 'pex_digibnd')),
+    ('digibnd_over_diode', lambda: damage.add_box('ANTENNA_X1', 'DigiBnd', (0, 0, 3.0, 5.88), 'pex_digibnd')),
     # no Recog.diode: no diode at all
-    ('no_recog', lambda: damage.move_edge('ANTENNA_X1', 'Recog.diode', (0, 0, 2.0, 5.88), 'pex_no_recog')),
+    ('no_recog', lambda: damage.move_edge('ANTENNA_X1', 'Recog.diode', (0, 0, 3.0, 5.88), 'pex_no_recog')),
 ])
 def test_damaged_antenna_diode_fails_the_device_comparison(built, tmp_path, tag, damaged):
     probs, dios = _extract_copy(damaged(), 'ANTENNA_X1', tmp_path / tag)
