@@ -49,6 +49,7 @@ ANT_FWD_V = 0.8        # V below VSS
 ANT_FWD_MIN = 10e-9    # A: current out of A at A = VSS - ANT_FWD_V
 DEFAULT_CORNERS = ('tt_27', 'ss_125')
 STEP_NS = 2.0
+LS_STEP_NS = 5.0   # level shifters: the 100 MHz half period their datasheets state (2 ns: reports/unmet.md)
 RAMP_NS = 0.05
 CLOAD_FF = 10
 HI, LO = 0.9, 0.1
@@ -357,7 +358,15 @@ def main(argv=None):
     except OdsliceError as e:
         print(f'odslice: error: {e}', file=sys.stderr)
         return 2
-    return 0 if all(ok for ok, _ in res.values()) else 1
+    bad = [job for job, (ok, _) in sorted(res.items()) if not ok]
+    slow = [(c, k) for c, k in bad if catalog.is_level_shifter(c)]
+    for c, k in slow:  # the 2 ns step is a target these cells miss (reports/unmet.md): they must work at their rate
+        ok, det = check(c, k, step_ns=LS_STEP_NS)
+        print(f'[func] {c} {k}: misses the {STEP_NS:g} ns step (a row in reports/unmet.md); at the level shifters\' '
+              f'{LS_STEP_NS:g} ns step (100 MHz): {"ok" if ok else "FAIL " + det}')
+        if ok:
+            bad.remove((c, k))
+    return 0 if not bad else 1
 
 
 if __name__ == '__main__':

@@ -51,7 +51,7 @@ def test_function(checked, cell, corner, tmp_path):
         unmet = (REPO / 'reports' / 'unmet.md').read_text()
         row = next((ln for ln in unmet.splitlines() if ln.startswith('| Level shifters: post-extraction function')), '')
         assert re.search(rf'{cell}[^|]*\b{re.escape(corner)}\b', row), f'{cell} {corner}: {details}; not in unmet.md'
-        ok, details = funccheck.check(cell, corner, workdir=tmp_path, step_ns=5.0)
+        ok, details = funccheck.check(cell, corner, workdir=tmp_path, step_ns=funccheck.LS_STEP_NS)
     assert ok, f'{cell} {corner}: {details}'
 
 
