@@ -182,7 +182,6 @@ cell keeps the full 0.62 um.
 | Vn.a | 0.19 | exact |
 | Vn.b | 0.22 | min |
 | Gat.a | 0.13 | min |
-| TGO.b | 0.27 | min |
 | TGO.d | 0.34 | min |
 | NW.b1 | 1.8 | min |
 | NW.c | 0.31 | min |
@@ -232,7 +231,7 @@ Widths from the committed LEF (`views/odslice.lef`), generated from the layout.
 | PREDRV_X4 | PG = !(A&OE); NG = !(A|!OE) | four PREDRV_X1 networks in parallel; for an output pair Wp 160 / Wn 80 um | 21.0 | 123.48 | klayout.db |
 | PREDRV_X8 | PG = !(A&OE); NG = !(A|!OE) | eight PREDRV_X1 networks in parallel; for an output pair Wp 320 / Wn 160 um | 37.0 | 217.56 | klayout.db |
 | PREDRV_BAL_X1 | PG = !(A&OE); NG = !(A|!OE) | balanced (no skew) reference: NAND2 Wn 1.0 series / Wp 1.5, NOR2 Wn 0.35 / Wp 2.0 series | 7.0 | 41.16 | klayout.db |
-| ANTENNA_X1 | - | one N+/pwell antenna diode (kit dantenna) from A to VSS | 2.0 | 11.76 | klayout.db |
+| ANTENNA_X1 | - | one N+/pwell antenna diode (kit dantenna) from A to VSS | 3.0 | 17.64 | klayout.db |
 | FILL1 | - | 1 site(s) | 0.5 | 2.94 | klayout.db |
 | FILL2 | - | 2 site(s) | 1.0 | 5.88 | klayout.db |
 | FILL4 | - | 4 site(s) | 2.0 | 11.76 | klayout.db |

@@ -3,7 +3,7 @@
 Function: none (antenna cell)
 Sizing: one N+/pwell antenna diode (kit dantenna) from A to VSS. Devices: dantenna 0.6 x 0.76 um (A 0.456 um2, P 2.72 um) from A to VSS (cells/ANTENNA_X1.cdl); LEF ANTENNADIFFAREA of the pin: views/odslice.lef.
 
-Footprint: 2 x 5.88 um = 4 sites of odslice_hvSite; area 11.76 um2.
+Footprint: 3 x 5.88 um = 6 sites of odslice_hvSite; area 17.64 um2.
 Layout picture: build/pictures/ANTENNA_X1.png (made by `Library('odslice').cell('ANTENNA_X1').datasheet()`).
 
 | pin | direction | C rise / fall (fF), tt_27 |
