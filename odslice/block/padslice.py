@@ -29,7 +29,7 @@ from ..tech import SITE_NAME, kit_file, template
 from ..tech.kit import TECH_LEF
 from ..verify import runners
 from ..views import lef as leflib
-from .floorplan import check_views
+from ..views.lef import check_views
 from .gds import merge_gds
 from .openroad import M4_OFFSET, M4_PITCH, M4_SPACING, M4_WIDTH, run_openroad
 
@@ -254,6 +254,8 @@ def failures(res):
     bad = []
     if res['drt_violations']:
         bad.append(f"router: {res['drt_violations']} violations")
+    if res['antenna_violations']:
+        bad.append(f"antenna: {res['antenna_violations']} violations after detailed routing (check_antennas)")
     if res['drc_total']:
         bad.append(f"DRC: {res['drc_total']} items: " + ', '.join(f'{k} x{v}' for k, v in sorted(res['drc'].items())))
     if not res['lvs_match']:
@@ -308,6 +310,7 @@ def run(pair=PAIR, out=None, log=print, gds_dir=GDS_DIR, driver_gds_dir=drivers.
     design = json.loads((out / 'design.json').read_text())
     res = dict(design_name=name, pair=list(pair), floorplan=fp, design=design, pad_pitch=template()['pad_pitch'],
                width=design['die'][2] - design['die'][0], drt_violations=orr['drt_violations'],
+               antenna_violations=orr['antenna_violations'],
                drc=dict(drc), drc_total=sum(drc.values()), lvs_match=lvs_match, lvs_problems=lvs_problems,
                sta=sta, gds=str(gds), cdl=str(cdl_path), out=str(out), seconds=round(time.time() - t_all, 1))
     res['failures'] = failures(res)
