@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from odslice.block import flow as block_flow, floorplan, gds as block_gds, netlist, synth
+from odslice.block import flow as block_flow, floorplan, gds as block_gds, netlist, padslice, synth
 from odslice.library import catalog, cdl
 from odslice.paths import BLOCKS, BUILD
 from odslice.tech import template
@@ -19,7 +19,9 @@ def test_verilog_uses_every_row_cell_and_cdl_is_flat(tmp_path):
     mod = synth.read_netlist(BLOCKS / f'{DESIGN}.v', work=tmp_path)
     netlist.check_instances(mod)
     used = {m for m, _, _ in mod.instances}
-    assert not [c for c in netlist.row_cells() if c not in used]
+    # PREDRV_X8 (37 um) does not fit between the strip's TAPs at the latch-up pitch: it is placed, routed and
+    # signed off in the pad-slice block (odslice/block/padslice.py, tests/block/test_padslice.py) instead
+    assert not [c for c in netlist.row_cells() if c not in used and c not in padslice.PAIR]
     net = netlist.write_cdl(mod, tmp_path / f'{DESIGN}.cdl').read_text()
     devices = sum(len(cdl.parse(catalog.cdl_path(m), m).devices) for m, _, _ in mod.instances)
     assert sum(1 for ln in net.splitlines() if ln.startswith('M')) == devices
