@@ -1,6 +1,9 @@
-# odslice RC extraction (Magic, kit magicrc). Run in the work directory by odslice/verify/pex.py:
-#   ODSLICE_GDS=path/CELL.gds ODSLICE_CELL=CELL ODSLICE_PINS='A Y VSS ..' magic -dnull -noconsole -rcfile KIT.magicrc pex.tcl
-# Writes CELL.spice (R + C + devices, extresist) and CELL_lvs.spice (devices only, for netgen).
+# odslice RC extraction (Magic, kit magicrc). Run twice in the work directory by odslice/verify/pex.py:
+#   ODSLICE_PHASE=extract|netlist ODSLICE_GDS=path/CELL.gds ODSLICE_CELL=CELL ODSLICE_PINS='A Y VSS ..' \
+#   magic -dnull -noconsole -rcfile KIT.magicrc pex.tcl
+# Phase extract writes CELL.ext; pex.py then sorts its coupling-capacitance lines (Magic writes them in an order
+# that follows heap addresses, and extresist sums them in file order); phase netlist reads that .ext and writes
+# CELL.spice (R + C + devices, extresist) and CELL_lvs.spice (devices only, for netgen).
 # ODSLICE_NO_RESIST=1 (set by pex.py only for a cell whose CDL holds diodes and no MOS transistor, i.e. ANTENNA_X1):
 # no resistance extraction (extract do resistance / extresist), C and devices only; pex.py says why.
 set gds  $::env(ODSLICE_GDS)
@@ -20,7 +23,10 @@ select clear
 select top cell
 set resist [expr {![info exists ::env(ODSLICE_NO_RESIST)]}]
 if {$resist} { extract do resistance }
-extract all
+if {$::env(ODSLICE_PHASE) eq "extract"} {
+    extract all
+    quit -noprompt
+}
 ext2sim labels on
 ext2sim
 extresist tolerance 10

@@ -1,7 +1,8 @@
 """Parasitic (RC) extraction with Magic: build/gds/CELL.gds -> build/pex/CELL.spice.
 
-Magic runs odslice/tcl/pex.tcl with the kit magicrc in build/pex/work/CELL/ (extract do resistance, extract all,
-ext2sim, extresist all, ext2spice lvs + extresist on, cthresh/rthresh 0), after making every CDL pin label a port (Magic
+Magic runs odslice/tcl/pex.tcl with the kit magicrc in build/pex/work/CELL/ (extract do resistance, extract all;
+then, on the .ext with its coupling capacitances sorted, ext2sim, extresist all, ext2spice lvs + extresist on,
+cthresh/rthresh 0), after making every CDL pin label a port (Magic
 makes ports only from labels on rectangular pin shapes), and also writes a device-only
 netlist CELL_lvs.spice of the same extraction for netgen.
 
@@ -260,14 +261,28 @@ def canonical(lines):
 
 # ------------------------------------------------------------------------------------------- extraction
 
+def sort_ext_caps(text):
+    """A Magic .ext with its `cap` lines (coupling capacitances between two nodes) in sorted order, in the place of
+    the first one. Magic writes them in an order that follows heap addresses, and extresist sums them in file
+    order, so a node capacitance moved in its last printed digit from one machine to another (measured: the kernel
+    release string that Tcl keeps changed BUF_X8's and DFFR_X1's netlists, and a Liberty value moved)."""
+    lines = text.splitlines(keepends=True)
+    caps = [ln for ln in lines if ln.startswith('cap ')]
+    if not caps:
+        return text
+    first = next(k for k, ln in enumerate(lines) if ln.startswith('cap '))
+    rest = [ln for ln in lines if not ln.startswith('cap ')]
+    return ''.join(rest[:first] + sorted(caps) + rest[first:])
+
+
 def run_magic(gds, top, workdir, pins=(), resist=True):
     """Run odslice/tcl/pex.tcl on gds/top; returns (raw RC netlist path, lvs netlist, .ext) in workdir.
 
-    Magic sums coupling capacitances in an order that follows heap addresses, so a value can move in its last
-    digit with anything that shifts the heap: address randomisation (off: reproducible_prefix), the size of
-    the environment (Tcl copies it; measured: one longer variable changed BUF_X8's netlist) and the lengths of
-    the paths it handles. So Magic runs in a scratch folder of fixed name length, on copies with fixed names,
-    with an environment that holds only what it needs, and its results are moved to workdir.
+    Two Magic runs: `extract all`, then (after `sort_ext_caps` on every .ext) ext2sim, extresist and ext2spice
+    from the sorted .ext, so that no sum depends on the order of Magic's heap. Magic also runs without address
+    randomisation (reproducible_prefix), in a scratch folder of fixed name length, on copies with fixed names,
+    with an environment that holds only what it needs (measured: one longer variable changed BUF_X8's netlist
+    before the .ext was sorted); its results are moved to workdir.
     resist=False: no resistance extraction (diode-only cells only; see the module doc)."""
     workdir = Path(workdir)
     if workdir.exists():
@@ -275,6 +290,7 @@ def run_magic(gds, top, workdir, pins=(), resist=True):
     workdir.mkdir(parents=True)
     magic = _tool('magic')
     scratch = Path(tempfile.mkdtemp(prefix='odslice-magic-', dir='/tmp'))  # '/tmp/odslice-magic-' + 8 characters
+    log = []
     try:
         shutil.copyfile(gds, scratch / 'in.gds')
         shutil.copyfile(TCL, scratch / 'pex.tcl')
@@ -284,17 +300,25 @@ def run_magic(gds, top, workdir, pins=(), resist=True):
         if not resist:
             env['ODSLICE_NO_RESIST'] = '1'
         cmd = reproducible_prefix() + [magic, '-dnull', '-noconsole', '-rcfile', str(magicrc()), 'pex.tcl']
-        try:
-            res = subprocess.run(cmd, cwd=scratch, env=env, capture_output=True, text=True, timeout=MAGIC_TIMEOUT,
-                                 stdin=subprocess.DEVNULL, start_new_session=True)
-        except subprocess.TimeoutExpired:
-            raise PexError(f'magic ran over {MAGIC_TIMEOUT} s on {gds}; see {workdir}') from None
+        for phase in ('extract', 'netlist'):
+            try:
+                res = subprocess.run(cmd, cwd=scratch, env=dict(env, ODSLICE_PHASE=phase), capture_output=True,
+                                     text=True, timeout=MAGIC_TIMEOUT, stdin=subprocess.DEVNULL,
+                                     start_new_session=True)
+            except subprocess.TimeoutExpired:
+                raise PexError(f'magic ({phase}) ran over {MAGIC_TIMEOUT} s on {gds}; see {workdir}') from None
+            log.append(f'=== magic, phase {phase} (exit {res.returncode})\n{res.stdout}{res.stderr}')
+            if res.returncode != 0:
+                break
+            if phase == 'extract':
+                for ext in scratch.glob('*.ext'):
+                    ext.write_text(sort_ext_caps(ext.read_text()))
         for f in scratch.iterdir():
             if f.name not in ('in.gds', 'pex.tcl'):
                 shutil.move(str(f), workdir / f.name)
     finally:
         shutil.rmtree(scratch, ignore_errors=True)
-    (workdir / 'magic.log').write_text(res.stdout + res.stderr)
+    (workdir / 'magic.log').write_text(''.join(log))
     out = workdir / f'{top}.spice', workdir / f'{top}_lvs.spice', workdir / f'{top}.ext'
     if res.returncode != 0 or not all(p.is_file() for p in out):
         raise PexError(f'magic failed on {gds} (exit {res.returncode}); see {workdir}/magic.log')

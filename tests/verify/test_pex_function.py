@@ -136,22 +136,45 @@ def test_netgen_catches_a_wrong_width(extracted, tmp_path):
     assert pex.lvs(cell)[0]
 
 
+def _extract_text(cell, work):
+    """The postprocessed (characterized) netlist of build/gds/CELL.gds, extracted into work."""
+    from odslice import paths
+    sub = cdl.parse(catalog.cdl_path(cell), cell)
+    raw, _, ext = pex.run_magic(paths.GDS / f'{cell}.gds', cell, work, sub.pins)
+    return pex.postprocess(raw.read_text(), cell, sub.pins, pex.well_nets(ext))[0]
+
+
+def _other_kernel(monkeypatch):
+    """Magic as on a machine with another kernel release (setarch --uname-2.6: Tcl keeps the release string)."""
+    from odslice.tech.kit import reproducible_prefix
+    monkeypatch.setattr(pex, 'reproducible_prefix', lambda: reproducible_prefix() + ['--uname-2.6'])
+
+
 def test_extraction_is_reproducible(extracted, tmp_path, monkeypatch):
     """Magic moved a coupling cap of BUF_X8 and DFFR_X1 in its last digit between runs (measured: under ASLR two
-    netlists in five runs; without ASLR, one more environment variable of 40 characters was enough), which moved
-    a Liberty value: CI could not regenerate the committed views byte-identical. Every run must give the same
-    netlist bytes, whatever the caller's environment and folder."""
-    from odslice import paths
+    netlists in five runs; without ASLR, one more environment variable of 40 characters, or another kernel release,
+    was enough), which moved a Liberty value: CI could not regenerate the committed views byte-identical. Every run
+    must give the same netlist bytes, whatever the caller's environment, folder and kernel."""
     from odslice.tech.kit import reproducible_prefix
     assert reproducible_prefix(), 'setarch -R is not usable here: extraction is not reproducible'
     for cell in ('BUF_X8', 'DFFR_X1'):
-        sub = cdl.parse(catalog.cdl_path(cell), cell)
-        texts = set()
-        for k in range(4):
+        texts = {(pex.PEX_DIR / f'{cell}.spice').read_text()}
+        for k in range(3):
             monkeypatch.setenv('ODSLICE_TEST_PADDING', 'x' * (37 * k))
-            work = tmp_path / ('w' * (k + 1)) / cell
-            texts.add(pex.run_magic(paths.GDS / f'{cell}.gds', cell, work, sub.pins)[0].read_text())
-        assert len(texts) == 1, f'{cell}: {len(texts)} different extractions in 4 runs'
+            texts.add(_extract_text(cell, tmp_path / ('w' * (k + 1)) / cell))
+        with monkeypatch.context() as m:
+            _other_kernel(m)
+            texts.add(_extract_text(cell, tmp_path / 'kernel' / cell))
+        assert len(texts) == 1, f'{cell}: {len(texts)} different extractions in 5 runs'
+
+
+def test_unsorted_ext_caps_are_not_reproducible(extracted, tmp_path, monkeypatch):
+    """The damaged copy of the check above: without sorting the .ext coupling caps, another kernel release gives
+    another BUF_X8 netlist (so the test above can see the fault it guards against)."""
+    monkeypatch.setattr(pex, 'sort_ext_caps', lambda text: text)
+    here = _extract_text('BUF_X8', tmp_path / 'here')
+    _other_kernel(monkeypatch)
+    assert _extract_text('BUF_X8', tmp_path / 'kernel') != here
 
 
 # ------------------------------------------------------------------ antenna diode (ANTENNA_X1)
