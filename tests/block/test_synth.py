@@ -449,7 +449,7 @@ def test_hand_netlist_read_as_is(tmp_path):
     connections as the plain text reading, nothing renamed or inserted."""
     mod = synth.read_netlist(DEMO, work=tmp_path)
     ref = hand_instances(DEMO)
-    assert mod.name == 'demo_predrv' and len(ref) == 73
+    assert mod.name == 'demo_predrv' and len(ref) == 94  # 73 logic cells and 21 level shifters
     assert sorted(mod.instances, key=str) == ref
     assert mod.renamed == {} and mod.inserted == []
     assert [n for n, _, _ in mod.ports] == ['D', 'OE', 'EN', 'RST', 'TEST', 'TDATA', 'CK', 'PG', 'NG', 'OE_ANY',
