@@ -71,10 +71,11 @@ def run(fn, items, n_jobs=0, label='', log=say, show=None):
                 log(f'[{k}/{len(items)} {time.time() - t0:6.1f}s] {label}{_name(it)}: {what}')
             yield it, res, err
     except BaseException:
-        for f in futs:
-            f.cancel()
+        # kill the workers (and their simulators) first and cancel nothing: the pool then breaks by itself and
+        # fails its pending futures. Cancelled ones made Python 3.11's executor thread print a traceback
+        # (InvalidStateError: CANCELLED in terminate_broken) after Ctrl-C.
         _kill_children()
-        ex.shutdown(wait=False, cancel_futures=True)
+        ex.shutdown(wait=False)
         raise
     ex.shutdown()
 

@@ -38,13 +38,22 @@ def test_inv_x1_gds(tmp_path):
     assert widths == [400, 450]
 
 
-def test_timeout_names_cell(tmp_path):
+def test_cpu_budget_names_cell(tmp_path):
+    """Over its CPU budget lclayout cannot make the cell (a verdict on the cell: the build may fall back)."""
     with pytest.raises(lclayout_flow.LclayoutFailed) as err:
-        lclayout_flow.run('INV_X1', tmp_path, timeout=0.01)
+        lclayout_flow.run('DFF_X1', tmp_path, cpu_timeout=1)  # DFF_X1 takes ~25 s CPU
     assert isinstance(err.value, OdsliceError)
-    assert err.value.cell == 'INV_X1'
-    assert 'INV_X1' in str(err.value) and 'timeout' in err.value.reason
+    assert err.value.cell == 'DFF_X1'
+    assert 'DFF_X1' in str(err.value) and 'timeout' in err.value.reason
     assert '\n' not in err.value.reason
+
+
+def test_wall_clock_stop_is_an_error_not_a_verdict(tmp_path):
+    """A wall-clock stop depends on the machine's load: an error that stops the build, never a fallback."""
+    with pytest.raises(OdsliceError) as err:
+        lclayout_flow.run('INV_X1', tmp_path, timeout=0.01)
+    assert not isinstance(err.value, lclayout_flow.LclayoutFailed)
+    assert 'INV_X1' in str(err.value) and 'wall clock' in str(err.value) and '\n' not in str(err.value)
 
 
 def test_converted_netlist(tmp_path):
