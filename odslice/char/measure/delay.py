@@ -15,6 +15,12 @@ from ..grid import LOADS, SLEWS
 
 RETRIES = 3               # each retry of an unsettled grid point lengthens its window 4x
 SETTLED = 0.02            # output within 2 % of the rail before the next edge / the end
+# maximum steps per window. Measured against 4000-8000-step references (NAND2_X1, NOR4_X1, NOR4_X2, BUF_X1,
+# PREDRV_X4, LSUP_X1; 63 points each, tt_27): 1000 fixed steps with the default CHGTOL 1e-14 C were within 0.06 %
+# except at slow inputs into light loads, where a few steps spanned a fast output edge (1.3 % in NOR4_X1 cell_fall,
+# 1.9 % in BUF_X1 fall_transition at 1 ns / 2 fF); 150 steps with CHGTOL 1e-17 C stay within 0.5 % everywhere,
+# at 1/1.4 to 1/2 of the CPU
+STEPS = 150
 
 
 def n6(x):
@@ -23,13 +29,14 @@ def n6(x):
 
 def _point(slew, load, drive, stretch):
     """Timing of one grid point (ns): input ramp, settle time before each edge, window and maximum step.
-    The step resolves the faster of the input ramp and a rough output transition (~25 steps across it)."""
+    The edges are resolved by the simulator's truncation-error control, made effective on fF nodes by the arc
+    bench's CHGTOL (arc.j2); the maximum step (STEPS per window) only bounds the flat stretches."""
     tr = slew / (SLEW_HI - SLEW_LO)
     settle = stretch * (0.3 + 2 * tr + 80.0 * load / drive)
     td = 0.05
     t2 = td + tr + settle
     stop = t2 + tr + settle
-    step = stop / 1000
+    step = stop / STEPS
     return dict(slew=slew, load=load, td=n6(td), tr=n6(tr), pw=n6(settle), t2=n6(t2), stop=n6(stop),
                 step=n6(step), end=n6(stop - 2 * step), per=n6(10 * stop))
 
