@@ -1,5 +1,11 @@
-"""Session fixtures: the library is built once into build/, and the DRC / LVS batches run once."""
+"""Session fixtures: the library is built once into build/, and the DRC / LVS batches run once; the committed
+Liberty corners are characterized again in the background while the other tests run."""
 import os
+import re
+import signal
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -12,6 +18,8 @@ from odslice.library import catalog  # noqa: E402
 from odslice.verify import cells as verify, pex  # noqa: E402
 
 JOBS = parallel.cpus()
+REPO = Path(__file__).resolve().parents[1]
+REGENERATED = ('tt_27', 'ss_125')   # the committed corners CI characterizes again
 
 
 @pytest.fixture(scope='session')
@@ -36,3 +44,49 @@ def lvs_results(built):
 def extracted(built):
     """Magic RC extraction of every cell into build/pex (what the Liberty and the function check simulate)."""
     return pex.extract_all(JOBS, quiet=True)
+
+
+class Regeneration:
+    """`odslice char` of the committed corners running in a background process group."""
+
+    def __init__(self, out):
+        self.out, self.corners = out, REGENERATED
+        self.log = out / 'char.log'
+        header = (REPO / 'views' / f'odslice_{REGENERATED[0]}.lib').read_text()
+        mode = re.search(r'Netlists \(ODSLICE_NETLIST=(\w+)\)', header)
+        env = dict(os.environ, ODSLICE_NETLIST=mode.group(1) if mode else 'auto')
+        cmd = ['nice', '-n', '19', sys.executable, '-m', 'odslice.cli', 'char', '--out', str(out), '--jobs', str(JOBS)]
+        for c in REGENERATED:
+            cmd += ['--corner', c]
+        with open(self.log, 'w') as log:
+            self.proc = subprocess.Popen(cmd, stdout=log, stderr=subprocess.STDOUT, env=env, cwd=REPO,
+                                         stdin=subprocess.DEVNULL, start_new_session=True)
+
+    def wait(self):
+        """The output folder once the run has finished; a failed run fails the test with the end of its log."""
+        rc = self.proc.wait()
+        assert rc == 0, f'odslice char exited {rc}; {self.log}:\n' + self.log.read_text()[-3000:]
+        return self.out
+
+    def stop(self):
+        if self.proc.poll() is None:
+            os.killpg(self.proc.pid, signal.SIGKILL)
+            self.proc.wait()
+
+
+@pytest.fixture(scope='session')
+def liberty_regeneration(tmp_path_factory, extracted):
+    """The committed corners characterized again from the extracted netlists (with the netlist mode their header
+    records) into a temporary folder, by `odslice char` in the background at the lowest priority (nice 19): it
+    takes the CPU that the serial parts of the session leave idle (OpenROAD, ORFS, one-thread checks), and the
+    tests of tests/char/test_liberty.py wait for it."""
+    regen = Regeneration(tmp_path_factory.mktemp('regen'))
+    yield regen
+    regen.stop()
+
+
+@pytest.fixture(scope='session', autouse=True)
+def _start_liberty_regeneration_early(request):
+    """Start the background regeneration as soon as the cells are extracted, when any selected test needs it."""
+    if any('liberty_regeneration' in item.fixturenames for item in request.session.items):
+        request.getfixturevalue('liberty_regeneration')

@@ -15,7 +15,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from odslice import parallel
-from odslice.char import characterize, liberty
+from odslice.char import liberty
 from odslice.char.arcs import arcs, cell_outputs, states, timings
 from odslice.char.grid import LOADS, SLEWS
 from odslice.char.measure.cdv import cdv_iavg
@@ -376,12 +376,11 @@ class _netlist_mode_of:
 # --- regeneration ----------------------------------------------------------------------------------------
 
 @pytest.fixture(scope='module')
-def regenerated(tmp_path_factory, extracted):
-    """Both committed corners characterized again from the extracted netlists into a temporary folder."""
-    out = tmp_path_factory.mktemp('regen')
-    with _netlist_mode_of(LIBS[0]):
-        characterize.main(list(COMMITTED), jobs=parallel.cpus(), outdir=out)
-    return out
+def regenerated(liberty_regeneration):
+    """Both committed corners characterized again from the extracted netlists into a temporary folder (started
+    in the background by tests/conftest.py)."""
+    assert liberty_regeneration.corners == COMMITTED
+    return liberty_regeneration.wait()
 
 
 @pytest.mark.parametrize('corner_name', COMMITTED)
