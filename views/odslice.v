@@ -31,10 +31,10 @@ module AOI211_X1 (
 );
     assign Y = ~(((A1 & A2) | B) | C);
     specify
-        (A1 => Y) = (0.2547, 0.1487);
-        (A2 => Y) = (0.2793, 0.1504);
-        (B => Y) = (0.3235, 0.1381);
-        (C => Y) = (0.3358, 0.1446);
+        (A1 => Y) = (0.255, 0.1487);
+        (A2 => Y) = (0.2794, 0.1504);
+        (B => Y) = (0.3237, 0.1381);
+        (C => Y) = (0.3361, 0.1446);
     endspecify
 endmodule
 `endcelldefine
@@ -54,9 +54,9 @@ module AOI21_X1 (
 );
     assign Y = ~((A1 & A2) | B);
     specify
-        (A1 => Y) = (0.1875, 0.1442);
-        (A2 => Y) = (0.2036, 0.1458);
-        (B => Y) = (0.2204, 0.1335);
+        (A1 => Y) = (0.1876, 0.1442);
+        (A2 => Y) = (0.2038, 0.1458);
+        (B => Y) = (0.2205, 0.1335);
     endspecify
 endmodule
 `endcelldefine
@@ -77,10 +77,10 @@ module AOI22_X1 (
 );
     assign Y = ~((A1 & A2) | (B1 & B2));
     specify
-        (A1 => Y) = (0.2097, 0.1511);
-        (A2 => Y) = (0.2254, 0.1527);
-        (B1 => Y) = (0.2312, 0.1964);
-        (B2 => Y) = (0.2478, 0.1988);
+        (A1 => Y) = (0.2099, 0.1511);
+        (A2 => Y) = (0.2256, 0.1527);
+        (B1 => Y) = (0.2313, 0.1965);
+        (B2 => Y) = (0.248, 0.1988);
     endspecify
 endmodule
 `endcelldefine
@@ -98,7 +98,7 @@ module BUF_X1 (
 );
     assign Y = A;
     specify
-        (A => Y) = (0.1512, 0.1591);
+        (A => Y) = (0.1511, 0.1591);
     endspecify
 endmodule
 `endcelldefine
@@ -116,7 +116,7 @@ module BUF_X16 (
 );
     assign Y = A;
     specify
-        (A => Y) = (0.1699, 0.185);
+        (A => Y) = (0.1699, 0.1849);
     endspecify
 endmodule
 `endcelldefine
@@ -170,7 +170,7 @@ module BUF_X8 (
 );
     assign Y = A;
     specify
-        (A => Y) = (0.175, 0.1902);
+        (A => Y) = (0.1749, 0.1902);
     endspecify
 endmodule
 `endcelldefine
@@ -316,7 +316,7 @@ module INV_X1 (
 );
     assign Y = ~A;
     specify
-        (A => Y) = (0.1066, 0.09476);
+        (A => Y) = (0.1066, 0.09474);
     endspecify
 endmodule
 `endcelldefine
@@ -334,7 +334,7 @@ module INV_X2 (
 );
     assign Y = ~A;
     specify
-        (A => Y) = (0.08123, 0.07047);
+        (A => Y) = (0.08123, 0.07046);
     endspecify
 endmodule
 `endcelldefine
@@ -389,7 +389,7 @@ module LSUP_EN_X1 (
 );
     assign Y = (A & EN);
     specify
-        (A => Y) = (0.4205, 0.683);
+        (A => Y) = (0.4206, 0.683);
         (EN => Y) = (0.2215, 0.1668);
     endspecify
 endmodule
@@ -426,7 +426,7 @@ module LSUP_X4 (
 );
     assign Y = A;
     specify
-        (A => Y) = (0.6976, 0.5464);
+        (A => Y) = (0.6976, 0.5463);
     endspecify
 endmodule
 `endcelldefine
@@ -467,7 +467,7 @@ module NAND2_X1 (
 );
     assign Y = ~(A & B);
     specify
-        (A => Y) = (0.1133, 0.1359);
+        (A => Y) = (0.1134, 0.136);
         (B => Y) = (0.1212, 0.1365);
     endspecify
 endmodule
@@ -487,8 +487,8 @@ module NAND2_X2 (
 );
     assign Y = ~(A & B);
     specify
-        (A => Y) = (0.08671, 0.09906);
-        (B => Y) = (0.09453, 0.0988);
+        (A => Y) = (0.0867, 0.09905);
+        (B => Y) = (0.09453, 0.09879);
     endspecify
 endmodule
 `endcelldefine
@@ -528,8 +528,8 @@ module NAND3_X1 (
 );
     assign Y = ~((A & B) & C);
     specify
-        (A => Y) = (0.1164, 0.1738);
-        (B => Y) = (0.1248, 0.1823);
+        (A => Y) = (0.1164, 0.174);
+        (B => Y) = (0.1248, 0.1824);
         (C => Y) = (0.1311, 0.1863);
     endspecify
 endmodule
@@ -550,9 +550,9 @@ module NAND3_X2 (
 );
     assign Y = ~((A & B) & C);
     specify
-        (A => Y) = (0.09322, 0.1304);
-        (B => Y) = (0.1012, 0.1376);
-        (C => Y) = (0.1087, 0.1421);
+        (A => Y) = (0.09321, 0.1305);
+        (B => Y) = (0.1012, 0.1377);
+        (C => Y) = (0.1087, 0.1422);
     endspecify
 endmodule
 `endcelldefine
@@ -573,10 +573,10 @@ module NAND4_X1 (
 );
     assign Y = ~(((A & B) & C) & D);
     specify
-        (A => Y) = (0.122, 0.2196);
-        (B => Y) = (0.1307, 0.2355);
-        (C => Y) = (0.1379, 0.2477);
-        (D => Y) = (0.1424, 0.2543);
+        (A => Y) = (0.122, 0.2198);
+        (B => Y) = (0.1307, 0.2356);
+        (C => Y) = (0.1379, 0.248);
+        (D => Y) = (0.1424, 0.2546);
     endspecify
 endmodule
 `endcelldefine
@@ -597,10 +597,10 @@ module NAND4_X2 (
 );
     assign Y = ~(((A & B) & C) & D);
     specify
-        (A => Y) = (0.09614, 0.1579);
-        (B => Y) = (0.1068, 0.1768);
-        (C => Y) = (0.1141, 0.1939);
-        (D => Y) = (0.1164, 0.1985);
+        (A => Y) = (0.09613, 0.158);
+        (B => Y) = (0.1067, 0.177);
+        (C => Y) = (0.1141, 0.194);
+        (D => Y) = (0.1165, 0.1987);
     endspecify
 endmodule
 `endcelldefine
@@ -619,8 +619,8 @@ module NOR2_X1 (
 );
     assign Y = ~(A | B);
     specify
-        (A => Y) = (0.1774, 0.1017);
-        (B => Y) = (0.1862, 0.113);
+        (A => Y) = (0.1775, 0.1017);
+        (B => Y) = (0.1863, 0.113);
     endspecify
 endmodule
 `endcelldefine
@@ -639,7 +639,7 @@ module NOR2_X2 (
 );
     assign Y = ~(A | B);
     specify
-        (A => Y) = (0.1291, 0.07877);
+        (A => Y) = (0.1292, 0.07877);
         (B => Y) = (0.1352, 0.08885);
     endspecify
 endmodule
@@ -659,7 +659,7 @@ module NOR2_X4 (
 );
     assign Y = ~(A | B);
     specify
-        (A => Y) = (0.1025, 0.06349);
+        (A => Y) = (0.1025, 0.06348);
         (B => Y) = (0.1085, 0.07596);
     endspecify
 endmodule
@@ -680,9 +680,9 @@ module NOR3_X1 (
 );
     assign Y = ~((A | B) | C);
     specify
-        (A => Y) = (0.2421, 0.1047);
-        (B => Y) = (0.2731, 0.1174);
-        (C => Y) = (0.2864, 0.122);
+        (A => Y) = (0.2423, 0.1047);
+        (B => Y) = (0.2732, 0.1174);
+        (C => Y) = (0.2866, 0.122);
     endspecify
 endmodule
 `endcelldefine
@@ -702,9 +702,9 @@ module NOR3_X2 (
 );
     assign Y = ~((A | B) | C);
     specify
-        (A => Y) = (0.1726, 0.08284);
-        (B => Y) = (0.2011, 0.09444);
-        (C => Y) = (0.2154, 0.09859);
+        (A => Y) = (0.1727, 0.08284);
+        (B => Y) = (0.2012, 0.09444);
+        (C => Y) = (0.2156, 0.09859);
     endspecify
 endmodule
 `endcelldefine
@@ -725,10 +725,10 @@ module NOR4_X1 (
 );
     assign Y = ~(((A | B) | C) | D);
     specify
-        (A => Y) = (0.3111, 0.109);
+        (A => Y) = (0.3113, 0.109);
         (B => Y) = (0.3651, 0.1229);
-        (C => Y) = (0.4007, 0.1294);
-        (D => Y) = (0.4131, 0.1296);
+        (C => Y) = (0.4008, 0.1294);
+        (D => Y) = (0.4133, 0.1296);
     endspecify
 endmodule
 `endcelldefine
@@ -749,10 +749,10 @@ module NOR4_X2 (
 );
     assign Y = ~(((A | B) | C) | D);
     specify
-        (A => Y) = (0.2114, 0.08547);
-        (B => Y) = (0.2688, 0.1005);
-        (C => Y) = (0.3126, 0.1065);
-        (D => Y) = (0.318, 0.1032);
+        (A => Y) = (0.2116, 0.08547);
+        (B => Y) = (0.2689, 0.1005);
+        (C => Y) = (0.3127, 0.1065);
+        (D => Y) = (0.3181, 0.1032);
     endspecify
 endmodule
 `endcelldefine
@@ -773,10 +773,10 @@ module OAI211_X1 (
 );
     assign Y = ~(((A1 | A2) & B) & C);
     specify
-        (A1 => Y) = (0.1932, 0.1846);
-        (A2 => Y) = (0.2029, 0.2116);
+        (A1 => Y) = (0.1932, 0.1847);
+        (A2 => Y) = (0.203, 0.2117);
         (B => Y) = (0.1391, 0.2312);
-        (C => Y) = (0.1457, 0.235);
+        (C => Y) = (0.1458, 0.2351);
     endspecify
 endmodule
 `endcelldefine
@@ -797,7 +797,7 @@ module OAI21_X1 (
     assign Y = ~((A1 | A2) & B);
     specify
         (A1 => Y) = (0.1872, 0.1448);
-        (A2 => Y) = (0.1969, 0.1638);
+        (A2 => Y) = (0.1971, 0.1638);
         (B => Y) = (0.1353, 0.1724);
     endspecify
 endmodule
@@ -820,9 +820,9 @@ module OAI22_X1 (
     assign Y = ~((A1 | A2) & (B1 | B2));
     specify
         (A1 => Y) = (0.1926, 0.1727);
-        (A2 => Y) = (0.2023, 0.1916);
-        (B1 => Y) = (0.2325, 0.1833);
-        (B2 => Y) = (0.243, 0.2034);
+        (A2 => Y) = (0.2023, 0.1917);
+        (B1 => Y) = (0.2326, 0.1833);
+        (B2 => Y) = (0.2432, 0.2034);
     endspecify
 endmodule
 `endcelldefine
@@ -846,7 +846,7 @@ module PREDRV_BAL_X1 (
         (A => PG) = (0.137, 0.1341);
         (OE => PG) = (0.1466, 0.1339);
         (A => NG) = (0.1686, 0.218);
-        (OE => NG) = (0.2494, 0.345);
+        (OE => NG) = (0.2495, 0.345);
     endspecify
 endmodule
 `endcelldefine
@@ -869,8 +869,8 @@ module PREDRV_X1 (
     specify
         (A => PG) = (0.117, 0.2552);
         (OE => PG) = (0.1188, 0.2529);
-        (A => NG) = (0.3021, 0.09661);
-        (OE => NG) = (0.3889, 0.1874);
+        (A => NG) = (0.3023, 0.0966);
+        (OE => NG) = (0.3891, 0.1874);
     endspecify
 endmodule
 `endcelldefine
@@ -891,9 +891,9 @@ module PREDRV_X4 (
     assign PG = ~(A & OE);
     assign NG = ~(A | ~OE);
     specify
-        (A => PG) = (0.0666, 0.1241);
+        (A => PG) = (0.06659, 0.1242);
         (OE => PG) = (0.07363, 0.1283);
-        (A => NG) = (0.1492, 0.05449);
+        (A => NG) = (0.1492, 0.05448);
         (OE => NG) = (0.2696, 0.1839);
     endspecify
 endmodule
@@ -916,7 +916,7 @@ module PREDRV_X8 (
     assign NG = ~(A | ~OE);
     specify
         (A => PG) = (0.05888, 0.1076);
-        (OE => PG) = (0.06655, 0.111);
+        (OE => PG) = (0.06654, 0.111);
         (A => NG) = (0.1258, 0.04599);
         (OE => NG) = (0.2416, 0.1751);
     endspecify
@@ -997,7 +997,7 @@ module XOR2_X1 (
 );
     assign Y = ((A & ~B) | (~A & B));
     specify
-        (A => Y) = (0.2682, 0.2504);
+        (A => Y) = (0.2683, 0.2503);
         (B => Y) = (0.2687, 0.2595);
     endspecify
 endmodule

@@ -8,7 +8,7 @@ Layout picture: build/pictures/BUF_X1.png (made by `Library('odslice').cell('BUF
 
 | pin | direction | C rise / fall (fF), tt_27 |
 |---|---|---|
-| A | input | 7.43 / 7.42 |
+| A | input | 7.43 / 7.43 |
 | Y | output |  |
 | VSS | supply |  |
 | VDDIO | supply |  |

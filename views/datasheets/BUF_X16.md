@@ -18,7 +18,7 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 
 | corner | arc | delay rise / fall (ps) | slew rise / fall (ps) | leakage (pW) |
 |---|---|---|---|---|
-| tt_27 | A -> Y | 170 / 185 | 40 / 41 | 22.51 |
+| tt_27 | A -> Y | 170 / 185 | 40 / 41 | 22.52 |
 | ss_125 | A -> Y | 228 / 263 | 57 / 61 | 1442 |
 | ff_m40 | A -> Y | 138 / 142 | 30 / 30 | 127.3 |
 | ss_150 (informative) | A -> Y | 236 / 273 | 61 / 64 | 5846 |

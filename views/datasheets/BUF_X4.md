@@ -18,9 +18,9 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 
 | corner | arc | delay rise / fall (ps) | slew rise / fall (ps) | leakage (pW) |
 |---|---|---|---|---|
-| tt_27 | A -> Y | 132 / 144 | 42 / 39 | 6.704 |
-| ss_125 | A -> Y | 180 / 200 | 62 / 58 | 432.6 |
-| ff_m40 | A -> Y | 105 / 114 | 30 / 29 | 38.15 |
+| tt_27 | A -> Y | 132 / 144 | 42 / 39 | 6.71 |
+| ss_125 | A -> Y | 180 / 200 | 63 / 58 | 432.6 |
+| ff_m40 | A -> Y | 105 / 114 | 30 / 29 | 38.16 |
 | ss_150 (informative) | A -> Y | 187 / 207 | 65 / 61 | 1754 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:

@@ -18,10 +18,10 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 
 | corner | arc | delay rise / fall (ps) | slew rise / fall (ps) | leakage (pW) |
 |---|---|---|---|---|
-| tt_27 | A -> Y | 175 / 190 | 44 / 45 | 11.25 |
+| tt_27 | A -> Y | 175 / 190 | 44 / 46 | 11.25 |
 | ss_125 | A -> Y | 236 / 272 | 65 / 68 | 721.1 |
-| ff_m40 | A -> Y | 141 / 146 | 33 / 33 | 63.67 |
-| ss_150 (informative) | A -> Y | 245 / 282 | 68 / 71 | 2923 |
+| ff_m40 | A -> Y | 141 / 146 | 34 / 33 | 63.68 |
+| ss_150 (informative) | A -> Y | 245 / 282 | 69 / 71 | 2923 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 

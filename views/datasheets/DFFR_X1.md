@@ -21,7 +21,7 @@ Timing at clock slew 0.1 ns, load 15 fF; constraints: the largest entry of each 
 | corner | clock -> Q rise / fall (ps) | setup r / f | hold r / f | recovery / removal | min pulse (ns) |
 |---|---|---|---|---|---|
 | tt_27 | 452 / 369 | 0.223 / 0.461 | -0.056 / 0.170 | -0.268 / 0.775 | CK high 0.198; CK low 0.201; RN low 0.212 |
-| ss_125 | 665 / 538 | 0.382 / 0.513 | -0.029 / 0.274 | -0.388 / 0.971 | CK high 0.291; CK low 0.318; RN low 0.318 |
+| ss_125 | 665 / 538 | 0.382 / 0.513 | -0.029 / 0.274 | -0.388 / 0.971 | CK high 0.291; CK low 0.318; RN low 0.321 |
 | ff_m40 | 335 / 277 | 0.159 / 0.422 | -0.052 / 0.116 | -0.203 / 0.665 | CK high 0.151; CK low 0.139; RN low 0.148 |
 | ss_150 (informative) | 695 / 561 | 0.408 / 0.513 | -0.025 / 0.287 | -0.404 / 0.995 | CK high 0.309; CK low 0.332; RN low 0.329 |
 

@@ -19,9 +19,9 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 | corner | arc | delay rise / fall (ps) | slew rise / fall (ps) | leakage (pW) |
 |---|---|---|---|---|
 | tt_27 | A -> Y | 107 / 95 | 95 / 80 | 1.125 |
-| ss_125 | A -> Y | 146 / 127 | 143 / 110 | 72.63 |
-| ff_m40 | A -> Y | 85 / 76 | 69 / 67 | 6.361 |
-| ss_150 (informative) | A -> Y | 149 / 132 | 148 / 116 | 295 |
+| ss_125 | A -> Y | 146 / 127 | 144 / 110 | 72.63 |
+| ff_m40 | A -> Y | 85 / 76 | 69 / 66 | 6.361 |
+| ss_150 (informative) | A -> Y | 150 / 132 | 149 / 116 | 295 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 

@@ -18,7 +18,7 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 
 | corner | arc | delay rise / fall (ps) | slew rise / fall (ps) | leakage (pW) |
 |---|---|---|---|---|
-| tt_27 | A -> Y | 63 / 53 | 48 / 42 | 4.495 |
+| tt_27 | A -> Y | 63 / 53 | 48 / 42 | 4.496 |
 | ss_125 | A -> Y | 83 / 74 | 62 / 49 | 289.5 |
 | ff_m40 | A -> Y | 52 / 41 | 39 / 37 | 25.44 |
 | ss_150 (informative) | A -> Y | 85 / 76 | 64 / 50 | 1175 |

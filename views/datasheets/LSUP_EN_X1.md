@@ -19,14 +19,14 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 
 | corner | arc | delay rise / fall (ps) | slew rise / fall (ps) | leakage (pW) |
 |---|---|---|---|---|
-| tt_27 | A -> Y | 420 / 683 | 208 / 162 | 39.29 |
+| tt_27 | A -> Y | 421 / 683 | 208 / 162 | 39.29 |
 | tt_27 | EN -> Y | 222 / 167 | 193 / 83 | 39.29 |
-| ss_125 | A -> Y | 838 / 1219 | 363 / 244 | 488 |
+| ss_125 | A -> Y | 837 / 1219 | 363 / 245 | 488 |
 | ss_125 | EN -> Y | 331 / 232 | 304 / 123 | 488 |
 | ff_m40 | A -> Y | 257 / 453 | 134 / 122 | 52.43 |
 | ff_m40 | EN -> Y | 158 / 131 | 129 / 63 | 52.43 |
-| ss_150 (informative) | A -> Y | 838 / 1248 | 375 / 259 | 1777 |
-| ss_150 (informative) | EN -> Y | 342 / 241 | 315 / 129 | 1777 |
+| ss_150 (informative) | A -> Y | 838 / 1248 | 376 / 260 | 1777 |
+| ss_150 (informative) | EN -> Y | 342 / 241 | 316 / 129 | 1777 |
 
 Level-shifter corners (reports/levelshifters.md; extracted netlist, A 0..VDD, delay A 50 % -> Y 50 %; DCD = Y high time - 5 ns at 100 MHz; VDD min: lowest core VDD that still switches within 20 ns):
 

@@ -18,10 +18,10 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 
 | corner | arc | delay rise / fall (ps) | slew rise / fall (ps) | leakage (pW) |
 |---|---|---|---|---|
-| tt_27 | A -> Y | 356 / 661 | 129 / 140 | 38.12 |
-| ss_125 | A -> Y | 752 / 1186 | 258 / 215 | 386.8 |
+| tt_27 | A -> Y | 356 / 661 | 129 / 141 | 38.12 |
+| ss_125 | A -> Y | 751 / 1185 | 258 / 216 | 386.8 |
 | ff_m40 | A -> Y | 209 / 438 | 76 / 104 | 45.78 |
-| ss_150 (informative) | A -> Y | 749 / 1213 | 264 / 228 | 1333 |
+| ss_150 (informative) | A -> Y | 748 / 1213 | 266 / 229 | 1333 |
 
 Level-shifter corners (reports/levelshifters.md; extracted netlist, A 0..VDD, delay A 50 % -> Y 50 %; DCD = Y high time - 5 ns at 100 MHz; VDD min: lowest core VDD that still switches within 20 ns):
 

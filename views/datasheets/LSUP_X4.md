@@ -18,10 +18,10 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 
 | corner | arc | delay rise / fall (ps) | slew rise / fall (ps) | leakage (pW) |
 |---|---|---|---|---|
-| tt_27 | A -> Y | 698 / 546 | 62 / 57 | 42.61 |
+| tt_27 | A -> Y | 698 / 546 | 62 / 58 | 42.61 |
 | ss_125 | A -> Y | 1202 / 1073 | 95 / 92 | 675.2 |
 | ff_m40 | A -> Y | 488 / 330 | 45 / 41 | 71.23 |
-| ss_150 (informative) | A -> Y | 1240 / 1075 | 100 / 97 | 2502 |
+| ss_150 (informative) | A -> Y | 1241 / 1075 | 100 / 97 | 2502 |
 
 Level-shifter corners (reports/levelshifters.md; extracted netlist, A 0..VDD, delay A 50 % -> Y 50 %; DCD = Y high time - 5 ns at 100 MHz; VDD min: lowest core VDD that still switches within 20 ns):
 

@@ -9,7 +9,7 @@ Layout picture: build/pictures/NAND2_X1.png (made by `Library('odslice').cell('N
 | pin | direction | C rise / fall (fF), tt_27 |
 |---|---|---|
 | A | input | 7.84 / 7.84 |
-| B | input | 7.52 / 7.48 |
+| B | input | 7.51 / 7.48 |
 | Y | output |  |
 | VSS | supply |  |
 | VDDIO | supply |  |
@@ -19,9 +19,9 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 
 | corner | arc | delay rise / fall (ps) | slew rise / fall (ps) | leakage (pW) |
 |---|---|---|---|---|
-| tt_27 | A -> Y | 113 / 136 | 101 / 132 | 1.12 |
+| tt_27 | A -> Y | 113 / 136 | 101 / 133 | 1.12 |
 | tt_27 | B -> Y | 121 / 136 | 112 / 133 | 1.12 |
-| ss_125 | A -> Y | 157 / 199 | 155 / 206 | 73.19 |
+| ss_125 | A -> Y | 157 / 199 | 156 / 206 | 73.19 |
 | ss_125 | B -> Y | 168 / 205 | 172 / 206 | 73.19 |
 | ff_m40 | A -> Y | 88 / 104 | 73 / 99 | 6.363 |
 | ff_m40 | B -> Y | 94 / 101 | 81 / 98 | 6.363 |

@@ -23,15 +23,15 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 | tt_27 | A -> Y | 93 / 130 | 73 / 131 | 1.707 |
 | tt_27 | B -> Y | 101 / 138 | 84 / 132 | 1.707 |
 | tt_27 | C -> Y | 109 / 142 | 96 / 131 | 1.707 |
-| ss_125 | A -> Y | 125 / 197 | 108 / 209 | 112.4 |
-| ss_125 | B -> Y | 137 / 214 | 124 / 210 | 112.4 |
+| ss_125 | A -> Y | 125 / 197 | 108 / 210 | 112.4 |
+| ss_125 | B -> Y | 138 / 214 | 124 / 210 | 112.4 |
 | ss_125 | C -> Y | 148 / 225 | 142 / 210 | 112.4 |
 | ff_m40 | A -> Y | 73 / 98 | 56 / 95 | 9.543 |
 | ff_m40 | B -> Y | 80 / 100 | 64 / 96 | 9.543 |
 | ff_m40 | C -> Y | 86 / 100 | 73 / 94 | 9.543 |
-| ss_150 (informative) | A -> Y | 128 / 209 | 112 / 225 | 456 |
-| ss_150 (informative) | B -> Y | 141 / 228 | 129 / 225 | 456 |
-| ss_150 (informative) | C -> Y | 151 / 239 | 148 / 225 | 456 |
+| ss_150 (informative) | A -> Y | 128 / 210 | 112 / 225 | 456 |
+| ss_150 (informative) | B -> Y | 141 / 228 | 129 / 226 | 456 |
+| ss_150 (informative) | C -> Y | 151 / 239 | 148 / 226 | 456 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 

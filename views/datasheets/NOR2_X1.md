@@ -19,13 +19,13 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 
 | corner | arc | delay rise / fall (ps) | slew rise / fall (ps) | leakage (pW) |
 |---|---|---|---|---|
-| tt_27 | A -> Y | 177 / 102 | 193 / 84 | 1.177 |
-| tt_27 | B -> Y | 186 / 113 | 193 / 98 | 1.177 |
-| ss_125 | A -> Y | 262 / 138 | 305 / 118 | 101.3 |
-| ss_125 | B -> Y | 281 / 153 | 305 / 139 | 101.3 |
+| tt_27 | A -> Y | 178 / 102 | 194 / 84 | 1.177 |
+| tt_27 | B -> Y | 186 / 113 | 194 / 98 | 1.177 |
+| ss_125 | A -> Y | 263 / 138 | 306 / 118 | 101.3 |
+| ss_125 | B -> Y | 281 / 153 | 306 / 139 | 101.3 |
 | ff_m40 | A -> Y | 130 / 81 | 130 / 69 | 6.644 |
 | ff_m40 | B -> Y | 132 / 91 | 131 / 80 | 6.644 |
-| ss_150 (informative) | A -> Y | 270 / 143 | 317 / 124 | 444.1 |
+| ss_150 (informative) | A -> Y | 271 / 143 | 317 / 124 | 444.1 |
 | ss_150 (informative) | B -> Y | 290 / 159 | 317 / 146 | 444.1 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:

@@ -9,7 +9,7 @@ Layout picture: build/pictures/NOR3_X1.png (made by `Library('odslice').cell('NO
 | pin | direction | C rise / fall (fF), tt_27 |
 |---|---|---|
 | A | input | 7.92 / 7.92 |
-| B | input | 7.65 / 7.64 |
+| B | input | 7.65 / 7.65 |
 | C | input | 7.33 / 7.33 |
 | Y | output |  |
 | VSS | supply |  |
@@ -21,16 +21,16 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 | corner | arc | delay rise / fall (ps) | slew rise / fall (ps) | leakage (pW) |
 |---|---|---|---|---|
 | tt_27 | A -> Y | 242 / 105 | 304 / 85 | 1.093 |
-| tt_27 | B -> Y | 273 / 117 | 304 / 100 | 1.093 |
-| tt_27 | C -> Y | 286 / 122 | 304 / 113 | 1.093 |
+| tt_27 | B -> Y | 273 / 117 | 305 / 100 | 1.093 |
+| tt_27 | C -> Y | 287 / 122 | 305 / 113 | 1.093 |
 | ss_125 | A -> Y | 367 / 142 | 481 / 121 | 112.5 |
 | ss_125 | B -> Y | 420 / 160 | 481 / 142 | 112.5 |
 | ss_125 | C -> Y | 439 / 166 | 481 / 162 | 112.5 |
 | ff_m40 | A -> Y | 172 / 84 | 202 / 70 | 6.769 |
-| ff_m40 | B -> Y | 188 / 94 | 203 / 81 | 6.769 |
+| ff_m40 | B -> Y | 189 / 94 | 203 / 81 | 6.769 |
 | ff_m40 | C -> Y | 196 / 98 | 203 / 92 | 6.769 |
 | ss_150 (informative) | A -> Y | 378 / 147 | 499 / 127 | 521.5 |
-| ss_150 (informative) | B -> Y | 434 / 166 | 499 / 150 | 521.5 |
+| ss_150 (informative) | B -> Y | 434 / 166 | 500 / 150 | 521.5 |
 | ss_150 (informative) | C -> Y | 454 / 172 | 499 / 171 | 521.5 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:

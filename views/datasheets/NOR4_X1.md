@@ -9,9 +9,9 @@ Layout picture: build/pictures/NOR4_X1.png (made by `Library('odslice').cell('NO
 | pin | direction | C rise / fall (fF), tt_27 |
 |---|---|---|
 | A | input | 7.78 / 7.78 |
-| B | input | 7.6 / 7.59 |
-| C | input | 7.62 / 7.61 |
-| D | input | 7.47 / 7.48 |
+| B | input | 7.6 / 7.6 |
+| C | input | 7.62 / 7.62 |
+| D | input | 7.48 / 7.48 |
 | Y | output |  |
 | VSS | supply |  |
 | VDDIO | supply |  |
@@ -21,22 +21,22 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 
 | corner | arc | delay rise / fall (ps) | slew rise / fall (ps) | leakage (pW) |
 |---|---|---|---|---|
-| tt_27 | A -> Y | 311 / 109 | 440 / 90 | 0.9918 |
+| tt_27 | A -> Y | 311 / 109 | 441 / 90 | 0.9918 |
 | tt_27 | B -> Y | 365 / 123 | 442 / 104 | 0.9918 |
 | tt_27 | C -> Y | 401 / 129 | 442 / 118 | 0.9918 |
 | tt_27 | D -> Y | 413 / 130 | 442 / 128 | 0.9918 |
 | ss_125 | A -> Y | 476 / 148 | 698 / 129 | 115.7 |
 | ss_125 | B -> Y | 567 / 167 | 700 / 150 | 115.7 |
-| ss_125 | C -> Y | 623 / 176 | 700 / 171 | 115.7 |
-| ss_125 | D -> Y | 644 / 176 | 700 / 185 | 115.7 |
-| ff_m40 | A -> Y | 217 / 87 | 292 / 73 | 6.827 |
+| ss_125 | C -> Y | 623 / 176 | 701 / 171 | 115.7 |
+| ss_125 | D -> Y | 644 / 176 | 700 / 184 | 115.7 |
+| ff_m40 | A -> Y | 218 / 87 | 293 / 73 | 6.827 |
 | ff_m40 | B -> Y | 249 / 98 | 295 / 84 | 6.827 |
 | ff_m40 | C -> Y | 272 / 103 | 295 / 95 | 6.827 |
-| ff_m40 | D -> Y | 282 / 104 | 294 / 103 | 6.827 |
-| ss_150 (informative) | A -> Y | 492 / 153 | 724 / 136 | 559.3 |
-| ss_150 (informative) | B -> Y | 586 / 174 | 726 / 159 | 559.3 |
-| ss_150 (informative) | C -> Y | 644 / 183 | 726 / 181 | 559.3 |
-| ss_150 (informative) | D -> Y | 667 / 183 | 726 / 196 | 559.3 |
+| ff_m40 | D -> Y | 282 / 104 | 295 / 103 | 6.827 |
+| ss_150 (informative) | A -> Y | 492 / 153 | 725 / 136 | 559.3 |
+| ss_150 (informative) | B -> Y | 587 / 174 | 727 / 158 | 559.3 |
+| ss_150 (informative) | C -> Y | 645 / 184 | 727 / 181 | 559.3 |
+| ss_150 (informative) | D -> Y | 667 / 183 | 727 / 196 | 559.3 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 

@@ -22,14 +22,14 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 |---|---|---|---|---|
 | tt_27 | A -> PG | 117 / 255 | 106 / 277 | 2.371 |
 | tt_27 | OE -> PG | 119 / 253 | 114 / 277 | 2.371 |
-| tt_27 | A -> NG | 302 / 97 | 361 / 85 | 2.371 |
-| tt_27 | OE -> NG | 389 / 187 | 361 / 96 | 2.371 |
+| tt_27 | A -> NG | 302 / 97 | 362 / 85 | 2.371 |
+| tt_27 | OE -> NG | 389 / 187 | 362 / 97 | 2.371 |
 | ss_125 | A -> PG | 162 / 383 | 163 / 430 | 168 |
 | ss_125 | OE -> PG | 165 / 384 | 173 / 430 | 168 |
 | ss_125 | A -> NG | 466 / 131 | 578 / 116 | 168 |
 | ss_125 | OE -> NG | 593 / 265 | 578 / 142 | 168 |
-| ff_m40 | A -> PG | 90 / 189 | 77 / 198 | 12.89 |
-| ff_m40 | OE -> PG | 92 / 185 | 83 / 198 | 12.89 |
+| ff_m40 | A -> PG | 90 / 189 | 78 / 199 | 12.89 |
+| ff_m40 | OE -> PG | 92 / 185 | 83 / 199 | 12.89 |
 | ff_m40 | A -> NG | 212 / 76 | 240 / 71 | 12.89 |
 | ff_m40 | OE -> NG | 272 / 145 | 240 / 73 | 12.89 |
 | ss_150 (informative) | A -> PG | 167 / 404 | 169 / 458 | 695.8 |
@@ -41,7 +41,7 @@ C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output no
 
 | edge | C (fF) | dV (V) | Iavg (uA) | estimate (ps) | simulated, extracted (ps) | ratio |
 |---|---|---|---|---|---|---|
-| fall | 53.1 | 1.65 | 166 | 526 | 597 | 0.88 |
+| fall | 53.0 | 1.65 | 166 | 526 | 597 | 0.88 |
 | rise | 58.2 | 1.65 | 463 | 207 | 218 | 0.95 |
 
 Netlist characterized: extracted netlist build/pex/PREDRV_X1.spice. Liberty: views/odslice_{tt_27,ss_125,ff_m40,ss_150}.lib.

@@ -20,21 +20,21 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 
 | corner | arc | delay rise / fall (ps) | slew rise / fall (ps) | leakage (pW) |
 |---|---|---|---|---|
-| tt_27 | A -> PG | 67 / 124 | 54 / 106 | 8.224 |
-| tt_27 | OE -> PG | 74 / 128 | 59 / 106 | 8.224 |
-| tt_27 | A -> NG | 149 / 54 | 143 / 46 | 8.224 |
-| tt_27 | OE -> NG | 270 / 184 | 147 / 64 | 8.224 |
-| ss_125 | A -> PG | 89 / 178 | 70 / 165 | 588.6 |
+| tt_27 | A -> PG | 67 / 124 | 54 / 107 | 8.23 |
+| tt_27 | OE -> PG | 74 / 128 | 59 / 106 | 8.23 |
+| tt_27 | A -> NG | 149 / 54 | 143 / 45 | 8.23 |
+| tt_27 | OE -> NG | 270 / 184 | 148 / 64 | 8.23 |
+| ss_125 | A -> PG | 89 / 178 | 71 / 165 | 588.6 |
 | ss_125 | OE -> PG | 97 / 191 | 79 / 165 | 588.6 |
 | ss_125 | A -> NG | 218 / 77 | 229 / 53 | 588.6 |
 | ss_125 | OE -> NG | 392 / 265 | 234 / 95 | 588.6 |
 | ff_m40 | A -> PG | 51 / 97 | 45 / 79 | 45.13 |
 | ff_m40 | OE -> PG | 57 / 97 | 50 / 79 | 45.13 |
-| ff_m40 | A -> NG | 113 / 38 | 96 / 41 | 45.13 |
+| ff_m40 | A -> NG | 113 / 38 | 97 / 41 | 45.13 |
 | ff_m40 | OE -> NG | 200 / 140 | 99 / 48 | 45.13 |
 | ss_150 (informative) | A -> PG | 90 / 187 | 73 / 176 | 2446 |
 | ss_150 (informative) | OE -> PG | 99 / 201 | 81 / 176 | 2446 |
-| ss_150 (informative) | A -> NG | 225 / 80 | 238 / 54 | 2446 |
+| ss_150 (informative) | A -> NG | 225 / 80 | 238 / 55 | 2446 |
 | ss_150 (informative) | OE -> NG | 406 / 274 | 244 / 100 | 2446 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:

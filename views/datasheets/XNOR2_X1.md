@@ -19,30 +19,30 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 
 | corner | arc | delay rise / fall (ps) | slew rise / fall (ps) | leakage (pW) |
 |---|---|---|---|---|
-| tt_27 | A -> Y when !B | 189 / 144 | 202 / 137 | 2.95 |
+| tt_27 | A -> Y when !B | 189 / 144 | 202 / 138 | 2.95 |
 | tt_27 | A -> Y when B | 213 / 222 | 134 / 165 | 2.95 |
 | tt_27 | A -> Y | 213 / 222 | 202 / 165 | 2.95 |
 | tt_27 | B -> Y when !A | 197 / 164 | 202 / 163 | 2.95 |
 | tt_27 | B -> Y when A | 215 / 225 | 133 / 139 | 2.95 |
 | tt_27 | B -> Y | 215 / 225 | 202 / 163 | 2.95 |
-| ss_125 | A -> Y when !B | 281 / 212 | 318 / 214 | 220.4 |
+| ss_125 | A -> Y when !B | 281 / 212 | 319 / 215 | 220.4 |
 | ss_125 | A -> Y when B | 313 / 323 | 205 / 254 | 220.4 |
-| ss_125 | A -> Y | 313 / 323 | 318 / 254 | 220.4 |
-| ss_125 | B -> Y when !A | 297 / 240 | 318 / 251 | 220.4 |
-| ss_125 | B -> Y when A | 322 / 328 | 204 / 216 | 220.4 |
-| ss_125 | B -> Y | 322 / 328 | 318 / 251 | 220.4 |
+| ss_125 | A -> Y | 313 / 323 | 319 / 254 | 220.4 |
+| ss_125 | B -> Y when !A | 297 / 240 | 319 / 251 | 220.4 |
+| ss_125 | B -> Y when A | 322 / 328 | 204 / 217 | 220.4 |
+| ss_125 | B -> Y | 322 / 328 | 319 / 251 | 220.4 |
 | ff_m40 | A -> Y when !B | 137 / 109 | 136 / 102 | 16.2 |
 | ff_m40 | A -> Y when B | 158 / 169 | 94 / 120 | 16.2 |
 | ff_m40 | A -> Y | 158 / 169 | 136 / 120 | 16.2 |
 | ff_m40 | B -> Y when !A | 139 / 124 | 136 / 121 | 16.2 |
 | ff_m40 | B -> Y when A | 156 / 170 | 93 / 100 | 16.2 |
 | ff_m40 | B -> Y | 156 / 170 | 136 / 121 | 16.2 |
-| ss_150 (informative) | A -> Y when !B | 289 / 223 | 330 / 229 | 920.2 |
+| ss_150 (informative) | A -> Y when !B | 290 / 223 | 331 / 229 | 920.2 |
 | ss_150 (informative) | A -> Y when B | 327 / 338 | 214 / 271 | 920.2 |
-| ss_150 (informative) | A -> Y | 327 / 338 | 330 / 271 | 920.2 |
-| ss_150 (informative) | B -> Y when !A | 307 / 254 | 330 / 268 | 920.2 |
+| ss_150 (informative) | A -> Y | 327 / 338 | 331 / 271 | 920.2 |
+| ss_150 (informative) | B -> Y when !A | 307 / 254 | 331 / 269 | 920.2 |
 | ss_150 (informative) | B -> Y when A | 336 / 343 | 213 / 231 | 920.2 |
-| ss_150 (informative) | B -> Y | 336 / 343 | 330 / 268 | 920.2 |
+| ss_150 (informative) | B -> Y | 336 / 343 | 331 / 269 | 920.2 |
 
 C*dV/Iavg (Yuan eq. 1.10) at tt_27, 50 fF load, fast input: C = load + output node, dV = VDDIO/2, Iavg = output current averaged over the first half swing:
 

@@ -37,9 +37,9 @@ Timing at input slew 0.1 ns (20-80 %), load 15 fF, delay at 50 %:
 | ff_m40 | B -> Y when !A | 193 / 192 | 137 / 98 | 13.32 |
 | ff_m40 | B -> Y when A | 148 / 109 | 154 / 101 | 13.32 |
 | ff_m40 | B -> Y | 193 / 192 | 154 / 101 | 13.32 |
-| ss_150 (informative) | A -> Y when !B | 413 / 378 | 368 / 201 | 1055 |
+| ss_150 (informative) | A -> Y when !B | 413 / 378 | 369 / 201 | 1055 |
 | ss_150 (informative) | A -> Y when B | 281 / 221 | 333 / 227 | 1055 |
-| ss_150 (informative) | A -> Y | 413 / 378 | 368 / 227 | 1055 |
+| ss_150 (informative) | A -> Y | 413 / 378 | 369 / 227 | 1055 |
 | ss_150 (informative) | B -> Y when !A | 411 / 400 | 334 / 200 | 1055 |
 | ss_150 (informative) | B -> Y when A | 314 / 233 | 368 / 227 | 1055 |
 | ss_150 (informative) | B -> Y | 411 / 400 | 368 / 227 | 1055 |
