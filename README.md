@@ -313,7 +313,15 @@ datasheet (`views/datasheets/NAME.md`).
   input capacitance, leakage per input state, internal power; rounded to 4 significant digits so that
   regeneration is byte-identical (tested in CI on both committed corners). Characterized on the extracted
   (Magic RC) netlists; the extractor's element order varies from run to run, so `pex.canonical()` sorts and
-  renames the R and C elements (without it the 4th digit moved). One ngspice thread per run
+  renames the R and C elements (without it the 4th digit moved), and Magic runs twice with the coupling
+  capacitances of its .ext sorted in between: extresist sums them in file order, which follows Magic's heap, so
+  another kernel release moved a node capacitance in its last digit and CI's Liberty differed (a test extracts
+  as on another kernel, with a damaged copy without the sort). The arc bench lets ngspice's truncation-error
+  control place the steps on the edges (`chgtol` 1e-17 C; the default 1e-14 C is above a cell node's charge) with
+  at most 150 steps per window: within 0.5 % of 4000-8000-step references, where 1000 fixed steps missed fast
+  output edges after slow inputs by up to 1.9 %, at 1/1.4 to 1/2 of the CPU. Byte identity holds between x86-64
+  machines whose CPUs have FMA and AVX2: glibc's libm picks its exp/log code by CPU feature, and masking FMA
+  (`GLIBC_TUNABLES=glibc.cpu.hwcaps=-FMA`) moved ngspice results in the 6th digit. One ngspice thread per run
   (`set num_threads=1`): ngspice's OpenMP threads spin-wait, and one run per core oversubscribed the machine
   (a 5 s bench took over 8 minutes). Read back by liberty-parser and by OpenSTA without a warning (all four
   corners).
