@@ -46,6 +46,15 @@ def extracted(built):
     return pex.extract_all(JOBS, quiet=True)
 
 
+def _lowest_group():
+    """In the new session's scheduler autogroup (Linux with autogroups: a session competes with the others as one
+    group, whatever its processes' nice value), give the group itself the lowest priority."""
+    try:
+        Path('/proc/self/autogroup').write_text('19')
+    except OSError:
+        pass
+
+
 class Regeneration:
     """`odslice char` of the committed corners running in a background process group."""
 
@@ -60,7 +69,7 @@ class Regeneration:
             cmd += ['--corner', c]
         with open(self.log, 'w') as log:
             self.proc = subprocess.Popen(cmd, stdout=log, stderr=subprocess.STDOUT, env=env, cwd=REPO,
-                                         stdin=subprocess.DEVNULL, start_new_session=True)
+                                         stdin=subprocess.DEVNULL, start_new_session=True, preexec_fn=_lowest_group)
 
     def wait(self):
         """The output folder once the run has finished; a failed run fails the test with the end of its log."""

@@ -73,8 +73,10 @@ def run(deck, workdir, timeout=RUN_TIMEOUT, name='bench', reuse=False):
     # ngspice links libgomp: with the default (active) wait policy two runs side by side slowed each other ~10x
     # (measured 1.7 s alone -> 12-20 s in pairs); one thread and passive waiting keep each run at its own pace
     env = dict(tool_env(), OMP_NUM_THREADS='1', OMP_WAIT_POLICY='passive')
+    # its own process group (killed as one on a timeout or Ctrl-C), but not its own session: a new session is a new
+    # scheduler autogroup, which would take an equal share of the CPU whatever the caller's priority (nice)
     proc = subprocess.Popen(['ngspice', '-b', sp.name], cwd=workdir, env=env, stdout=subprocess.PIPE,
-                            stderr=subprocess.PIPE, text=True, start_new_session=True)
+                            stderr=subprocess.PIPE, text=True, process_group=0)
     try:
         stdout, stderr = proc.communicate(timeout=timeout)
     except subprocess.TimeoutExpired:
