@@ -10,7 +10,7 @@ Loads (stated here and in the report):
   INVDRV_Xn  50 ohm to a fixed VTT = 1.65 V termination plus 5 pF (pad pin included).
   ODDRV_X1   1 kohm pull-up to VDDIO (off-chip, as its CDL states) plus 5 pF; ODDRV_X4 250 ohm plus 5 pF.
   CMLDRV     its own on-chip 100 ohm rppd loads plus 2 pF per output; differential input sources around 2.7 V,
-             +/- 0.5 V; bias: CML_IREF sunk into IREF, mirrored 8:1 on chip into the tail. Levels and swing are
+             +/- 0.5 V; bias: CML_IREF sunk into IREF, mirrored on chip into the tail. Levels and swing are
              differential, v(OUTP) - v(OUTN).
 Eye: PATTERN (PRBS5 plus the start-up bits again) at rates on a sqrt(2) grid until the eye closes, see
 measure(); the eye height at the best sampling phase, as a fraction of the DC swing; the maximum data rate is
@@ -50,8 +50,9 @@ _INV = dict(r=50.0, to='VTT', c=5.0)
 LOADS = {'INVDRV_X1': _INV, 'INVDRV_X4': _INV, 'INVDRV_X8': _INV,
          'ODDRV_X1': dict(r=1000.0, to='VDDIO', c=5.0), 'ODDRV_X4': dict(r=250.0, to='VDDIO', c=5.0),
          'CMLDRV': dict(c=2.0)}
-CML_IREF = 0.5         # mA: stated reference current into IREF; the on-chip mirror (8:1) makes the 4 mA tail
-CML_MIRROR = 8         # tail / reference device width ratio (cells/drivers/CMLDRV.cdl)
+CML_IREF = 0.5         # mA: stated reference current into IREF
+CML_TAIL = 4.0         # mA: stated tail current from CML_IREF (the on-chip mirror, 80u / 9.8u: cells/drivers/CMLDRV.cdl)
+CML_MIRROR = '80u / 9.8u'   # tail / reference device widths, as the report names them
 CML_VCM, CML_VID = 2.7, 0.5   # input common mode and +/- amplitude (V), scaled with VDDIO / 3.3
 CML_SWING = 0.81       # V: stated differential swing (2 x 4 mA x 100 ohm); the DC test requires +/- 10 %
 CML_CORNERS = ('tt_27', 'ss_125', 'ff_m40', 'ss_150')   # tail current and swing reported at all four
@@ -59,7 +60,7 @@ RES_SECTION = {'mos_tt': 'res_typ', 'mos_ss': 'res_wcs', 'mos_ff': 'res_bcs'}  #
 # Stated targets (the Targets table of the report; a miss goes into reports/unmet.md):
 INV_TARGET = ('INVDRV_X8', 'ss_125', 0.80)   # swing >= 80 % of the ideal VDDIO / 2 into 50 ohm (double-terminated)
 SPEED_TARGET = ('INVDRV_X8', 'INVDRV_X4', 'ss_125')  # X8 with its predriver at least as fast as X4 (issue 18)
-CML_TAIL_TOL = 0.05    # tail current within +/- 5 % of CML_IREF x CML_MIRROR at all four corners
+CML_TAIL_TOL = 0.05    # tail current within +/- 5 % of CML_TAIL at all four corners
 CML_SWING_TOL = 0.10   # differential swing within +/- 10 % of CML_SWING at all four corners
 
 
@@ -301,10 +302,10 @@ def targets(res, bias):
                     f'{a["edge_ns"]:.2f} ns', a['edge_ns'] <= b['edge_ns']))
         out.append((f'{fast} <- {drivers.PREDRIVER[fast]} max rate, {cn}', f'>= {ref} ({b["max_rate"]} Mb/s)',
                     f'{a["max_rate"]} Mb/s', a['max_rate'] >= b['max_rate']))
-    i0 = CML_IREF * CML_MIRROR
+    i0 = CML_TAIL
     for cn, b in bias.items():
-        out.append((f'CMLDRV tail current, {cn}', f'{i0:.2f} mA +/- {CML_TAIL_TOL:.0%} (IREF {CML_IREF} mA x '
-                    f'{CML_MIRROR})', f"{b['tail_ma']:.3f} mA", abs(b['tail_ma'] - i0) <= CML_TAIL_TOL * i0))
+        out.append((f'CMLDRV tail current, {cn}', f'{i0:.2f} mA +/- {CML_TAIL_TOL:.0%} (IREF {CML_IREF} mA, '
+                    f'mirror {CML_MIRROR})', f"{b['tail_ma']:.3f} mA", abs(b['tail_ma'] - i0) <= CML_TAIL_TOL * i0))
         out.append((f'CMLDRV differential swing, {cn}', f'{CML_SWING} V +/- {CML_SWING_TOL:.0%}',
                     f"{b['swing']:.3f} V", abs(b['swing'] - CML_SWING) <= CML_SWING_TOL * CML_SWING))
     return out
@@ -342,7 +343,7 @@ def report(corners=('tt_27', 'ss_125'), names=None, path=REPORT, jobs=0, cml_cor
                          for n in names if n.startswith('ODDRV')) + '; '
              f"CMLDRV its on-chip 100 ohm rppd loads plus {LOADS['CMLDRV']['c']:g} pF per output, inputs "
              f'{CML_VCM} V +/- {CML_VID} V (scaled with VDDIO), bias: {CML_IREF} mA sunk into IREF (the stated '
-             f'reference current), on-chip {CML_MIRROR}:1 mirror; CMLDRV levels, swing '
+             f'reference current), on-chip mirror {CML_MIRROR}; CMLDRV levels, swing '
              'and eye are differential, v(OUTP) - v(OUTN), delay from the input to the output zero crossing. '
              'Resistor models: cornerRES.lib res_typ at tt, res_wcs at ss, res_bcs at ff.',
              f'Swing = VOH - VOL (settled, 0-1-0 at {DC_UI:g} ns per bit); supply current = average I(VDDIO) over '
@@ -366,7 +367,7 @@ def report(corners=('tt_27', 'ss_125'), names=None, path=REPORT, jobs=0, cml_cor
             lines.append(f"| {n} | {tag} | {r['vol']:.3f} | {r['voh']:.3f} | {r['swing']:.3f} | {r['idd_ma']:.2f} | "
                          f"{r['delay']:.2f} | {r['edge_ns']:.2f} | {eyes} | {r['max_rate']} | {closed} | {r['s']:.3f} |")
     if bias:
-        lines += ['', f'## CMLDRV bias over corners (IREF = {CML_IREF} mA, on-chip {CML_MIRROR}:1 mirror)', '',
+        lines += ['', f'## CMLDRV bias over corners (IREF = {CML_IREF} mA, on-chip mirror {CML_MIRROR})', '',
                   'Tail current = settled I(VDDIO) - IREF (mean of the two data states); swing = settled '
                   'differential swing.', '', '| corner | tail current (mA) | differential swing (V) |', '|---|---|---|']
         lines += [f"| {c}{' (informative)' if CORNERS[c]['informative'] else ''} | {b['tail_ma']:.3f} | "

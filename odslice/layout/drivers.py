@@ -4,7 +4,7 @@
           W=20/80/160u L=0.45u (DRIVES); pins PG, NG, PAD, VDDIO, VSS.
   ODDRV_X1/X4      open-drain pull-down: sg13_hv_nmos W=20/80u L=0.45u; pins NG, PAD, VSS.
   CMLDRV  class A current-mode (CML) driver: NMOS pair sg13_hv_nmos W=40u (4 x 10u) L=0.45u steering a
-          sg13_hv_nmos W=80u (8 x 10u) L=1.0u tail, mirrored 8:1 from a diode-connected 10u/1.0u reference
+          sg13_hv_nmos W=80u (8 x 10u) L=1.0u tail, mirrored from a diode-connected 9.8u/1.0u reference (8.16:1)
           (pin IREF takes the stated 0.5 mA reference current), into two rppd loads (w=10u l=3.6u, ~100 ohm)
           to VDDIO; pins INP, INN, OUTP, OUTN, IREF, VDDIO, VSS (see cells/drivers/CMLDRV.cdl).
           The rppd loads come from the kit's own PCell (SG13_dev 'rppd', run in `klayout -zz`), flattened
@@ -119,11 +119,12 @@ def draw_mos(c, x0, y0, nf, w, l, pmos, bar_below):
         if x - R['Cnt.a'] / 2 < x0 + R['Cnt.c'] - 1e-9 or x + R['Cnt.a'] / 2 > x1 - R['Cnt.c'] + 1e-9:
             raise OdsliceError('contact column outside the Activ (Cnt.c)')
         c0, c1 = contact_column(c, x, y0, y1)
-        c.box('Metal1', x - STRAP / 2, c0 - R['M1.c1'], x + STRAP / 2, c1 + R['M1.c1'])  # M1.c1 end cap
+        strap_y = (c0 - R['M1.c1'], c1 + R['M1.c1'])                                   # M1.c1 end cap
+        c.box('Metal1', x - STRAP / 2, strap_y[0], x + STRAP / 2, strap_y[1])
         straps.append(x)
     if pmos:  # pSD.i1 around the gates (and pSD.c around the Activ); the poly bar inside too
         c.box('pSD', x0 - PSD_ENC, min(y0, by0) - PSD_ENC, x1 + PSD_ENC, max(y1, by1) + PSD_ENC)
-    return dict(activ=(x0, y0, x1, y1), bar=(bx0, by0, bx1, by1), m1bar=m1bar, straps=straps,
+    return dict(activ=(x0, y0, x1, y1), bar=(bx0, by0, bx1, by1), m1bar=m1bar, straps=straps, strap_y=strap_y,
                 sources=straps[0::2], drains=straps[1::2], box=(x0, min(y0, by0), x1, max(y1, by1)))
 
 
@@ -238,7 +239,10 @@ def draw_block(layout, name, res_gds=None):
 # ------------------------------------------------------------------------------------------ CMLDRV (um)
 L_TAIL = 1.0                 # tail current source L (>= Gat.a3 0.45; long for output resistance)
 NF_PAIR, NF_TAIL = 4, 8      # pair: 4 x 10u = 40u each; tail: 8 x 10u = 80u
-NF_REF = 1                   # mirror reference: one tail finger (10u / 1.0u), so I(tail) = 8 x IREF
+NF_REF = 1                   # mirror reference: one finger of the tail's L, diode-connected on pin IREF
+W_REF = 9.8                  # its width: 80u / 9.8u = 8.16, not 8: the reference sits at Vds = Vgs ~1.57 V, the
+                             # tail at ~1.4 V, and channel-length modulation made an 8:1 tail 0.3-5.2 % short of
+                             # 4 mA from 0.5 mA (tt_27 .. ss_150, extracted); 8.16 centres it over the corners
 REF_GAP = 1.20               # tail Activ to reference Activ (>= Act.b 0.21; room for the strap columns)
 W_CML = 10.0                 # CMLDRV finger width (model max 10u). HV NMOS are weak: at W=20u the pair
                              # needs ~1.3 V overdrive for 2 mA and does not switch fully at +/-0.5 V, and a
@@ -336,7 +340,7 @@ def draw_cml(layout, name, res_gds):
     xm = (centres[0] + centres[1]) / 2
     tail = draw_mos(c, xm - tw / 2, t_y0, NF_TAIL, W_CML, L_TAIL, pmos=False, bar_below=True)
     # mirror reference MR (one tail finger, diode-connected, gate = drain = IREF) right of the tail, same row
-    ref = draw_mos(c, tail['activ'][2] + REF_GAP, t_y0, NF_REF, W_CML, L_TAIL, pmos=False, bar_below=True)
+    ref = draw_mos(c, tail['activ'][2] + REF_GAP, t_y0, NF_REF, W_REF, L_TAIL, pmos=False, bar_below=True)
     rd = ref['drains'][0]
     bar = tail['m1bar']
     c.box('Metal1', rd - STRAP / 2, bar[1], rd + STRAP / 2, ref['activ'][1] + W_CML / 2)   # drain strap down
@@ -363,8 +367,10 @@ def draw_cml(layout, name, res_gds):
     ring = draw_ring(c, (um(inner.left), um(inner.bottom), um(inner.right), um(inner.top)), ntie=False)
     # Metal2: VSS bus (tail sources, to the ring), TAIL plate (tail drains + pair sources), OUT plates
     vss_bus, t_dbus = _buses(c, tail, True, ring[0], ring[2], CML_BUS_GAP)
-    for x in ref['sources']:                       # MR source on the VSS bus; its drain stays on Metal1
-        _v1_column(c, x, vss_bus[1], vss_bus[3])
+    # MR source on the VSS bus, its Via1 inside its own Metal1 strap (V1.c1: the strap follows MR's contact
+    # column, which starts higher than the tail's at W_REF); its drain stays on Metal1
+    for x in ref['sources']:
+        _v1_column(c, x, max(vss_bus[1], ref['strap_y'][0] + R['V1.c1']), vss_bus[3])
     _ring_vias(c, ring, vss_bus[1], vss_bus[3])
     outs = []
     for dev in pair:

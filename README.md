@@ -493,7 +493,7 @@ OUTP/OUTN swapped, mirror diode cut, Metal1 sliver):
 | INVDRV_X8 | CMOS push-pull | pmos 320/0.40 (32 x 10u), nmos 160/0.45 (16 x 10u) | 50 ohm to VTT + 5 pF | PREDRV_X8 |
 | ODDRV_X1 | open-drain pull-down | nmos 20/0.45 (4 x 5u) | 1 kohm off-chip pull-up to VDDIO + 5 pF | PREDRV_X1 (NG) |
 | ODDRV_X4 | open-drain pull-down | nmos 80/0.45 (8 x 10u) | 250 ohm off-chip pull-up to VDDIO + 5 pF | PREDRV_X4 (NG) |
-| CMLDRV | class A current-mode: NMOS pair + tail, rppd loads, on-chip bias | pair 2 x 40/0.45, tail 80/1.0 mirrored 8:1 from a diode-connected 10/1.0 on pin IREF, rppd 10u x 3.6u = 100 ohm | on-chip loads + 2 pF per output; IREF = 0.5 mA (stated reference current) | differential input |
+| CMLDRV | class A current-mode: NMOS pair + tail, rppd loads, on-chip bias | pair 2 x 40/0.45, tail 80/1.0 mirrored from a diode-connected 9.8/1.0 on pin IREF (8.16:1, centred for the tail's lower Vds), rppd 10u x 3.6u = 100 ohm | on-chip loads + 2 pF per output; IREF = 0.5 mA (stated reference current) | differential input |
 
 Views: `views/odslice_drivers.lef` (CLASS BLOCK macros written from the GDS, prBoundary at the origin, pins on
 the labelled metal, OBS for all other Metal1/Metal2; every block narrower than one pad pitch, 80 um from the kit
