@@ -462,9 +462,9 @@ MACRO CMLDRV
       RECT 18.370 13.670 18.630 23.450 ;
       RECT 18.670 2.670 18.930 12.450 ;
       RECT 19.320 13.670 19.580 23.450 ;
-      RECT 20.170 2.670 20.430 12.450 ;
+      RECT 20.170 2.740 20.430 12.180 ;
       RECT 20.270 13.670 20.530 23.450 ;
-      RECT 21.670 2.230 21.930 12.450 ;
+      RECT 21.670 2.230 21.930 12.180 ;
       RECT 24.700 0.900 25.100 31.860 ;
     LAYER Metal2 ;
       RECT 0.500 2.660 25.100 7.160 ;

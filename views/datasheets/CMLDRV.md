@@ -3,14 +3,16 @@
 odslice CMLDRV: class A current-mode (CML) pad output driver.
 hand-written schematic; LVS compares build/drivers/CMLDRV.gds against it.
 Differential NMOS pair MA (gate INP, drain OUTN) / MB (gate INN, drain OUTP) steers the tail current of
-MT into two rppd loads RN (OUTN) / RP (OUTP) to VDDIO. MT is biased on chip: MR, one finger of MT's
-geometry (10u / 1.0u), diode-connected on pin IREF, mirrors 8:1. Stated reference: IREF = 0.5 mA, an
-external (or bandgap-derived) current sunk into IREF from VDDIO -> tail 4 mA at every corner.
+MT into two rppd loads RN (OUTN) / RP (OUTP) to VDDIO. MT is biased on chip: MR (9.8u / 1.0u, MT's L),
+diode-connected on pin IREF, mirrors 80u / 9.8u = 8.16: MR sits at Vds = Vgs ~1.57 V, MT at ~1.4 V, and
+with an 8:1 ratio channel-length modulation left the tail 0.3-5.2 % short of 4 mA over the corners
+(extracted; ss_150 the worst); 8.16 centres it. Stated reference: IREF = 0.5 mA, an external (or
+bandgap-derived) current sunk into IREF from VDDIO -> tail 4 mA (+/- 5 %) at every corner.
 Polarity: OUTP is the drain of the INN device, so INP high (INP > INN) -> MA takes the tail current ->
 OUTN pulled down, OUTP at VDDIO: OUTP follows INP, OUTN follows INN (non-inverting INP -> OUTP).
 Design point (VDDIO 3.3 V, tt 27 C, no external load): tail 4 mA, loads ~100 ohm each, single-ended
 swing ~0.4 V (0.8 V differential).
-IREF = 0.5 mA puts ~1.57 V on IREF (the old fixed VBIAS), 4.0 mA in MT (measured in reports/drivers.md).
+IREF = 0.5 mA puts ~1.57 V on IREF (the old fixed VBIAS), ~4.07 mA in MT (measured in reports/drivers.md).
 Input common mode 2.7 V (VDDIO - 0.6 V) keeps the pair saturated: INP/INN = 2.7 V +/- 0.5 V gives
 OUTP/OUTN = 3.300 / 2.895 V (0.405 V single-ended, 0.81 V differential), tail 4.03 mA, tail node 1.47 V
 (MT Vds > its overdrive). At +/-0.25 V the pair is not fully switched yet (0.29 V differential).
@@ -30,5 +32,5 @@ Measured (reports/drivers.md, extracted netlists):
 
 | driver | corner | VOL (V) | VOH (V) | swing (V) | I(VDDIO) (mA) | delay (ns) | 10-90 % edge (ns) | eye (Mb/s: eye/swing) | max rate (Mb/s) | first closed (Mb/s) | S |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| CMLDRV | tt_27 | -0.411 | 0.407 | 0.818 | 4.49 | 0.15 | 0.45 | 50: 1.000 / 1600: 0.882 / 2263: 0.750 / 3200: 0.543 | 2263 | 3200 | 0.101 |
-| CMLDRV | ss_125 | -0.414 | 0.411 | 0.825 | 4.32 | 0.17 | 0.51 | 50: 1.000 / 1131: 0.948 / 1600: 0.846 / 2263: 0.694 / 3200: 0.475 | 2263 | 3200 | 0.645 |
+| CMLDRV | tt_27 | -0.419 | 0.415 | 0.834 | 4.57 | 0.15 | 0.46 | 50: 1.000 / 1600: 0.882 / 2263: 0.749 / 3200: 0.543 | 2263 | 3200 | 0.104 |
+| CMLDRV | ss_125 | -0.420 | 0.416 | 0.836 | 4.39 | 0.17 | 0.51 | 50: 1.000 / 1131: 0.948 / 1600: 0.846 / 2263: 0.694 / 3200: 0.475 | 2263 | 3200 | 0.669 |
