@@ -456,7 +456,7 @@ def test_hand_netlist_read_as_is(tmp_path):
                                             'PARN']
     assert synth.is_gate_level(DEMO, work=tmp_path)
     # planted fault: a connection changed in a copy is seen
-    damaged = DEMO.read_text().replace('.B(RST),     .Y(en_eff)', '.B(TEST),    .Y(en_eff)')
+    damaged = DEMO.read_text().replace('.B(rst_h),     .Y(en_eff)', '.B(test_h),    .Y(en_eff)')
     assert damaged != DEMO.read_text()
     p = tmp_path / 'demo_predrv.v'
     p.write_text(damaged)
