@@ -538,15 +538,21 @@ December 2026, this project's `chip` machines (8 CPUs; other jobs running):
 | step | figure |
 |---|---|
 | `make all` (34 cells, before the issue-15 cells and the state-dependent arcs) | 8.7 min on 8 cores (18 min before the batching) |
+| `make all` (50 cells, four corners, level-shifter report, drivers) | 39 min on 6 cores (207 CPU-minutes; the level-shifter report alone 11 min) |
 | build + kit DRC + kit LVS of the 34 cells, clean clone, `taskset -c 0,1` | 364 s (before: build 1080 s, DRC batch 1121 s, LVS 282 s) |
-| characterization tt_27 + ss_125, 45 cells, 286 ngspice runs | 850 s on 6 processes, about 85 CPU-minutes (sequential cells 24 % of it) |
-| characterization ff_m40 (one corner) | 442 s on 6 processes, ngspice CPU 2572 s |
+| characterization tt_27 + ss_125, 45 cells, 286 ngspice runs, 1000 fixed steps per window | 850 s on 6 processes, about 85 CPU-minutes (sequential cells 24 % of it) |
+| characterization tt_27 + ss_125, 50 cells, 314 ngspice runs, edges by truncation-error control | 643 s on 6 processes, ngspice CPU 3775 s (63 CPU-minutes) |
+| characterization ff_m40 / ss_150 (one corner each) | 310 s / 294 s on 6 processes, ngspice CPU 1845 s / 1753 s |
+| `pytest tests` (what CI runs), 578 tests, 6 cores | 23 min (35 min before the arc-bench steps and the background regeneration) |
 | `.ci/run` on 2 cores, clean clone | see `reports/unmet.md` (CI time row) |
 
-CI's dominant cost is regenerating both committed Liberty corners byte for byte (required), then the
-re-simulation of every arc state, the driver table, the block flows (kit DRC of each strip) and the damaged
-copies. Kit DRC and LVS cost grows far slower than the cell count (batched rows, one verdict per byte-identical
-row); characterization grows with the number of arcs and states.
+CI's dominant cost is regenerating both committed Liberty corners byte for byte (required): it runs as
+`odslice char` in a background process (nice 19 in its own scheduler autogroup) from the moment the cells are
+extracted, so the CPU the serial parts of the session leave idle goes to it; on 2 cores the session then keeps
+both CPUs busy (97 % over the run), and its length is its CPU time over two. Then come the re-simulation of
+every arc state, the driver table, the block flows (kit DRC of each strip) and the damaged copies. Kit DRC and
+LVS cost grows far slower than the cell count (batched rows, one verdict per byte-identical row);
+characterization grows with the number of arcs and states.
 
 ## Packages
 
