@@ -59,17 +59,22 @@ def run(fn, items, n_jobs=0, label='', log=say, show=None):
     t0 = time.time()
     ex = cf.ProcessPoolExecutor(max_workers=n_jobs, initializer=_worker_init)
     try:
-        futs = {ex.submit(fn, it): it for it in items}
-        for k, f in enumerate(cf.as_completed(futs), 1):
-            it = futs[f]
-            try:
-                res, err = f.result(), None
-            except OdsliceError as e:
-                res, err = None, e
-            if log:
-                what = f'error: {err}' if err else (show(res) if show else 'done')
-                log(f'[{k}/{len(items)} {time.time() - t0:6.1f}s] {label}{_name(it)}: {what}')
-            yield it, res, err
+        futs = {ex.submit(fn, it): (n, it) for n, it in enumerate(items)}
+        pending, k = set(futs), 0
+        while pending:
+            # wake up twice a second: Ctrl-C may be delivered to one of the executor's threads, and the main
+            # thread only raises KeyboardInterrupt once it runs again (it used to sleep until a job finished)
+            done, pending = cf.wait(pending, timeout=0.5, return_when=cf.FIRST_COMPLETED)
+            for f in sorted(done, key=lambda f: futs[f][0]):
+                k, it = k + 1, futs[f][1]
+                try:
+                    res, err = f.result(), None
+                except OdsliceError as e:
+                    res, err = None, e
+                if log:
+                    what = f'error: {err}' if err else (show(res) if show else 'done')
+                    log(f'[{k}/{len(items)} {time.time() - t0:6.1f}s] {label}{_name(it)}: {what}')
+                yield it, res, err
     except BaseException:
         # kill the workers (and their simulators) first and cancel nothing: the pool then breaks by itself and
         # fails its pending futures. Cancelled ones made Python 3.11's executor thread print a traceback

@@ -78,9 +78,15 @@ class Regeneration:
         return self.out
 
     def stop(self):
+        """A run still going at the end of the session gets odslice's Ctrl-C (it stops its workers and their
+        simulators, which have process groups of their own), then SIGKILL."""
         if self.proc.poll() is None:
-            os.killpg(self.proc.pid, signal.SIGKILL)
-            self.proc.wait()
+            self.proc.send_signal(signal.SIGINT)
+            try:
+                self.proc.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                os.killpg(self.proc.pid, signal.SIGKILL)
+                self.proc.wait()
 
 
 @pytest.fixture(scope='session')
