@@ -48,7 +48,10 @@ def extracted(built):
 
 def _lowest_group():
     """In the new session's scheduler autogroup (Linux with autogroups: a session competes with the others as one
-    group, whatever its processes' nice value), give the group itself the lowest priority."""
+    group, whatever its processes' nice value), give the group itself the lowest priority; and let SIGINT stop the
+    run (stop() sends it) even when the session was started in the background with SIGINT ignored."""
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, {signal.SIGINT})
     try:
         Path('/proc/self/autogroup').write_text('19')
     except OSError:

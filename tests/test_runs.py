@@ -62,11 +62,18 @@ def _children_in(folder):
     return out
 
 
+def _as_from_a_terminal():
+    """SIGINT at its default and unblocked in the child, as a shell at a terminal starts a command: a test session
+    launched in the background (`cmd &` without job control) ignores SIGINT, and its children inherit that."""
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, {signal.SIGINT})
+
+
 def test_ctrl_c_stops_characterization(tmp_path, extracted):
     b = _build_with_cells(tmp_path)
     p = subprocess.Popen([sys.executable, '-m', 'odslice.cli', 'char', '--corner', 'tt_27', '--out',
                           str(tmp_path / 'lib'), '--jobs', '2'], env=_env(b), cwd=ROOT,
-                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, preexec_fn=_as_from_a_terminal)
     deadline = time.time() + 120
     while not _children_in(b) and time.time() < deadline:  # wait for simulators to run
         time.sleep(0.5)
