@@ -1,0 +1,132 @@
+"""Every external tool run of the package (ngspice, the kit's DRC and LVS runners, Magic, netgen, lclayout,
+OpenROAD, ORFS, OpenSTA, yosys, klayout's PCell run, the tool probe) goes through run() here.
+
+No wall-clock limit: how long a run takes depends on the machine and its load, so a limit in seconds would make a
+result or a verdict depend on them (CI went red when one nice-19 ngspice run on two busy cores passed 900 s). A
+tool ends by its own iteration and step limits. What stays is a last-resort hang guard per tool: the CPU time of
+each of its processes (RLIMIT_CPU, set by `prlimit` before the tool starts and inherited by its children), which a
+loaded machine does not stretch. Each guard sits at least 10x above the worst CPU time measured for that tool (in
+GUARDS, beside it); when one fires the run ends with an error that names the guard, never with a result.
+
+Each finished run appends its own CPU time (the child and every descendant it waited for, from wait4) to
+BUILD/logs/tool_cpu.tsv, which is where the measured worst cases come from."""
+import os
+import shutil
+import signal
+import subprocess
+import tempfile
+from pathlib import Path
+
+from .errors import OdsliceError
+from .paths import LOGS
+
+# tool: (guard, CPU-s per process; measured worst case, CPU-s of one run; where it was measured)
+GUARDS = {
+    'ngspice':  (3600, 146.0, 'PREDRV_X8 arc bench, ss_125, CI run Dec 2026'),
+    'kit-drc':  (3600, 187.0, 'kit run_drc.py, 35 context rows + abutment array merged (kit-notes)'),
+    'kit-lvs':  (1800, 60.0, 'kit run_lvs.py --run_mode=deep on the demo block'),
+    'magic':    (600, 20.0, 'Magic RC extraction of BUF_X16'),
+    'netgen':   (300, 5.0, 'netgen LVS of one extracted cell'),
+    'lclayout': (1200, 63.0, 'DFFR_X1 (its router)'),
+    'openroad': (3600, 120.0, 'place and route of the demo block'),
+    'orfs':     (3600, 120.0, 'one ORFS step of gate_row'),
+    'sta':      (600, 20.0, 'OpenSTA on the pad slice'),
+    'yosys':    (1200, 60.0, 'synthesis of the RTL user design'),
+    'klayout':  (600, 30.0, 'the kit PCell run for the driver blocks'),
+    'probe':    (10, 0.01, 'setarch -R true'),
+}
+GUARD_ENV = 'ODSLICE_GUARD_'  # ODSLICE_GUARD_<TOOL>=N sets one guard (the tests plant a small one)
+
+
+class HangGuard(OdsliceError):
+    """A tool process used more CPU time than its hang guard allows."""
+
+
+def guard_s(tool):
+    """The CPU-seconds guard of a tool (GUARDS, or ODSLICE_GUARD_<TOOL>)."""
+    if tool not in GUARDS:
+        raise OdsliceError(f'no hang guard for tool {tool!r}; add it to odslice.toolrun.GUARDS')
+    env = os.environ.get(GUARD_ENV + tool.upper().replace('-', '_'))
+    if env:
+        try:
+            n = int(env)
+        except ValueError:
+            n = 0
+        if n < 1:
+            raise OdsliceError(f'{GUARD_ENV}{tool.upper()}={env}: give a whole number of CPU seconds >= 1')
+        return n
+    return GUARDS[tool][0]
+
+
+def _prlimit(seconds):
+    exe = shutil.which('prlimit')
+    if not exe:
+        raise OdsliceError('prlimit not found on PATH: install util-linux (apt-get install util-linux)')
+    return [exe, f'--cpu={seconds}:{seconds + 5}', '--']  # SIGXCPU at the soft limit, SIGKILL at the hard one
+
+
+def run(cmd, tool, *, cwd=None, env=None, input=None, label=''):
+    """Run cmd (a list) to its end under the tool's CPU hang guard; returns a CompletedProcess with text stdout
+    and stderr. Raises HangGuard when the guard may have stopped it, OdsliceError when the tool cannot start.
+    The tool runs in its own process group, killed as one on Ctrl-C (or any exception here)."""
+    limit = guard_s(tool)
+    full = _prlimit(limit) + [str(c) for c in cmd]
+    with tempfile.TemporaryFile('w+') as out, tempfile.TemporaryFile('w+') as err:
+        try:
+            proc = subprocess.Popen(full, cwd=cwd, env=env, stdout=out, stderr=err, text=True, process_group=0,
+                                    stdin=subprocess.PIPE if input is not None else subprocess.DEVNULL)
+        except OSError as e:
+            raise OdsliceError(f'{tool}: cannot start {cmd[0]}: {e}') from None
+        try:
+            if input is not None:
+                try:
+                    proc.stdin.write(input)
+                    proc.stdin.close()
+                except BrokenPipeError:
+                    pass
+            _, status, usage = os.wait4(proc.pid, 0)
+        except BaseException:  # Ctrl-C or the pool shutting down: no orphaned tool
+            kill(proc)
+            raise
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
+        out.seek(0)
+        err.seek(0)
+        res = subprocess.CompletedProcess(cmd, proc.returncode, out.read(), err.read())
+    _record(tool, cpu, label or Path(str(cmd[0])).name, res.returncode)
+    if res.returncode in (-signal.SIGXCPU, -signal.SIGKILL) or (res.returncode != 0 and cpu >= limit):
+        raise HangGuard(f'{tool} hang guard: a process passed {limit} CPU-s (guard {tool} in odslice/toolrun.py, '
+                        f'10x its measured worst case) on {label or cmd[0]}; the tool loops or the input is far '
+                        f'larger than any measured')
+    return res
+
+
+def kill(proc):
+    """Kill a child's process group (best effort) and reap it."""
+    try:
+        os.killpg(proc.pid, signal.SIGKILL)
+    except (ProcessLookupError, PermissionError):
+        pass
+    try:
+        proc.wait()
+    except ChildProcessError:
+        pass
+
+
+def _record(tool, cpu, label, rc):
+    try:
+        LOGS.mkdir(parents=True, exist_ok=True)
+        with open(LOGS / 'tool_cpu.tsv', 'a') as fh:  # one short line per write: O_APPEND keeps lines whole
+            fh.write(f'{tool}\t{cpu:.2f}\t{rc}\t{label}\n')
+    except OSError:
+        pass
+
+
+def worst_cases(path=None):
+    """{tool: (max CPU-s, label)} from a tool_cpu.tsv (the measured worst cases behind GUARDS)."""
+    worst = {}
+    for line in Path(path or LOGS / 'tool_cpu.tsv').read_text().splitlines():
+        tool, cpu, _, label = line.split('\t', 3)
+        if tool not in worst or float(cpu) > worst[tool][0]:
+            worst[tool] = (float(cpu), label)
+    return worst
