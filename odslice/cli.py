@@ -85,7 +85,7 @@ def _cmd_sweep(args):
 
 def _cmd_block(args):
     from .block import flow
-    return flow.main(args.design, top=args.top, period=args.period, out=args.out)
+    return flow.main(args.design, top=args.top, period=args.period, out=args.out, jobs=args.jobs)
 
 
 def _cmd_orfs_platform(args):
@@ -95,7 +95,8 @@ def _cmd_orfs_platform(args):
 
 def _cmd_orfs_run(args):
     from .block import orfs
-    return orfs.main(args.design, platform=args.platform, out=args.out, top=args.top, period=args.period)
+    return orfs.main(args.design, platform=args.platform, out=args.out, top=args.top, period=args.period,
+                     jobs=args.jobs)
 
 
 def build_parser():
@@ -149,6 +150,8 @@ def build_parser():
     k.add_argument('--period', type=_period, default=None,
                    help='clock period in ns for repair_timing and STA (virtual clock, default 10)')
     k.add_argument('--out', help='output folder (default build/block/TOP/)')
+    k.add_argument('--jobs', type=_jobs, default=0, help=JOBS_HELP + ', for the sign-off checks (DRC, LVS, STA) '
+                   'run side by side; OpenROAD itself always runs 4 threads, so the layout is the same everywhere')
     k.set_defaults(func=_cmd_block)
     op = sub.add_parser('orfs-platform', help='write an OpenROAD-flow-scripts platform folder from the library',
                         description='config.mk (files, site, tie/fill/tap cells, dont_use), tapcell.tcl, pdn.tcl, '
@@ -167,6 +170,8 @@ def build_parser():
     orr.add_argument('--top', help='the top module (default: the one yosys finds)')
     orr.add_argument('--period', type=_period, default=None, help='clock period in ns (virtual clock, default 10)')
     orr.add_argument('--out', help='output folder (default build/orfs/runs/TOP/)')
+    orr.add_argument('--jobs', type=_jobs, default=0, help=JOBS_HELP + ': ORFS NUM_CORES, and the kit DRC and LVS '
+                     'side by side')
     orr.set_defaults(func=_cmd_orfs_run)
     return p
 

@@ -41,7 +41,18 @@ def _kill_children():
         pass
 
 
+_IN_WORKER = False
+
+
+def in_worker():
+    """True in a pool worker: a process group leader whose group (it and every tool it runs) the parent kills on
+    Ctrl-C."""
+    return _IN_WORKER
+
+
 def _worker_init():
+    global _IN_WORKER
+    _IN_WORKER = True
     os.setpgrp()  # each worker leads a process group, so its subprocesses can be killed with it
     signal.signal(signal.SIGINT, signal.SIG_IGN)  # the parent decides how to stop
 

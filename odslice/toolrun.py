@@ -18,6 +18,7 @@ import tempfile
 from pathlib import Path
 
 from .errors import OdsliceError
+from .parallel import in_worker
 from .paths import LOGS
 
 # tool: (guard, CPU-s per process; measured worst case, CPU-s of one run; where it was measured)
@@ -68,12 +69,18 @@ def _prlimit(seconds):
 def run(cmd, tool, *, cwd=None, env=None, input=None, label=''):
     """Run cmd (a list) to its end under the tool's CPU hang guard; returns a CompletedProcess with text stdout
     and stderr. Raises HangGuard when the guard may have stopped it, OdsliceError when the tool cannot start.
-    The tool runs in its own process group, killed as one on Ctrl-C (or any exception here)."""
+
+    Stopping: in a pool worker the tool stays in the worker's process group, which the parent kills as one on
+    Ctrl-C (tool, its children and the worker; a worker never gets to run cleanup code). Elsewhere the tool leads
+    a process group of its own, killed as one on Ctrl-C (or any exception here). Neither starts a new session:
+    that would be a new scheduler autogroup, with an equal CPU share whatever the caller's nice value."""
     limit = guard_s(tool)
+    own_group = not in_worker()
     full = _prlimit(limit) + [str(c) for c in cmd]
     with tempfile.TemporaryFile('w+') as out, tempfile.TemporaryFile('w+') as err:
         try:
-            proc = subprocess.Popen(full, cwd=cwd, env=env, stdout=out, stderr=err, text=True, process_group=0,
+            proc = subprocess.Popen(full, cwd=cwd, env=env, stdout=out, stderr=err, text=True,
+                                    process_group=0 if own_group else None,
                                     stdin=subprocess.PIPE if input is not None else subprocess.DEVNULL)
         except OSError as e:
             raise OdsliceError(f'{tool}: cannot start {cmd[0]}: {e}') from None
@@ -86,7 +93,7 @@ def run(cmd, tool, *, cwd=None, env=None, input=None, label=''):
                     pass
             _, status, usage = os.wait4(proc.pid, 0)
         except BaseException:  # Ctrl-C or the pool shutting down: no orphaned tool
-            kill(proc)
+            kill(proc, own_group)
             raise
         proc.returncode = os.waitstatus_to_exitcode(status)
         cpu = usage.ru_utime + usage.ru_stime
@@ -94,17 +101,20 @@ def run(cmd, tool, *, cwd=None, env=None, input=None, label=''):
         err.seek(0)
         res = subprocess.CompletedProcess(cmd, proc.returncode, out.read(), err.read())
     _record(tool, cpu, label or Path(str(cmd[0])).name, res.returncode)
-    if res.returncode in (-signal.SIGXCPU, -signal.SIGKILL) or (res.returncode != 0 and cpu >= limit):
+    if res.returncode == -signal.SIGXCPU or (res.returncode != 0 and cpu >= limit):
         raise HangGuard(f'{tool} hang guard: a process passed {limit} CPU-s (guard {tool} in odslice/toolrun.py, '
                         f'10x its measured worst case) on {label or cmd[0]}; the tool loops or the input is far '
                         f'larger than any measured')
     return res
 
 
-def kill(proc):
-    """Kill a child's process group (best effort) and reap it."""
+def kill(proc, group=True):
+    """Kill a child (with its process group when it leads one; best effort) and reap it."""
     try:
-        os.killpg(proc.pid, signal.SIGKILL)
+        if group:
+            os.killpg(proc.pid, signal.SIGKILL)
+        else:
+            proc.kill()
     except (ProcessLookupError, PermissionError):
         pass
     try:

@@ -9,6 +9,10 @@ from pathlib import Path
 
 import pytest
 
+import opened  # tests/opened.py: every file under tests/ the session opens (checked by test_tracked_files.py)
+
+opened.start()
+
 os.environ.setdefault('PDK_ROOT', '/opt/pdk')
 os.environ['PDK'] = 'ihp-sg13g2'
 os.environ.setdefault('PYTHON_EXE', '/opt/eda/bin/python')
@@ -81,15 +85,12 @@ class Regeneration:
         return self.out
 
     def stop(self):
-        """A run still going at the end of the session gets odslice's Ctrl-C (it stops its workers and their
-        simulators, which have process groups of their own), then SIGKILL."""
+        """A run still going at the end of the session gets odslice's Ctrl-C, which stops its workers and their
+        simulators (process groups of their own; tests/test_runs.py proves it), and is waited for: no clock decides
+        anything here."""
         if self.proc.poll() is None:
             self.proc.send_signal(signal.SIGINT)
-            try:
-                self.proc.wait(timeout=60)
-            except subprocess.TimeoutExpired:
-                os.killpg(self.proc.pid, signal.SIGKILL)
-                self.proc.wait()
+            self.proc.wait()
 
 
 @pytest.fixture(scope='session')
@@ -108,3 +109,12 @@ def _start_liberty_regeneration_early(request):
     """Start the background regeneration as soon as the cells are extracted, when any selected test needs it."""
     if any('liberty_regeneration' in item.fixturenames for item in request.session.items):
         request.getfixturevalue('liberty_regeneration')
+
+
+LAST = 'test_tracked_files.py::test_every_file_the_suite_opened_is_tracked'
+
+
+def pytest_collection_modifyitems(session, config, items):
+    """The check of the files the session opened runs after every other test."""
+    last = [it for it in items if it.nodeid.endswith(LAST)]
+    items[:] = [it for it in items if it not in last] + last

@@ -30,7 +30,7 @@ def _run(args, **env):
             e.pop(k, None)
         else:
             e[k] = v
-    return subprocess.run(ODSLICE + args, capture_output=True, text=True, cwd=ROOT, env=e, timeout=300)
+    return subprocess.run(ODSLICE + args, capture_output=True, text=True, cwd=ROOT, env=e)
 
 
 @pytest.fixture
@@ -50,6 +50,8 @@ BAD = [
     (['build', 'INV_X1', '--jobs', 'abc'], {}, '--jobs abc: give a whole number'),
     (['drc', 'NOPE_X9'], {}, "unknown cell 'NOPE_X9'"),
     (['lvs', '--jobs', '-3'], {}, '--jobs -3'),
+    (['block', 'demo_predrv', '--jobs', '-2'], {}, '--jobs -2: give a positive number'),
+    (['orfs-run', 'tests/cases/rtl/gate_row.v', '--jobs', 'x'], {}, '--jobs x: give a whole number'),
     (['char', '--corner', 'tt_99'], {}, "unknown corner 'tt_99'"),
     (['sweep', 'NOR3_X1', '--temps=abc'], {}, '--temps abc: give temperatures in C'),
     (['sweep', 'NOR3_X1', '--temps', '-400'], {}, 'between -55 and 175 C'),
@@ -87,7 +89,7 @@ def test_readme_temps_form_parses():
 def test_help_explains_each_verb(verb):
     r = _run([verb, '--help'])
     assert r.returncode == 0 and 'usage: odslice' in r.stdout
-    if verb not in ('block', 'tech', 'orfs-platform', 'orfs-run'):
+    if verb not in ('tech', 'orfs-platform'):   # the two verbs with no parallel work (README, CLI)
         assert '--jobs' in r.stdout and 'CPU' in r.stdout
     if verb == 'char':
         assert 'ss_125' in r.stdout and 'ff_m40' in r.stdout

@@ -28,7 +28,7 @@ def _build_with_cells(tmp_path):
 def test_sweep_is_repeatable(tmp_path, extracted):
     b = _build_with_cells(tmp_path)
     cmd = [sys.executable, '-m', 'odslice.cli', 'sweep', 'INV_X1', '--temps', '-40,125', '--jobs', '4']
-    runs = [subprocess.run(cmd, capture_output=True, text=True, env=_env(b), cwd=ROOT, timeout=600) for _ in range(2)]
+    runs = [subprocess.run(cmd, capture_output=True, text=True, env=_env(b), cwd=ROOT) for _ in range(2)]
     tables = []
     for r in runs:
         assert r.returncode == 0, r.stderr
@@ -69,18 +69,34 @@ def _as_from_a_terminal():
     signal.pthread_sigmask(signal.SIG_UNBLOCK, {signal.SIGINT})
 
 
+def _alive(pids):
+    """The PIDs that still run: neither gone, nor a zombie, nor with a SIGKILL pending (killed, not yet reaped)."""
+    out = []
+    for pid in pids:
+        try:
+            status = Path(f'/proc/{pid}/status').read_text()
+        except OSError:
+            continue
+        fields = dict(ln.split(':', 1) for ln in status.splitlines() if ':' in ln)
+        pending = int(fields.get('SigPnd', '0').strip(), 16) | int(fields.get('ShdPnd', '0').strip(), 16)
+        if fields.get('State', '').strip()[:1] in ('Z', 'X') or pending & (1 << (signal.SIGKILL - 1)):
+            continue
+        out.append(pid)
+    return out
+
+
 def test_ctrl_c_stops_characterization(tmp_path, extracted):
+    """No clock decides the verdict: the test waits for a simulator to start (or the run to end: a failure), sends
+    SIGINT and waits for the exit. A run that ignored Ctrl-C would finish the characterization and exit 0."""
     b = _build_with_cells(tmp_path)
     p = subprocess.Popen([sys.executable, '-m', 'odslice.cli', 'char', '--corner', 'tt_27', '--out',
                           str(tmp_path / 'lib'), '--jobs', '2'], env=_env(b), cwd=ROOT,
                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, preexec_fn=_as_from_a_terminal)
-    deadline = time.time() + 120
-    while not _children_in(b) and time.time() < deadline:  # wait for simulators to run
-        time.sleep(0.5)
+    while not _children_in(b) and p.poll() is None:  # wait for simulators to run
+        time.sleep(0.2)
     assert _children_in(b), 'no simulator started'
     p.send_signal(signal.SIGINT)
-    _, err = p.communicate(timeout=30)
+    _, err = p.communicate()
     assert p.returncode == 130 and 'interrupted' in err and 'Traceback' not in err, err
-    time.sleep(1)
-    assert _children_in(b) == [], 'simulators left running after Ctrl-C'
+    assert _alive(_children_in(b)) == [], 'simulators left running after Ctrl-C'
     assert not (tmp_path / 'lib').exists() or not list((tmp_path / 'lib').glob('*.lib'))

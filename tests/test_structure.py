@@ -8,7 +8,7 @@ import pytest
 
 PKG = Path(__file__).resolve().parent.parent / 'odslice'
 # the flow, lowest first; a module may import from its own stage or a lower one
-STAGES = ['errors', 'paths', 'parallel', 'tech', 'library', 'layout', 'verify', 'build', 'char', 'views', 'block',
+STAGES = ['errors', 'paths', 'parallel', 'toolrun', 'tech', 'library', 'layout', 'verify', 'build', 'char', 'views', 'block',
           'reports', 'cli', '__init__']
 
 

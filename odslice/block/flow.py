@@ -20,6 +20,7 @@ import tempfile
 import time
 from pathlib import Path
 
+from .. import parallel
 from ..errors import OdsliceError
 from ..library import catalog
 from ..paths import BLOCKS, BUILD, CHECKOUT, GDS as GDS_DIR, LEF as CELL_LEF, REPORTS
@@ -86,9 +87,11 @@ def repair_summary(mod, routed, timing):
 
 
 # ------------------------------------------------------------------------------------------ main
-def run(design, out=None, report=None, log=print, gds_dir=None, cell_lef=None, top=None, period=None):
+def run(design, out=None, report=None, log=print, gds_dir=None, cell_lef=None, top=None, period=None, jobs=0):
     """The whole flow; returns the result dict (also written to OUT/result.json).
-    design: a Verilog file (RTL or gate-level) or the name of a committed block in blocks/."""
+    design: a Verilog file (RTL or gate-level) or the name of a committed block in blocks/. jobs: how many of the
+    sign-off checks (DRC, LVS, STA) run side by side (0: one per usable CPU, at most 3)."""
+    checkers = min(3, parallel.jobs(jobs))
     t_all = time.time()
     times = {}
     period = CLOCK_PERIOD_NS if period is None else float(period)
@@ -188,7 +191,7 @@ def run(design, out=None, report=None, log=print, gds_dir=None, cell_lef=None, t
         return r, time.time() - t
 
     t_par = time.time()
-    with ThreadPoolExecutor(max_workers=3) as ex:
+    with ThreadPoolExecutor(max_workers=checkers) as ex:
         f_drc = ex.submit(timed, runners.run_drc, gds, design, out / 'drc')
         f_lvs = ex.submit(timed, lambda: runners.run_lvs(gds, cdl_path, design, out / 'lvs', deep=True))
         f_sta = ex.submit(timed, run_sta, routed, out / f'{design}.odb', sdc, out)
@@ -258,8 +261,8 @@ def failures(res):
     return bad
 
 
-def main(design, top=None, period=None, out=None):
-    res = run(design, out=out, top=top, period=period)
+def main(design, top=None, period=None, out=None, jobs=0):
+    res = run(design, out=out, top=top, period=period, jobs=jobs)
     print(f"{res['design_name']}: {res['input']}; strip {res['width']:.2f} um wide (pad pitch "
           f"{res['pad_pitch']:.2f}), {res['design']['rows']} rows, {res['logic_cells']} cells "
           f"({res['routed_cells']} after repair)")

@@ -1,9 +1,10 @@
 """OpenROAD in plain Tcl (odslice/tcl/flow.tcl.j2): floorplan, PDN, taps, placement, routing."""
 import os
 import re
-import subprocess
+import shutil
 from pathlib import Path
 
+from .. import toolrun
 from ..errors import OdsliceError
 from ..library import catalog
 from ..paths import LEF as CELL_LEF, TCL as TCL_DIR
@@ -12,7 +13,6 @@ from ..tech.kit import TECH_LEF
 
 THREADS = 4
 TINY_DESIGN = 8           # instances below which global placement keeps its initial placement only
-OPENROAD_TIMEOUT_S = 600
 # Metal4 straps joining the rows' VSS / VDDIO rails (Metal1) and VDD stripes (Metal3): the template's
 M4_WIDTH, M4_SPACING, M4_PITCH, M4_OFFSET = (PDN_STRAPS[k] for k in ('width', 'spacing', 'pitch', 'offset'))
 ANTENNA_ITERATIONS = 3   # repair_antennas passes (diodes, then re-route) after global routing
@@ -56,22 +56,17 @@ def antenna_cell():
     return cells[0]
 
 
-def run_openroad(tcl, out, timeout=None):
-    """Run the flow; returns dict(steps={name: seconds}, drt_violations=int, log=path).
-    timeout: seconds, default $ODSLICE_OPENROAD_TIMEOUT or OPENROAD_TIMEOUT_S."""
-    timeout = timeout or int(os.environ.get('ODSLICE_OPENROAD_TIMEOUT') or OPENROAD_TIMEOUT_S)
+def run_openroad(tcl, out):
+    """Run the flow; returns dict(steps={name: seconds}, drt_violations=int, log=path). No wall-clock limit: each
+    step ends by its own iteration limit (global placement's Nesterov iterations, the detailed router's
+    -droute_end_iter in flow.tcl.j2), under the CPU-time hang guard of odslice/toolrun.py."""
     log = Path(out) / 'openroad.log'
+    if not shutil.which('openroad'):
+        raise OdsliceError('openroad is not on PATH')
     cmd = ['openroad', '-no_init', '-no_splash', '-exit', '-threads', str(THREADS), str(tcl)]
-    try:
-        # OpenMP spin-waiting makes global_placement 1000x slower on a busy machine: wait passively.
-        env = dict(os.environ, OMP_WAIT_POLICY='PASSIVE')
-        p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=out, env=env)
-    except FileNotFoundError:
-        raise OdsliceError('openroad is not on PATH') from None
-    except subprocess.TimeoutExpired as e:
-        log.write_text((e.stdout or b'').decode(errors='replace') if isinstance(e.stdout, bytes) else (e.stdout or ''))
-        raise OdsliceError(f'OpenROAD (placement and routing) timed out after {timeout} s; see {log}; '
-                           'raise ODSLICE_OPENROAD_TIMEOUT or make the design smaller') from None
+    # OpenMP spin-waiting makes global_placement 1000x slower on a busy machine: wait passively.
+    env = dict(os.environ, OMP_WAIT_POLICY='PASSIVE')
+    p = toolrun.run(cmd, 'openroad', cwd=out, env=env, label=f'openroad {tcl}')
     log.write_text(p.stdout + p.stderr)
     text = p.stdout
     marks = [(m.group(1), int(m.group(2))) for m in re.finditer(r'^ODSLICE_STEP (\w+) (\d+)$', text, re.M)]

@@ -15,13 +15,12 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .. import parallel, toolrun
 from ..errors import OdsliceError
-from ..parallel import cpus
 from ..paths import ORFS, ORFS_PLATFORM, TCL
 from ..tech import template
 from ..verify import runners
@@ -32,7 +31,6 @@ from .netlist import check_instances, write_cdl
 from .sta import CLOCK_PERIOD_NS, write_sdc
 
 VARIANT = 'odslice'
-ORFS_TIMEOUT_S = 1800
 # ORFS settings for a strip of a few rows: no metric reports, plain (not timing- or routability-driven) global
 # placement, as `odslice block` places.
 FAST = dict(SKIP_REPORT_METRICS=1, GPL_TIMING_DRIVEN=0, GPL_ROUTABILITY_DRIVEN=0)
@@ -68,24 +66,21 @@ def write_design_config(design, verilog, sdc, fp, platform, out, extra=None):
     return cfg
 
 
-def run_orfs(cfg, platform, work, target='gds', timeout=None):
+def run_orfs(cfg, platform, work, target='gds', jobs=0):
     """make -f $FLOW_HOME/Makefile DESIGN_CONFIG=cfg PLATFORM_DIR=platform WORK_HOME=work TARGET.
-    Returns the log path; an ORFS failure is an OdsliceError with its first error line."""
+    Returns the log path; an ORFS failure is an OdsliceError with its first error line. No wall-clock limit: each
+    ORFS step ends by its tools' own iteration limits, under the CPU-time hang guard of odslice/toolrun.py (per
+    process: make, and each openroad, yosys and klayout it starts)."""
     home = flow_home()
-    timeout = timeout or int(os.environ.get('ODSLICE_ORFS_TIMEOUT') or ORFS_TIMEOUT_S)
     work.mkdir(parents=True, exist_ok=True)
     log = work / f'make_{target}.log'
     cmd = ['make', '-f', str(home / 'Makefile'), f'FLOW_HOME={home}', f'DESIGN_CONFIG={cfg}',
-           f'PLATFORM_DIR={platform}', f'WORK_HOME={work}', f'FLOW_VARIANT={VARIANT}', f'NUM_CORES={cpus()}',
+           f'PLATFORM_DIR={platform}', f'WORK_HOME={work}', f'FLOW_VARIANT={VARIANT}', f'NUM_CORES={parallel.jobs(jobs)}',
            f'OPENROAD_EXE={_tool("openroad")}', f'OPENSTA_EXE={_tool("sta")}', f'YOSYS_EXE={_tool("yosys")}',
            f'KLAYOUT_CMD={_tool("klayout")}', target]
     env = dict(os.environ, OMP_WAIT_POLICY='PASSIVE')
-    try:
-        with open(log, 'w') as f:
-            p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=work, env=env, timeout=timeout,
-                               start_new_session=True)
-    except subprocess.TimeoutExpired:
-        raise OdsliceError(f'ORFS did not finish within {timeout} s; see {log} (ODSLICE_ORFS_TIMEOUT)') from None
+    p = toolrun.run(cmd, 'orfs', cwd=work, env=env, label=f'ORFS {target} {cfg}')
+    log.write_text(p.stdout + p.stderr)
     if p.returncode != 0:
         text = log.read_text(errors='replace')
         errs = re.findall(r'^.*(?:\[ERROR[^\]]*\]|ODSLICE_ERROR|Error:|\*\*\*).*$', text, re.M)
@@ -109,12 +104,12 @@ def stage_times(work, design):
     return times
 
 
-def signoff(gds, routed_v, design, out, work_input):
+def signoff(gds, routed_v, design, out, work_input, jobs=0):
     """Kit DRC and LVS of an ORFS GDS. Returns dict(drc=Counter, drc_total, lvs_match, lvs_problems, cdl)."""
     routed = routed_module(routed_v, design, work_input)
     check_instances(routed)
     cdl = write_cdl(routed, Path(out) / f'{design}.cdl')
-    with ThreadPoolExecutor(max_workers=2) as ex:
+    with ThreadPoolExecutor(max_workers=min(2, parallel.jobs(jobs))) as ex:
         f_drc = ex.submit(runners.run_drc, gds, design, Path(out) / 'drc')
         f_lvs = ex.submit(runners.run_lvs, gds, cdl, design, Path(out) / 'lvs', True)
         drc, (match, problems) = f_drc.result(), f_lvs.result()
@@ -122,7 +117,7 @@ def signoff(gds, routed_v, design, out, work_input):
                 cdl=str(cdl), routed_cells=len(routed.instances), routed_masters=routed.cell_counts())
 
 
-def run(design, platform=None, out=None, top=None, period=None, log=print):
+def run(design, platform=None, out=None, top=None, period=None, log=print, jobs=0):
     t_all = time.time()
     times = {}
     period = CLOCK_PERIOD_NS if period is None else float(period)
@@ -165,7 +160,7 @@ def run(design, platform=None, out=None, top=None, period=None, log=print):
     log(f'{name} ({how}): {fp["rows"]} row(s), strip {fp["width"]} x {fp["die_h"]} um; ORFS on {platform}')
     work = out / 'work'
     t0 = time.time()
-    mlog = run_orfs(cfg, platform, work)
+    mlog = run_orfs(cfg, platform, work, jobs=jobs)
     times['ORFS (make gds)'] = time.time() - t0
     res_dir = results_dir(work, name)
     gds, final_v = res_dir / '6_final.gds', res_dir / '6_final.v'
@@ -173,7 +168,7 @@ def run(design, platform=None, out=None, top=None, period=None, log=print):
         if not f.is_file():
             raise OdsliceError(f'ORFS finished without {f}; see {mlog}')
     t0 = time.time()
-    so = signoff(gds, final_v, name, out, out / 'input')
+    so = signoff(gds, final_v, name, out, out / 'input', jobs)
     times['kit DRC + LVS (parallel)'] = time.time() - t0
     times['total'] = time.time() - t_all
     res = dict(design_name=name, source=str(src), input=how, period=period, platform=str(platform),
@@ -212,8 +207,8 @@ def write_report(res, path):
     return path
 
 
-def main(design, platform=None, out=None, top=None, period=None):
-    res = run(design, platform=platform, out=out, top=top, period=period)
+def main(design, platform=None, out=None, top=None, period=None, jobs=0):
+    res = run(design, platform=platform, out=out, top=top, period=period, jobs=jobs)
     print(f"{res['design_name']}: ORFS final GDS {res['gds']}")
     print(f"DRC: {res['drc_total']} " + ', '.join(f'{k} {v}' for k, v in sorted(res['drc'].items())))
     print(f"LVS: {'match' if res['lvs_match'] else 'MISMATCH'} " + '; '.join(res['lvs_problems'][:5]))

@@ -16,11 +16,11 @@ import json
 import math
 import re
 import shutil
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .. import toolrun
 from ..errors import OdsliceError
 from ..layout import drivers
 from ..library import catalog, cdl
@@ -39,7 +39,6 @@ HALO = 2.0                          # um around the block without rows: > NW.d1 
 ROW_MIN = 60.0                      # um: row segments beside the block narrower than this are removed (all)
 PAD_LOAD_PF = 5.0                   # STA load on PAD (the driver table's external load)
 INPUT_SLEW_NS = 0.2                 # STA input transition on A and OE
-STA_TIMEOUT_S = 300
 
 
 def design_name(pair=PAIR):
@@ -199,11 +198,7 @@ def run_sta(name, odb, out, pair=PAIR):
                   '-fields {input_pins} -digits 3']
     tcl = Path(out) / 'sta.tcl'
     tcl.write_text('\n'.join(lines) + '\n')
-    try:
-        p = subprocess.run(['openroad', '-no_init', '-no_splash', '-exit', str(tcl)], capture_output=True,
-                           text=True, timeout=STA_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise OdsliceError(f'STA timed out after {STA_TIMEOUT_S} s; see {tcl}') from None
+    p = toolrun.run(['openroad', '-no_init', '-no_splash', '-exit', str(tcl)], 'sta', label=f'STA {tcl}')
     (Path(out) / 'sta.log').write_text(p.stdout + p.stderr)
     res = {}
     chunks = re.split(r'^ODSLICE_CORNER (\S+)$', p.stdout, flags=re.M)

@@ -1,15 +1,14 @@
 """Static timing of the placed strip with OpenSTA inside OpenROAD, at the committed Liberty corners."""
 import os
 import re
-import subprocess
 from pathlib import Path
 
+from .. import toolrun
 from ..errors import OdsliceError
 from ..library import catalog
 from ..paths import liberty as liberty_path
 
 CORNERS = ('tt_27', 'ss_125', 'ff_m40')  # setup at every corner; hold matters most at the fast ff_m40
-STA_TIMEOUT_S = 120
 LIB_WAIT_S = 0           # the flow does not wait for the Liberty files; tests may
 # STA constraints: a virtual clock; the block is combinational from core flops to the pad driver.
 CLOCK_PERIOD_NS = 10.0
@@ -107,13 +106,7 @@ def run_sta(mod, odb, sdc, out, corners=CORNERS):
     tcl.write_text('\n'.join(lines) + '\n')
     log = out / 'sta.log'
     env = dict(os.environ, OMP_WAIT_POLICY='PASSIVE')
-    try:
-        p = subprocess.run(['openroad', '-no_init', '-no_splash', '-exit', str(tcl)], capture_output=True,
-                           text=True, timeout=STA_TIMEOUT_S, env=env)
-    except subprocess.TimeoutExpired:
-        for c in have:
-            res[c]['error'] = 'STA timed out'
-        return res
+    p = toolrun.run(['openroad', '-no_init', '-no_splash', '-exit', str(tcl)], 'sta', env=env, label=f'STA {tcl}')
     text = p.stdout + p.stderr
     log.write_text(text)
     warn = [ln for ln in text.splitlines() if re.match(r'(\[)?(Warning|Error|WARNING|ERROR)', ln)

@@ -17,7 +17,7 @@ read_netlist(path, top=None, liberty=None) -> Module (same fields as block.Modul
 import json
 import os
 import re
-import subprocess
+import shutil
 import tempfile
 import time
 from collections import Counter
@@ -25,6 +25,7 @@ from pathlib import Path
 
 import jinja2
 
+from .. import toolrun
 from ..errors import OdsliceError
 from ..library import catalog
 from ..paths import BUILD, TCL, liberty as liberty_path
@@ -33,7 +34,6 @@ from .netlist import Module
 LIBERTY = liberty_path('ss_125')       # synthesis maps at the slow corner
 TEMPLATE = TCL / 'synth.ys.j2'
 YOSYS = os.environ.get('ODSLICE_YOSYS', 'yosys')
-YOSYS_TIMEOUT_S = 600
 
 BUF = 'BUF_X1'
 TIEHI = 'TIEHI'
@@ -70,16 +70,13 @@ def dont_use_cells(liberty_names):
 
 
 # ------------------------------------------------------------------------------------------ yosys
-def _yosys(script, log_path, timeout=YOSYS_TIMEOUT_S):
+def _yosys(script, log_path):
+    """yosys on a script, to its end (no wall-clock limit; the CPU-time hang guard of odslice/toolrun.py)."""
     env = dict(os.environ, TMPDIR='/tmp')   # abc writes its temporary files under TMPDIR
-    try:
-        r = subprocess.run([YOSYS, '-q', '-l', str(log_path), '-s', str(script)], capture_output=True, text=True,
-                           env=env, timeout=timeout)
-    except FileNotFoundError:
-        raise OdsliceError(f'yosys not found ({YOSYS}); put it on PATH or set ODSLICE_YOSYS') from None
-    except subprocess.TimeoutExpired:
-        raise OdsliceError(f'yosys did not finish within {timeout} s ({script})') from None
-    return r
+    if not shutil.which(YOSYS):
+        raise OdsliceError(f'yosys not found ({YOSYS}); put it on PATH or set ODSLICE_YOSYS')
+    return toolrun.run([YOSYS, '-q', '-l', str(log_path), '-s', str(script)], 'yosys', env=env,
+                       label=f'yosys {script}')
 
 
 def _yosys_error(r, log_path):

@@ -74,11 +74,12 @@ def _task(job):
     return job, sim_states(cell, timing.states, corner_name)
 
 
-def _jobs(corner_name):
+def corner_jobs(corner_name, cells=None):
     """One leakage run per cell and one run per (input, output) pair with all its sensitizing states; the
-    longest runs first (states x netlist size), so that the pool does not end waiting on a long one."""
+    longest runs first (states x netlist size), so that the pool does not end waiting on a long one. cells: a
+    subset of the catalog (default: every cell)."""
     jobs = []
-    for cell in sorted(catalog.CELLS):
+    for cell in sorted(cells or catalog.CELLS):
         kind = catalog.entry(cell)['kind']
         if kind in catalog.DEVICE_KINDS + ('antenna',):
             jobs.append((0, (corner_name, cell, 'leak')))
@@ -129,7 +130,7 @@ def main(corners, jobs=0, outdir=None):
                                'Liberty from the schematics)')
     n_jobs = parallel.jobs(jobs)
     t0 = time.time()
-    all_jobs = [j for name in names for j in _jobs(name)]
+    all_jobs = [j for name in names for j in corner_jobs(name)]
     print(f'characterizing {len(catalog.CELLS)} cells at {", ".join(names)}: {len(all_jobs)} ngspice runs '
           f'on {n_jobs} processes; grid {len(SLEWS)}x{len(LOADS)}', flush=True)
     by_src = {}

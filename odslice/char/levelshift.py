@@ -112,7 +112,7 @@ def _meas(stdout):
 
 
 def sim(cell, c, vdd, mode, tag, net=None):
-    stdout, _ = run(deck(cell, c, vdd, mode, net), OUT / 'runs' / cell / c['name'] / tag, timeout=600, name=mode)
+    stdout, _ = run(deck(cell, c, vdd, mode, net), OUT / 'runs' / cell / c['name'] / tag, name=mode)
     return _meas(stdout)
 
 

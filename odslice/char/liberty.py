@@ -322,6 +322,11 @@ def library_max_capacitance(results):
     return min(caps)
 
 
+def cell_group(cell, results):
+    """The text of one cell's group in the Liberty file, from run_pool results (of that cell or more)."""
+    return _cell(cell, {what: r for (_, cl, what), r in results.items() if cl == cell})
+
+
 def write_liberty(path, corner_name, results):
     """results: {(corner, cell, 'leak'|pin): data} from run_pool. Cells in catalog order by name."""
     c = corner(corner_name)

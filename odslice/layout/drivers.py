@@ -19,11 +19,11 @@ block. Schematics: cells/drivers/NAME.cdl (hand-written). GDS: build/drivers/NAM
 """
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
 
+from .. import toolrun
 from ..errors import OdsliceError
 from ..paths import BUILD, DRIVER_CDL as CDL_DIR
 from ..tech import kit_root
@@ -288,8 +288,8 @@ def kit_resistor(work, w=RES_W, l=RES_L):
         raise OdsliceError('klayout not on PATH: the CMLDRV loads come from the kit rppd PCell')
     env = dict(os.environ, KLAYOUT_PATH=str(kit_root() / 'libs.tech' / 'klayout'), PDK='ihp-sg13g2')
     out.unlink(missing_ok=True)
-    p = subprocess.run([exe, '-zz', '-rd', f'out={out}', '-rd', f'w={w}', '-rd', f'l={l}', '-r', str(script)],
-                       capture_output=True, text=True, timeout=120, env=env)
+    p = toolrun.run([exe, '-zz', '-rd', f'out={out}', '-rd', f'w={w}', '-rd', f'l={l}', '-r', str(script)],
+                    'klayout', env=env, label='rppd PCell')
     if p.returncode or not out.exists():
         raise OdsliceError(f'rppd PCell failed (exit {p.returncode}): {(p.stdout + p.stderr)[-2000:]}')
     return out

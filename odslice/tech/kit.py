@@ -3,9 +3,9 @@ import functools
 import os
 import platform
 import shutil
-import subprocess
 from pathlib import Path
 
+from .. import toolrun
 from ..errors import OdsliceError
 
 IO_LEF = 'libs.ref/sg13g2_io/lef/sg13g2_io.lef'
@@ -78,7 +78,7 @@ def reproducible_prefix():
         return []
     cmd = [exe, platform.machine(), '-R']
     try:
-        ok = subprocess.run(cmd + ['true'], capture_output=True, timeout=10).returncode == 0
-    except (OSError, subprocess.TimeoutExpired):
+        ok = toolrun.run(cmd + ['true'], 'probe').returncode == 0
+    except OdsliceError:
         ok = False
     return cmd if ok else []

@@ -1,21 +1,21 @@
 """One ngspice runner for every bench (characterization, function check, crowbar, drivers, sweep): a deck
 rendered from a jinja2 template in char/benches, run in batch mode in its own folder with the kit's OSDI models,
-one thread per run, killed with its process group on a timeout or Ctrl-C. Output is kept only when the run
-finished, so a resumed run (ODSLICE_REUSE=1) never reuses a partial one."""
+one thread per run, killed with its process group on Ctrl-C. No wall-clock limit: a run ends by ngspice's own
+iteration and step limits (a transient whose step falls below its minimum aborts), under the CPU-time hang guard of
+odslice/toolrun.py. Output is kept only when the run finished, so a resumed run (ODSLICE_REUSE=1) never reuses a
+partial one."""
 import os
 import shutil
-import signal
-import subprocess
 from pathlib import Path
 
 import jinja2
 
+from .. import toolrun
 from ..errors import OdsliceError
 from ..paths import BENCHES
 from ..tech import kit_file, tool_env
 from ..tech.kit import DIODES, MOS_HV, MOS_LV, OSDI_PSP, OSDI_R3
 
-RUN_TIMEOUT = 900         # s per ngspice run
 DONE = '* odslice: run complete'  # last line of a finished run's .out
 
 
@@ -51,7 +51,7 @@ def render(template, **kw):
 REUSE_ENV = 'ODSLICE_REUSE'  # =1: reuse a run whose deck is unchanged (resume an interrupted characterization)
 
 
-def run(deck, workdir, timeout=RUN_TIMEOUT, name='bench', reuse=False):
+def run(deck, workdir, name='bench', reuse=False):
     """Run one deck in batch mode in workdir; returns (stdout, ran). ran is False when reuse is allowed (the
     characterization benches, whose every result is in stdout), ODSLICE_REUSE=1 and workdir holds this deck's
     finished run (a run that did not finish is never reused)."""
@@ -73,18 +73,9 @@ def run(deck, workdir, timeout=RUN_TIMEOUT, name='bench', reuse=False):
     # ngspice links libgomp: with the default (active) wait policy two runs side by side slowed each other ~10x
     # (measured 1.7 s alone -> 12-20 s in pairs); one thread and passive waiting keep each run at its own pace
     env = dict(tool_env(), OMP_NUM_THREADS='1', OMP_WAIT_POLICY='passive')
-    # its own process group (killed as one on a timeout or Ctrl-C), but not its own session: a new session is a new
-    # scheduler autogroup, which would take an equal share of the CPU whatever the caller's priority (nice)
-    proc = subprocess.Popen(['ngspice', '-b', sp.name], cwd=workdir, env=env, stdout=subprocess.PIPE,
-                            stderr=subprocess.PIPE, text=True, process_group=0)
-    try:
-        stdout, stderr = proc.communicate(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        _kill(proc)
-        raise OdsliceError(f'ngspice ran over {timeout} s on {sp}; check the deck') from None
-    except BaseException:  # Ctrl-C or the pool shutting down: no orphaned simulator
-        _kill(proc)
-        raise
+    # stopped with its worker's process group on Ctrl-C (odslice/toolrun.py); never a session of its own
+    proc = toolrun.run(['ngspice', '-b', sp.name], 'ngspice', cwd=workdir, env=env, label=str(sp))
+    stdout, stderr = proc.stdout, proc.stderr
     (workdir / f'{name}.log').write_text(stdout + stderr)
     if proc.returncode != 0:
         raise OdsliceError(f'ngspice failed (exit {proc.returncode}) on {sp}; see {name}.log there')
@@ -94,17 +85,9 @@ def run(deck, workdir, timeout=RUN_TIMEOUT, name='bench', reuse=False):
     return stdout, True
 
 
-def run_ngspice(deck, workdir, timeout=RUN_TIMEOUT, name='bench'):
+def run_ngspice(deck, workdir, name='bench'):
     """Run one deck; return its stdout."""
-    return run(deck, workdir, timeout, name)[0]
-
-
-def _kill(proc):
-    try:
-        os.killpg(proc.pid, signal.SIGKILL)
-    except (ProcessLookupError, PermissionError):
-        pass
-    proc.wait()
+    return run(deck, workdir, name)[0]
 
 
 def records(stdout, tag, workdir):

@@ -42,14 +42,13 @@ uniquely." and no "Property errors"; the kit setup compares dantenna w and l).
 import argparse
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import time
 from collections import Counter
 from pathlib import Path
 
-from .. import parallel
+from .. import parallel, toolrun
 from ..errors import OdsliceError
 from ..library import catalog, cdl
 from ..library.cdl import DIODE_MODELS
@@ -59,7 +58,6 @@ from ..tech.kit import MAGICRC, NETGEN_SETUP, reproducible_prefix
 
 WORK = PEX_DIR / 'work'
 TCL = TCL_DIR / 'pex.tcl'
-MAGIC_TIMEOUT = 120
 SUPPLY_OF = {'n': 'VSS', 'p': 'VDDIO'}
 MODELS = cdl.MODELS  # sg13_hv_* and (level shifters' core stage) sg13_lv_*
 RES_MODELS = ('rppd', 'rhigh', 'rsil')  # kit poly resistors: X a b substrate MODEL w= l= (driver blocks)
@@ -301,12 +299,8 @@ def run_magic(gds, top, workdir, pins=(), resist=True):
             env['ODSLICE_NO_RESIST'] = '1'
         cmd = reproducible_prefix() + [magic, '-dnull', '-noconsole', '-rcfile', str(magicrc()), 'pex.tcl']
         for phase in ('extract', 'netlist'):
-            try:
-                res = subprocess.run(cmd, cwd=scratch, env=dict(env, ODSLICE_PHASE=phase), capture_output=True,
-                                     text=True, timeout=MAGIC_TIMEOUT, stdin=subprocess.DEVNULL,
-                                     start_new_session=True)
-            except subprocess.TimeoutExpired:
-                raise PexError(f'magic ({phase}) ran over {MAGIC_TIMEOUT} s on {gds}; see {workdir}') from None
+            res = toolrun.run(cmd, 'magic', cwd=scratch, env=dict(env, ODSLICE_PHASE=phase),
+                              label=f'magic {phase} {top}')
             log.append(f'=== magic, phase {phase} (exit {res.returncode})\n{res.stdout}{res.stderr}')
             if res.returncode != 0:
                 break
@@ -410,8 +404,8 @@ def lvs(cell):
                         else f'{n} devices extracted from a cell without devices')
     setup = kit_file(NETGEN_SETUP)
     out = work / 'netgen.out'
-    res = subprocess.run([_tool('netgen'), '-batch', 'lvs', f'{lay} {cell}', f'{ref} {cell}', str(setup), str(out)],
-                         cwd=work, capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL)
+    res = toolrun.run([_tool('netgen'), '-batch', 'lvs', f'{lay} {cell}', f'{ref} {cell}', str(setup), str(out)],
+                      'netgen', cwd=work, label=f'netgen {cell}')
     log = res.stdout + res.stderr
     (work / 'netgen.log').write_text(log)
     report = out.read_text() if out.is_file() else ''

@@ -9,7 +9,6 @@ import hashlib
 import json
 import re
 import shutil
-import subprocess
 import xml.etree.ElementTree as ET
 from collections import Counter
 from dataclasses import dataclass
@@ -17,13 +16,12 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from .. import toolrun
 from ..errors import OdsliceError
 from ..paths import VERIFY
 from ..tech import kit_file, runner_python, tool_env
 from ..tech.kit import DRC_RUNNER, LVS_RUNNER
 
-DRC_TIMEOUT_S = 1800
-LVS_TIMEOUT_S = 300
 CACHE = VERIFY / 'cache'
 
 
@@ -94,11 +92,7 @@ def drc_violations(gds, topcell, run_dir):
     # --density_thr=1: one KLayout thread per deck. With the default (one per core) the sg13g2_maximal deck
     # crashed (klayout 0.30.8 stack trace) or spun for > 7 min on the demo block, and only the main deck's
     # report was left: a silent zero. Parallel work is split over separate runs instead.
-    try:
-        p = subprocess.run(cmd, capture_output=True, text=True, timeout=DRC_TIMEOUT_S, env=tool_env(),
-                           start_new_session=True)
-    except subprocess.TimeoutExpired:
-        raise OdsliceError(f'DRC of {topcell} timed out after {DRC_TIMEOUT_S} s; see {run_dir}') from None
+    p = toolrun.run(cmd, 'kit-drc', env=tool_env(), label=f'DRC {topcell} {gds}')
     (run_dir / 'runner.log').write_text(p.stdout + p.stderr)
     # only the merged report counts: it is written after every rule set (main, sg13g2_maximal) has run
     dbs = sorted(run_dir.glob('*_full.lyrdb'))
@@ -182,11 +176,7 @@ def run_lvs(gds, netlist, topcell, run_dir, deep=False):
     runner = kit_file(LVS_RUNNER)
     cmd = [runner_python(), str(runner), f'--layout={gds}', f'--netlist={netlist}', f'--topcell={topcell}',
            f'--run_dir={run_dir}'] + (['--run_mode=deep'] if deep else [])
-    try:
-        p = subprocess.run(cmd, capture_output=True, text=True, timeout=LVS_TIMEOUT_S, env=tool_env(),
-                           start_new_session=True)
-    except subprocess.TimeoutExpired:
-        raise OdsliceError(f'LVS of {topcell} timed out after {LVS_TIMEOUT_S} s') from None
+    p = toolrun.run(cmd, 'kit-lvs', env=tool_env(), label=f'LVS {topcell} {gds}')
     (run_dir / 'runner.log').write_text(p.stdout + p.stderr)
     dbs = sorted(run_dir.glob('*.lvsdb'))
     if not dbs:

@@ -48,7 +48,7 @@ def build_wheel_venv(tmp):
     skip = shutil.ignore_patterns('__pycache__', '*.egg-info', '*.pyc')
     for d in ('odslice', 'cells', 'views', 'blocks'):
         shutil.copytree(REPO / d, src / d, ignore=skip)
-    pip = dict(capture_output=True, text=True, timeout=300)
+    pip = dict(capture_output=True, text=True)
     r = subprocess.run([sys.executable, '-m', 'pip', 'wheel', '-q', '--no-build-isolation', '--no-deps', '--no-index',
                         '-w', str(tmp / 'dist'), str(src)], **pip)
     assert r.returncode == 0, r.stdout + r.stderr + '\n(make venv installs setuptools>=70.1, which builds wheels)'
@@ -102,7 +102,7 @@ def runs(built, tmp_path_factory):
     res = {}
     with ThreadPoolExecutor(max_workers=1) as ex:
         for n, p in procs.items():
-            so, se = p.communicate(timeout=1200)
+            so, se = p.communicate()
             rj = out[n] / 'result.json'
             res[n] = dict(rc=p.returncode, stdout=so, stderr=se, out=out[n],
                           result=json.loads(rj.read_text()) if rj.is_file() else None)
@@ -211,7 +211,7 @@ def test_two_row_strip_has_metal4_straps_for_every_supply(runs, tmp_path):
     planted = planted[:planted.index('odslice_step global_place')] + f'write_def {tmp_path}/pdn.def\n'
     (tmp_path / 'pdn.tcl').write_text(planted)
     r = subprocess.run(['openroad', '-no_init', '-no_splash', '-exit', str(tmp_path / 'pdn.tcl')],
-                       capture_output=True, text=True, cwd=tmp_path, timeout=120)
+                       capture_output=True, text=True, cwd=tmp_path)
     assert r.returncode == 0, r.stdout[-2000:] + r.stderr[-2000:]
     assert 'VDDIO' not in m4_strap_nets(tmp_path / 'pdn.def')
 
@@ -264,7 +264,7 @@ def test_floating_gate_input_in_a_netlist_is_an_error(tmp_path, decl):
     v = tmp_path / 'floaty.v'
     v.write_text(FLOATING_NETLIST.format(decl=decl))
     r = subprocess.run(ODSLICE + ['block', str(v), '--out', str(tmp_path / 'out')], capture_output=True, text=True,
-                       cwd=REPO, timeout=300)
+                       cwd=REPO)
     assert r.returncode == 2, r.stdout + r.stderr
     assert 'net ghost has no driver' in r.stderr and 'u_nand (NAND2_X1) pin B' in r.stderr, r.stderr
     assert not (tmp_path / 'out' / 'flow.tcl').exists()
@@ -280,7 +280,7 @@ def test_floating_input_in_rtl_is_an_error(tmp_path, decl):
     v = tmp_path / 'floaty_rtl.v'
     v.write_text(f'module floaty_rtl (input a, output y);\n{decl}  assign y = ~(a & ghost);\nendmodule\n')
     r = subprocess.run(ODSLICE + ['block', str(v), '--out', str(tmp_path / 'out')], capture_output=True, text=True,
-                       cwd=REPO, timeout=300)
+                       cwd=REPO)
     assert r.returncode == 2, r.stdout + r.stderr
     assert 'ghost' in r.stderr and ('has no driver' in r.stderr or 'undeclared' in r.stderr), r.stderr
     # control: driven, it synthesizes

@@ -37,7 +37,7 @@ def run(built):
     home = orfs.flow_home()
     t0 = time.time()
     r = subprocess.run(ODSLICE + ['orfs-run', str(GATE_ROW), '--period', str(PERIOD), '--out', str(out)],
-                       capture_output=True, text=True, cwd=REPO, timeout=1800)
+                       capture_output=True, text=True, cwd=REPO)
     rj = out / 'result.json'
     return dict(rc=r.returncode, stdout=r.stdout, stderr=r.stderr, out=out, start=t0, flow_home=home,
                 result=json.loads(rj.read_text()) if rj.is_file() else None, wall=time.time() - t0)

@@ -17,7 +17,7 @@ LIBS = {c: REPO / 'views' / f'odslice_drivers_{c}.lib' for c in driverlib.CORNER
 def _sta(tcl_text, tmp_path):
     tcl = tmp_path / 'run.tcl'
     tcl.write_text(tcl_text)
-    res = subprocess.run(['sta', '-no_init', '-exit', str(tcl)], capture_output=True, text=True, timeout=120)
+    res = subprocess.run(['sta', '-no_init', '-exit', str(tcl)], capture_output=True, text=True)
     out = res.stdout + res.stderr
     assert res.returncode == 0, f'sta exit {res.returncode}: {out[-2000:]}'
     return out

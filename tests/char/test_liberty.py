@@ -121,7 +121,7 @@ def test_opensta_reads_every_cell(path, tmp_path):
     name = path.stem
     tcl = tmp_path / 'read.tcl'
     tcl.write_text(f'read_liberty {path}\n' + ''.join(f'report_lib_cell {name}/{c}\n' for c in sorted(catalog.CELLS)))
-    res = subprocess.run(['sta', '-no_init', '-exit', str(tcl)], capture_output=True, text=True, timeout=120)
+    res = subprocess.run(['sta', '-no_init', '-exit', str(tcl)], capture_output=True, text=True)
     out = res.stdout + res.stderr
     assert res.returncode == 0, f'sta exit {res.returncode} (139 = segfault, e.g. a function naming a missing pin)'
     assert not re.search(r'Warning|Error', out), out

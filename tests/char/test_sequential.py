@@ -125,14 +125,14 @@ def test_halved_setup_is_caught(tmp_path, extracted):
 def test_opensta_and_dfflibmap_accept_the_sequential_cells(tmp_path):
     tcl = tmp_path / 'read.tcl'
     tcl.write_text(f'read_liberty {LIB}\n' + ''.join(f'report_lib_cell odslice_tt_27/{c}\n' for c in FFS + ['DLATCH_X1']))
-    r = subprocess.run(['sta', '-no_init', '-exit', str(tcl)], capture_output=True, text=True, timeout=120)
+    r = subprocess.run(['sta', '-no_init', '-exit', str(tcl)], capture_output=True, text=True)
     assert r.returncode == 0 and not re.search(r'Warning|Error', r.stdout + r.stderr), r.stdout + r.stderr
     rtl = tmp_path / 'r.v'
     rtl.write_text('module r(input clk, rst_n, d, output reg q, output reg p);\n'
                    '  always @(posedge clk or negedge rst_n) if (!rst_n) q <= 0; else q <= d;\n'
                    '  always @(posedge clk) p <= d;\nendmodule\n')
     y = subprocess.run(['yosys', '-p', f'read_verilog {rtl}; synth -top r; dfflibmap -liberty {LIB}; stat'],
-                       capture_output=True, text=True, timeout=120, env={'TMPDIR': '/tmp', 'PATH': '/usr/bin:/bin:'
+                       capture_output=True, text=True, env={'TMPDIR': '/tmp', 'PATH': '/usr/bin:/bin:'
                                                                         + __import__('os').environ['PATH']})
     assert y.returncode == 0, y.stderr
     assert 'DFFR_X1' in y.stdout and 'DFF_X1' in y.stdout, y.stdout

@@ -160,17 +160,18 @@ def test_unwritable_build_folder(tmp_path):
     assert _views_digest() == before
 
 
-def test_router_timeout(tmp_path, built):
-    """OpenROAD given 1 s: one line naming the timeout and what to do; committed views and report untouched."""
+def test_router_hang_guard(tmp_path, built):
+    """OpenROAD with its CPU-time hang guard planted at 1 CPU-s (it needs more): one line naming the guard; the
+    committed views and report untouched. (No wall-clock limit exists to test: tests/test_toolrun.py.)"""
     from odslice.paths import BUILD
     (tmp_path / 'build').mkdir()
     (tmp_path / 'build' / 'gds').symlink_to(BUILD / 'gds')  # the built cells; everything else goes to tmp
     report = (ROOT / 'reports' / 'demo_predrv.md').read_bytes()
     before = _views_digest()
-    r = _run_cli(['block', 'demo_predrv'], ODSLICE_BUILD=str(tmp_path / 'build'), ODSLICE_OPENROAD_TIMEOUT='1')
+    r = _run_cli(['block', 'demo_predrv'], ODSLICE_BUILD=str(tmp_path / 'build'), ODSLICE_GUARD_OPENROAD='1')
     lines = [ln for ln in r.stderr.strip().splitlines() if ln]
     assert r.returncode == 2 and len(lines) == 1, r.stdout + r.stderr
-    assert 'timed out after 1 s' in lines[0] and 'ODSLICE_OPENROAD_TIMEOUT' in lines[0], lines
+    assert 'openroad hang guard: a process passed 1 CPU-s' in lines[0] and 'odslice/toolrun.py' in lines[0], lines
     assert _views_digest() == before
     assert (ROOT / 'reports' / 'demo_predrv.md').read_bytes() == report
 

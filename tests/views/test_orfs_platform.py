@@ -107,7 +107,7 @@ def test_broken_platform_is_one_line_exit_2(platform, tmp_path, case, needle):
         orfs.check_platform(bad)
     if case in ('missing_lef', 'wrong_site'):     # the command: one line on stderr, exit 2, nothing run
         r = subprocess.run(ODSLICE + ['orfs-run', str(GATE_ROW), '--platform', str(bad), '--out',
-                                      str(tmp_path / 'run')], capture_output=True, text=True, cwd=REPO, timeout=300)
+                                      str(tmp_path / 'run')], capture_output=True, text=True, cwd=REPO)
         lines = [ln for ln in r.stderr.splitlines() if ln.strip()]
         assert r.returncode == 2 and len(lines) == 1 and needle in lines[0], r.stdout + r.stderr
         assert not (tmp_path / 'run' / 'work').exists()

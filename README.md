@@ -32,19 +32,35 @@ odslice orfs-platform [--out DIR]       # an OpenROAD-flow-scripts platform fold
 odslice orfs-run PATH.v [--platform DIR] [--period NS] [--out DIR]   # ORFS to a final GDS, then kit DRC + LVS
 ```
 
-Every verb takes `--jobs N` (default: one process per CPU this process may use, i.e. the affinity mask, so
-`taskset -c 0,1` means two) and explains itself with `--help`. Exit codes: 0 done and clean; 1 a check failed
+Every verb with parallel work (build, drc, lvs, char, sweep, block, orfs-run) takes `--jobs N` (default: one
+process per CPU this process may use, i.e. the affinity mask, so `taskset -c 0,1` means two); `tech check` and
+`orfs-platform` do no parallel work and take none. In `block`, N sizes the sign-off checks run side by side
+(DRC, LVS, STA); OpenROAD itself always runs 4 threads, so a strip's layout does not depend on the machine.
+Every verb explains itself with `--help`. Exit codes: 0 done and clean; 1 a check failed
 (DRC, LVS, function, timing: the report or run folder is printed); 2 a usage or environment error, one line on
 stderr saying what is wrong and what to do. Bad input never changes `views/` or `reports/` (tested for every
 verb in `tests/test_cli.py`); the committed Liberty and datasheets are written only from extracted netlists.
 
 Python: `from odslice import Library; Library('odslice').cell('NOR3_X1').datasheet()`.
 
-Environment: `ODSLICE_BUILD` moves the build folder (default `build/`); `ODSLICE_OPENROAD_TIMEOUT` (s, default
-600) bounds placement and routing; `ODSLICE_NETLIST=cdl|pex` forces the netlist characterized (default: the
+Environment: `ODSLICE_BUILD` moves the build folder (default `build/`); `ODSLICE_GUARD_<TOOL>=N` sets one
+tool's CPU-time hang guard (below); `ODSLICE_NETLIST=cdl|pex` forces the netlist characterized (default: the
 extracted one when it exists); `ODSLICE_REUSE=1` resumes an interrupted characterization (only runs that
 finished are reused); `ODSLICE_DEBUG=1` shows the traceback of an internal error. Ctrl-C stops every running
 simulator and checker.
+
+**No clock decides a result.** A result and a verdict are the same on a fast idle machine and a slow loaded
+one: searches are bounded by counts (the stick planner by the column orders and search nodes it examines), the
+layout path by the catalog's measured choice (never by how long lclayout took), and every tool (ngspice, the kit
+runners, Magic, netgen, lclayout, OpenROAD, ORFS, OpenSTA, yosys, klayout) runs through `odslice/toolrun.py`
+to its own end: ngspice by its iteration and step limits, the router by `-droute_end_iter`, placement by its
+iteration limits. No wall-clock limit exists anywhere. What stays is a last-resort hang guard per tool on the
+CPU time of each of its processes (`prlimit --cpu`, inherited by its children), which load does not stretch,
+at least 10x the worst case measured for that tool (`GUARDS` in `odslice/toolrun.py`, the measurement beside
+each); when one fires the run ends with an error naming the guard, never with a result. Every run's CPU time
+goes to `build/logs/tool_cpu.tsv`. `tests/test_toolrun.py` checks the guards on both sides and that the package
+has no wall-clock limit; the stick planner, lclayout and the Liberty are tested on a "slow machine" (a clock
+running 100x fast, a CPU-bound competitor on the same core) for the same plan, bytes and Liberty.
 
 ## Package: one folder per flow stage
 
@@ -53,7 +69,7 @@ walks the imports, with a planted upward import and a planted cycle that it must
 
 | package | what |
 |---|---|
-| `odslice/paths.py`, `parallel.py`, `errors.py` | the repository and build paths (the one module that knows them); the one process pool (affinity-sized, progress, Ctrl-C); the error type |
+| `odslice/paths.py`, `parallel.py`, `toolrun.py`, `errors.py` | the repository and build paths (the one module that knows them); the one process pool (affinity-sized, progress, Ctrl-C); the one runner of external tools (no wall-clock limit, a CPU-time hang guard per tool, CPU time logged); the error type |
 | `odslice/tech/` | tech file `sg13g2_tech.py` (rules by kit name, layers), `kit.py` (every kit path), `rowtemplate.py` (pad pitch, site, rows, tap pitch), `corners.py`, `layers.py`, `check.py` (`odslice tech check`) |
 | `odslice/library/` | `catalog.py` (one short entry per cell), `cdl.py` (hand CDL reader, kit model ranges), `function.py` (the logic every view derives from) |
 | `odslice/layout/` | `draw.py` (primitives), `sticks.py` + `generator.py` (klayout.db path), `lclayout.py` (LibreCell path + post-pass), `drivers.py` (driver blocks) |
