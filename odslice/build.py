@@ -8,6 +8,9 @@ those verdicts in its cache (same bytes, same deck) instead of running the kit a
 
 Only lclayout's own failure, or a DRC/LVS verdict against its layout, leads to the fallback. A broken environment
 (no PYTHON_EXE, no kit, a runner that did not finish) is an error of the build, never a reason to switch paths.
+No time decides a path: lclayout runs to its end (its CPU-time hang guard firing is an error, odslice.toolrun), and
+the cells lclayout fails on or needs far too long for are the catalog's measured choice ('layout' entries, _plan).
+The seconds in the results are information only.
 """
 import fcntl
 import json
@@ -33,8 +36,6 @@ from .verify import runners
 from .tech.layers import write_gds
 from .verify.context import PROBE, context_gds
 
-LCLAYOUT_TIMEOUT_S = 60       # lclayout CPU seconds (load-independent, so parallel builds agree)
-LCLAYOUT_WALL_X = 10          # wall-clock cap = 10 x the CPU budget: only a stalled process meets it (an error)
 LCLAYOUT_WORK = BUILD / 'lclayout_flow'
 LAYOUT_ENV = 'ODSLICE_LAYOUT'  # 'lclayout' (no fallback: fail if rejected), 'klayout.db', unset: both
 ROW_KINDS = ('logic', 'tie', 'seq')  # cells lclayout may draw (level shifters: two wells, thin oxide: no)
@@ -79,9 +80,7 @@ def _lclayout_candidate(name):
     """lclayout + post-pass into build/lclayout_flow/NAME/NAME.gds: (gds, note), or LclayoutFailed."""
     with _cell_lock(name):
         work = LCLAYOUT_WORK / name
-        # a catalog 'lclayout_cpu_s' raises the CPU budget of one cell (DFFR_X1: its router needs ~63 s CPU)
-        cpu = catalog.entry(name).get('lclayout_cpu_s', LCLAYOUT_TIMEOUT_S)
-        raw = lclayout.run(name, work / 'raw', timeout=LCLAYOUT_WALL_X * cpu, cpu_timeout=cpu)
+        raw = lclayout.run(name, work / 'raw')  # runs to its end; a hang guard firing is an error (toolrun)
         pp = lclayout.postpass(raw, name, work / f'{name}.gds')
     note = ('Metal2 pin stripes' if not pp['pads'] else
             f"Metal2 stripes {','.join(pp['stripes']) or '-'}, 0.38 pads {','.join(pp['pads'])}")
@@ -103,7 +102,8 @@ def _width(gds, name):
 
 
 def _try(job):
-    """Worker: draw one cell by its planned path. Returns a result dict; LclayoutFailed is a result, not an error."""
+    """Worker: draw one cell by its planned path. Returns a result dict; LclayoutFailed is a result, not an error
+    (toolrun.HangGuard, lclayout's CPU-time hang guard firing, is an error: it propagates, no fallback)."""
     name, path, out_dir = job
     t0 = time.time()
     if path == 'lclayout':

@@ -8,8 +8,8 @@ import pytest
 
 PKG = Path(__file__).resolve().parent.parent / 'odslice'
 # the flow, lowest first; a module may import from its own stage or a lower one
-STAGES = ['errors', 'paths', 'parallel', 'tech', 'library', 'layout', 'verify', 'build', 'char', 'views', 'block',
-          'reports', 'cli', '__init__']
+STAGES = ['errors', 'paths', 'parallel', 'toolrun', 'tech', 'library', 'layout', 'verify', 'build', 'char', 'views',
+          'block', 'reports', 'cli', '__init__']
 
 
 def _modules():

@@ -14,12 +14,10 @@ Netlist conversion (the real CDL with sg13_hv_* models stays the LVS reference):
 """
 import os
 import re
-import signal
-import subprocess
 import sys
-import time
 from pathlib import Path
 
+from .. import toolrun
 from ..errors import OdsliceError
 from ..library import catalog
 from ..library.cdl import parse
@@ -92,18 +90,14 @@ def _reason(text, rc):
     return f'exit code {rc}' + (f': {lines[-1][:160]}' if lines else '')
 
 
-def _cpu_limit(seconds):
-    def limit():
-        import resource
-        resource.setrlimit(resource.RLIMIT_CPU, (seconds, seconds + 5))  # SIGXCPU, then SIGKILL
-    return limit
+def run(cell, outdir, placer=None):
+    """Run lclayout on CELL to its end; returns OUTDIR/CELL.gds or raises LclayoutFailed(cell, reason).
 
-
-def run(cell, outdir, timeout=60, placer=None, cpu_timeout=None):
-    """Run lclayout on CELL; returns OUTDIR/CELL.gds or raises LclayoutFailed(cell, reason).
-
-    timeout: wall-clock seconds. cpu_timeout: CPU seconds of lclayout (RLIMIT_CPU), which unlike wall
-    time does not depend on how loaded the machine is (a parallel build); give both to cap either."""
+    No time limit decides anything here: lclayout runs through toolrun.run under the 'lclayout' CPU-time hang guard
+    only (toolrun.GUARDS, 10x the worst CPU time measured over the library). When the guard fires the run ends with
+    toolrun.HangGuard, an error of the build and never LclayoutFailed: a verdict that followed the machine's speed
+    would make the cell's layout path, and every view, follow it too. Which cells lclayout is not asked to draw
+    (it fails or needs far too long on them) is the catalog's measured choice ('layout' entries, build._plan)."""
     outdir = Path(outdir).resolve()
     outdir.mkdir(parents=True, exist_ok=True)  # lclayout needs it to exist
     net = write_netlist(cell, outdir)
@@ -112,24 +106,18 @@ def run(cell, outdir, timeout=60, placer=None, cpu_timeout=None):
         gds.unlink()
     log = outdir / f'{cell}.log'
     cmd = reproducible_prefix() + [str(lclayout_exe()), '--output-dir', str(outdir), '--tech', str(TECH_FILE),
-           '--netlist', str(net), '--cell', cell]
+                                   '--netlist', str(net), '--cell', cell]
     if placer:
         cmd += ['--placer', placer]
-    t0 = time.monotonic()
+    head = f'# {" ".join(cmd)}\n'
     try:
-        proc = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout, cwd=outdir,
-                              env={**os.environ, 'PYTHONHASHSEED': '0'},
-                              preexec_fn=_cpu_limit(int(cpu_timeout)) if cpu_timeout else None)
-    except subprocess.TimeoutExpired:
-        log.write_text(f'TIMEOUT after {timeout} s\n')
-        # not a verdict on the cell: a wall-clock stop depends on the machine's load, and a fallback to the other
-        # generator would make the layout (and every view) depend on it (NAND4_X2 fell back at load 26)
-        raise OdsliceError(f'lclayout ran over {timeout:g} s wall clock on {cell} (CPU budget {cpu_timeout} s): '
-                           'the machine is overloaded or lclayout hangs; rerun with fewer --jobs') from None
+        proc = toolrun.run(cmd, 'lclayout', cwd=outdir, env={**os.environ, 'PYTHONHASHSEED': '0'}, label=cell)
+    except toolrun.HangGuard as err:
+        log.write_text(head + f'# {err}\n')
+        raise
     text = proc.stdout + proc.stderr
-    log.write_text(f'# {" ".join(cmd)}\n' + text + f'\n# exit code {proc.returncode}, {time.monotonic() - t0:.1f} s\n')
-    if cpu_timeout and proc.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
-        raise LclayoutFailed(cell, f'timeout after {int(cpu_timeout)} s CPU time')
+    # the exit code only: lclayout's CPU time is in BUILD/logs/tool_cpu.tsv (toolrun), its wall time nowhere
+    log.write_text(head + text + f'\n# exit code {proc.returncode}\n')
     if proc.returncode != 0:
         raise LclayoutFailed(cell, _reason(text, proc.returncode))
     if not gds.exists():

@@ -48,6 +48,9 @@ for n in (1, 2, 4, 8):
     CELLS[f'FILL{n}'] = dict(kind='fill', function='', drive=0, sizing=f'{n} site(s)', sites=n)
 
 # strong drives (parallel X1 devices / X1 networks; BUF first stage at fan-out 4)
+# 'layout': the measured path choice. The cell is never offered to lclayout (build._plan), whatever the machine;
+# the text (recorded in views/layout_paths.json) names the measurement behind the choice, made when lclayout still
+# ran under a 60 s CPU budget. No CPU or wall time decides a path any more (lclayout runs to its end).
 _NO_LCL = 'lclayout times out (60 s CPU, measured): klayout.db sticks'
 CELLS['INV_X8'] = dict(kind='logic', function='!A', drive=8, sizing='8 parallel X1 devices', layout=_NO_LCL)
 CELLS['BUF_X8'] = dict(kind='logic', function='A', drive=8, sizing='stage 1 X2, stage 2 X8', layout=_NO_LCL)
@@ -67,8 +70,7 @@ CELLS['DFF_X1'] = dict(kind='seq', function='', drive=1, seq=dict(type='ff', nex
                        sizing='master-slave, clocked inverters and keepers, two local clock inverters')
 CELLS['DFFR_X1'] = dict(kind='seq', function='', drive=1,
                         seq=dict(type='ff', next_state='D', clocked_on='CK', clear='!RN'),
-                        sizing='master-slave as DFF_X1, keepers are clocked NAND2 with RN',
-                        lclayout_cpu_s=300)  # lclayout needs 62.5 s CPU (measured); the 60 s default times out
+                        sizing='master-slave as DFF_X1, keepers are clocked NAND2 with RN')
 CELLS['DLATCH_X1'] = dict(kind='seq', function='', drive=1, seq=dict(type='latch', data_in='D', enable='G'),
                           sizing='clocked inverter in, clocked keeper, one local clock inverter')
 

@@ -3,9 +3,9 @@ import functools
 import os
 import platform
 import shutil
-import subprocess
 from pathlib import Path
 
+from .. import toolrun
 from ..errors import OdsliceError
 
 IO_LEF = 'libs.ref/sg13g2_io/lef/sg13g2_io.lef'
@@ -77,8 +77,7 @@ def reproducible_prefix():
     if not exe:
         return []
     cmd = [exe, platform.machine(), '-R']
-    try:
-        ok = subprocess.run(cmd + ['true'], capture_output=True, timeout=10).returncode == 0
-    except (OSError, subprocess.TimeoutExpired):
-        ok = False
+    # no wall-clock limit: a probe timed out on a slow or loaded machine would drop -R and so change the output;
+    # a hang guard firing or a missing prlimit is an error (OdsliceError), never a quiet run without -R
+    ok = toolrun.run(cmd + ['true'], 'probe').returncode == 0
     return cmd if ok else []

@@ -1,4 +1,11 @@
-"""lclayout path of the layout flow: INV_X1 through lclayout 0.0.18 with odslice's tech file."""
+"""lclayout path of the layout flow: INV_X1 through lclayout 0.0.18 with odslice's tech file; lclayout runs to its end
+(no time limit), a CPU-time hang guard firing is an error, and a slower machine draws the same cell."""
+import hashlib
+import inspect
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -9,8 +16,14 @@ from odslice.layout import lclayout as lclayout_flow  # noqa: E402
 from odslice.library import catalog  # noqa: E402
 from odslice.library.cdl import parse  # noqa: E402
 from odslice.verify import cells as verify  # noqa: E402
+from odslice import toolrun  # noqa: E402
 from odslice.errors import OdsliceError  # noqa: E402
 from odslice.tech.sg13g2_tech import LAYERS  # noqa: E402
+
+REPO = Path(__file__).resolve().parents[2]
+GUARD_ENV = toolrun.GUARD_ENV + 'LCLAYOUT'
+# a hang guard just above INV_X1's need: INV_X1 takes 1.4 s CPU, DFF_X1 12 s (measured: BUILD/logs/tool_cpu.tsv)
+GATE_S = 5
 
 
 
@@ -19,7 +32,7 @@ def _region(layout, cell, name):
 
 
 def test_inv_x1_gds(tmp_path):
-    gds = lclayout_flow.run('INV_X1', tmp_path, timeout=60)
+    gds = lclayout_flow.run('INV_X1', tmp_path)
     assert gds == tmp_path / 'INV_X1.gds' and gds.is_file()
     layout = klayout_db.Layout()
     layout.read(str(gds))
@@ -38,22 +51,124 @@ def test_inv_x1_gds(tmp_path):
     assert widths == [400, 450]
 
 
-def test_cpu_budget_names_cell(tmp_path):
-    """Over its CPU budget lclayout cannot make the cell (a verdict on the cell: the build may fall back)."""
-    with pytest.raises(lclayout_flow.LclayoutFailed) as err:
-        lclayout_flow.run('DFF_X1', tmp_path, cpu_timeout=1)  # DFF_X1 takes ~25 s CPU
-    assert isinstance(err.value, OdsliceError)
-    assert err.value.cell == 'DFF_X1'
-    assert 'DFF_X1' in str(err.value) and 'timeout' in err.value.reason
-    assert '\n' not in err.value.reason
+def _cpu_log(tmp_path, monkeypatch):
+    """Send toolrun's CPU-time log of this test to its own file; returns a reader of its lclayout rows."""
+    monkeypatch.setattr(toolrun, 'LOGS', tmp_path / 'logs')
+
+    def rows():
+        f = tmp_path / 'logs' / 'tool_cpu.tsv'
+        lines = f.read_text().splitlines() if f.exists() else []
+        return [(float(cpu), int(rc), label) for tool, cpu, rc, label in (l.split('\t', 3) for l in lines)
+                if tool == 'lclayout']
+    return rows
 
 
-def test_wall_clock_stop_is_an_error_not_a_verdict(tmp_path):
-    """A wall-clock stop depends on the machine's load: an error that stops the build, never a fallback."""
-    with pytest.raises(OdsliceError) as err:
-        lclayout_flow.run('INV_X1', tmp_path, timeout=0.01)
+def test_no_time_limit():
+    """No limit in seconds decides a layout path: run() has none, the build no budget, the catalog no CPU entry."""
+    from odslice import build
+    assert list(inspect.signature(lclayout_flow.run).parameters) == ['cell', 'outdir', 'placer']
+    assert not any(hasattr(build, k) for k in ('LCLAYOUT_TIMEOUT_S', 'LCLAYOUT_WALL_X'))
+    assert not [n for n, e in catalog.CELLS.items() if 'lclayout_cpu_s' in e]
+    guard, worst, where = toolrun.GUARDS['lclayout']
+    assert guard >= 10 * worst and where
+
+
+def test_hang_guard_past_the_need_is_an_error_not_a_verdict(tmp_path, monkeypatch):
+    """A guard below the cell's need (DFF_X1, 12 s CPU, at GATE_S): toolrun.HangGuard naming the guard and the cell,
+    never LclayoutFailed (which the build answers with the other generator: the path would follow the CPU)."""
+    rows = _cpu_log(tmp_path, monkeypatch)
+    monkeypatch.setenv(GUARD_ENV, str(GATE_S))
+    with pytest.raises(toolrun.HangGuard) as err:
+        lclayout_flow.run('DFF_X1', tmp_path)
     assert not isinstance(err.value, lclayout_flow.LclayoutFailed)
-    assert 'INV_X1' in str(err.value) and 'wall clock' in str(err.value) and '\n' not in str(err.value)
+    msg = str(err.value)
+    assert 'lclayout hang guard' in msg and f'{GATE_S} CPU-s' in msg and 'DFF_X1' in msg and '\n' not in msg
+    assert not (tmp_path / 'DFF_X1.gds').exists()
+    assert 'hang guard' in (tmp_path / 'DFF_X1.log').read_text()
+    (cpu, rc, label), = rows()
+    assert label == 'DFF_X1' and rc != 0 and cpu >= GATE_S - 0.5  # stopped at the guard, not before
+
+
+def test_hang_guard_inside_the_need_passes(tmp_path, monkeypatch):
+    """The same guard a few CPU-s above INV_X1's need: lclayout finishes and the GDS is there."""
+    rows = _cpu_log(tmp_path, monkeypatch)
+    monkeypatch.setenv(GUARD_ENV, str(GATE_S))
+    gds = lclayout_flow.run('INV_X1', tmp_path)
+    assert gds.is_file()
+    (cpu, rc, label), = rows()
+    assert label == 'INV_X1' and rc == 0 and cpu < GATE_S
+    assert (tmp_path / 'INV_X1.log').read_text().rstrip().endswith('# exit code 0')
+
+
+def _digest():
+    """The committed views and reports, byte for byte."""
+    return {str(p.relative_to(REPO)): hashlib.sha256(p.read_bytes()).hexdigest() for folder in ('views', 'reports')
+            for p in sorted((REPO / folder).rglob('*')) if p.is_file()}
+
+
+def test_hang_guard_stops_the_build(tmp_path):
+    """`odslice build DFF_X1` with the guard planted at 1 CPU-s: exit 2 with one line naming the guard; no
+    klayout.db fallback is drawn and no committed view (views/layout_paths.json) changes."""
+    build_dir = tmp_path / 'build'
+    (build_dir / 'gds').mkdir(parents=True)
+    for n in ('TAP', 'INV_X1'):  # present: the build would otherwise draw them first (INV_X1 with lclayout)
+        (build_dir / 'gds' / f'{n}.gds').write_bytes(b'')
+    before = _digest()
+    env = {k: v for k, v in os.environ.items() if k != 'ODSLICE_LAYOUT'}
+    env.update(ODSLICE_BUILD=str(build_dir), **{GUARD_ENV: '1'})
+    p = subprocess.run([sys.executable, '-m', 'odslice.cli', 'build', 'DFF_X1', '--jobs', '1'],
+                       capture_output=True, text=True, cwd=REPO, env=env)
+    assert p.returncode == 2, p.stdout + p.stderr
+    err = p.stderr.strip().splitlines()
+    assert len(err) == 1 and 'lclayout hang guard' in err[0] and 'DFF_X1' in err[0], p.stderr
+    assert 'klayout.db' not in p.stdout, p.stdout  # no fallback drawing
+    assert not (build_dir / 'gds' / 'DFF_X1.gds').exists() and not (build_dir / 'gds' / 'DFF_X1.json').exists()
+    assert _digest() == before  # views/layout_paths.json among them
+
+
+def _undated(gds):
+    """GDS bytes with the BGNLIB/BGNSTR dates zeroed (lclayout's writer stamps the time of writing)."""
+    data, out, i = gds.read_bytes(), bytearray(), 0
+    while i + 4 <= len(data):
+        n, rec = int.from_bytes(data[i:i + 2], 'big'), data[i + 2]
+        if n < 4:
+            break
+        out += data[i:i + 4] + (bytes(n - 4) if rec in (0x01, 0x05) else data[i + 4:i + n])
+        i += n
+    return bytes(out)
+
+
+def _cpu_ticks(pid):
+    fields = Path(f'/proc/{pid}/stat').read_text().rsplit(')', 1)[1].split()
+    return int(fields[11]) + int(fields[12])  # utime + stime
+
+
+def test_slow_machine_same_layout(tmp_path, monkeypatch):
+    """A slower machine draws the same cell: lclayout on one core, once alone and once sharing that core with a
+    CPU-bound competitor (about half the speed), gives the same raw GDS (apart from the write dates) and the same
+    post-pass GDS, byte for byte."""
+    rows = _cpu_log(tmp_path, monkeypatch)
+    saved = os.sched_getaffinity(0)
+    core = min(saved)
+    os.sched_setaffinity(0, {core})  # lclayout inherits it (and so does the competitor)
+    try:
+        alone = lclayout_flow.run('INV_X1', tmp_path / 'alone')
+        hog = subprocess.Popen([sys.executable, '-c', 'while True: pass'], stdin=subprocess.DEVNULL)
+        try:
+            assert os.sched_getaffinity(hog.pid) == {core}
+            t0 = _cpu_ticks(hog.pid)
+            busy = lclayout_flow.run('INV_X1', tmp_path / 'busy')
+            hog_s = (_cpu_ticks(hog.pid) - t0) / os.sysconf('SC_CLK_TCK')
+        finally:
+            hog.kill()
+            hog.wait()
+    finally:
+        os.sched_setaffinity(0, saved)
+    (cpu_alone, _, _), (cpu_busy, _, _) = rows()
+    assert hog_s >= 0.25 * cpu_busy, (hog_s, cpu_busy)  # the competitor really took the core's time
+    assert alone.read_bytes() != b'' and _undated(alone) == _undated(busy)
+    pp = [lclayout_flow.postpass(raw, 'INV_X1', tmp_path / f'pp_{raw.parent.name}.gds')['gds'] for raw in (alone, busy)]
+    assert pp[0].read_bytes() == pp[1].read_bytes()
 
 
 def test_converted_netlist(tmp_path):
@@ -73,7 +188,7 @@ def test_no_devices_raises(tmp_path):
 @pytest.fixture(scope='module')
 def inv_postpass(tmp_path_factory):
     d = tmp_path_factory.mktemp('inv_postpass')
-    raw = lclayout_flow.run('INV_X1', d / 'raw', timeout=120)
+    raw = lclayout_flow.run('INV_X1', d / 'raw')
     return raw, lclayout_flow.postpass(raw, 'INV_X1', d / 'INV_X1.gds'), d
 
 
@@ -175,19 +290,27 @@ def test_postpass_nwell_cut_fails_drc(inv_postpass, tmp_path):
 
 
 def test_build_falls_back_on_lclayout_failure(monkeypatch, tmp_path):
-    """lclayout rejected (here: a 1 s CPU budget) -> the klayout.db cell, checked, with the reason recorded."""
+    """lclayout's own failure (here: given a netlist without the cell it is asked for) -> the klayout.db cell,
+    checked, with lclayout's reason recorded; with ODSLICE_LAYOUT=lclayout the same failure is an error."""
     import json
     from odslice import build
+    write = lclayout_flow.write_netlist
+
+    def no_such_cell(cell, outdir):  # the build's workers are forked: they see this
+        path = write(cell, outdir)
+        path.write_text(path.read_text().replace(f'.SUBCKT {cell} ', f'.SUBCKT {cell}_OTHER '))
+        return path
     monkeypatch.delenv(build.LAYOUT_ENV, raising=False)
-    monkeypatch.setattr(build, 'LCLAYOUT_TIMEOUT_S', 1)
+    monkeypatch.setattr(lclayout_flow, 'write_netlist', no_such_cell)
     monkeypatch.setattr(build, 'LCLAYOUT_WORK', tmp_path / 'work')
     r = build.build_cell('NAND4_X2', out_dir=tmp_path)
-    assert r['path'] == 'klayout.db' and r['reason'].startswith('lclayout: timeout'), r
+    assert r['path'] == 'klayout.db' and r['reason'].startswith('lclayout: '), r
+    assert 'hang guard' not in r['reason'] and '\n' not in r['reason']
     assert 'error' not in r, r  # the fallback itself passed the kit DRC and LVS
     rep = json.loads((tmp_path / 'NAND4_X2.json').read_text())
-    assert rep['path'] == 'klayout.db' and 'timeout' in rep['reason'] and rep['seconds'] >= 0
+    assert rep['path'] == 'klayout.db' and rep['reason'] == r['reason'] and rep['seconds'] >= 0
     monkeypatch.setenv(build.LAYOUT_ENV, 'lclayout')
-    with pytest.raises(OdsliceError, match='timeout'):
+    with pytest.raises(OdsliceError, match='no fallback'):
         build.build_cell('NAND4_X2', out_dir=tmp_path)
 
 
@@ -209,12 +332,3 @@ def test_broken_environment_is_an_error_not_a_fallback(monkeypatch, tmp_path):
     with pytest.raises(OdsliceError, match='PYTHON_EXE'):
         build.build_cell('NOR2_X1', out_dir=tmp_path)
     assert not (tmp_path / 'NOR2_X1.json').exists()
-
-
-def test_wall_clock_stop_is_an_error_not_a_fallback(tmp_path):
-    """A wall-clock stop says the machine was loaded, not that lclayout cannot make the cell: it must not be an
-    LclayoutFailed (which the build answers with the other generator, changing the layout with the load)."""
-    with pytest.raises(OdsliceError) as info:
-        lclayout_flow.run('INV_X1', tmp_path, timeout=0.05, cpu_timeout=60)
-    assert not isinstance(info.value, lclayout_flow.LclayoutFailed)
-    assert 'wall clock' in str(info.value)
