@@ -77,8 +77,7 @@ def reproducible_prefix():
     if not exe:
         return []
     cmd = [exe, platform.machine(), '-R']
-    try:
-        ok = toolrun.run(cmd + ['true'], 'probe').returncode == 0
-    except OdsliceError:
-        ok = False
+    # no wall-clock limit: a probe timed out on a slow or loaded machine would drop -R and so change the output;
+    # a hang guard firing or a missing prlimit is an error (OdsliceError), never a quiet run without -R
+    ok = toolrun.run(cmd + ['true'], 'probe').returncode == 0
     return cmd if ok else []
