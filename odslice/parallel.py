@@ -62,22 +62,23 @@ def say(msg):
 
 
 def run(fn, items, n_jobs=0, label='', log=say, show=None):
-    """fn(item) for every item in worker processes. Yields (item, result, error) as they finish, and logs
-    '[k/n elapsed] label item: show(result)'. error is an OdsliceError raised by fn (result None then);
-    any other exception propagates. Ctrl-C cancels the rest and kills the children."""
+    """fn(item) for every item in worker processes. Yields (item, result, error) in the order of items, whatever
+    order they finish in (so nothing downstream depends on speed or load), and logs '[k/n elapsed] label item:
+    show(result)' as each finishes. error is an OdsliceError raised by fn (result None then); any other exception
+    propagates. Ctrl-C cancels the rest and kills the children."""
     items = list(items)
     n_jobs = min(jobs(n_jobs), max(1, len(items)))
     t0 = time.time()
     ex = cf.ProcessPoolExecutor(max_workers=n_jobs, initializer=_worker_init)
     try:
         futs = {ex.submit(fn, it): (n, it) for n, it in enumerate(items)}
-        pending, k = set(futs), 0
+        pending, k, ready, nxt = set(futs), 0, {}, 0
         while pending:
             # wake up twice a second: Ctrl-C may be delivered to one of the executor's threads, and the main
             # thread only raises KeyboardInterrupt once it runs again (it used to sleep until a job finished)
             done, pending = cf.wait(pending, timeout=0.5, return_when=cf.FIRST_COMPLETED)
             for f in sorted(done, key=lambda f: futs[f][0]):
-                k, it = k + 1, futs[f][1]
+                k, (n, it) = k + 1, futs[f]
                 try:
                     res, err = f.result(), None
                 except OdsliceError as e:
@@ -85,7 +86,10 @@ def run(fn, items, n_jobs=0, label='', log=say, show=None):
                 if log:
                     what = f'error: {err}' if err else (show(res) if show else 'done')
                     log(f'[{k}/{len(items)} {time.time() - t0:6.1f}s] {label}{_name(it)}: {what}')
-                yield it, res, err
+                ready[n] = (it, res, err)
+            while nxt in ready:
+                yield ready.pop(nxt)
+                nxt += 1
     except BaseException:
         # kill the workers (and their simulators) first and cancel nothing: the pool then breaks by itself and
         # fails its pending futures. Cancelled ones made Python 3.11's executor thread print a traceback

@@ -129,3 +129,29 @@ def test_prlimit_is_there():
     """The guard's one dependency (util-linux, which .ci/run installs by name when it is missing)."""
     r = subprocess.run(['prlimit', '--version'], capture_output=True, text=True)
     assert r.returncode == 0 and 'util-linux' in r.stdout, r.stdout + r.stderr
+
+
+# --- the pool: results in the order of the items, whatever order the workers finish in ----------------------
+
+def _finish_after_the_others(item):
+    """Item 0 finishes only once items 1..3 have finished (marker files): an order fixed by events, not times."""
+    import time
+    n, folder = item
+    folder = Path(folder)
+    if n == 0:
+        while len(list(folder.glob('done_*'))) < 3:
+            time.sleep(0.05)
+    else:
+        (folder / f'done_{n}').write_text('')
+    return n
+
+
+def test_pool_yields_in_item_order(tmp_path):
+    """The first item finishes last: the pool still yields in item order, so no consumer (reports, caches, the
+    first error raised) depends on which worker was faster."""
+    from odslice import parallel
+    items = [(n, str(tmp_path)) for n in range(4)]
+    finished = []
+    got = [res for it, res, err in parallel.run(_finish_after_the_others, items, 4, log=finished.append)]
+    assert got == [0, 1, 2, 3]
+    assert len(finished) == 4 and finished[-1].endswith(f'0 {tmp_path}: done'), finished
