@@ -11,8 +11,6 @@ from ..tech.layers import DBU, RULES as R, nm
 from . import sticks
 from .draw import CellDrawing, contact_column, frame, via1
 
-PLAN_TIMEOUT_S = 30.0  # CPU seconds of the stick planner (process time: a loaded machine gives the same plan)
-
 
 def draw_logic(layout, sub, plan, t):
     """Draw a plan: Activ rows, GatPoly columns, contacts, Metal1 straps/tracks, Metal2 lanes and pins."""
@@ -226,7 +224,7 @@ def generate(name):
         draw_antenna(layout, cdl.parse(catalog.cdl_path(name), name), e['sites'], t)
         return layout, 'antenna diode template'
     sub = cdl.parse(catalog.cdl_path(name), name)
-    plan = sticks.plan_cell(sub, t['channel_tracks'], limit_s=PLAN_TIMEOUT_S)
+    plan = sticks.plan_cell(sub, t['channel_tracks'])  # bounded by count: sticks.PLAN_MAX_*
     draw_logic(layout, sub, plan, t)
     note = (f"gates {' '.join(c.gate for c in plan.columns)}; {len(set(plan.tracks.values()))} tracks"
             + (f"; Metal2 lane for {', '.join(sorted(plan.lanes))}" if plan.lanes else ''))

@@ -6,9 +6,11 @@ Model (see README, "Cell architecture"): one row of NFETs at the bottom, PFETs a
 vertical GatPoly column shared by one NFET and one PFET; between the two Activ rows a channel of
 Metal1 tracks. A diffusion slot's NFET node strap rises from the N Activ to its net's track, the PFET
 node strap drops from the P Activ to its net's track: a track crossing that slot must lie between them.
+
+The search is bounded by counts, never by seconds (a slower CPU must draw the same cell): a count past its bound
+stops the search with PlanLimit, so a plan is always the answer of the complete search.
 """
 import itertools
-import time
 from dataclasses import dataclass, field
 
 import networkx as nx
@@ -17,9 +19,58 @@ from ..errors import OdsliceError
 
 POWER = {'n': 'VSS', 'p': 'VDDIO'}
 
+# Bounds of one cell's search. Measured counts of the complete search per cell (the search before these bounds,
+# stopped at 30 s CPU, finished for every cell but DFF_X1 and DFFR_X1, and its plans are the same GDS bytes):
+#   column orders examined: NAND2_X4 4608 (the most), PREDRV_X4/X8 1296 stage orders (217 routed), NAND4_X2 512,
+#                           every other cell <= 192
+#   order-search nodes:     DLATCH_X1 347478 (the most), NAND2_X4 289560, NAND4_X2 57872, MUX2_X1 37684, others less
+#   channel assignments:    DLATCH_X1 63411 (the most), PREDRV_X4/X8 23420, NAND2_X4 12672, MUX2_X1 2138, others less
+# Each bound sits about 10x (assignments 8x) above that worst case. DFF_X1 and DFFR_X1 never finish: each of their
+# stage orders takes 186624 assignments (about 12 s CPU) and none of the ones tried routes. They stop at
+# PLAN_MAX_ASSIGNS after 3 orders (about 40 s CPU, as the 30 s limit stopped them after 3 routed orders) with the
+# same outcome, no plan (lclayout draws them).
+PLAN_MAX_ORDERS = 50_000
+PLAN_MAX_NODES = 4_000_000
+PLAN_MAX_ASSIGNS = 500_000
+COUNTED = {'orders': 'column orders', 'nodes': 'order-search nodes', 'assigns': 'channel assignments'}
+
 
 class PlanError(OdsliceError):
     pass
+
+
+class PlanLimit(PlanError):
+    """The search met one of its count bounds before it finished."""
+
+
+@dataclass
+class Search:
+    """One cell's search counts and their bounds: column orders examined (routed, or skipped as too wide),
+    depth-first nodes of the column-order enumeration (_orders) and channel assignments tried (_assign)."""
+    cell: str = ''
+    max_orders: int = PLAN_MAX_ORDERS
+    max_nodes: int = PLAN_MAX_NODES
+    max_assigns: int = PLAN_MAX_ASSIGNS
+    orders: int = 0
+    nodes: int = 0
+    assigns: int = 0
+
+    def count(self, what):
+        """One more of WHAT ('orders', 'nodes' or 'assigns'); PlanLimit when that passes its bound."""
+        n = getattr(self, what) + 1
+        setattr(self, what, n)
+        bound = getattr(self, 'max_' + what)
+        if n > bound:
+            raise PlanLimit(f'{self.cell}: the stick search needs more than {bound} {COUNTED[what]} '
+                            f'(PLAN_MAX_{what.upper()}); raise the bound, add a channel track or a Metal2 lane, '
+                            'or split the cell')
+
+
+def _search(search, sub):
+    """The cell's Search (a new one at the default bounds when none is given), named after the cell."""
+    search = Search() if search is None else search
+    search.cell = sub.name
+    return search
 
 
 @dataclass
@@ -66,14 +117,15 @@ def pairings(sub, cap=24):
         yield [pair for group in combo for pair in group]
 
 
-def _orders(pairs, limit_s, max_breaks, cap=4000):
-    """Column sequences with at most max_breaks diffusion breaks (depth-first, fewest first)."""
-    t0 = time.process_time()
+def _orders(pairs, max_breaks, search, cap=4000):
+    """Column sequences with at most max_breaks diffusion breaks (depth-first, fewest first); each node of the
+    depth-first search counts in search.nodes."""
     n = len(pairs)
     found = []
 
     def rec(seq, used, breaks):
-        if time.process_time() - t0 > limit_s or len(found) >= cap or breaks > max_breaks:
+        search.count('nodes')
+        if len(found) >= cap or breaks > max_breaks:
             return
         if len(seq) == n:
             found.append((breaks, list(seq)))
@@ -123,8 +175,9 @@ def _geometry(cell, cols):
     return Plan(cell, cols, slots, gates, islands, x + 0.5)
 
 
-def _route(plan, sub, ntracks, nlanes, riser_hint=None):
-    """Assign nets to channel tracks / diffusion lanes; True on success (plan filled in)."""
+def _route(plan, sub, ntracks, nlanes, search, riser_hint=None):
+    """Assign nets to channel tracks / diffusion lanes; True on success (plan filled in). Each assignment tried
+    counts in search.assigns."""
     pins = set(sub.inputs) | set(sub.outputs)
     # terminals per net: diffusion slots and gate columns
     diff = {}
@@ -180,6 +233,7 @@ def _route(plan, sub, ntracks, nlanes, riser_hint=None):
             risers = {(x, k): o for o, side in zip(outs, sides) if side for x, k in terms[o] if k == side}
             for nl in range(0, len(lane_ok) + 1):
                 for on_lane in itertools.combinations(sorted(lane_ok), nl):
+                    search.count('assigns')
                     res = _assign(plan, terms, contacted, set(on_lane), ntracks, nlanes, risers)
                     if res:
                         plan.tracks, plan.lanes = res
@@ -274,11 +328,12 @@ def _renamed(col, sfx, keep, mirror):
                   col.wn, col.wp)
 
 
-def plan_replicated(sub, base_plan, copies, ntracks, nlanes=None):
+def plan_replicated(sub, base_plan, copies, ntracks, nlanes=None, search=None):
     """A drive-k cell as k copies of a base plan, every other one mirrored so that they share their
     boundary slots; internal nets stay per copy, pins and supplies are shared. The order is the base
     plan's; only the channel routing is solved again."""
     nlanes = nlanes or {'n': 1, 'p': 2}
+    search = _search(search, sub)
     keep = set(sub.pins)
     cols = []
     for k in range(copies):
@@ -288,7 +343,7 @@ def plan_replicated(sub, base_plan, copies, ntracks, nlanes=None):
     base_sides = {n: k for (x, k), n in base_plan.risers.items()}
     hint = {n + ('' if c == 0 else f'_{c}') if n not in keep else n: side
             for n, side in base_sides.items() for c in range(copies)}
-    if not _route(plan, sub, ntracks, nlanes, hint):
+    if not _route(plan, sub, ntracks, nlanes, search, hint):
         raise PlanError(f'{sub.name}: {copies} copies of the base plan do not route in {ntracks} tracks')
     return plan
 
@@ -315,19 +370,19 @@ def _clusters(sub):
     return list(groups.values())
 
 
-def plan_clustered(sub, ntracks, nlanes=None, per_cluster=3, limit_s=20.0):
+def plan_clustered(sub, ntracks, nlanes=None, per_cluster=3, search=None):
     """Large multi-stage cells: order each stage (cluster) on its own, then try the stages in every order
     and orientation and route the whole row."""
     from types import SimpleNamespace
     nlanes = nlanes or {'n': 1, 'p': 2}
-    t0 = time.process_time()
+    search = _search(search, sub)
     options = []
     for devs in _clusters(sub):
         part = SimpleNamespace(name=sub.name, devices=devs)
         seqs = []
         for pairs in pairings(part):
             for max_breaks in range(0, len(devs) // 2 + 1):
-                found = _orders(pairs, limit_s / 4, max_breaks, cap=per_cluster)
+                found = _orders(pairs, max_breaks, search, cap=per_cluster)
                 if found:
                     seqs += found
                     break
@@ -339,52 +394,53 @@ def plan_clustered(sub, ntracks, nlanes=None, per_cluster=3, limit_s=20.0):
     for order in itertools.permutations(range(len(options))):
         for picks in itertools.product(*[options[i] for i in order]):
             for flips in itertools.product((False, True), repeat=len(picks)):
-                if time.process_time() - t0 > limit_s:
-                    break
+                search.count('orders')
                 cols = [c for seq, f in zip(picks, flips) for c in (flip(seq) if f else seq)]
                 plan = _geometry(sub.name, cols)
                 if best is not None and plan.width >= best[0][0]:
                     continue
-                if _route(plan, sub, ntracks, nlanes):
+                if _route(plan, sub, ntracks, nlanes, search):
                     cost = (plan.width, len(plan.lanes), max(plan.tracks.values(), default=0))
                     if best is None or cost < best[0]:
                         best = (cost, plan)
     if best is None:
-        raise PlanError(f'{sub.name}: no routable order of its {len(options)} stages in {limit_s:.0f} s')
+        raise PlanError(f'{sub.name}: no routable order of its {len(options)} stages among all {search.orders} '
+                        'orders examined')
     return best[1]
 
 
-def plan_cell(sub, ntracks, nlanes=None, limit_s=20.0):
-    """The narrowest routable stick plan of a cell (fewest breaks, then fewest Metal2 lanes)."""
+def plan_cell(sub, ntracks, nlanes=None, search=None):
+    """The narrowest routable stick plan of a cell (fewest breaks, then fewest Metal2 lanes). SEARCH (a Search)
+    bounds the search and keeps its counts; PlanLimit when a count passes its bound."""
     nlanes = nlanes or {'n': 1, 'p': 2}
+    search = _search(search, sub)
     if not any(d for d in sub.devices):
         raise PlanError(f'{sub.name}: no transistors to place')
     if len(sub.devices) > 20 and len(_clusters(sub)) > 1:  # the flat search space is too large
-        return plan_clustered(sub, ntracks, nlanes, limit_s=limit_s)
-    t0 = time.process_time()
-    best, tried = None, 0
+        return plan_clustered(sub, ntracks, nlanes, search=search)
+    best = None
     for max_breaks in range(0, len(sub.devices) // 2 + 1):
         for pairs in pairings(sub):
-            for cols in _orders(pairs, limit_s, max_breaks):
-                tried += 1
-                if time.process_time() - t0 > limit_s:
-                    break
+            for cols in _orders(pairs, max_breaks, search):
+                search.count('orders')
                 plan = _geometry(sub.name, cols)
                 if best is not None and plan.width > best[0][0]:
                     continue
                 try:
-                    ok = _route(plan, sub, ntracks, nlanes)
+                    ok = _route(plan, sub, ntracks, nlanes, search)
+                except PlanLimit:
+                    raise
                 except PlanError:
                     ok = False
                 if ok:
                     cost = (plan.width, len(plan.lanes), max(plan.tracks.values(), default=0))
                     if best is None or cost < best[0]:
                         best = (cost, plan)
-        if best is not None or time.process_time() - t0 > limit_s:
+        if best is not None:
             break
     if best is None and len(_clusters(sub)) > 1:
-        return plan_clustered(sub, ntracks, nlanes, limit_s=limit_s)
+        return plan_clustered(sub, ntracks, nlanes, search=search)
     if best is None:
-        raise PlanError(f'{sub.name}: no routable column order found in {limit_s:.0f} s ({tried} orders '
-                        'tried); add a channel track or a Metal2 lane, or split the cell')
+        raise PlanError(f'{sub.name}: no routable column order among all {search.orders} orders; add a channel '
+                        'track or a Metal2 lane, or split the cell')
     return best[1]
