@@ -4,9 +4,10 @@ OpenROAD, ORFS, OpenSTA, yosys, klayout's PCell run, the tool probe) goes throug
 No wall-clock limit: how long a run takes depends on the machine and its load, so a limit in seconds would make a
 result or a verdict depend on them (CI went red when one nice-19 ngspice run on two busy cores passed 900 s). A
 tool ends by its own iteration and step limits. What stays is a last-resort hang guard per tool: the CPU time of
-each of its processes (the kernel CPU-time limit, set by `prlimit --cpu` before the tool starts and inherited by its children), which a
-loaded machine does not stretch. Each guard sits at least 10x above the worst CPU time measured for that tool (in
-GUARDS, beside it); when one fires the run ends with an error that names the guard, never with a result.
+each of its processes (the kernel's CPU-time limit, set by `prlimit --cpu` before the tool starts and inherited by
+its children), which a loaded machine does not stretch. Each guard sits at least 10x above the worst CPU time
+measured for that tool (in GUARDS, beside it); when one fires the run ends with an error that names the guard,
+never with a result.
 
 Each finished run appends its own CPU time (the child and every descendant it waited for, from wait4) to
 BUILD/logs/tool_cpu.tsv, which is where the measured worst cases come from."""
