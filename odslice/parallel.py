@@ -61,11 +61,12 @@ def say(msg):
     print(msg, flush=True)
 
 
-def run(fn, items, n_jobs=0, label='', log=say, show=None):
+def run(fn, items, n_jobs=0, label='', log=say, show=None, progress=None):
     """fn(item) for every item in worker processes. Yields (item, result, error) in the order of items, whatever
     order they finish in (so nothing downstream depends on speed or load), and logs '[k/n elapsed] label item:
-    show(result)' as each finishes. error is an OdsliceError raised by fn (result None then); any other exception
-    propagates. Ctrl-C cancels the rest and kills the children."""
+    show(result)' as each finishes; progress(item, result, error), when given, is also called as each finishes.
+    error is an OdsliceError raised by fn (result None then); any other exception propagates. Ctrl-C cancels the
+    rest and kills the children."""
     items = list(items)
     n_jobs = min(jobs(n_jobs), max(1, len(items)))
     t0 = time.time()
@@ -86,6 +87,8 @@ def run(fn, items, n_jobs=0, label='', log=say, show=None):
                 if log:
                     what = f'error: {err}' if err else (show(res) if show else 'done')
                     log(f'[{k}/{len(items)} {time.time() - t0:6.1f}s] {label}{_name(it)}: {what}')
+                if progress:
+                    progress(it, res, err)
                 ready[n] = (it, res, err)
             while nxt in ready:
                 yield ready.pop(nxt)

@@ -95,22 +95,26 @@ def corner_jobs(corner_name, cells=None):
 
 
 def run_pool(jobs, n_jobs, label=''):
-    """Run jobs in the process pool; print progress per finished cell. Returns ({job: result}, sims)."""
+    """Run jobs in the process pool; print progress per finished cell as it finishes. Returns ({job: result},
+    sims); the results come in the order of jobs, whatever order the runs finish in."""
     results, sims, t0 = {}, 0, time.time()
     left = {}
     for j in jobs:
         left[j[:2]] = left.get(j[:2], 0) + 1
-    cells_total, cells_done = len(left), 0
-    for _, out, err in parallel.run(_task, jobs, n_jobs, log=None):
+    cells = {'total': len(left), 'done': 0}
+
+    def progress(job, _res, err):
+        left[job[:2]] -= 1
+        if left[job[:2]] == 0 and not err:
+            cells['done'] += 1
+            parallel.say(f'{label}[{job[0]}] cell {cells["done"]} of {cells["total"]} {job[1]} done, '
+                         f'elapsed {time.time() - t0:.1f} s')
+
+    for _, out, err in parallel.run(_task, jobs, n_jobs, log=None, progress=progress):
         if err:
             raise err
         job, (res, n) = out
         results[job], sims = res, sims + n
-        left[job[:2]] -= 1
-        if left[job[:2]] == 0:
-            cells_done += 1
-            parallel.say(f'{label}[{job[0]}] cell {cells_done} of {cells_total} {job[1]} done, '
-                         f'elapsed {time.time() - t0:.1f} s')
     return results, sims
 
 
