@@ -134,7 +134,8 @@ def test_prlimit_is_there():
 # --- the pool: results in the order of the items, whatever order the workers finish in ----------------------
 
 def _finish_after_the_others(item):
-    """Item 0 finishes only once items 1..3 have finished (marker files): an order fixed by events, not times."""
+    """Item 0 finishes only once items 1..3 have finished (marker files): an order fixed by events, not times.
+    Returns (n, markers seen when it finished)."""
     import time
     n, folder = item
     folder = Path(folder)
@@ -143,7 +144,7 @@ def _finish_after_the_others(item):
             time.sleep(0.05)
     else:
         (folder / f'done_{n}').write_text('')
-    return n
+    return n, len(list(folder.glob('done_*')))
 
 
 def test_pool_yields_in_item_order(tmp_path):
@@ -151,7 +152,9 @@ def test_pool_yields_in_item_order(tmp_path):
     first error raised) depends on which worker was faster."""
     from odslice import parallel
     items = [(n, str(tmp_path)) for n in range(4)]
-    finished = []
-    got = [res for it, res, err in parallel.run(_finish_after_the_others, items, 4, log=finished.append)]
-    assert got == [0, 1, 2, 3]
-    assert len(finished) == 4 and finished[-1].endswith(f'0 {tmp_path}: done'), finished
+    seen = []
+    got = [res for it, res, err in parallel.run(_finish_after_the_others, items, 4, log=None,
+                                                progress=lambda it, res, err: seen.append(res[0]))]
+    assert [n for n, _ in got] == [0, 1, 2, 3]
+    assert got[0][1] == 3            # item 0 finished after the three others had
+    assert sorted(seen) == [0, 1, 2, 3]
