@@ -259,11 +259,11 @@ def test_drc_incomplete_run_is_not_a_pass(tmp_path, monkeypatch):
     threads on the block) must raise, not read as zero violations."""
     import subprocess
 
-    def fake_run(cmd, **kw):
+    def fake_run(cmd, tool, **kw):
         run_dir = next(a.split('=', 1)[1] for a in cmd if a.startswith('--run_dir='))
         (Path(run_dir) / 'X_X_main.lyrdb').write_text('<report-database><items/></report-database>')
         return subprocess.CompletedProcess(cmd, 1, stdout='', stderr='Traceback (most recent call last):\n')
-    monkeypatch.setattr(runners.subprocess, 'run', fake_run)
+    monkeypatch.setattr(runners.toolrun, 'run', fake_run)
     gds = tmp_path / 'x.gds'
     gds.write_bytes(os.urandom(64))  # bytes no earlier run has seen: no cached verdict can answer
     with pytest.raises(OdsliceError, match='did not complete every rule set'):
