@@ -22,20 +22,23 @@ from .errors import OdsliceError
 from .parallel import in_worker
 from .paths import LOGS
 
-# tool: (guard, CPU-s per process; measured worst case, CPU-s of one run; where it was measured)
+# tool: (guard, CPU-s per process; measured worst case, CPU-s of one whole run; where). Measured Dec 2026 from
+# BUILD/logs/tool_cpu.tsv over `pytest tests` on 6 cores, `odslice char` of two corners beside a CPU-bound
+# competitor, and `.ci/run` on 2 cores (the DRC batch: fewer, larger kit runs on 2 cores). A run's CPU time counts
+# all its processes, so it bounds the CPU of each; every guard is at least 10x the worst case.
 GUARDS = {
-    'ngspice':  (3600, 146.0, 'PREDRV_X8 arc bench, ss_125, CI run Dec 2026'),
-    'kit-drc':  (3600, 187.0, 'kit run_drc.py, 35 context rows + abutment array merged (kit-notes)'),
-    'kit-lvs':  (1800, 60.0, 'kit run_lvs.py --run_mode=deep on the demo block'),
-    'magic':    (600, 20.0, 'Magic RC extraction of BUF_X16'),
-    'netgen':   (300, 5.0, 'netgen LVS of one extracted cell'),
-    'lclayout': (1200, 63.0, 'DFFR_X1 (its router)'),
-    'openroad': (3600, 120.0, 'place and route of the demo block'),
-    'orfs':     (3600, 120.0, 'one ORFS step of gate_row'),
-    'sta':      (600, 20.0, 'OpenSTA on the pad slice'),
-    'yosys':    (1200, 60.0, 'synthesis of the RTL user design'),
-    'klayout':  (600, 30.0, 'the kit PCell run for the driver blocks'),
-    'probe':    (10, 0.01, 'setarch -R true'),
+    'ngspice':  (1200, 59.4, 'DFFR_X1 clock-to-Q bench, tt_27'),
+    'kit-drc':  (3600, 87.2, 'kit run_drc.py on a batch of context rows (6 batches)'),
+    'kit-lvs':  (600, 7.4, 'kit run_lvs.py --run_mode=deep on the demo block'),
+    'magic':    (120, 0.51, 'Magic RC extraction of CMLDRV'),
+    'netgen':   (60, 0.04, 'netgen LVS of LSUP_X4'),
+    'lclayout': (1200, 56.7, 'DFFR_X1'),
+    'openroad': (1800, 16.4, 'place and route of the demo block (4 threads)'),
+    'orfs':     (1800, 52.0, 'make gds of gate_row (make and every tool it starts)'),
+    'sta':      (300, 0.37, 'OpenSTA on the demo block'),
+    'yosys':    (600, 0.24, 'synthesis of a test RTL design'),
+    'klayout':  (300, 3.3, 'the kit rppd PCell run for the driver blocks'),
+    'probe':    (10, 0.01, 'setarch -R true (0.00 measured)'),
 }
 GUARD_ENV = 'ODSLICE_GUARD_'  # ODSLICE_GUARD_<TOOL>=N sets one guard (the tests plant a small one)
 
