@@ -32,7 +32,7 @@ GUARDS = {
     'kit-lvs':  (600, 7.4, 'kit run_lvs.py --run_mode=deep on the demo block'),
     'magic':    (120, 0.51, 'Magic RC extraction of CMLDRV'),
     'netgen':   (60, 0.04, 'netgen LVS of LSUP_X4'),
-    'lclayout': (1200, 56.7, 'DFFR_X1'),
+    'lclayout': (1200, 60.6, 'DFFR_X1 (CI, 2 cores)'),
     'openroad': (1800, 16.4, 'place and route of the demo block (4 threads)'),
     'orfs':     (1800, 52.0, 'make gds of gate_row (make and every tool it starts)'),
     'sta':      (300, 0.37, 'OpenSTA on the demo block'),
