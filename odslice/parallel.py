@@ -55,6 +55,7 @@ def _worker_init():
     _IN_WORKER = True
     os.setpgrp()  # each worker leads a process group, so its subprocesses can be killed with it
     signal.signal(signal.SIGINT, signal.SIG_IGN)  # the parent decides how to stop
+    signal.pthread_sigmask(signal.SIG_UNBLOCK, {signal.SIGINT})  # forked while run() blocked it: undo
 
 
 def say(msg):
@@ -72,12 +73,17 @@ def run(fn, items, n_jobs=0, label='', log=say, show=None, progress=None):
     t0 = time.time()
     ex = cf.ProcessPoolExecutor(max_workers=n_jobs, initializer=_worker_init)
     try:
-        futs = {ex.submit(fn, it): (n, it) for n, it in enumerate(items)}
+        # the executor's threads and workers start inside submit(): with SIGINT blocked there, they inherit the
+        # block, so a Ctrl-C always reaches this thread and interrupts its wait (delivered to an executor thread,
+        # it left this thread asleep until a job finished)
+        blocked = signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT})
+        try:
+            futs = {ex.submit(fn, it): (n, it) for n, it in enumerate(items)}
+        finally:
+            signal.pthread_sigmask(signal.SIG_SETMASK, blocked)
         pending, k, ready, nxt = set(futs), 0, {}, 0
         while pending:
-            # wake up twice a second: Ctrl-C may be delivered to one of the executor's threads, and the main
-            # thread only raises KeyboardInterrupt once it runs again (it used to sleep until a job finished)
-            done, pending = cf.wait(pending, timeout=0.5, return_when=cf.FIRST_COMPLETED)
+            done, pending = cf.wait(pending, return_when=cf.FIRST_COMPLETED)
             for f in sorted(done, key=lambda f: futs[f][0]):
                 k, (n, it) = k + 1, futs[f]
                 try:

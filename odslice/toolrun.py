@@ -79,6 +79,8 @@ def run(cmd, tool, *, cwd=None, env=None, input=None, label=''):
     a process group of its own, killed as one on Ctrl-C (or any exception here). Neither starts a new session:
     that would be a new scheduler autogroup, with an equal CPU share whatever the caller's nice value."""
     limit = guard_s(tool)
+    if not shutil.which(str(cmd[0])):  # prlimit would start and fail instead: say which tool is missing
+        raise OdsliceError(f'{cmd[0]} not found on PATH ({tool}); install it or put it on PATH')
     own_group = not in_worker()
     full = _prlimit(limit) + [str(c) for c in cmd]
     with tempfile.TemporaryFile('w+') as out, tempfile.TemporaryFile('w+') as err:
@@ -97,7 +99,7 @@ def run(cmd, tool, *, cwd=None, env=None, input=None, label=''):
                     pass
             _, status, usage = os.wait4(proc.pid, 0)
         except BaseException:  # Ctrl-C or the pool shutting down: no orphaned tool
-            kill(proc, own_group)
+            _kill(proc, own_group)
             raise
         proc.returncode = os.waitstatus_to_exitcode(status)
         cpu = usage.ru_utime + usage.ru_stime
@@ -112,7 +114,7 @@ def run(cmd, tool, *, cwd=None, env=None, input=None, label=''):
     return res
 
 
-def kill(proc, group=True):
+def _kill(proc, group=True):
     """Kill a child (with its process group when it leads one; best effort) and reap it."""
     try:
         if group:

@@ -87,8 +87,8 @@ def _calls(tree):
 
 
 def wall_clock_findings(pkg):
-    """Subprocess calls outside toolrun, `timeout=` arguments (but the pool's half-second wake-up, which only
-    polls), CPU-second budgets and process clocks in a package tree: [file:line what]."""
+    """Subprocess calls outside toolrun, `timeout=` arguments, CPU-second budgets and process clocks in a package
+    tree: [file:line what]."""
     found = []
     for path in sorted(pkg.rglob('*.py')):
         rel = path.relative_to(pkg).as_posix()
@@ -101,7 +101,7 @@ def wall_clock_findings(pkg):
             if owner == 'subprocess' and rel != 'toolrun.py':
                 found.append(f'{rel}:{call.lineno} subprocess.{name}')
             for kw in call.keywords:
-                if kw.arg == 'timeout' and not (rel == 'parallel.py' and name == 'wait'):
+                if kw.arg == 'timeout':
                     found.append(f'{rel}:{call.lineno} timeout= in {name}()')
         for word in ('process_time', 'monotonic', 'RLIMIT_CPU', 'setrlimit', 'TimeoutExpired', 'signal.alarm'):
             for m in re.finditer(re.escape(word), text):

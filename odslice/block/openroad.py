@@ -1,7 +1,6 @@
 """OpenROAD in plain Tcl (odslice/tcl/flow.tcl.j2): floorplan, PDN, taps, placement, routing."""
 import os
 import re
-import shutil
 from pathlib import Path
 
 from .. import toolrun
@@ -61,8 +60,6 @@ def run_openroad(tcl, out):
     step ends by its own iteration limit (global placement's Nesterov iterations, the detailed router's
     -droute_end_iter in flow.tcl.j2), under the CPU-time hang guard of odslice/toolrun.py."""
     log = Path(out) / 'openroad.log'
-    if not shutil.which('openroad'):
-        raise OdsliceError('openroad is not on PATH')
     cmd = ['openroad', '-no_init', '-no_splash', '-exit', '-threads', str(THREADS), str(tcl)]
     # OpenMP spin-waiting makes global_placement 1000x slower on a busy machine: wait passively.
     env = dict(os.environ, OMP_WAIT_POLICY='PASSIVE')

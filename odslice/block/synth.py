@@ -17,7 +17,6 @@ read_netlist(path, top=None, liberty=None) -> Module (same fields as block.Modul
 import json
 import os
 import re
-import shutil
 import tempfile
 import time
 from collections import Counter
@@ -73,8 +72,6 @@ def dont_use_cells(liberty_names):
 def _yosys(script, log_path):
     """yosys on a script, to its end (no wall-clock limit; the CPU-time hang guard of odslice/toolrun.py)."""
     env = dict(os.environ, TMPDIR='/tmp')   # abc writes its temporary files under TMPDIR
-    if not shutil.which(YOSYS):
-        raise OdsliceError(f'yosys not found ({YOSYS}); put it on PATH or set ODSLICE_YOSYS')
     return toolrun.run([YOSYS, '-q', '-l', str(log_path), '-s', str(script)], 'yosys', env=env,
                        label=f'yosys {script}')
 
