@@ -144,11 +144,14 @@ def build_parser():
                        description='PATH.v (or .sv) is synthesized by yosys onto the logic cells at ss_125 when it is '
                        'RTL, or read as it is when it is a netlist of library cells; a bare NAME is the committed '
                        'blocks/NAME.v. Outputs in build/block/TOP/ (or --out). Exit 1 when the router, DRC, LVS '
-                       'or timing (setup slack < 0 at a corner, max transition/capacitance) fail.')
+                       'or timing fail (at tt_27, ss_125 or ff_m40: the worst setup or hold slack over every path '
+                       'group < 0, or a max transition / capacitance violation); exit 2 when the STA output cannot be '
+                       'read as a whole.')
     k.add_argument('design', help='a Verilog/SystemVerilog file, or a committed block name (demo_predrv)')
     k.add_argument('--top', help='the top module (default: the one yosys finds)')
     k.add_argument('--period', type=_period, default=None,
-                   help='clock period in ns for repair_timing and STA (virtual clock, default 10)')
+                   help='clock period in ns for repair_timing and STA, on the ports that clock the flip-flops '
+                   '(a virtual clock for a combinational design), default 10')
     k.add_argument('--out', help='output folder (default build/block/TOP/)')
     k.add_argument('--jobs', type=_jobs, default=0, help=JOBS_HELP + ', for the sign-off checks (DRC, LVS, STA) '
                    'run side by side; OpenROAD itself always runs 4 threads, so the layout is the same everywhere')
@@ -161,17 +164,19 @@ def build_parser():
     op.add_argument('--out', help='platform folder (default build/orfs/platform)')
     op.set_defaults(func=_cmd_orfs_platform)
     orr = sub.add_parser('orfs-run', help='a design through ORFS on the odslice platform to a final GDS, then the '
-                         'kit DRC and LVS of that GDS',
+                         'kit DRC and LVS of that GDS and STA of its final ODB',
                          description='Sizes the pad-pitch strip as `odslice block` does, writes an ORFS design config, '
                          'runs make (WORK_HOME under --out) to 6_final.gds, then the kit DRC (every rule set) and '
-                         'LVS (deep) on it. Exit 1 when DRC or LVS fail (report printed).')
+                         'LVS (deep) on it, and OpenSTA on 6_final.odb with its last SDC at tt_27, ss_125 and ff_m40, '
+                         'judged as `odslice block` judges it. Exit 1 when DRC, LVS or timing fail (report printed).')
     orr.add_argument('design', help='a Verilog/SystemVerilog file (RTL or a netlist of library cells)')
     orr.add_argument('--platform', help='an ORFS platform folder (default: write build/orfs/platform)')
     orr.add_argument('--top', help='the top module (default: the one yosys finds)')
-    orr.add_argument('--period', type=_period, default=None, help='clock period in ns (virtual clock, default 10)')
+    orr.add_argument('--period', type=_period, default=None, help='clock period in ns (on the ports that clock the '
+                     'flip-flops, or a virtual clock), default 10')
     orr.add_argument('--out', help='output folder (default build/orfs/runs/TOP/)')
-    orr.add_argument('--jobs', type=_jobs, default=0, help=JOBS_HELP + ': ORFS NUM_CORES, and the kit DRC and LVS '
-                     'side by side')
+    orr.add_argument('--jobs', type=_jobs, default=0, help=JOBS_HELP + ': ORFS NUM_CORES, and the kit DRC, LVS and '
+                     'STA side by side')
     orr.set_defaults(func=_cmd_orfs_run)
     return p
 

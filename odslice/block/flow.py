@@ -33,7 +33,7 @@ from .gds import merge_gds, write_png
 from .netlist import Module, check_instances, row_cells, write_cdl
 from .openroad import antenna_cell, render_flow, run_openroad
 from .report import fmt_slack, write_report, write_times
-from .sta import CLOCK_PERIOD_NS, liberty as sta_liberty, run_sta, write_sdc
+from .sta import CLOCK_PERIOD_NS, clock_ports, liberty as sta_liberty, run_sta, timing_failures, write_sdc
 
 REPAIR_CORNER = 'ss_125'
 
@@ -212,7 +212,7 @@ def run(design, out=None, report=None, log=print, gds_dir=None, cell_lef=None, t
     times['total'] = time.time() - t_all
 
     res = dict(design_name=design, source=str(src), committed=committed, input=how, synth=synth_info,
-               period=period, repair=repair, routed_cells=len(routed.instances),
+               period=period, clock_ports=clock_ports(mod), repair=repair, routed_cells=len(routed.instances),
                routed_masters=routed.cell_counts(), unused_inputs=unused, pad_pitch=template()['pad_pitch'], floorplan=fp, design=design_json,
                width=design_json['die'][2] - design_json['die'][0],
                logic_cells=len(mod.instances), masters_used=sorted(used), row_cells_missing=missing_rc,
@@ -235,7 +235,8 @@ def run(design, out=None, report=None, log=print, gds_dir=None, cell_lef=None, t
 
 def failures(res):
     """Why the strip is not signed off (empty: signed off): router, DRC, LVS, width, and timing at every corner
-    (setup and hold slack >= 0 for the given period, no max transition / capacitance violation)."""
+    (sta.timing_failures: the worst setup and hold slack over every path group >= 0 for the given period, no max
+    transition / capacitance violation)."""
     bad = []
     if res['drt_violations']:
         bad.append(f"router: {res['drt_violations']} violations")
@@ -247,17 +248,7 @@ def failures(res):
         bad.append('LVS: mismatch')
     if abs(res['width'] - res['pad_pitch']) > 1e-6:
         bad.append(f"width {res['width']} is not the pad pitch")
-    for c, r in res['sta'].items():
-        if r.get('slack') is None:
-            bad.append(f'STA {c}: {fmt_slack(r)}')
-        elif r['slack'] < 0:
-            bad.append(f"setup slack {r['slack']:.3f} ns at {c} for a {res['period']:g} ns period: worst path "
-                       f"{r.get('start')} -> {r.get('end')}")
-        if r.get('hold_slack') is not None and r['hold_slack'] < 0:
-            bad.append(f"hold slack {r['hold_slack']:.3f} ns at {c}")
-        if r.get('slew_violations') or r.get('cap_violations'):
-            bad.append(f"STA {c}: {r.get('slew_violations')} max transition, {r.get('cap_violations')} max "
-                       'capacitance violations')
+    bad += timing_failures(res['sta'], res['period'])
     return bad
 
 
@@ -270,7 +261,7 @@ def main(design, top=None, period=None, out=None, jobs=0):
     print(f"DRC: {res['drc_total']} " + ', '.join(f'{k} {v}' for k, v in sorted(res['drc'].items())))
     print(f"LVS: {'match' if res['lvs_match'] else 'MISMATCH'} " + '; '.join(res['lvs_problems'][:5]))
     for c, r in res['sta'].items():
-        print(f"STA {c} (period {res['period']:g} ns): {fmt_slack(r)}")
+        print(f"STA {c} (period {res['period']:g} ns): setup {fmt_slack(r, 'setup')}; hold {fmt_slack(r, 'hold')}")
         for p in r.get('pg_problems') or []:
             print(f'  Liberty/LEF: {p}')
     if res['png_error']:

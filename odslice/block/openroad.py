@@ -72,17 +72,25 @@ def run_openroad(tcl, out):
     if p.returncode != 0 or errs:
         raise OdsliceError(f'OpenROAD failed (exit {p.returncode}): {"; ".join(errs[:3]) or "see log"}; '
                            f'see {log}')
-    drv = re.findall(r'^ODSLICE_DRT_VIOLATIONS (\d+)$', text, re.M)
-    if not drv:
-        raise OdsliceError(f'OpenROAD did not report the router violation count; see {log}')
-    ant = {k: [int(v) for v in re.findall(rf'^ODSLICE_ANTENNA_{k} (\d+)$', text, re.M)] for k in ('GRT', 'DRT')}
-    if not ant['GRT'] or not ant['DRT']:
-        raise OdsliceError(f'OpenROAD did not report the antenna check (check_antennas); see {log}')
+    drv = _count(text, 'DRT_VIOLATIONS', 'the router violation count', log)
+    before, after = (_count(text, f'ANTENNA_{k}', 'the antenna check (check_antennas)', log) for k in ('GRT', 'DRT'))
     tapfix = re.findall(r'^ODSLICE_TAPFIX (\S+ x \S+ -> \S+)$', text, re.M)
-    timing = {m.group(1): dict(wns=_num(m.group(2)), slew_violations=int(m.group(3)), cap_violations=int(m.group(4)))
-              for m in re.finditer(r'^ODSLICE_TIMING (\w+) wns (\S+) slew_viol (\d+) cap_viol (\d+)$', text, re.M)}
-    return dict(steps=steps, drt_violations=int(drv[-1]), antenna_before_repair=ant['GRT'][-1],
-                antenna_violations=ant['DRT'][-1], tap_moves=tapfix, timing=timing, log=str(log))
+    timing = {}
+    for m in re.finditer(r'^ODSLICE_TIMING (\w+) wns (\S+) slew_viol (\d+) cap_viol (\d+)$', text, re.M):
+        if m.group(1) in timing:
+            raise OdsliceError(f'OpenROAD reported the timing {m.group(1)} twice; see {log}')
+        timing[m.group(1)] = dict(wns=_num(m.group(2)), slew_violations=int(m.group(3)), cap_violations=int(m.group(4)))
+    return dict(steps=steps, drt_violations=drv, antenna_before_repair=before, antenna_violations=after,
+                tap_moves=tapfix, timing=timing, log=str(log))
+
+
+def _count(text, mark, what, log):
+    """The count on the flow's one ODSLICE_MARK line: flow.tcl prints it once, so none or several is an error (never
+    the first or the last of several read as the result)."""
+    found = re.findall(rf'^ODSLICE_{mark} (\d+)$', text, re.M)
+    if len(found) != 1:
+        raise OdsliceError(f'OpenROAD reported {what} {len(found)} times (ODSLICE_{mark}), expected once; see {log}')
+    return int(found[0])
 
 
 def _num(text):

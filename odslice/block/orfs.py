@@ -8,7 +8,9 @@ kit's sign-off of ORFS's final GDS: `odslice orfs-run PATH.v [--platform DIR] [-
   3. a design config (odslice/tcl/orfs_design.mk.j2) and `make -f $FLOW_HOME/Makefile ... gds` with WORK_HOME in
      OUT/work: every ORFS output stays under OUT (nothing under $FLOW_HOME);
   4. ORFS's 6_final.gds: the kit DRC (every rule set, --no_density, the parsed result database) and the kit LVS
-     (--run_mode=deep, the parsed lvsdb) against a CDL written from ORFS's 6_final.v and the hand CDLs.
+     (--run_mode=deep, the parsed lvsdb) against a CDL written from ORFS's 6_final.v and the hand CDLs; ORFS's
+     6_final.odb and its last SDC: OpenSTA at tt_27, ss_125 and ff_m40 read as `odslice block` reads it (the worst
+     setup and hold slack over every path group, max transition and max capacitance), judged the same way.
 ORFS's own `make drc` / `make lvs` are not used (its lvs target fails with this installation).
 """
 import json
@@ -28,7 +30,8 @@ from ..views import orfs as platform_view
 from .flow import load, routed_module, source
 from .floorplan import floorplan
 from .netlist import check_instances, write_cdl
-from .sta import CLOCK_PERIOD_NS, write_sdc
+from .report import fmt_slack, group_table
+from .sta import CLOCK_PERIOD_NS, run_sta, timing_failures, write_sdc
 
 VARIANT = 'odslice'
 # ORFS settings for a strip of a few rows: no metric reports, plain (not timing- or routability-driven) global
@@ -93,6 +96,15 @@ def results_dir(work, design):
     return Path(work) / 'results' / platform_view.PLATFORM / design / VARIANT
 
 
+def final_constraints(res_dir):
+    """The SDC ORFS timed its last step with: 6_final.sdc where the final report wrote one, else the fill step's
+    6_1_fill.sdc (SKIP_REPORT_METRICS skips the final report's copy; it equals the route step's)."""
+    for name in ('6_final.sdc', '6_1_fill.sdc'):
+        if (Path(res_dir) / name).is_file():
+            return Path(res_dir) / name
+    raise OdsliceError(f'ORFS finished without 6_final.sdc or 6_1_fill.sdc in {res_dir}')
+
+
 def stage_times(work, design):
     """{ORFS step log name: seconds} from ORFS's logs (elapsed lines)."""
     times = {}
@@ -104,17 +116,20 @@ def stage_times(work, design):
     return times
 
 
-def signoff(gds, routed_v, design, out, work_input, jobs=0):
-    """Kit DRC and LVS of an ORFS GDS. Returns dict(drc=Counter, drc_total, lvs_match, lvs_problems, cdl)."""
+def signoff(gds, routed_v, design, out, work_input, jobs=0, odb=None, sdc=None):
+    """Kit DRC and LVS of an ORFS GDS and, given ORFS's final ODB and SDC, OpenSTA at every corner with the reader
+    of `odslice block` (sta.run_sta). Returns dict(drc=Counter, drc_total, lvs_match, lvs_problems, cdl, sta)."""
     routed = routed_module(routed_v, design, work_input)
     check_instances(routed)
     cdl = write_cdl(routed, Path(out) / f'{design}.cdl')
-    with ThreadPoolExecutor(max_workers=min(2, parallel.jobs(jobs))) as ex:
+    with ThreadPoolExecutor(max_workers=min(3, parallel.jobs(jobs))) as ex:
         f_drc = ex.submit(runners.run_drc, gds, design, Path(out) / 'drc')
         f_lvs = ex.submit(runners.run_lvs, gds, cdl, design, Path(out) / 'lvs', True)
+        f_sta = odb and ex.submit(run_sta, routed, odb, sdc, Path(out))
         drc, (match, problems) = f_drc.result(), f_lvs.result()
+        sta = f_sta.result() if f_sta else None
     return dict(drc=dict(drc), drc_total=sum(drc.values()), lvs_match=match, lvs_problems=problems,
-                cdl=str(cdl), routed_cells=len(routed.instances), routed_masters=routed.cell_counts())
+                cdl=str(cdl), routed_cells=len(routed.instances), routed_masters=routed.cell_counts(), sta=sta)
 
 
 def run(design, platform=None, out=None, top=None, period=None, log=print, jobs=0):
@@ -163,15 +178,17 @@ def run(design, platform=None, out=None, top=None, period=None, log=print, jobs=
     mlog = run_orfs(cfg, platform, work, jobs=jobs)
     times['ORFS (make gds)'] = time.time() - t0
     res_dir = results_dir(work, name)
-    gds, final_v = res_dir / '6_final.gds', res_dir / '6_final.v'
-    for f in (gds, final_v):
+    gds, final_v, odb = (res_dir / f'6_final.{x}' for x in ('gds', 'v', 'odb'))
+    final_sdc = final_constraints(res_dir)
+    for f in (gds, final_v, odb):
         if not f.is_file():
             raise OdsliceError(f'ORFS finished without {f}; see {mlog}')
     t0 = time.time()
-    so = signoff(gds, final_v, name, out, out / 'input', jobs)
-    times['kit DRC + LVS (parallel)'] = time.time() - t0
+    so = signoff(gds, final_v, name, out, out / 'input', jobs, odb=odb, sdc=final_sdc)
+    times['kit DRC + LVS + STA (parallel)'] = time.time() - t0
     times['total'] = time.time() - t_all
-    res = dict(design_name=name, source=str(src), input=how, period=period, platform=str(platform),
+    res = dict(design_name=name, source=str(src), input=how, period=period, sdc=str(final_sdc),
+               platform=str(platform),
                config=str(cfg), gds=str(gds), final_verilog=str(final_v), make_log=str(mlog), floorplan=fp,
                orfs_steps=stage_times(work, name), out=str(out),
                times={k: round(v, 1) for k, v in times.items()}, **so)
@@ -182,13 +199,15 @@ def run(design, platform=None, out=None, top=None, period=None, log=print, jobs=
 
 
 def failures(res):
+    """Why ORFS's strip is not signed off: kit DRC, kit LVS, and timing at every corner as `odslice block` judges
+    it (sta.timing_failures: worst setup and hold over every path group, max transition and capacitance)."""
     bad = []
     if res['drc_total']:
         bad.append(f"DRC: {res['drc_total']} items (" + ', '.join(f'{k} {v}' for k, v in sorted(res['drc'].items()))
                    + ')')
     if not res['lvs_match']:
         bad.append('LVS: mismatch: ' + '; '.join(res['lvs_problems'][:3]))
-    return bad
+    return bad + timing_failures(res['sta'], res['period'])
 
 
 def write_report(res, path):
@@ -199,8 +218,11 @@ def write_report(res, path):
              f"- final GDS: {res['gds']}",
              f"- kit DRC (every rule set, --no_density): {res['drc_total']} items",
              f"- kit LVS (deep): {'match' if res['lvs_match'] else 'MISMATCH'}",
+             *[f"- STA {c} (period {res['period']:g} ns, ORFS's 6_final.odb and {Path(res['sdc']).name}): worst setup "
+               f"{fmt_slack(r, 'setup')}; worst hold {fmt_slack(r, 'hold')}; max transition / capacitance "
+               f"violations {r['slew_violations']} / {r['cap_violations']}" for c, r in res['sta'].items()],
              f"- verdict: {'signed off' if not res['failures'] else 'NOT signed off: ' + '; '.join(res['failures'])}",
-             '', '| step | s |', '|---|---|']
+             '', *group_table(res['sta']), '| step | s |', '|---|---|']
     lines += [f'| {k} | {v} |' for k, v in res['times'].items()]
     lines += [f'| ORFS {k} | {v} |' for k, v in res['orfs_steps'].items()]
     Path(path).write_text('\n'.join(lines) + '\n')
@@ -212,6 +234,8 @@ def main(design, platform=None, out=None, top=None, period=None, jobs=0):
     print(f"{res['design_name']}: ORFS final GDS {res['gds']}")
     print(f"DRC: {res['drc_total']} " + ', '.join(f'{k} {v}' for k, v in sorted(res['drc'].items())))
     print(f"LVS: {'match' if res['lvs_match'] else 'MISMATCH'} " + '; '.join(res['lvs_problems'][:5]))
+    for c, r in res['sta'].items():
+        print(f"STA {c} (period {res['period']:g} ns): setup {fmt_slack(r, 'setup')}; hold {fmt_slack(r, 'hold')}")
     for k, v in res['times'].items():
         print(f'  {k:34s} {v:7.1f} s')
     for b in res['failures']:

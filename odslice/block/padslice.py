@@ -181,9 +181,40 @@ def sta_corners():
     return [c for c in ('tt_27', 'ss_125') if liberty(c).is_file() and driver_liberty(c).is_file()]
 
 
+INPUTS = ('A', 'OE')
+
+
+def read_pad_paths(text, corners, where='the STA log'):
+    """{corner: dict(delay, through, paths)} from odslice_report_pad_paths's lines, read as a whole: delay is the
+    latest arrival at PAD over every input and output edge, through the pins of that path; paths holds each
+    (input, edge) path. A corner whose list did not end, or a number that does not read: OdsliceError."""
+    res = {c: dict(paths=[], ended=False) for c in corners}
+    for ln in text.splitlines():
+        tok = ln.split('\t')
+        if tok[0] == 'ODSLICE_PADPATH' and len(tok) >= 5 and tok[1] in res:
+            try:
+                arrival = float(tok[4])
+            except ValueError:
+                raise OdsliceError(f'STA: arrival {tok[4]!r} of {tok[2]} {tok[3]} at {tok[1]} is not a number; '
+                                   f'see {where}') from None
+            res[tok[1]]['paths'].append(dict(input=tok[2], edge=tok[3], delay=arrival, pins=tok[5:]))
+        elif tok[0] == 'ODSLICE_PADPATH_END' and len(tok) == 2 and tok[1] in res:
+            res[tok[1]]['ended'] = True
+    for c, r in res.items():
+        if not r.pop('ended'):
+            raise OdsliceError(f'STA: the path list of corner {c} did not end; see {where}')
+        worst = max(r['paths'], key=lambda p: p['delay'], default=None)
+        r['delay'] = worst and worst['delay']
+        r['through'] = [p for p in (worst['pins'] if worst else []) if p.startswith(('pre/', 'drv/'))]
+        r['missing'] = [f'{i} {e}' for i in INPUTS for e in ('rise', 'fall')
+                        if not any(p['input'] == i and p['edge'] == e for p in r['paths'])]
+    return res
+
+
 def run_sta(name, odb, out, pair=PAIR):
-    """A -> PAD through predriver and driver, PAD loaded with PAD_LOAD_PF, at every corner with both Liberty
-    files. {corner: dict(delay ns, through [instance pins], error)}."""
+    """Every input (A, OE) -> PAD path through predriver and driver, both PAD edges, PAD loaded with PAD_LOAD_PF,
+    at every corner with both Liberty files: read_pad_paths's result per corner. A tool that fails or output
+    that does not read is an OdsliceError."""
     corners = sta_corners()
     if not corners:
         raise OdsliceError('no corner has both views/odslice_CORNER.lib and views/odslice_drivers_CORNER.lib')
@@ -191,26 +222,22 @@ def run_sta(name, odb, out, pair=PAIR):
     for c in corners:
         lines += [f'read_liberty -corner {c} {liberty(c)}', f'read_liberty -corner {c} {driver_liberty(c)}']
     lines += [f'read_db {odb}', 'set_wire_rc -signal -layer Metal3', 'estimate_parasitics -placement',
-              f'set_load {PAD_LOAD_PF} [get_ports PAD]', f'set_input_transition {INPUT_SLEW_NS} [get_ports {{A OE}}]']
-    for c in corners:
-        lines += [f'puts "ODSLICE_CORNER {c}"',
-                  f'report_checks -corner {c} -from [get_ports A] -to [get_ports PAD] -unconstrained '
-                  '-fields {input_pins} -digits 3']
+              f'set_load {PAD_LOAD_PF} [get_ports PAD]',
+              f'set_input_transition {INPUT_SLEW_NS} [get_ports {{{" ".join(INPUTS)}}}]',
+              f'source {TCL_DIR / "util.tcl"}']
+    lines += [f'odslice_report_pad_paths {c} {{{" ".join(INPUTS)}}} PAD' for c in corners]
     tcl = Path(out) / 'sta.tcl'
     tcl.write_text('\n'.join(lines) + '\n')
     p = toolrun.run(['openroad', '-no_init', '-no_splash', '-exit', str(tcl)], 'sta', label=f'STA {tcl}')
-    (Path(out) / 'sta.log').write_text(p.stdout + p.stderr)
-    res = {}
-    chunks = re.split(r'^ODSLICE_CORNER (\S+)$', p.stdout, flags=re.M)
-    for c, chunk in zip(chunks[1::2], chunks[2::2]):
-        m = re.search(r'^\s*(-?[\d.]+)\s+data arrival time', chunk, re.M)
-        through = re.findall(r'\s(pre|drv)/(\w+) \(', chunk)
-        res[c] = dict(delay=float(m.group(1)) if m else None, through=[f'{i}/{p}' for i, p in through])
+    log = Path(out) / 'sta.log'
+    log.write_text(p.stdout + p.stderr)
+    if p.returncode:
+        raise OdsliceError(f'STA exit {p.returncode}; see {log}')
+    res = read_pad_paths(p.stdout, corners, log)
     warn = [ln for ln in (p.stdout + p.stderr).splitlines() if re.match(r'\[?(Warning|Error|WARNING|ERROR)', ln)]
     for c in corners:
-        r = res.setdefault(c, dict(delay=None, through=[]))
-        if p.returncode or r['delay'] is None or warn:
-            r['error'] = f"STA exit {p.returncode}: {'; '.join(warn[:3]) or 'no arrival time'}; see {out}/sta.log"
+        if warn:
+            res[c]['error'] = f"STA: {'; '.join(warn[:3])}; see {log}"
     return res
 
 
@@ -260,8 +287,13 @@ def failures(res):
     for c, r in res['sta'].items():
         if r.get('error'):
             bad.append(f"STA {c}: {r['error']}")
-        elif not {'pre/A', 'drv/PG', 'drv/NG'} & set(r['through']) or 'pre/A' not in r['through']:
-            bad.append(f"STA {c}: the A -> PAD path does not run through the predriver and the driver: {r['through']}")
+        if r['missing']:
+            bad.append(f"STA {c}: no path to PAD from {', '.join(r['missing'])}")
+        for p in r['paths']:
+            pins = set(p['pins'])
+            if f"pre/{p['input']}" not in pins or not {'drv/PG', 'drv/NG'} & pins:
+                bad.append(f"STA {c}: the {p['input']} -> PAD ({p['edge']}) path does not run through the "
+                           f"predriver and the driver: {' '.join(p['pins'])}")
     return bad
 
 
@@ -320,8 +352,10 @@ def main(pair=PAIR, out=None):
     print(f"DRC: {res['drc_total']} " + ', '.join(f'{k} {v}' for k, v in sorted(res['drc'].items())))
     print(f"LVS: {'match' if res['lvs_match'] else 'MISMATCH'} " + '; '.join(res['lvs_problems'][:5]))
     for c, r in res['sta'].items():
-        print(f"STA {c}: A -> PAD {r['delay']} ns through {' '.join(r['through'])}" + (f" ({r['error']})"
-                                                                                        if r.get('error') else ''))
+        print(f"STA {c}: worst input -> PAD {r['delay']} ns through {' '.join(r['through'])}"
+              + (f" ({r['error']})" if r.get('error') else ''))
+        for p in r['paths']:
+            print(f"  {p['input']} -> PAD {p['edge']}: {p['delay']:.3f} ns")
     for b in res['failures']:
         print(f'FAILED: {b}')
     print(f"outputs: {res['out']} ({res['seconds']} s)")

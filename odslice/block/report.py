@@ -7,10 +7,25 @@ from .sta import CLOCK_PERIOD_NS, INPUT_SLEW_NS, IO_DELAY_FRACTION, OUTPUT_LOAD_
 
 
 # ------------------------------------------------------------------------------------------ report
-def fmt_slack(r):
-    if r.get('slack') is None:
-        return f"not run: {r.get('error', '?')}"
-    return f"{r['slack']:.3f} ns ({r.get('start')} -> {r.get('end')}, arrival {r.get('arrival')} ns)"
+def fmt_slack(r, side='setup'):
+    """The worst slack of one side over every path group, with the path that binds."""
+    key = 'slack' if side == 'setup' else 'hold_slack'
+    if r.get(key) is None:
+        return 'no constrained path'
+    p = r[f'{side}_path']
+    return f"{r[key]:.3f} ns ({p['start']} -> {p['end']}, {p['group']} group, {p['check']}, arrival {p['arrival']:.3f} ns)"
+
+
+def group_table(sta):
+    """Every path group's worst path at every corner, both sides: which one binds is plain to see."""
+    lines = ['Worst path of each path group (OpenSTA, every group at every corner; the verdict judges the least '
+             'slack of each side):', '', '| corner | side | group | check | startpoint | endpoint | slack (ns) |',
+             '|---|---|---|---|---|---|---|']
+    for c, r in sta.items():
+        for p in r['paths']:
+            lines.append(f"| {c} | {p['side']} | {p['group']} | {p['check']} | {p['start']} | {p['end']} | "
+                         f"{p['slack']:.3f} |")
+    return lines + ['']
 
 
 def _ns(v):
@@ -64,22 +79,22 @@ def write_report(res, path):
         f"| LVS (kit run_lvs.py --run_mode=deep) | {'match' if res['lvs_match'] else 'MISMATCH: ' + '; '.join(res['lvs_problems'][:5])} |",
     ]
     for c, r in res['sta'].items():
-        lines.append(f"| worst setup slack {c} | {fmt_slack(r)} |")
-        if r.get('hold_slack') is not None:
-            lines.append(f"| worst hold slack {c} | {r['hold_slack']:.3f} ns |")
-        if r.get('slew_violations') is not None:
-            lines.append(f"| max transition / capacitance violations {c} | {r['slew_violations']} / "
-                         f"{r['cap_violations']} |")
+        lines.append(f"| worst setup slack {c} (every path group) | {fmt_slack(r, 'setup')} |")
+        lines.append(f"| worst hold slack {c} (every path group) | {fmt_slack(r, 'hold')} |")
+        lines.append(f"| max transition / capacitance violations {c} | {r['slew_violations']} / "
+                     f"{r['cap_violations']} |")
     if res.get('unused_inputs'):
         lines.append(f"| inputs not used by any cell | {', '.join(res['unused_inputs'])} |")
     bad = res.get('failures')
     if bad is not None:
         lines.append(f"| verdict | {'signed off' if not bad else 'NOT signed off: ' + '; '.join(bad)} |")
     period = res.get('period', CLOCK_PERIOD_NS)
-    lines += ['', f"STA: virtual clock {period:g} ns, input/output delay {IO_DELAY_FRACTION * period:g} ns "
+    clocks = res.get('clock_ports') or []
+    clock = (f"clock {period:g} ns on {', '.join(clocks)} (ideal)" if clocks else f'virtual clock {period:g} ns')
+    lines += ['', f"STA: {clock}, input/output delay {IO_DELAY_FRACTION * period:g} ns "
               f"({IO_DELAY_FRACTION:.0%} of the period), input slew "
               f"{INPUT_SLEW_NS} ns, output load {OUTPUT_LOAD_PF} pF; parasitics estimated from placement with the "
-              'kit tech LEF Metal3 RC (no RC extraction of the routed wires).', '',
+              'kit tech LEF Metal3 RC (no RC extraction of the routed wires).', '', *group_table(res['sta']),
               f"Run times and machine load of the last run: `{outs}times.md` (not committed: "
               'they change from run to run).', '']
     Path(path).parent.mkdir(parents=True, exist_ok=True)

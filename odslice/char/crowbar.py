@@ -12,7 +12,7 @@ from .. import parallel
 from ..errors import OdsliceError
 from ..paths import BUILD, REPORTS
 from ..tech.corners import CORNERS, corner
-from ..verify.ngspice import render, run_ngspice
+from ..verify.ngspice import render, run_wrdata
 from . import driverbench
 from .netlists import bench_head, cell_netlist
 
@@ -45,8 +45,7 @@ def simulate(driver, corner_name, workroot=None):
     stop = TIMING['td'] + 2 * (TIMING['pw'] + TIMING['tr'])
     deck = render('crowbar.j2', **head, **PAIR, cpad=C_LOAD_PF + C_PAD_PF, stop=stop, step=0.005, **TIMING)
     work = Path(workroot or BUILD / 'crowbar') / f'{driver}_{corner_name}'
-    run_ngspice(deck, work)
-    d = np.loadtxt(work / 'crowbar.dat', skiprows=1)
+    d = np.loadtxt(run_wrdata(deck, work, 'crowbar.dat'), skiprows=1)
     t, va, vpg, vng, vpad, ip, inn = (d[:, k] for k in range(7))
     # VDDIO -> PFET source and NFET source -> VSS: each enters its sense source's + node, positive when conducting
     return _analyse(t * 1e9, va, vpg, vng, vpad, ip, inn, c, stop)
@@ -113,8 +112,7 @@ def simulate_pair(pre, drv, corner_name, workroot=None, damage=None):
     deck = render('crowbar_pair.j2', **head, drv=sensed_driver(text, drv), drv_source=src, drv_cell=drv,
                   drv_pins=pins, cpad=C_LOAD_PF + C_PAD_PF, stop=stop, step=0.005, **TIMING)
     work = Path(workroot or BUILD / 'crowbar') / f'{pre}_{drv}_{corner_name}{"_" + damage if damage else ""}'
-    run_ngspice(deck, work)
-    d = np.loadtxt(work / 'crowbar.dat', skiprows=1)
+    d = np.loadtxt(run_wrdata(deck, work, 'crowbar.dat'), skiprows=1)
     t, va, vpg, vng, vpad, ip, inn = (d[:, k] for k in range(7))
     if damage == 'overlap':
         vng = vpg       # the driver's NFET gate is the PG net

@@ -31,7 +31,7 @@ from ..tech import kit_file
 from ..tech.corners import CORNERS, corner
 from ..tech.kit import RES
 from ..verify import pex
-from ..verify.ngspice import kit_models, render, run_ngspice
+from ..verify.ngspice import kit_models, render, run_wrdata
 from .netlists import cell_netlist
 
 REPORT = REPORTS / 'drivers.md'
@@ -154,8 +154,7 @@ def _deck(name, corner_d, bits, ui_ns, vddio):
 
 
 def _run(deck, workdir):
-    run_ngspice(deck, workdir)
-    d = np.loadtxt(Path(workdir) / 'drv.dat', skiprows=1)
+    d = np.loadtxt(run_wrdata(deck, workdir, 'drv.dat'), skiprows=1)
     return d[:, 0] * 1e9, d[:, 1], d[:, 2], d[:, 3]  # t ns, v(A), v(PAD), I(VDDIO) A (into the supply +)
 
 

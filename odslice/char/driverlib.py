@@ -27,7 +27,7 @@ from ..paths import BUILD, driver_liberty
 from ..tech import kit_file
 from ..tech.corners import corner
 from ..tech.kit import RES
-from ..verify.ngspice import kit_models, render, run_ngspice
+from ..verify.ngspice import kit_models, render, run_wrdata
 from . import driverbench as db
 from .liberty import fmt
 
@@ -83,8 +83,7 @@ def point(job):
                   sources=list(pwl.items()), iref=sp['iref'], resistors=sp['resistors'], vtt=sp['vtt'],
                   outputs=sp['outputs'], stop=f'{stop:.6g}', tmax=f'{min(slew / 20, 0.05):.6g}')
     wd = WORK / cn / f'{name}_{si}_{li}'
-    run_ngspice(deck, wd)
-    d = np.loadtxt(wd / 'arc.dat', skiprows=1)
+    d = np.loadtxt(run_wrdata(deck, wd, 'arc.dat'), skiprows=1)
     t = d[:, 0] * 1e9
     cols = {}
     k = 1

@@ -33,7 +33,7 @@ from ..library import catalog, cdl
 from ..paths import BUILD, PEX
 from ..tech.corners import CORNERS, ls_corners
 from ..verify import function as funccheck
-from ..verify.ngspice import kit_models, kit_models_lv, render, run
+from ..verify.ngspice import kit_models, kit_models_lv, meas, render, run
 
 OUT = BUILD / 'levelshift'
 CELLS = tuple(c for c, e in catalog.CELLS.items() if e['kind'] == 'ls')
@@ -107,13 +107,10 @@ def deck(cell, c, vdd, mode, net=None):
     return render('ls_tran.j2', **ctx)
 
 
-def _meas(stdout):
-    return {m.group(1): float(m.group(2)) for m in re.finditer(r'^(\w+)\s*=\s*([-+0-9.eE]+)', stdout, re.M)}
-
-
 def sim(cell, c, vdd, mode, tag, net=None):
-    stdout, _ = run(deck(cell, c, vdd, mode, net), OUT / 'runs' / cell / c['name'] / tag, name=mode)
-    return _meas(stdout)
+    work = OUT / 'runs' / cell / c['name'] / tag
+    stdout, _ = run(deck(cell, c, vdd, mode, net), work, name=mode)
+    return meas(stdout, work)
 
 
 def compare_row(cell, c, net=None):

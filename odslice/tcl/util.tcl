@@ -153,6 +153,34 @@ proc odslice_report_timing {tag} {
     puts "ODSLICE_TIMING $tag wns [sta::worst_slack -max] slew_viol [sta::max_slew_violation_count] cap_viol [sta::max_capacitance_violation_count]"
 }
 
+# Sign-off timing of one corner, read by odslice/block/sta.py (read_timing) for every timing verdict (odslice block,
+# orfs-run). Tab-separated lines, one field per column, nothing to pick from:
+#   ODSLICE_WORST  corner max|min  slack     the tool's own worst slack over every path group (sta::worst_slack)
+#   ODSLICE_PATH   corner max|min  group check startpoint endpoint slack arrival
+#                                            the worst path of each path group (clock groups, asynchronous, ...)
+# then the max transition / max capacitance violators of the corner (report_check_types), between markers.
+# max: setup side (setup, recovery, output setup); min: hold side (hold, removal, output hold). Slacks in ns.
+proc odslice_report_corner_timing {corner} {
+    foreach mm {max min} {
+        puts "ODSLICE_WORST\t$corner\t$mm\t[sta::worst_slack -$mm -corner $corner]"
+        foreach g [sta::path_group_names] {
+            foreach pe [find_timing_paths -path_delay $mm -group_path_count 1 -corner $corner -path_group [list $g]] {
+                puts [join [list ODSLICE_PATH $corner $mm $g [$pe check_role] \
+                            [get_full_name [get_property $pe startpoint]] [get_full_name [get_property $pe endpoint]] \
+                            [sta::time_sta_ui [$pe slack]] [sta::time_sta_ui [$pe data_arrival_time]]] "\t"]
+            }
+        }
+    }
+    puts "ODSLICE_DRV_BEGIN\t$corner"
+    report_check_types -max_slew -max_capacitance -violators -corner $corner -max_count 1000000
+    puts "ODSLICE_DRV_END\t$corner"
+}
+
+# Pins with a max transition / max capacitance violation at any corner (the union of the corners' violators).
+proc odslice_report_drv_total {} {
+    puts "ODSLICE_DRV_TOTAL\t[sta::max_slew_violation_count]\t[sta::max_capacitance_violation_count]"
+}
+
 # The floorplan the template needs (the ORFS platform's tapcell.tcl and pdn.tcl): rows of SITE (site width,
 # row height as the template), the core a whole number of rows high, the lowest row R0 (VSS at its bottom, so
 # the VDD stripe offsets hold). Returns the number of rows; prints ODSLICE_ERROR and exits 3 otherwise.
@@ -199,4 +227,22 @@ proc odslice_pdngen_skip_trim {} {
             uplevel 1 [list ::odslice_pdngen_plain -skip_trim {*}$args]
         }
     }
+}
+
+# Every input -> output path of a block without a clock (the pad slice), both output edges, at one corner, read by
+# odslice/block/padslice.py (read_pad_paths): one tab-separated line per input and edge, the worst (latest) path,
+#   ODSLICE_PADPATH corner input rise|fall arrival pin pin ...   (arrival in ns; the pins the path runs through)
+proc odslice_report_pad_paths {corner inputs output} {
+    foreach in $inputs {
+        foreach rf {rise fall} {
+            foreach pe [find_timing_paths -from [get_ports $in] -${rf}_to [get_ports $output] -unconstrained \
+                            -path_delay max -corner $corner] {
+                set pins {}
+                foreach pt [get_property $pe points] { lappend pins [get_full_name [get_property $pt pin]] }
+                puts [join [concat [list ODSLICE_PADPATH $corner $in $rf [sta::time_sta_ui [$pe data_arrival_time]]] \
+                            $pins] "\t"]
+            }
+        }
+    }
+    puts "ODSLICE_PADPATH_END\t$corner"
 }

@@ -41,7 +41,7 @@ from ..paths import BUILD, GDS as GDS_DIR, PEX as PEX_DIR
 from ..tech.corners import corner
 from ..tech.layers import DBU, LAYERS
 from . import pex, sequence
-from .ngspice import kit_diodes, kit_models, kit_models_lv, render, run_ngspice
+from .ngspice import echo, kit_diodes, kit_models, kit_models_lv, records, render, run_ngspice
 
 WORK = BUILD / 'func'
 ANT_LEAK_MAX = 10e-9   # A: |I(A)| at A = VSS and A = VDDIO
@@ -151,10 +151,7 @@ def check(cell, corner_name, netlist=None, workdir=None, corner_d=None, step_ns=
         (workdir / f'func_{o}.txt').unlink(missing_ok=True)
     out = run_ngspice(deck, workdir)
     if kind == 'tie':
-        m = re.search(r'^DC\s+(\S+)', out, re.M)
-        if not m:
-            return False, f'no DC result; see {workdir}/bench.log'
-        y = float(m.group(1))
+        y, = echo(out, 'DC', workdir)
         want = int(catalog.entry(cell)['function'])
         ok = y >= HI * v if want else y <= LO * v
         return ok, f'Y = {y:.4f} V (VDDIO {v} V, need {">=" if want else "<="} {(HI if want else LO) * v:.3g} V)'
@@ -226,15 +223,11 @@ def check_antenna(cell, corner_name, netlist=None, workdir=None):
                   biases=[(n, _fmt(x)) for n, x in biases])
     workdir = Path(workdir or WORK / corner_name / cell)
     out = run_ngspice(deck, workdir)
-    rows = {}
-    for line in out.splitlines():
-        tok = line.split()
-        if len(tok) == 3 and tok[0] == 'ANT':
-            rows[int(tok[1])] = float(tok[2])
-    if len(rows) != len(biases):
+    rows = records(out, 'ANT', workdir)
+    if sorted(rows) != list(range(len(biases))) or any(len(r) != 1 for r in rows.values()):
         return False, f'no operating point; see {workdir}/bench.log'
     # ngspice: i(Vx) flows from + through the source, i.e. the current into the cell's pin is -i(Vx)
-    into = {name: -rows[k] for k, (name, _) in enumerate(biases)}
+    into = {name: -rows[k][0] for k, (name, _) in enumerate(biases)}
     fails = []
     for name in ('vss', 'vddio'):
         if abs(into[name]) > ANT_LEAK_MAX:
@@ -276,13 +269,13 @@ def _row_gds(row, out):
 def _raw_bulks(gds, top, workdir):
     """{(kind, bulk net)} of Magic's device-only netlist, with no well ties applied."""
     _, lvs_raw, _ = pex.run_magic(gds, top, workdir)
-    devs = pex.devices(pex.read_subckt(lvs_raw.read_text())[2])
+    devs = pex.devices(pex.read_subckt(lvs_raw.read_text(), lvs_raw)[2])
     return {(d[5], pex.base_node(d[4])) for d in devs}
 
 
 def check_structure(cell, netlist, workdir):
     path = _netlist(cell, netlist)
-    name, ports, elems = pex.read_subckt(path.read_text())
+    name, ports, elems = pex.read_subckt(path.read_text(), path)
     devs = pex.devices(elems)
     probs = []
     if name != cell or ports != list(catalog.SUPPLIES):

@@ -5,6 +5,7 @@ iteration and step limits (a transient whose step falls below its minimum aborts
 odslice/toolrun.py. Output is kept only when the run finished, so a resumed run (ODSLICE_REUSE=1) never reuses a
 partial one."""
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -90,14 +91,52 @@ def run_ngspice(deck, workdir, name='bench'):
     return run(deck, workdir, name)[0]
 
 
+def run_wrdata(deck, workdir, data, name='bench'):
+    """Run one deck that writes the file DATA (wrdata) in workdir; returns its path. ngspice exits 0 without writing
+    it when the analysis fails, so the file an earlier run left is removed first and a missing one is an error, never
+    the earlier run's result read as this one's."""
+    path = Path(workdir) / data
+    path.unlink(missing_ok=True)
+    run_ngspice(deck, workdir, name)
+    if not path.is_file():
+        raise OdsliceError(f'ngspice wrote no {data} in {workdir} (its analysis failed); see {name}.log there')
+    return path
+
+
 def records(stdout, tag, workdir):
-    """{index: [floats]} from the bench's 'TAG index v1 v2 ...' echo lines."""
+    """{index: [floats]} from the bench's 'TAG index v1 v2 ...' echo lines. The bench echoes each index once: an
+    index printed twice is an error, never one of the two."""
     rows = {}
     for line in stdout.splitlines():
         tok = line.split()
         if tok and tok[0] == tag:
             try:
-                rows[int(tok[1])] = [float(x) for x in tok[2:]]
-            except ValueError:
+                k, vals = int(tok[1]), [float(x) for x in tok[2:]]
+            except (ValueError, IndexError):
                 raise OdsliceError(f'unreadable {tag} line "{line}" in {workdir}/bench.log') from None
+            if k in rows:
+                raise OdsliceError(f'{tag} {k} printed twice in the ngspice output in {workdir}: one result per index')
+            rows[k] = vals
     return rows
+
+
+def echo(stdout, tag, workdir):
+    """[floats] of the bench's one 'TAG v1 v2 ...' echo line; none, several or an unreadable one is an error."""
+    lines = [line for line in stdout.splitlines() if line.split()[:1] == [tag]]
+    if len(lines) != 1:
+        raise OdsliceError(f'{len(lines)} {tag} lines in the ngspice output in {workdir} (the bench prints one)')
+    try:
+        return [float(x) for x in lines[0].split()[1:]]
+    except ValueError:
+        raise OdsliceError(f'unreadable {tag} line "{lines[0]}" in the ngspice output in {workdir}') from None
+
+
+def meas(stdout, workdir):
+    """{name: value} of ngspice's measurement lines ('name = value ...'; a failed one prints none). The bench
+    measures each name once: a name printed twice is an error, never one of the two."""
+    out = {}
+    for m in re.finditer(r'^(\w+)\s*=\s*([-+0-9.eE]+)', stdout, re.M):
+        if m.group(1) in out:
+            raise OdsliceError(f'measurement {m.group(1)} printed twice in the ngspice output in {workdir}')
+        out[m.group(1)] = float(m.group(2))
+    return out

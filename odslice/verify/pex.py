@@ -96,22 +96,28 @@ def base_node(node):
     return re.sub(r'\.[tn]\d+$', '', node).rstrip('#')
 
 
-def read_subckt(text):
-    """(name, ports, elements) of the first .subckt; elements: list of token lists (X, R, C, ...)."""
-    name, ports, elems = None, None, []
+def read_subckt(text, where='the extracted netlist'):
+    """(name, ports, elements) of the netlist's one .subckt; elements: list of token lists (X, R, C, ...).
+    A flat cell extracts to one .subckt; Magic writes a hierarchical layout's child cells first and the top last, so
+    several are an error, never the first (a child) read as the cell. where: the file, for the message."""
+    heads, elems, inside = [], [], False
     for line in _lines(text):
         tok = line.split()
         if not tok or tok[0].startswith('*'):
             continue
         if tok[0].lower() == '.subckt':
-            name, ports = tok[1], tok[2:]
+            heads.append(tok)
+            inside = True
         elif tok[0].lower() == '.ends':
-            break
-        elif name is not None:
+            inside = False
+        elif inside:
             elems.append(tok)
-    if name is None:
-        raise PexError('no .subckt in the extracted netlist')
-    return name, ports, elems
+    if not heads:
+        raise PexError(f'no .subckt in {where}')
+    if len(heads) > 1:
+        raise PexError(f'{len(heads)} .subckt in {where} ({", ".join(h[1] for h in heads)}), expected one: '
+                       'a flat cell')
+    return heads[0][1], heads[0][2:], elems
 
 
 def devices(elems):
@@ -398,7 +404,7 @@ def lvs(cell):
     sub = cdl.parse(catalog.cdl_path(cell), cell)
     if not sub.devices and not sub.diodes:
         # netgen refuses empty circuits ("has no elements ... Not checked"): pins and zero devices suffice
-        elems = read_subckt(lay.read_text())[2]
+        elems = read_subckt(lay.read_text(), lay)[2]
         n = len(devices(elems)) + len(diodes(elems))
         return n == 0, ('no devices in the CDL nor the layout, pins equal (netgen skipped)' if n == 0
                         else f'{n} devices extracted from a cell without devices')
@@ -422,7 +428,7 @@ def _job(cell):
     t0 = time.time()
     path = extract(cell)
     ok, msg = lvs(cell)
-    elems = read_subckt(path.read_text())[2]
+    elems = read_subckt(path.read_text(), path)[2]
     n = len(devices(elems)) + len(diodes(elems))
     return cell, ok, msg, n, time.time() - t0
 

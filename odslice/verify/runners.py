@@ -178,9 +178,11 @@ def run_lvs(gds, netlist, topcell, run_dir, deep=False):
            f'--run_dir={run_dir}'] + (['--run_mode=deep'] if deep else [])
     p = toolrun.run(cmd, 'kit-lvs', env=tool_env(), label=f'LVS {topcell} {gds}')
     (run_dir / 'runner.log').write_text(p.stdout + p.stderr)
+    # one run, one database (the run folder starts empty): several are an error, never one read and others ignored
     dbs = sorted(run_dir.glob('*.lvsdb'))
-    if not dbs:
-        raise OdsliceError(f'LVS of {topcell} wrote no .lvsdb (exit {p.returncode}); see {run_dir}/runner.log')
+    if len(dbs) != 1:
+        raise OdsliceError(f'LVS of {topcell} wrote {len(dbs)} .lvsdb files in {run_dir} (exit {p.returncode}), '
+                           f'expected one; see {run_dir}/runner.log')
     match, problems = parse_lvsdb(dbs[0])
     if 'Congratulations! Netlists match.' not in p.stdout + p.stderr:  # the deck's own verdict, too
         match = False

@@ -7,7 +7,7 @@ from pathlib import Path
 from ..library import catalog, cdl
 from ..paths import BUILD, PEX
 from ..tech.corners import corner
-from .ngspice import kit_models, render, run_ngspice
+from .ngspice import kit_models, render, run_wrdata
 
 EDGE = 0.1      # ns, input transition
 LOAD_FF = 10    # fF on Q
@@ -127,9 +127,8 @@ def check(cell, corner_name, netlist=None, workdir=None):
                   models=kit_models(), pins=sub.pins, out=sub.outputs[0], load=LOAD_FF, sources=sources,
                   stop=f'{ev[-1][0]:g}', ins=sub.inputs)
     work = Path(workdir or BUILD / 'func' / corner_name / cell)
-    run_ngspice(deck, work, name='seq')
-    cols = list(zip(*[[float(x) for x in line.split()] for line in (work / 'seq.dat').read_text().splitlines()
-                      if line.strip()]))
+    data = run_wrdata(deck, work, 'seq.dat', name='seq')
+    cols = list(zip(*[[float(x) for x in line.split()] for line in data.read_text().splitlines() if line.strip()]))
     ts = [t * 1e9 for t in cols[0]]
     q = cols[2 * len(sub.inputs) + 1]
     exp = expected(cell, ev)

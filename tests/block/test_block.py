@@ -56,7 +56,7 @@ def test_antenna_check_ran_and_is_clean(flow):
 
 def test_antenna_violations_fail_the_strip():
     res = dict(drt_violations=0, antenna_violations=2, drc_total=0, lvs_match=True, width=80.0, pad_pitch=80.0,
-               sta={})
+               sta={}, period=10.0)
     assert block_flow.failures(res) == ['antennas: 2 violating nets after repair_antennas (check_antennas)']
 
 

@@ -1,8 +1,10 @@
-"""issue 13 item 6: a design through OpenROAD-flow-scripts on the generated odslice platform, then the kit DRC
-(every rule set, parsed lyrdb) and LVS (deep, parsed lvsdb) of ORFS's final GDS (`odslice orfs-run`); a damaged
-copy of that GDS must fail both; ORFS writes only under the run's folder (nothing under $FLOW_HOME)."""
+"""A design through OpenROAD-flow-scripts on the generated odslice platform, then the kit DRC (every rule set,
+parsed lyrdb) and LVS (deep, parsed lvsdb) of ORFS's final GDS and OpenSTA on its final ODB at every corner
+(`odslice orfs-run`); a damaged copy of that GDS must fail DRC and LVS, a copy of its SDC with a period the strip
+cannot meet must fail the timing verdict; ORFS writes only under the run's folder (nothing under $FLOW_HOME)."""
 import json
 import os
+import re
 import subprocess
 import sys
 import time
@@ -10,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from odslice.block import gds as block_gds, orfs
+from odslice.block import gds as block_gds, orfs, sta
 from odslice.library import catalog
 from odslice.paths import BUILD, REPO
 from odslice.tech import template
@@ -103,3 +105,36 @@ def test_damaged_final_gds_fails_drc_and_lvs(run, tmp_path):
     so = orfs.signoff(bad, res['final_verilog'], name, tmp_path, tmp_path / 'input')
     assert so['drc_total'] > 0 and any(r.startswith('M1.') for r in so['drc']), so['drc']
     assert not so['lvs_match'] and any('VDD' in p for p in so['lvs_problems']), so['lvs_problems'][:10]
+
+
+def test_orfs_judges_timing_at_every_corner(run):
+    """orfs-run's verdict holds setup, hold, max transition and max capacitance at every corner, read from ORFS's
+    final ODB with the reader of `odslice block`: here all met at the stated period."""
+    res = _ok(run)
+    assert set(res['sta']) == set(sta.CORNERS)
+    for c, r in res['sta'].items():
+        assert r['slack'] is not None and r['slack'] >= 0 and r['hold_slack'] is not None and r['hold_slack'] >= 0, r
+        assert r['slew_violations'] == 0 and r['cap_violations'] == 0, r
+        assert r['paths'] and all(p['slack'] >= r['slack'] for p in r['paths'] if p['side'] == 'setup'), r
+    report = Path(res['report']).read_text()
+    assert all(f'STA {c} ' in report for c in sta.CORNERS) and '| corner | side | group |' in report
+
+
+def test_orfs_missed_period_fails_the_verdict(run, tmp_path):
+    """A copy of the SDC orfs-run timed with, its period cut to a twentieth (and its I/O delays with it), timed on the
+    same final ODB by the function orfs-run uses: setup fails at every corner, and orfs-run's verdict names the path."""
+    res = _ok(run)
+    text = Path(res['sdc']).read_text()
+    m = re.search(r'-period\s+([\d.]+)', text)
+    assert m and float(m.group(1)) == PERIOD, text
+    short = tmp_path / 'short.sdc'
+    short.write_text(re.sub(r'(-period|set_input_delay|set_output_delay) ([\d.]+)',
+                            lambda m: f'{m.group(1)} {float(m.group(2)) / 20:g}', text))
+    assert short.read_text() != text
+    timing = sta.run_sta(orfs.routed_module(res['final_verilog'], res['design_name'], tmp_path / 'input'),
+                         Path(res['gds']).with_name('6_final.odb'), short, tmp_path)
+    bad = orfs.failures(dict(res, sta=timing))
+    for c in sta.CORNERS:
+        assert timing[c]['slack'] < 0, timing[c]
+        assert any(b.startswith(f'setup slack {timing[c]["slack"]:.3f} ns at {c} ') and ' -> ' in b for b in bad), bad
+    assert orfs.failures(res) == []

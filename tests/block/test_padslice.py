@@ -35,10 +35,17 @@ def test_signed_off(slice_):
 
 
 def test_sta_times_predriver_and_driver(slice_):
+    """Every input (A, OE) reaches PAD on both edges through the predriver and the driver; the slice's delay is the
+    latest of those paths, slower at ss_125."""
     assert set(slice_['sta']) == {'tt_27', 'ss_125'}
     for c, r in slice_['sta'].items():
-        assert {'pre/A', 'drv/PG'} <= set(r['through']) or {'pre/A', 'drv/NG'} <= set(r['through']), r
-        assert 0.1 < r['delay'] < 20, r
+        assert sorted((p['input'], p['edge']) for p in r['paths']) == [('A', 'fall'), ('A', 'rise'), ('OE', 'fall'),
+                                                                        ('OE', 'rise')], r
+        for p in r['paths']:
+            pins = set(p['pins'])
+            assert f"pre/{p['input']}" in pins and ({'drv/PG', 'drv/NG'} & pins), p
+        assert r['delay'] == max(p['delay'] for p in r['paths']) and 0.1 < r['delay'] < 20, r
+        assert r['through'][0].startswith('pre/') and r['through'][-1] == 'drv/PAD', r
     assert slice_['sta']['ss_125']['delay'] > slice_['sta']['tt_27']['delay']
 
 

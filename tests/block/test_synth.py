@@ -474,3 +474,37 @@ def test_rtl_and_netlist_told_apart(tmp_path):
     v.write_text('module gl (input a, output y, output z);\n  INV_X1 u (.A(a), .Y(y));\n  assign z = a;\n'
                  'endmodule\n')
     assert synth.is_gate_level(v, work=tmp_path)
+
+
+# ------------------------------------------------------------------------------------------ floating outputs
+def floating_outputs(mod):
+    """Instances with an output that neither a port nor another instance's input reads."""
+    from odslice.library import cdl
+    read = {n for _, _, c in mod.instances for n in c.values()} | set(mod.port_bits('output'))
+    out = []
+    for m, i, c in mod.instances:
+        for pin in cdl.parse(catalog.cdl_path(m), m).outputs:
+            net = c.get(pin)
+            if net is None or sum(1 for _, _, cc in mod.instances for n in cc.values() if n == net) < 2 \
+                    and net not in mod.port_bits('output'):
+                out.append(f'{i} ({m}) {pin} -> {net}')
+    return out
+
+
+def test_arithmetic_leaves_no_floating_output(tmp_path, monkeypatch):
+    """An accumulator (areset_acc.v): yosys's arithmetic leaves alias bits inside internal buses; the script splits
+    them (splitnets) so that opt_clean drops them, and no buffer is left driving nothing (a floating output that
+    LVS reported as an extra layout pin). Planted: the template without splitnets leaves such a buffer."""
+    acc = RTL / 'areset_acc.v'
+    mod = synth.read_netlist(synth.synthesize([acc], 'areset_acc', None, tmp_path / 'ok'), 'areset_acc')
+    assert mod.cell_counts().get('DFFR_X1') == 4
+    assert floating_outputs(mod) == []
+    real = synth.render_script
+
+    def broken(*a, **k):
+        p = real(*a, **k)
+        p.write_text('\n'.join(ln for ln in p.read_text().splitlines() if ln != 'splitnets') + '\n')
+        return p
+    monkeypatch.setattr(synth, 'render_script', broken)
+    bad = synth.read_netlist(synth.synthesize([acc], 'areset_acc', None, tmp_path / 'bad'), 'areset_acc')
+    assert floating_outputs(bad) and all('BUF_X1' in f for f in floating_outputs(bad)), floating_outputs(bad)

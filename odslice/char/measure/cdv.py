@@ -1,13 +1,11 @@
 """C*dV/Iavg: the hand estimate of a delay (load plus intrinsic output capacitance, half swing, driving current
 averaged over the first half swing) against the simulated delay."""
-import re
 from pathlib import Path
 
-from ...errors import OdsliceError
 from ...paths import BUILD
 from ...tech.corners import corner
 from ..grid import SLEW_HI, SLEW_LO
-from ...verify.ngspice import render, run_ngspice
+from ...verify.ngspice import echo, render, run_ngspice
 from ..netlists import bench_head
 from .delay import n6
 from ..arcs import arcs
@@ -28,12 +26,7 @@ def cdv_iavg(cell, corner_name='tt_27', load=0.05, workroot=None):
                    out=arc.out, out1=arc.out1, out2=arc.out2, load=load, td=0.05, tr=n6(tr), pw=n6(settle),
                    stop=n6(stop), step=n6(stop / 4000))
     out = run_ngspice(deck, workdir)
-    rec = {}
-    for tag in ('TRAN', 'DC1', 'DC2'):
-        m = re.search(rf'^{tag} (.*)$', out, re.M)
-        if not m:
-            raise OdsliceError(f'{cell}: C*dV/Iavg bench gave no {tag} line; see {workdir}/bench.log')
-        rec[tag] = [float(x) for x in m.group(1).split()]
+    rec = {tag: echo(out, tag, workdir) for tag in ('TRAN', 'DC1', 'DC2')}
     d1, d2, q1, q2 = rec['TRAN']
     res = {}
     for edge, d, q, i in ((arc.out1, d1, q1, rec['DC1'][0]), (arc.out2, d2, q2, rec['DC2'][0])):

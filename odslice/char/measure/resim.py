@@ -1,12 +1,11 @@
 """The independent check bench: one arc at one (slew, load) with a PWL input and a generous fixed window, written
 without the grid bench's template, to re-measure what the Liberty tables claim."""
-import re
 from pathlib import Path
 
 from ...errors import OdsliceError
 from ...tech.corners import corner
 from ..grid import SLEW_HI, SLEW_LO
-from ...verify.ngspice import render, run_ngspice
+from ...verify.ngspice import meas, render, run_ngspice
 from ..netlists import bench_head
 from ..arcs import arcs
 
@@ -26,13 +25,12 @@ def resim(cell, corner_name, slew, load, workroot, arc=None):
                    step=stop / 4000)
     state = ''.join(f'{p}{v}' for p, v in arc.side)
     workdir = Path(workroot) / f'{cell}_{arc.key}_{state}_verify'
-    out = run_ngspice(deck, workdir)
+    found = meas(run_ngspice(deck, workdir), workdir)
     got = {}
     for key in ('din', 'dback', 'sin', 'sback'):
-        m = re.search(rf'^{key}\s*=\s*([-+0-9.eE]+)', out, re.M)
-        if not m:
+        if key not in found:
             raise OdsliceError(f'{cell}: measurement {key} missing in {workdir}/bench.log')
-        got[key] = float(m.group(1)) * 1e9
+        got[key] = found[key] * 1e9
     o1, o2 = arc.out1, arc.out2
     return arc, {f'cell_{o1}': got['din'], f'cell_{o2}': got['dback'],
                  f'{o1}_transition': got['sin'], f'{o2}_transition': got['sback']}

@@ -29,7 +29,7 @@ odslice sweep CELL --temps=-40,27,125,150
 odslice block demo_predrv               # the committed demo netlist blocks/demo_predrv.v (report in reports/)
 odslice block PATH.v [--top NAME] [--period NS] [--out DIR]   # your RTL or gate-level netlist
 odslice orfs-platform [--out DIR]       # an OpenROAD-flow-scripts platform folder from the library
-odslice orfs-run PATH.v [--platform DIR] [--period NS] [--out DIR]   # ORFS to a final GDS, then kit DRC + LVS
+odslice orfs-run PATH.v [--platform DIR] [--period NS] [--out DIR]   # ORFS to a final GDS, then kit DRC + LVS + STA
 ```
 
 Every verb with parallel work (build, drc, lvs, char, sweep, block, orfs-run) takes `--jobs N` (default: one
@@ -424,16 +424,35 @@ demo writes into `reports/`.
 - RTL: yosys (`odslice/block/synth.py`, script `odslice/tcl/synth.ys.j2`): `read_slang` (fallback
   `read_verilog -sv`), hierarchy, flatten, `check -assert` (an undriven wire is an error naming it), `synth`,
   `abc -liberty views/odslice_ss_125.lib` with `-dont_use` on every cell that is not a single-output logic cell
-  (PREDRV*, TAP, FILL*, TIEHI/TIELO, reference cells), `hilomap` (TIEHI/TIELO), `insbuf` (BUF_X1 for
-  feed-throughs). Registers are an error (no flip-flop in the library yet).
+  (PREDRV*, TAP, FILL*, TIEHI/TIELO, reference cells), `splitnets` before `opt_clean -purge` (alias bits
+  left inside internal buses by arithmetic would otherwise get a buffer whose output nothing reads, a floating
+  output that LVS reports as an extra layout pin; tested with a planted template without it), `hilomap`
+  (TIEHI/TIELO), `insbuf` (BUF_X1 for feed-throughs). Registers map onto DFF_X1 / DFFR_X1 (`dfflibmap`); one
+  with both an asynchronous set and reset has no cell and is an error.
 - Netlists (including yosys's own output and OpenROAD's routed netlist) are read by yosys, then checked: every
   cell input driven, one driver per net, no unknown cell or pin, ports that differ only in case or are named
   like a supply rejected; inputs no cell reads are listed in the report.
 - OpenROAD: after global placement `repair_design`, then `repair_timing -setup` (0.05 ns margin, no buffer
   removal) at ss_125 with the same dont_use list; LVS compares against a CDL written from the routed netlist.
-- Timing: a virtual clock of `--period` ns (default 10), input/output delay 20 % of the period each. Exit 1
-  when setup slack is negative at tt_27 or ss_125, or on any max transition / capacitance violation; the
-  report and the last lines printed name the worst path. DRC or LVS failures exit 1 as before.
+- Timing: a clock of `--period` ns (default 10) on the ports that clock the flip-flops (ideal: no clock tree
+  yet), or a virtual clock for a combinational strip; input/output delay 20 % of the period each. OpenSTA runs
+  at tt_27, ss_125 and ff_m40 (`odslice/block/sta.py`, Tcl `odslice_report_corner_timing` in
+  `odslice/tcl/util.tcl`) and prints, per corner and side, OpenSTA's own worst slack over every path group
+  (`sta::worst_slack -max/-min -corner`), the worst path of each group (`find_timing_paths -path_group`: each
+  clock group, `asynchronous` for recovery / removal, ...) and the max transition / capacitance violators.
+  `read_timing` reads that as a whole: the worst setup-side and hold-side slack is the least over all groups,
+  and it must equal OpenSTA's worst slack; a corner missing, a number that does not read, the two disagreeing or
+  the violators not adding up to OpenSTA's count is exit 2 (never a pass). Exit 1 when the worst setup or hold
+  slack is negative at any corner, when a corner times nothing, or on any max transition / capacitance
+  violation; the last lines printed name the failing path with its group and check, and the report lists each
+  group's worst path at every corner. DRC or LVS failures exit 1 as before. Tests: the reader and verdict on
+  reports whose groups come in both orders, one corner and one side failing alone, the gate at 0 and -0.001 ns,
+  and patched copies of the package (first group, best group, no cross-check, a tolerance below zero) that must
+  fail them (`tests/block/test_timing_reader.py`); end to end, `tests/cases/rtl/areset_acc.v` at 2.5 ns (a
+  register-to-register path fails, the recovery passes: exit 1 naming it), `areset_decode.v` at 1.5 ns (the
+  decoded clear's recovery fails, every register path passes: exit 1) and `areset_acc.v` at 4.5 ns (every group
+  met: exit 0), each also timed by OpenSTA's plain `report_checks` read by the test's own parser, which must give
+  the verdict's worst slacks (`tests/block/test_timing_groups.py`).
 - Power grid: `pdngen -skip_trim` (the trim removed the VDDIO straps of one- and two-row strips, whose single
   VDDIO rail made them look like stubs); one row gets one Metal3 VDD stripe.
 - LVS pins are compared case-insensitively (the kit's CDL reader upper-cases the schematic), so lower-case
@@ -450,6 +469,9 @@ demo writes into `reports/`.
 | parity_row.v | 8-bit parity tree on XOR2 cells, fan-out to five outputs; -0.17 ns at ss_125 as placed, repair_timing buffers it to >= 0 | 13 | 2 | 4.0 ns | 0.93 / 0.19 ns |
 | parity_row.v | the same at a period it cannot make: exit 1 | 13 | 2 | 2.0 ns | - / -0.99 ns |
 | gate_row.v | 4-bit parity gating six outputs: the one-row design | 9 | 1 | 5.0 ns | 1.47 / 0.61 ns |
+| areset_acc.v | 4-bit accumulator acc <= 3 acc + d, asynchronous reset from its port; register path -0.97 ns at ss_125, recovery +2.40 ns: exit 1 | 28 | 5 | 2.5 ns | 0.21 / -0.97 ns |
+| areset_acc.v | the same, every group met: exit 0 | 28 | 5 | 4.5 ns | 2.12 / 0.92 ns |
+| areset_decode.v | 4-stage shift register cleared by the parity of a 32-bit word; recovery -0.55 ns at ss_125, register paths met: exit 1 | 35 | 6 | 1.5 ns | 0.05 / -0.55 ns |
 
 Times per design (8-core machine at load 19-28, so several times slower than a quiet machine): synthesis 1-4 s,
 OpenROAD (place, repair, route) 5-25 s, sign-off (kit DRC with every rule set, LVS, STA in parallel) 113-148 s,
@@ -483,8 +505,12 @@ as `odslice block` does (odslice's yosys step, for the row count and the SDC onl
 itself), writes `config.mk` (`odslice/tcl/orfs_design.mk.j2`), runs ORFS to `6_final.gds` with `WORK_HOME` under
 `build/orfs/runs/TOP/work` (nothing is written under `$FLOW_HOME`; tested), then the kit DRC (every rule set,
 `--no_density`, the parsed `_full.lyrdb`) and the kit LVS (`--run_mode=deep`, the parsed lvsdb) of that GDS
-against a CDL written from ORFS's `6_final.v`. ORFS's own `make drc` / `make lvs` are not used. Exit 1 when
-DRC or LVS fail, with the report path.
+against a CDL written from ORFS's `6_final.v`, and OpenSTA on ORFS's `6_final.odb` with the SDC of its last step
+(`6_final.sdc`, or `6_1_fill.sdc` when the final report is skipped) at
+tt_27, ss_125 and ff_m40, read and judged exactly as `odslice block` does (worst setup and hold slack over every
+path group, max transition, max capacitance; the report lists each group's worst path). ORFS's own `make drc` /
+`make lvs` are not used. Exit 1 when DRC, LVS or timing fail, with the report path; a copy of the final SDC with
+a twentieth of the period fails the timing verdict at every corner (tested).
 
 | design | ORFS (synthesis to final GDS) | kit DRC + LVS | result |
 |---|---|---|---|
@@ -540,8 +566,11 @@ apart, aligned in all rows). The Metal4 PDN straps cross the block's VSS and VDD
 grid (`add_pdn_connect Metal1 Metal4`) drops the via stacks; OpenROAD routes pg, ng, A, OE and PAD. The merged
 GDS (cells and block GDS) passes the kit DRC (every rule set, --no_density, parsed DB: 0) and the kit LVS (deep,
 parsed lvsdb: match) against a flat CDL from cells/PREDRV_X8.cdl and cells/drivers/INVDRV_X8.cdl; OpenSTA times
-A -> pre -> drv -> PAD (5 pF) with views/odslice_CORNER.lib and views/odslice_drivers_CORNER.lib at tt_27 and
-ss_125. `tests/block/test_padslice.py` runs it once and cuts the driver's PG pin from its route in a damaged copy,
+every input (A, OE) -> pre -> drv -> PAD path (5 pF), both PAD edges, with views/odslice_CORNER.lib and
+views/odslice_drivers_CORNER.lib at tt_27 and ss_125 (Tcl `odslice_report_pad_paths`, one line per input and
+edge, read whole by `padslice.read_pad_paths`): the slice's delay is the latest of them, each must run through
+the predriver and the driver, and an input and edge with no path fails the slice (tested in both orders and
+against patched copies that take the first or the earliest path). `tests/block/test_padslice.py` runs it once and cuts the driver's PG pin from its route in a damaged copy,
 which fails LVS. Outputs in build/padslice/ only (nothing committed).
 
 The crowbar report (`reports/crowbar.md`) also benches each predriver with its extracted output stage
