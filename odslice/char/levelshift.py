@@ -25,7 +25,6 @@ import json
 import re
 import sys
 import time
-from pathlib import Path
 
 from .. import parallel
 from ..errors import OdsliceError
