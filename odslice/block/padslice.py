@@ -2,8 +2,8 @@
 BLOCK, drawn by odslice/layout/drivers.py) fixed at the bottom of the core (towards the pad) and its predriver in
 the rows above, routed by OpenROAD (odslice/tcl/padslice.tcl.j2). The routed DEF is merged with the cells' and the
 block's GDS; then the kit DRC (every rule set, --no_density) and the kit LVS (deep) against a flat CDL written
-from the hand CDLs, and OpenSTA from A through the predriver and the driver to PAD with the cell Liberty and the
-driver Liberty (views/odslice_drivers_CORNER.lib) at each corner they share. Outputs in build/padslice/NAME/.
+from the hand CDLs, and OpenSTA from every input (A, OE) through the predriver and the driver to PAD, both edges,
+with the cell Liberty and the driver Liberty (views/odslice_drivers_CORNER.lib) at each corner they share. Outputs in build/padslice/NAME/.
 
 Floorplan (from odslice.tech.template() and the block's LEF SIZE):
   width  = pad pitch (kit IO LEF); core x 0..width;
@@ -20,7 +20,6 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import toolrun
 from ..errors import OdsliceError
 from ..layout import drivers
 from ..library import catalog, cdl
@@ -32,6 +31,7 @@ from ..views import lef as leflib
 from ..views.lef import check_views
 from .gds import merge_gds
 from .openroad import M4_OFFSET, M4_PITCH, M4_SPACING, M4_WIDTH, run_openroad
+from .sta import run_script
 
 PAIR = ('PREDRV_X8', 'INVDRV_X8')   # the predriver sized for the driver's gates (reports/drivers.md)
 ROWS_ABOVE = 2                      # predriver rows above the driver block
@@ -226,15 +226,8 @@ def run_sta(name, odb, out, pair=PAIR):
               f'set_input_transition {INPUT_SLEW_NS} [get_ports {{{" ".join(INPUTS)}}}]',
               f'source {TCL_DIR / "util.tcl"}']
     lines += [f'odslice_report_pad_paths {c} {{{" ".join(INPUTS)}}} PAD' for c in corners]
-    tcl = Path(out) / 'sta.tcl'
-    tcl.write_text('\n'.join(lines) + '\n')
-    p = toolrun.run(['openroad', '-no_init', '-no_splash', '-exit', str(tcl)], 'sta', label=f'STA {tcl}')
-    log = Path(out) / 'sta.log'
-    log.write_text(p.stdout + p.stderr)
-    if p.returncode:
-        raise OdsliceError(f'STA exit {p.returncode}; see {log}')
-    res = read_pad_paths(p.stdout, corners, log)
-    warn = [ln for ln in (p.stdout + p.stderr).splitlines() if re.match(r'\[?(Warning|Error|WARNING|ERROR)', ln)]
+    stdout, log, warn = run_script(lines, out)
+    res = read_pad_paths(stdout, corners, log)
     for c in corners:
         if warn:
             res[c]['error'] = f"STA: {'; '.join(warn[:3])}; see {log}"

@@ -159,9 +159,6 @@ def read_timing(text, corners, where='the STA log'):
             raise OdsliceError(f'STA: no max transition / capacitance check for corner {c}; see {where}')
         r.update(slew_pins=sorted(drv[c]['slew']), cap_pins=sorted(drv[c]['cap']),
                  slew_violations=len(drv[c]['slew']), cap_violations=len(drv[c]['cap']))
-        sp = r['setup_path'] or {}
-        r.update(start=sp.get('start'), end=sp.get('end'), arrival=sp.get('arrival'), group=sp.get('group'),
-                 check=sp.get('check'))
         res[c] = r
     if 'total' not in drv:
         raise OdsliceError(f'STA: no max transition / capacitance count; see {where}')
@@ -190,8 +187,19 @@ def run_sta(mod, odb, sdc, out, corners=CORNERS):
 
 
 def run_timing(lines, out, corners, pg_problems=None):
-    """Run the STA script LINES in OpenROAD (log in OUT/sta.log) and read it with read_timing. A tool that
-    fails or output that does not read is an OdsliceError (exit 2), never a verdict."""
+    """Run the STA script LINES (run_script) and read it with read_timing; per corner also the warnings and
+    pg_problems."""
+    stdout, log, warn = run_script(lines, out)
+    warn = [ln for ln in warn if 'ORD-2011' not in ln]
+    res = read_timing(stdout, corners, log)
+    for c in corners:
+        res[c].update(warnings=warn[:5], log=str(log), pg_problems=(pg_problems or {}).get(c, []))
+    return res
+
+
+def run_script(lines, out):
+    """The STA script LINES in OpenROAD (OUT/sta.tcl, log OUT/sta.log): (stdout, log path, Warning / Error lines).
+    A tool that fails is an OdsliceError (exit 2), never a verdict. Used by run_timing and the pad slice."""
     out = Path(out)
     tcl = out / 'sta.tcl'
     tcl.write_text('\n'.join(lines) + '\n')
@@ -203,12 +211,7 @@ def run_timing(lines, out, corners, pg_problems=None):
     if p.returncode != 0:
         why = ' (segfault: does a Liberty function name a pin the cell lacks?)' if p.returncode == 139 else ''
         raise OdsliceError(f'STA exit {p.returncode}{why}; see {log}')
-    warn = [ln for ln in text.splitlines() if re.match(r'(\[)?(Warning|Error|WARNING|ERROR)', ln)
-            and 'ORD-2011' not in ln]
-    res = read_timing(p.stdout, corners, log)
-    for c in corners:
-        res[c].update(warnings=warn[:5], log=str(log), pg_problems=(pg_problems or {}).get(c, []))
-    return res
+    return p.stdout, log, [ln for ln in text.splitlines() if re.match(r'\[?(Warning|Error|WARNING|ERROR)', ln)]
 
 
 # ------------------------------------------------------------------------------------------ the verdict
