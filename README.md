@@ -592,7 +592,7 @@ December 2026, this project's `chip` machines (8 CPUs; other jobs running):
 | characterization ff_m40 / ss_150 (one corner each) | 310 s / 294 s on 6 processes, ngspice CPU 1845 s / 1753 s |
 | `pytest tests` (what CI runs), 578 tests, 6 cores | 23 min (35 min before the arc-bench steps and the background regeneration) |
 | `.ci/run` on 2 cores, clean clone, empty HOME (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`), 620 tests | 39.5 min (2369 s); the background Liberty regeneration is waited for 1076 s of it (see `reports/unmet.md`, CI time row) |
-| the same, 693 tests (every path group judged, clocked async-reset strips, report-parser audit), another day on a slower machine | 58.5 min (3507 s) alone, the regeneration waited for 1552 s; side by side with the previous commit's CI on two other cores: 81.9 min against its 79.1 min (+3.5 %) |
+| the same, 693 tests (every path group judged, clocked async-reset strips, report-parser audit), another day on a slower machine | 58.5-60.1 min (3507 s on 6d16653, 3606 s on 037bcdf) alone, the regeneration waited for 1552-1664 s; side by side with the previous commit's CI on two other cores: 81.9 min against its 79.1 min (+3.5 %) |
 | characterization tt_27 + ss_125 (50 cells) on 2 cores, each core shared with a CPU-bound process of our own (`taskset -c 6,7`, two `while True` loops pinned one per core) | 2742 s, Liberty byte-identical to the committed files (slower, never failed: no wall-clock limit) |
 
 CI's dominant cost is regenerating both committed Liberty corners byte for byte (required): it runs as
