@@ -98,6 +98,7 @@ drivers-150: pex
 
 readme: venv
 	$(BIN)/python -c "from odslice.views import readme; readme.main()"
+	$(BIN)/python -m odslice.reports.budget
 
 test: venv
 	$(BIN)/python -m pytest -x -q -p no:cacheprovider --durations=25 tests

@@ -1,14 +1,17 @@
 """Session fixtures: the library is built once into build/, and the DRC / LVS batches run once; the committed
-Liberty corners are characterized again in the background while the other tests run."""
+Liberty corners are characterized again in the background while the other tests run; tests/cpu_stages.py sums
+the CPU of each stage."""
 import os
 import re
 import signal
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import pytest
 
+import cpu_stages  # noqa: E402 - tests/cpu_stages.py
 import opened  # tests/opened.py: every file under tests/ the session opens (checked by test_tracked_files.py)
 
 opened.start()
@@ -50,16 +53,11 @@ def extracted(built):
     return pex.extract_all(JOBS, quiet=True)
 
 
-def _lowest_group():
-    """In the new session's scheduler autogroup (Linux with autogroups: a session competes with the others as one
-    group, whatever its processes' nice value), give the group itself the lowest priority; and let SIGINT stop the
-    run (stop() sends it) even when the session was started in the background with SIGINT ignored."""
+def _sigint_default():
+    """Let SIGINT stop the run (stop() sends it) even when the session was started in the background with SIGINT
+    ignored."""
     signal.signal(signal.SIGINT, signal.SIG_DFL)
     signal.pthread_sigmask(signal.SIG_UNBLOCK, {signal.SIGINT})
-    try:
-        Path('/proc/self/autogroup').write_text('19')
-    except OSError:
-        pass
 
 
 class Regeneration:
@@ -71,16 +69,20 @@ class Regeneration:
         header = (REPO / 'views' / f'odslice_{REGENERATED[0]}.lib').read_text()
         mode = re.search(r'Netlists \(ODSLICE_NETLIST=(\w+)\)', header)
         env = dict(os.environ, ODSLICE_NETLIST=mode.group(1) if mode else 'auto')
-        cmd = ['nice', '-n', '19', sys.executable, '-m', 'odslice.cli', 'char', '--out', str(out), '--jobs', str(JOBS)]
+        # at the session's own priority: CI waits for this run, and a run niced below CI starves on a busy machine
+        # (developers' guide, How work gets done)
+        cmd = [sys.executable, '-m', 'odslice.cli', 'char', '--out', str(out), '--jobs', str(JOBS)]
         for c in REGENERATED:
             cmd += ['--corner', c]
         with open(self.log, 'w') as log:
             self.proc = subprocess.Popen(cmd, stdout=log, stderr=subprocess.STDOUT, env=env, cwd=REPO,
-                                         stdin=subprocess.DEVNULL, start_new_session=True, preexec_fn=_lowest_group)
+                                         stdin=subprocess.DEVNULL, start_new_session=True, preexec_fn=_sigint_default)
 
     def wait(self):
         """The output folder once the run has finished; a failed run fails the test with the end of its log."""
+        c0, t0 = cpu_stages.cpu_now(), time.time()
         rc = self.proc.wait()
+        cpu_stages.claim('char regeneration', cpu_stages.cpu_now() - c0, time.time() - t0)
         assert rc == 0, f'odslice char exited {rc}; {self.log}:\n' + self.log.read_text()[-3000:]
         return self.out
 
@@ -90,15 +92,17 @@ class Regeneration:
         anything here."""
         if self.proc.poll() is None:
             self.proc.send_signal(signal.SIGINT)
+            c0 = cpu_stages.cpu_now()
             self.proc.wait()
+            cpu_stages.add('char regeneration', cpu_stages.cpu_now() - c0)
 
 
 @pytest.fixture(scope='session')
 def liberty_regeneration(tmp_path_factory, extracted):
     """The committed corners characterized again from the extracted netlists (with the netlist mode their header
-    records) into a temporary folder, by `odslice char` in the background at the lowest priority (nice 19): it
-    takes the CPU that the serial parts of the session leave idle (OpenROAD, ORFS, one-thread checks), and the
-    tests of tests/char/test_liberty.py wait for it."""
+    records) into a temporary folder, by `odslice char` in the background, in a session (and scheduler autogroup)
+    of its own at the tests' priority: it shares the CPUs with the rest of the session and takes what the serial
+    parts (OpenROAD, ORFS, one-thread checks) leave idle; the tests of tests/char/test_liberty.py wait for it."""
     regen = Regeneration(tmp_path_factory.mktemp('regen'))
     yield regen
     regen.stop()
@@ -111,10 +115,17 @@ def _start_liberty_regeneration_early(request):
         request.getfixturevalue('liberty_regeneration')
 
 
+def pytest_configure(config):
+    """tests/cpu_stages.py: the CPU of each stage against the cost model, printed at the end of the session."""
+    config.pluginmanager.register(cpu_stages, 'cpu_stages')
+
+
 LAST = 'test_tracked_files.py::test_every_file_the_suite_opened_is_tracked'
 
 
 def pytest_collection_modifyitems(session, config, items):
-    """The check of the files the session opened runs after every other test."""
+    """The tests that wait for the background Liberty regeneration run after all the others (whose work then shares
+    the CPUs with it instead of following it), and the check of the files the session opened runs last."""
     last = [it for it in items if it.nodeid.endswith(LAST)]
-    items[:] = [it for it in items if it not in last] + last
+    waiting = [it for it in items if 'liberty_regeneration' in getattr(it, 'fixturenames', ()) and it not in last]
+    items[:] = [it for it in items if it not in last and it not in waiting] + waiting + last

@@ -41,20 +41,23 @@ def seq_tasks(cell):
     return out[1:]  # 'leak' is added with the logic cells
 
 
-def _constraint_kinds(cell):
+def constraint_kinds(cell):
+    """The constraint searches of a sequential cell: setup and hold for both data edges, and recovery and removal of
+    its clear."""
     r = sequential.roles(cell)
     return ['setup_r', 'setup_f', 'hold_r', 'hold_f'] + (['recovery', 'removal'] if r['clear'] else [])
 
 
-def _pulse_kinds(cell):
+def pulse_kinds(cell):
+    """The minimum pulse widths of a sequential cell: clock high (latch: enable), clock low (ff) and clear low."""
     r = sequential.roles(cell)
     return ['clock_high'] + ([] if r['type'] == 'latch' else ['clock_low']) + (['clear_low'] if r['clear'] else [])
 
 
 SEQ_TASKS = {
     'c2q': sequential.sim_c2q,
-    'constraints': lambda cell, c: sequential.constraints(cell, c, _constraint_kinds(cell)),
-    'mpw': lambda cell, c: sequential.pulse_widths(cell, c, _pulse_kinds(cell)),
+    'constraints': lambda cell, c: sequential.constraints(cell, c, constraint_kinds(cell)),
+    'mpw': lambda cell, c: sequential.pulse_widths(cell, c, pulse_kinds(cell)),
     'clear': lambda cell, c: sequential.sim_arc_grid(cell, c, 'clear'),
     'data': lambda cell, c: sequential.sim_arc_grid(cell, c, 'data'),
     'dcap': sequential.data_pin_cap,

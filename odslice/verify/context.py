@@ -77,7 +77,8 @@ def context_cdl(name, out_dir):
 
 
 def abutment_gds(names, out_dir):
-    """Every row cell next to every other (each ordered pair once, in a row between TAPs), in flipped
+    """Every row cell next to every other: row k holds cell k beside itself and each later cell on both of its
+    sides (a, a, a, b, a, c, ...), so every ordered pair abuts once, between TAPs at the tap pitch, in flipped
     row pairs sharing rails. Returns (gds, topcell)."""
     t = template()
     ly = _load([gds_of(c) for c in sorted(set(names) | {'TAP'})])
@@ -86,14 +87,20 @@ def abutment_gds(names, out_dir):
     w = {c: ly.cell(c).bbox_per_layer(prb).width() for c in set(names) | {'TAP'}}
     h = nm(t['row_height'])
     rows = []
-    for a in names:          # each cell followed by every cell: a, b0, a, b1, ... one row per a
+    pitch = nm(t['tap_pitch'])  # LU.a/LU.b: the TAP pitch of the template
+    for k, a in enumerate(names):   # a, a, a, b, a, c, ...: (a, b) and (b, a) for every later b
         row, x, last_tap = ['TAP'], w['TAP'], 0
-        for c in [c for b in names for c in (a, b)] + [None]:
+        for c in [c for b in names[k:] for c in (a, b)] + [a, None]:
             cw = w[c] if c else 0
-            if x + cw > last_tap + nm(t['tap_pitch']) or c is None:  # LU.a/LU.b tap pitch
+            if x + cw > last_tap + pitch or c is None:
+                prev = row[-1]
                 row.append('TAP')
                 last_tap = x
                 x += w['TAP']
+                # the pair the TAP would part is placed again after it, where both fit within the pitch
+                if c and prev != 'TAP' and x + w[prev] + cw <= last_tap + pitch:
+                    row.append(prev)
+                    x += w[prev]
             if c:
                 row.append(c)
                 x += cw

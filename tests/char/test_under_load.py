@@ -1,7 +1,7 @@
 """The same Liberty on a slow, loaded machine: no clock decides a characterization result. Two cells at tt_27 are
 characterized in a child pinned to one core beside a CPU-bound competitor on that same core (each gets about half
 of it); their cell groups equal the committed Liberty's, byte for byte. (The whole library is characterized again
-at nice 19 beside the other tests by tests/conftest.py and compared in test_liberty.py.)"""
+beside the other tests by tests/conftest.py and compared in test_liberty.py.)"""
 import json
 import os
 import re

@@ -36,6 +36,40 @@ def test_drc_clean(drc_results, top):
     assert sum(res.values()) == 0, dict(res)
 
 
+def _abutting_pairs(gds, top):
+    """{(left, right)}: the ordered pairs of cells that touch at their prBoundary in one row of the array, and the
+    cells' prBoundary widths."""
+    import klayout.db as kdb
+    from odslice.tech.layers import LAYERS
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    prb = ly.layer(*LAYERS['prBoundary'])
+    width, rows = {}, {}
+    for inst in ly.cell(top).each_inst():
+        name = ly.cell(inst.cell_index).name
+        width[name] = ly.cell(inst.cell_index).bbox_per_layer(prb).width()
+        rows.setdefault((inst.trans.disp.y, inst.trans.is_mirror()), []).append((inst.trans.disp.x, name))
+    pairs = set()
+    for row in rows.values():
+        row.sort()
+        for (x1, a), (x2, b) in zip(row, row[1:]):
+            assert x1 + width[a] == x2, f'{a} and {b} overlap or leave a gap in {top}'
+            pairs.add((a, b))
+    return pairs, width
+
+
+def test_abutment_array_holds_every_ordered_pair(built, tmp_path):
+    """The DRC's abutment array puts every row cell beside every other in both orders (and beside itself), wherever
+    the two fit between TAPs at the template's TAP pitch (LU.a / LU.b)."""
+    from odslice.verify.context import abutment_gds
+    names = [n for n in CELLS if catalog.entry(n)['kind'] in catalog.DEVICE_KINDS + ('fill', 'antenna')]
+    pairs, width = _abutting_pairs(*abutment_gds(names, tmp_path))
+    pitch = round(template()['tap_pitch'] * 1000)
+    fit = [(a, b) for a in names for b in names if width['TAP'] + width[a] + width[b] <= pitch]
+    assert len(fit) > len(names) ** 2 // 2
+    assert [p for p in fit if p not in pairs] == []
+
+
 @pytest.mark.parametrize('cell', CELLS)
 def test_lvs_match(lvs_results, cell):
     match, problems = lvs_results[f'CTX_{cell}']

@@ -1,0 +1,157 @@
+"""The CI budget: a cost model of the test session's CPU time, per cell and per corner, from which the README's
+CI-time table is written (`make readme`) and against which every CI run prints its own CPU by stage
+(tests/cpu_stages.py).
+
+Units are counted from the catalog (cells, their CDL devices, arc states, sequential searches); the coefficients
+are CPU seconds measured on this project's `chip` machines (README, CI budget). Characterization cost grows with
+(arc states x devices) per corner, the kit checks with the cells and (the abutment array) with the pairs of row
+cells, the block flows and reports with their count."""
+from ..library import catalog, cdl
+
+CORES = 2                  # CI's CPUs (developers' guide: a 2-core machine)
+TARGET_MIN = 35            # CI budget (minutes on CORES) kept for the cells still to come
+LIMIT_MIN = 60             # developers' guide, How work gets done (hard limit 120)
+CHAR_CORNERS = 2           # tt_27 and ss_125 are characterized again in every CI run
+
+# characterization, CPU s per corner (measured: the per-job CPU of `odslice char --corner tt_27`, 50 cells)
+CHAR = {
+    'comb': 0.98,          # per arc state x device: the 63-point NLDM grid of one sensitizing state
+    'ls': 1.15,            # the same for a level shifter (two supplies)
+    'seq_grid': 2.75,      # per device: the clock-to-Q grid (plus 2.3 per device for each clear or data arc)
+    'seq_arc': 2.3,        # per device: the clear arc's or a latch's data arc's grid
+    'seq_search': 0.28,    # per device per constraint search (one kind at one slew pair, 14 cases)
+    'seq_pulse': 0.22,     # per device per minimum-pulse-width search
+    'leak': 0.2,           # per cell: leakage in every input state
+}
+# the rest of the session, CPU s (measured: tests/cpu_stages.py on a 2-core CI run, fresh clone of 27ae04b)
+PER_CELL = {
+    'build': 20.4,         # drawing (lclayout or klayout.db), kit DRC in context rows, kit LVS: 1018 s / 50 cells
+    'pex': 1.2,            # Magic RC extraction and netgen against the CDL
+    'verify': 5.2,         # the post-extraction function walk at tt_27 and ss_125
+}
+DRC_PAIR = 0.04            # the abutment array's kit DRC, per ordered pair of row cells
+RESIM = 1.1                # tests/char: the independent re-simulation, per arc state per corner
+FIXED = {'drc': 22.0,      # one kit DRC run (its start-up on an empty row, measured)
+         'verify': 90.0,   # the damaged copies' kit DRC batch and LVS runs
+         'char': 370.0,    # driver table, datasheets, sequential benches, the loaded-core check
+         'block': 905.0,   # ten flows: demo strip, four RTL designs, ORFS, pad slice, three clocked strips
+         'reports': 190.0, 'layout': 294.0, 'views': 13.0, 'tech': 8.0, 'top': 30.0, 'lvs': 0.0}
+
+
+def _devices(cell):
+    return len(cdl.parse(catalog.cdl_path(cell), cell).devices)
+
+
+def units():
+    """Counts of today's library that the model multiplies: cells, row cells, arc states x devices by kind,
+    sequential devices by measurement."""
+    from ..char import arcs, characterize
+    from ..char.measure import sequential
+    u = dict(cells=len(catalog.CELLS), comb=0, ls=0, states=0, seq_grid=0, seq_arc=0, seq_search=0,
+             seq_pulse=0, leak=0)
+    u['row_cells'] = sum(e['kind'] in catalog.DEVICE_KINDS + ('fill', 'antenna') for e in catalog.CELLS.values())
+    for cell, e in catalog.CELLS.items():
+        kind = e['kind']
+        if kind in catalog.DEVICE_KINDS + ('antenna',):
+            u['leak'] += 1
+        if kind in catalog.LOGIC_KINDS:
+            n = len(arcs.states(cell))
+            u['states'] += n
+            u['comb' if kind == 'logic' else 'ls'] += n * _devices(cell)
+        if kind == 'seq':
+            d = _devices(cell)
+            tasks = characterize.seq_tasks(cell)
+            u['seq_grid'] += d
+            u['seq_arc'] += d * sum(t in ('clear', 'data') for t in tasks)
+            searches = len(characterize.constraint_kinds(cell)) * len(sequential.CONSTRAINT_SLEWS) ** 2
+            u['seq_search'] += d * searches
+            u['seq_pulse'] += d * len(characterize.pulse_kinds(cell))
+    return u
+
+
+def char_corner(u=None):
+    """CPU s to characterize one corner."""
+    u = u or units()
+    return sum(CHAR[k] * u[k] for k in CHAR)
+
+
+def predicted_stages(u=None):
+    """{stage: CPU s} of one CI run for the library the units describe (default: today's catalog)."""
+    u = u or units()
+    out = {k: v for k, v in FIXED.items()}
+    for stage, c in PER_CELL.items():
+        out[stage] = out.get(stage, 0.0) + c * u['cells']
+    out['drc'] += DRC_PAIR * u['row_cells'] ** 2
+    out['char'] += RESIM * u['states'] * CHAR_CORNERS
+    out['char regeneration'] = CHAR_CORNERS * char_corner(u)
+    return out
+
+
+def scaled(n, u=None):
+    """The units of a library of n cells with today's mix (every count in proportion)."""
+    u = u or units()
+    return {k: v * n / u['cells'] for k, v in u.items()}
+
+
+def ci_minutes(n=None):
+    """Predicted CI minutes on CORES for a library of n cells (default: today's): CPU over cores."""
+    u = units() if n is None else scaled(n)
+    return sum(predicted_stages(u).values()) / CORES / 60
+
+
+def cell_count():
+    return len(catalog.CELLS)
+
+
+STAGE_UNITS = [  # (stage, what it grows with, unit key or None, coefficient)
+    ('char regeneration', 'arc states x devices, two corners (combinational)', 'comb', lambda: CHAR_CORNERS * CHAR['comb']),
+    ('char regeneration', 'arc states x devices, two corners (level shifters)', 'ls', lambda: CHAR_CORNERS * CHAR['ls']),
+    ('char regeneration', 'sequential devices: clock-to-Q grid, two corners', 'seq_grid', lambda: CHAR_CORNERS * CHAR['seq_grid']),
+    ('char regeneration', 'sequential devices x clear / data arcs, two corners', 'seq_arc', lambda: CHAR_CORNERS * CHAR['seq_arc']),
+    ('char regeneration', 'sequential devices x constraint searches, two corners', 'seq_search', lambda: CHAR_CORNERS * CHAR['seq_search']),
+    ('char regeneration', 'sequential devices x pulse-width searches, two corners', 'seq_pulse', lambda: CHAR_CORNERS * CHAR['seq_pulse']),
+    ('char regeneration', 'cells with leakage states, two corners', 'leak', lambda: CHAR_CORNERS * CHAR['leak']),
+    ('build', 'cells (draw, kit DRC in context, kit LVS)', 'cells', lambda: PER_CELL['build']),
+    ('drc', 'ordered pairs of row cells (abutment array)', 'pairs', lambda: DRC_PAIR),
+    ('pex', 'cells', 'cells', lambda: PER_CELL['pex']),
+    ('verify', 'cells (function walk, two corners)', 'cells', lambda: PER_CELL['verify']),
+    ('char', 'arc states x two corners (independent re-simulation)', 'resim', lambda: RESIM),
+]
+
+
+def readme_table():
+    """The README's CI-budget tables: the model by stage for today's library, and CI time against cell count."""
+    u = units()
+    u = dict(u, pairs=u['row_cells'] ** 2, resim=u['states'] * CHAR_CORNERS)
+    out = ['| stage | grows with | units today | CPU s per unit | CPU s today |', '|---|---|---|---|---|']
+    for stage, what, key, coef in STAGE_UNITS:
+        out.append(f'| {stage} | {what} | {u[key]:g} | {coef():g} | {u[key] * coef():.0f} |')
+    for stage, cpu in sorted(FIXED.items()):
+        if cpu:
+            out.append(f'| {stage} | fixed | - | - | {cpu:.0f} |')
+    total = sum(predicted_stages().values())
+    out.append(f'| all | | | | {total:.0f} CPU s = {total / CORES / 60:.1f} min on {CORES} cores |')
+    out += ['', '| cells (today\'s mix) | CPU s | CI minutes on 2 cores |', '|---|---|---|']
+    for n in (u['cells'], u['cells'] + 20, u['cells'] + 40, u['cells'] + 60):
+        out.append(f'| {n:.0f} | {ci_minutes(n) * CORES * 60:.0f} | {ci_minutes(n):.1f} |')
+    return '\n'.join(out)
+
+
+MARK = 'budget-table'
+
+
+def render(text):
+    """README text with its budget section regenerated."""
+    import re
+    pat = re.compile(rf'(<!-- {MARK}:begin -->\n).*?(<!-- {MARK}:end -->)', re.S)
+    return pat.sub(lambda m: m.group(1) + readme_table() + '\n' + m.group(2), text)
+
+
+def main():
+    from ..paths import README
+    README.write_text(render(README.read_text()))
+    print(f'wrote the CI-budget tables of {README}')
+
+
+if __name__ == '__main__':
+    main()

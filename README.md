@@ -596,12 +596,75 @@ December 2026, this project's `chip` machines (8 CPUs; other jobs running):
 | characterization tt_27 + ss_125 (50 cells) on 2 cores, each core shared with a CPU-bound process of our own (`taskset -c 6,7`, two `while True` loops pinned one per core) | 2742 s, Liberty byte-identical to the committed files (slower, never failed: no wall-clock limit) |
 
 CI's dominant cost is regenerating both committed Liberty corners byte for byte (required): it runs as
-`odslice char` in a background process (nice 19 in its own scheduler autogroup) from the moment the cells are
-extracted, so the CPU the serial parts of the session leave idle goes to it; on 2 cores the session then keeps
-both CPUs busy (97 % over the run), and its length is its CPU time over two. Then come the re-simulation of
-every arc state, the driver table, the block flows (kit DRC of each strip) and the damaged copies. Kit DRC and
-LVS cost grows far slower than the cell count (batched rows, one verdict per byte-identical row);
-characterization grows with the number of arcs and states.
+`odslice char` in a background process (a session of its own, at the tests' priority: CI waits for it, and a
+job niced below CI starves on a busy machine) from the moment the cells are extracted, and the tests that wait
+for it run last, so every other test shares the two CPUs with it. Then come the first build, the block flows
+and the re-simulation of every arc state. Kit DRC and LVS cost grows far slower than the cell count (batched
+rows, one verdict per byte-identical row); characterization grows with arc states x devices.
+
+## CI budget
+
+A cost model of the CI session (`odslice/reports/budget.py`): each stage's CPU seconds as a coefficient times a
+count of today's library (cells, arc states x CDL devices per kind, sequential searches, pairs of row cells), or
+fixed. The coefficients are CPU seconds measured on this project's `chip` machines: characterization from the
+per-job CPU of `odslice char --corner tt_27` (50 cells), the rest from the per-stage CPU of a 2-core CI run.
+Every CI run prints its own CPU by stage beside the model (`tests/cpu_stages.py`, after the test summary:
+stage, CPU s, model s, ratio, wall s), so the model is checked on each run; the tables below are generated
+(`make readme`) and a test keeps them equal to the model.
+
+<!-- budget-table:begin -->
+| stage | grows with | units today | CPU s per unit | CPU s today |
+|---|---|---|---|---|
+| char regeneration | arc states x devices, two corners (combinational) | 1552 | 1.96 | 3042 |
+| char regeneration | arc states x devices, two corners (level shifters) | 72 | 2.3 | 166 |
+| char regeneration | sequential devices: clock-to-Q grid, two corners | 64 | 5.5 | 352 |
+| char regeneration | sequential devices x clear / data arcs, two corners | 40 | 4.6 | 184 |
+| char regeneration | sequential devices x constraint searches, two corners | 1248 | 0.56 | 699 |
+| char regeneration | sequential devices x pulse-width searches, two corners | 144 | 0.44 | 63 |
+| char regeneration | cells with leakage states, two corners | 45 | 0.4 | 18 |
+| build | cells (draw, kit DRC in context, kit LVS) | 50 | 20.4 | 1020 |
+| drc | ordered pairs of row cells (abutment array) | 2401 | 0.04 | 96 |
+| pex | cells | 50 | 1.2 | 60 |
+| verify | cells (function walk, two corners) | 50 | 5.2 | 260 |
+| char | arc states x two corners (independent re-simulation) | 266 | 1.1 | 293 |
+| block | fixed | - | - | 905 |
+| char | fixed | - | - | 370 |
+| drc | fixed | - | - | 22 |
+| layout | fixed | - | - | 294 |
+| reports | fixed | - | - | 190 |
+| tech | fixed | - | - | 8 |
+| top | fixed | - | - | 30 |
+| verify | fixed | - | - | 90 |
+| views | fixed | - | - | 13 |
+| all | | | | 8174 CPU s = 68.1 min on 2 cores |
+
+| cells (today's mix) | CPU s | CI minutes on 2 cores |
+|---|---|---|
+| 50 | 8174 | 68.1 |
+| 70 | 10729 | 89.4 |
+| 90 | 13315 | 111.0 |
+| 110 | 15931 | 132.8 |
+<!-- budget-table:end -->
+
+CI minutes = total CPU / 2 cores (the session keeps both CPUs busy while the regeneration runs). The same model
+on a machine whose cores are faster gives proportionally less: the project's CI platform ran 27ae04b in 2005 s
+(33.4 min) where the same code took 3606-4738 s here.
+
+Levers measured against the 35-minute budget (each with its largest change of any Liberty value over all tables,
+tt_27, every combinational arc state or every sequential task; a lever that moves a value by more than 0.5 % is
+not taken):
+
+| lever | CPU | largest change of a Liberty value | taken |
+|---|---|---|---|
+| arc benches: reltol 1e-4 -> 1e-3 (ngspice default) | -34 % of the combinational characterization | input capacitance 6.8 % (LSUP_EN_X1), transition 3.7 % (OAI21_X1 at 2 ns / 2 fF), cell_rise 22 % of a -9 ps delay | no: > 0.5 % |
+| arc benches: 75 instead of 150 steps per window (chgtol 1e-17 kept) | +8 % | cell_rise 2.5 % (AOI211_X1 at 0.02 ns / 2 fF), input capacitance 7.1 % | no: slower and less accurate |
+| extracted RC network size (extresist tolerance, rthresh): the bound measured by simulating the schematic netlist, no R or C at all | no change (PREDRV_X8 A -> NG 70.4 s against 69.0 s per corner, INV_X8 12.5 against 12.6 s) | - | no: the devices (PSP), not the RC nodes, set the cost |
+| sequential grids (clock-to-Q, clear, data) with the arc benches' step control (chgtol 1e-17, 150 steps instead of 1500) | +13 % | input capacitance 30 % (DFFR_X1 clear at 2.5 pF), rise_power 8.2 % | no: slower and less accurate |
+| constraint search: regula falsi on the clock-to-Q push-out where both bracket ends measured one, bisection elsewhere, to the same resolution (range / 2^11) | -1 % of the search cases (774 against 784) | within the search resolution (0.7 ps at most) | no: the push-out band is tens of ps wide, so bisection still does most steps |
+| abutment array: each pair's row once (a, a, a, b, a, c, ...), a pair that a TAP parts placed again after it | kit DRC 145 s against 186 s (-22 %) | - (DRC only); every ordered pair that fits between TAPs now abuts (218 did not) | yes |
+| background regeneration at the tests' priority (was nice 19) and the tests waiting for it last | none (CPU), 10 % idle CPU of a 2-core run put to use | - | yes |
+| one kit LVS run for many cells (the runner's start-up is about 5.5 of 8.5 s per cell, about 275 CPU s per CI) | not measured | - | not tried: a port swap must still fail each cell in a batched run |
+| one kit DRC run for many damaged copies | already so (the damaged copies are one batch) | - | - |
 
 ## Packages
 
