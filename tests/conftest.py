@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-import cpu_stages  # noqa: E402 - tests/cpu_stages.py
+import cpu_stages  # tests/cpu_stages.py: the CPU of each stage of the session
 import opened  # tests/opened.py: every file under tests/ the session opens (checked by test_tracked_files.py)
 
 opened.start()

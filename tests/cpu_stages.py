@@ -15,6 +15,7 @@ from odslice.reports import budget
 
 SESSION_FIXTURES = {'built': 'build', 'drc_results': 'drc', 'lvs_results': 'lvs', 'extracted': 'pex'}
 CPU, WALL = {}, {}
+ITEMS = []            # (CPU s, test id) of every test, its own stage's fixtures included
 _claimed = [0.0]      # CPU of the fixtures and the regeneration set up inside the running test (its own stage)
 _t0 = []
 
@@ -68,7 +69,9 @@ def pytest_runtest_protocol(item, nextitem):
     c0, t0 = cpu_now(), time.time()
     _claimed[0] = 0.0
     yield
-    add(stage_of(item), cpu_now() - c0 - _claimed[0], time.time() - t0)
+    cpu = cpu_now() - c0 - _claimed[0]
+    add(stage_of(item), cpu, time.time() - t0)
+    ITEMS.append((cpu, item.nodeid))
     _claimed[0] = 0.0
 
 
@@ -90,3 +93,6 @@ def pytest_terminal_summary(terminalreporter):
     w(f'  {"total":<24}{total:9.0f}{want:9.0f}{ratio}{wall:9.0f}')
     w(f'  model: {want / budget.CORES / 60:.1f} min on {budget.CORES} cores for {budget.cell_count()} cells '
       f'(CPU / cores); this run: {total / max(wall, 1):.2f} CPUs busy on average')
+    w('  the tests that used the most CPU (with their module fixtures):')
+    for cpu, nodeid in sorted(ITEMS, reverse=True)[:15]:
+        w(f'  {cpu:9.0f}  {nodeid}')

@@ -31,11 +31,16 @@ PER_CELL = {
 }
 DRC_PAIR = 0.04            # the abutment array's kit DRC, per ordered pair of row cells
 RESIM = 1.1                # tests/char: the independent re-simulation, per arc state per corner
+# the block flows the tests run (each: synthesis or a netlist, OpenROAD or ORFS, kit DRC and LVS, OpenSTA)
+FLOWS = ('demo_predrv strip', 'padbank', 'parity_met', 'one_row', 'wheel_mux', 'ORFS gate_row', 'pad slice',
+         'reg_fails', 'recovery_fails', 'all_met')
+PER_FLOW = 90.5            # 905 CPU s / 10 flows
+REPORTS = ('crowbar', 'kit comparison', 'level shifters (off-row)', 'temperature (one cell)')
+PER_REPORT = 47.5          # 190 CPU s / 4 reports regenerated
 FIXED = {'drc': 22.0,      # one kit DRC run (its start-up on an empty row, measured)
          'verify': 90.0,   # the damaged copies' kit DRC batch and LVS runs
          'char': 370.0,    # driver table, datasheets, sequential benches, the loaded-core check
-         'block': 905.0,   # ten flows: demo strip, four RTL designs, ORFS, pad slice, three clocked strips
-         'reports': 190.0, 'layout': 294.0, 'views': 13.0, 'tech': 8.0, 'top': 30.0, 'lvs': 0.0}
+         'layout': 294.0, 'views': 13.0, 'tech': 8.0, 'top': 30.0, 'lvs': 0.0}
 
 
 def _devices(cell):
@@ -82,6 +87,8 @@ def predicted_stages(u=None):
     for stage, c in PER_CELL.items():
         out[stage] = out.get(stage, 0.0) + c * u['cells']
     out['drc'] += DRC_PAIR * u['row_cells'] ** 2
+    out['block'] = PER_FLOW * len(FLOWS)
+    out['reports'] = PER_REPORT * len(REPORTS)
     out['char'] += RESIM * u['states'] * CHAR_CORNERS
     out['char regeneration'] = CHAR_CORNERS * char_corner(u)
     return out
@@ -103,7 +110,7 @@ def cell_count():
     return len(catalog.CELLS)
 
 
-STAGE_UNITS = [  # (stage, what it grows with, unit key or None, coefficient)
+STAGE_UNITS = [  # (stage, what it grows with, unit key, coefficient)
     ('char regeneration', 'arc states x devices, two corners (combinational)', 'comb', lambda: CHAR_CORNERS * CHAR['comb']),
     ('char regeneration', 'arc states x devices, two corners (level shifters)', 'ls', lambda: CHAR_CORNERS * CHAR['ls']),
     ('char regeneration', 'sequential devices: clock-to-Q grid, two corners', 'seq_grid', lambda: CHAR_CORNERS * CHAR['seq_grid']),
@@ -116,13 +123,16 @@ STAGE_UNITS = [  # (stage, what it grows with, unit key or None, coefficient)
     ('pex', 'cells', 'cells', lambda: PER_CELL['pex']),
     ('verify', 'cells (function walk, two corners)', 'cells', lambda: PER_CELL['verify']),
     ('char', 'arc states x two corners (independent re-simulation)', 'resim', lambda: RESIM),
+    ('block', 'flows: ' + ', '.join(FLOWS), 'flows', lambda: PER_FLOW),
+    ('reports', 'reports regenerated: ' + ', '.join(REPORTS), 'reports', lambda: PER_REPORT),
 ]
 
 
 def readme_table():
     """The README's CI-budget tables: the model by stage for today's library, and CI time against cell count."""
     u = units()
-    u = dict(u, pairs=u['row_cells'] ** 2, resim=u['states'] * CHAR_CORNERS)
+    u = dict(u, pairs=u['row_cells'] ** 2, resim=u['states'] * CHAR_CORNERS, flows=len(FLOWS),
+             reports=len(REPORTS))
     out = ['| stage | grows with | units today | CPU s per unit | CPU s today |', '|---|---|---|---|---|']
     for stage, what, key, coef in STAGE_UNITS:
         out.append(f'| {stage} | {what} | {u[key]:g} | {coef():g} | {u[key] * coef():.0f} |')

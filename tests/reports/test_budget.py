@@ -46,5 +46,4 @@ def test_every_test_folder_is_a_stage_of_the_model():
     assert cpu_stages.stage_of(item('block/test_flow.py')) == 'block'
     assert cpu_stages.stage_of(item('test_cli.py')) == 'top'
     folders = {p.name for p in tests.iterdir() if p.is_dir() and any(p.glob('test_*.py'))}
-    stages = set(budget.predicted_stages()) | set(budget.FIXED)
-    assert folders | {'top'} | set(cpu_stages.SESSION_FIXTURES.values()) <= stages | {'char regeneration'}
+    assert folders | {'top'} | set(cpu_stages.SESSION_FIXTURES.values()) <= set(budget.predicted_stages())

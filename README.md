@@ -593,6 +593,7 @@ December 2026, this project's `chip` machines (8 CPUs; other jobs running):
 | `pytest tests` (what CI runs), 578 tests, 6 cores | 23 min (35 min before the arc-bench steps and the background regeneration) |
 | `.ci/run` on 2 cores, clean clone, empty HOME (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`), 620 tests | 39.5 min (2369 s); the background Liberty regeneration is waited for 1076 s of it (see `reports/unmet.md`, CI time row) |
 | the same, 693 tests (every path group judged, clocked async-reset strips, report-parser audit), another day on a slower machine | 58.5-60.1 min (3507 s on 6d16653, 3606 s on 037bcdf) alone, the regeneration waited for 1552-1664 s; side by side with the previous commit's CI on two other cores: 81.9 min against its 79.1 min (+3.5 %) |
+| the same, 693 tests, with the CPU of each stage counted (27ae04b; the other cores busy with the lever studies of the CI budget) | 79.0 min (4738 s), 8395 CPU s, 1.80 CPUs busy on average; the regeneration 4710 CPU s (3095 s in the background at nice 19) |
 | characterization tt_27 + ss_125 (50 cells) on 2 cores, each core shared with a CPU-bound process of our own (`taskset -c 6,7`, two `while True` loops pinned one per core) | 2742 s, Liberty byte-identical to the committed files (slower, never failed: no wall-clock limit) |
 
 CI's dominant cost is regenerating both committed Liberty corners byte for byte (required): it runs as
@@ -627,11 +628,11 @@ stage, CPU s, model s, ratio, wall s), so the model is checked on each run; the 
 | pex | cells | 50 | 1.2 | 60 |
 | verify | cells (function walk, two corners) | 50 | 5.2 | 260 |
 | char | arc states x two corners (independent re-simulation) | 266 | 1.1 | 293 |
-| block | fixed | - | - | 905 |
+| block | flows: demo_predrv strip, padbank, parity_met, one_row, wheel_mux, ORFS gate_row, pad slice, reg_fails, recovery_fails, all_met | 10 | 90.5 | 905 |
+| reports | reports regenerated: crowbar, kit comparison, level shifters (off-row), temperature (one cell) | 4 | 47.5 | 190 |
 | char | fixed | - | - | 370 |
 | drc | fixed | - | - | 22 |
 | layout | fixed | - | - | 294 |
-| reports | fixed | - | - | 190 |
 | tech | fixed | - | - | 8 |
 | top | fixed | - | - | 30 |
 | verify | fixed | - | - | 90 |
