@@ -13,34 +13,35 @@ TARGET_MIN = 35            # CI budget (minutes on CORES) kept for the cells sti
 LIMIT_MIN = 60             # developers' guide, How work gets done (hard limit 120)
 CHAR_CORNERS = 2           # tt_27 and ss_125 are characterized again in every CI run
 
-# characterization, CPU s per corner (measured: the per-job CPU of `odslice char --corner tt_27`, 50 cells)
+# characterization, CPU s per corner: the per-job CPU of `odslice char --corner tt_27` (50 cells) split the cost by
+# kind; the scale is that of the regeneration in a quiet 2-core CI run (3822 CPU s for both corners, 71ea8a8)
 CHAR = {
-    'comb': 0.98,          # per arc state x device: the 63-point NLDM grid of one sensitizing state
-    'ls': 1.15,            # the same for a level shifter (two supplies)
-    'seq_grid': 2.75,      # per device: the clock-to-Q grid (plus 2.3 per device for each clear or data arc)
-    'seq_arc': 2.3,        # per device: the clear arc's or a latch's data arc's grid
-    'seq_search': 0.28,    # per device per constraint search (one kind at one slew pair, 14 cases)
-    'seq_pulse': 0.22,     # per device per minimum-pulse-width search
-    'leak': 0.2,           # per cell: leakage in every input state
+    'comb': 0.83,          # per arc state x device: the 63-point NLDM grid of one sensitizing state
+    'ls': 0.97,            # the same for a level shifter (two supplies)
+    'seq_grid': 2.32,      # per device: the clock-to-Q grid (plus seq_arc for each clear or data arc)
+    'seq_arc': 1.94,       # per device: the clear arc's or a latch's data arc's grid
+    'seq_search': 0.24,    # per device per constraint search (one kind at one slew pair, 14 cases)
+    'seq_pulse': 0.19,     # per device per minimum-pulse-width search
+    'leak': 0.17,          # per cell: leakage in every input state
 }
-# the rest of the session, CPU s (measured: tests/cpu_stages.py on a 2-core CI run, fresh clone of 27ae04b)
+# the rest of the session, CPU s (measured: tests/cpu_stages.py in a quiet 2-core CI run, fresh clone of 71ea8a8)
 PER_CELL = {
-    'build': 20.4,         # drawing (lclayout or klayout.db), kit DRC in context rows, kit LVS: 1018 s / 50 cells
-    'pex': 1.2,            # Magic RC extraction and netgen against the CDL
-    'verify': 5.2,         # the post-extraction function walk at tt_27 and ss_125
+    'build': 14.7,         # drawing (lclayout or klayout.db), kit DRC in context rows, kit LVS: 735 s / 50 cells
+    'pex': 0.84,           # Magic RC extraction and netgen against the CDL
+    'verify': 3.5,         # the post-extraction function walk at tt_27 and ss_125
 }
-DRC_PAIR = 0.04            # the abutment array's kit DRC, per ordered pair of row cells
-RESIM = 1.1                # tests/char: the independent re-simulation, per arc state per corner
+DRC_PAIR = 0.042           # the abutment array's kit DRC, per ordered pair of row cells
+RESIM = 0.88               # tests/char: the independent re-simulation, per arc state per corner
 # the block flows the tests run (each: synthesis or a netlist, OpenROAD or ORFS, kit DRC and LVS, OpenSTA)
 FLOWS = ('demo_predrv strip', 'padbank', 'parity_met', 'one_row', 'wheel_mux', 'ORFS gate_row', 'pad slice',
          'reg_fails', 'recovery_fails', 'all_met')
-PER_FLOW = 90.5            # 905 CPU s / 10 flows
+PER_FLOW = 67.1            # 671 CPU s / 10 flows
 REPORTS = ('crowbar', 'kit comparison', 'level shifters (off-row)', 'temperature (one cell)')
-PER_REPORT = 47.5          # 190 CPU s / 4 reports regenerated
+PER_REPORT = 47.8          # 191 CPU s / 4 reports regenerated
 FIXED = {'drc': 22.0,      # one kit DRC run (its start-up on an empty row, measured)
-         'verify': 90.0,   # the damaged copies' kit DRC batch and LVS runs
-         'char': 370.0,    # driver table, datasheets, sequential benches, the loaded-core check
-         'layout': 294.0, 'views': 13.0, 'tech': 8.0, 'top': 30.0, 'lvs': 0.0}
+         'verify': 205.0,  # the damaged copies' kit DRC batch and LVS runs
+         'char': 297.0,    # driver table, datasheets, sequential benches, the loaded-core check
+         'layout': 229.0, 'views': 15.0, 'tech': 9.0, 'top': 30.0, 'lvs': 0.0}
 
 
 def _devices(cell):

@@ -594,6 +594,7 @@ December 2026, this project's `chip` machines (8 CPUs; other jobs running):
 | `.ci/run` on 2 cores, clean clone, empty HOME (`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`), 620 tests | 39.5 min (2369 s); the background Liberty regeneration is waited for 1076 s of it (see `reports/unmet.md`, CI time row) |
 | the same, 693 tests (every path group judged, clocked async-reset strips, report-parser audit), another day on a slower machine | 58.5-60.1 min (3507 s on 6d16653, 3606 s on 037bcdf) alone, the regeneration waited for 1552-1664 s; side by side with the previous commit's CI on two other cores: 81.9 min against its 79.1 min (+3.5 %) |
 | the same, 693 tests, with the CPU of each stage counted (27ae04b; the other cores busy with the lever studies of the CI budget) | 79.0 min (4738 s), 8395 CPU s, 1.80 CPUs busy on average; the regeneration 4710 CPU s (3095 s in the background at nice 19) |
+| the same after the CI-budget changes (71ea8a8: regeneration at the tests' priority, its waiting tests last, the new abutment array), 698 tests, quiet cores | 58.5 min (3511 s), 6780 CPU s, 1.96 CPUs busy on average; the regeneration 3822 CPU s |
 | characterization tt_27 + ss_125 (50 cells) on 2 cores, each core shared with a CPU-bound process of our own (`taskset -c 6,7`, two `while True` loops pinned one per core) | 2742 s, Liberty byte-identical to the committed files (slower, never failed: no wall-clock limit) |
 
 CI's dominant cost is regenerating both committed Liberty corners byte for byte (required): it runs as
@@ -607,8 +608,9 @@ rows, one verdict per byte-identical row); characterization grows with arc state
 
 A cost model of the CI session (`odslice/reports/budget.py`): each stage's CPU seconds as a coefficient times a
 count of today's library (cells, arc states x CDL devices per kind, sequential searches, pairs of row cells), or
-fixed. The coefficients are CPU seconds measured on this project's `chip` machines: characterization from the
-per-job CPU of `odslice char --corner tt_27` (50 cells), the rest from the per-stage CPU of a 2-core CI run.
+fixed. The coefficients are CPU seconds measured on this project's `chip` machines: characterization split by
+kind from the per-job CPU of `odslice char --corner tt_27` (50 cells), at the scale of the regeneration in a
+quiet 2-core CI run (71ea8a8: 3822 CPU s), the rest from the per-stage CPU of that run.
 Every CI run prints its own CPU by stage beside the model (`tests/cpu_stages.py`, after the test summary:
 stage, CPU s, model s, ratio, wall s), so the model is checked on each run; the tables below are generated
 (`make readme`) and a test keeps them equal to the model.
@@ -616,40 +618,42 @@ stage, CPU s, model s, ratio, wall s), so the model is checked on each run; the 
 <!-- budget-table:begin -->
 | stage | grows with | units today | CPU s per unit | CPU s today |
 |---|---|---|---|---|
-| char regeneration | arc states x devices, two corners (combinational) | 1552 | 1.96 | 3042 |
-| char regeneration | arc states x devices, two corners (level shifters) | 72 | 2.3 | 166 |
-| char regeneration | sequential devices: clock-to-Q grid, two corners | 64 | 5.5 | 352 |
-| char regeneration | sequential devices x clear / data arcs, two corners | 40 | 4.6 | 184 |
-| char regeneration | sequential devices x constraint searches, two corners | 1248 | 0.56 | 699 |
-| char regeneration | sequential devices x pulse-width searches, two corners | 144 | 0.44 | 63 |
-| char regeneration | cells with leakage states, two corners | 45 | 0.4 | 18 |
-| build | cells (draw, kit DRC in context, kit LVS) | 50 | 20.4 | 1020 |
-| drc | ordered pairs of row cells (abutment array) | 2401 | 0.04 | 96 |
-| pex | cells | 50 | 1.2 | 60 |
-| verify | cells (function walk, two corners) | 50 | 5.2 | 260 |
-| char | arc states x two corners (independent re-simulation) | 266 | 1.1 | 293 |
-| block | flows: demo_predrv strip, padbank, parity_met, one_row, wheel_mux, ORFS gate_row, pad slice, reg_fails, recovery_fails, all_met | 10 | 90.5 | 905 |
-| reports | reports regenerated: crowbar, kit comparison, level shifters (off-row), temperature (one cell) | 4 | 47.5 | 190 |
-| char | fixed | - | - | 370 |
+| char regeneration | arc states x devices, two corners (combinational) | 1552 | 1.66 | 2576 |
+| char regeneration | arc states x devices, two corners (level shifters) | 72 | 1.94 | 140 |
+| char regeneration | sequential devices: clock-to-Q grid, two corners | 64 | 4.64 | 297 |
+| char regeneration | sequential devices x clear / data arcs, two corners | 40 | 3.88 | 155 |
+| char regeneration | sequential devices x constraint searches, two corners | 1248 | 0.48 | 599 |
+| char regeneration | sequential devices x pulse-width searches, two corners | 144 | 0.38 | 55 |
+| char regeneration | cells with leakage states, two corners | 45 | 0.34 | 15 |
+| build | cells (draw, kit DRC in context, kit LVS) | 50 | 14.7 | 735 |
+| drc | ordered pairs of row cells (abutment array) | 2401 | 0.042 | 101 |
+| pex | cells | 50 | 0.84 | 42 |
+| verify | cells (function walk, two corners) | 50 | 3.5 | 175 |
+| char | arc states x two corners (independent re-simulation) | 266 | 0.88 | 234 |
+| block | flows: demo_predrv strip, padbank, parity_met, one_row, wheel_mux, ORFS gate_row, pad slice, reg_fails, recovery_fails, all_met | 10 | 67.1 | 671 |
+| reports | reports regenerated: crowbar, kit comparison, level shifters (off-row), temperature (one cell) | 4 | 47.8 | 191 |
+| char | fixed | - | - | 297 |
 | drc | fixed | - | - | 22 |
-| layout | fixed | - | - | 294 |
-| tech | fixed | - | - | 8 |
+| layout | fixed | - | - | 229 |
+| tech | fixed | - | - | 9 |
 | top | fixed | - | - | 30 |
-| verify | fixed | - | - | 90 |
-| views | fixed | - | - | 13 |
-| all | | | | 8174 CPU s = 68.1 min on 2 cores |
+| verify | fixed | - | - | 205 |
+| views | fixed | - | - | 15 |
+| all | | | | 6793 CPU s = 56.6 min on 2 cores |
 
 | cells (today's mix) | CPU s | CI minutes on 2 cores |
 |---|---|---|
-| 50 | 8174 | 68.1 |
-| 70 | 10729 | 89.4 |
-| 90 | 13315 | 111.0 |
-| 110 | 15931 | 132.8 |
+| 50 | 6793 | 56.6 |
+| 70 | 8899 | 74.2 |
+| 90 | 11038 | 92.0 |
+| 110 | 13209 | 110.1 |
 <!-- budget-table:end -->
 
-CI minutes = total CPU / 2 cores (the session keeps both CPUs busy while the regeneration runs). The same model
-on a machine whose cores are faster gives proportionally less: the project's CI platform ran 27ae04b in 2005 s
-(33.4 min) where the same code took 3606-4738 s here.
+CI minutes = total CPU / 2 cores (the session keeps both CPUs busy: 1.96 on average in that run, 58.5 min
+against the model's 56.6). On faster cores every figure shrinks in proportion: the project's CI platform ran
+27ae04b in 2005 s (33.4 min), where the same code took 3606 s alone here. With every corner, cell, arc and state
+characterized again, today's library cannot meet 35 minutes on these machines: the regeneration alone is 32 of
+them (README's cost model, and reports/unmet.md).
 
 Levers measured against the 35-minute budget (each with its largest change of any Liberty value over all tables,
 tt_27, every combinational arc state or every sequential task; a lever that moves a value by more than 0.5 % is
@@ -663,7 +667,7 @@ not taken):
 | sequential grids (clock-to-Q, clear, data) with the arc benches' step control (chgtol 1e-17, 150 steps instead of 1500) | +13 % | input capacitance 30 % (DFFR_X1 clear at 2.5 pF), rise_power 8.2 % | no: slower and less accurate |
 | constraint search: regula falsi on the clock-to-Q push-out where both bracket ends measured one, bisection elsewhere, to the same resolution (range / 2^11) | -1 % of the search cases (774 against 784) | within the search resolution (0.7 ps at most) | no: the push-out band is tens of ps wide, so bisection still does most steps |
 | abutment array: each pair's row once (a, a, a, b, a, c, ...), a pair that a TAP parts placed again after it | kit DRC 145 s against 186 s (-22 %) | - (DRC only); every ordered pair that fits between TAPs now abuts (218 did not) | yes |
-| background regeneration at the tests' priority (was nice 19) and the tests waiting for it last | none (CPU), 10 % idle CPU of a 2-core run put to use | - | yes |
+| background regeneration at the tests' priority (was nice 19) and the tests waiting for it last | none; both CPUs busy 1.96 on average (1.80 before), the tests waited 383 s for the regeneration at the end (2142 s before) | - | yes |
 | one kit LVS run for many cells (the runner's start-up is about 5.5 of 8.5 s per cell, about 275 CPU s per CI) | not measured | - | not tried: a port swap must still fail each cell in a batched run |
 | one kit DRC run for many damaged copies | already so (the damaged copies are one batch) | - | - |
 
