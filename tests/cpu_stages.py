@@ -58,10 +58,7 @@ def pytest_fixture_setup(fixturedef, request):
         return
     c0, t0, claimed0 = cpu_now(), time.time(), _claimed[0]
     yield
-    inner = _claimed[0] - claimed0
-    _claimed[0] = claimed0
-    claim(stage, cpu_now() - c0 - inner, time.time() - t0)
-    _claimed[0] += inner
+    claim(stage, cpu_now() - c0 - (_claimed[0] - claimed0), time.time() - t0)  # less what it claimed inside
 
 
 @pytest.hookimpl(hookwrapper=True)
@@ -79,7 +76,8 @@ def pytest_terminal_summary(terminalreporter):
     if not _t0:
         return
     total, wall = cpu_now() - _t0[0], time.time() - _t0[1]
-    model = budget.predicted_stages()
+    units = budget.units()
+    model = budget.predicted_stages(units)
     w = terminalreporter.write_line
     w('')
     w('CPU by stage (this run) against the cost model (README, CI budget; odslice/reports/budget.py):')
@@ -91,8 +89,9 @@ def pytest_terminal_summary(terminalreporter):
     want = sum(model.values())
     ratio = f'{total / want:7.2f}' if want else '      -'
     w(f'  {"total":<24}{total:9.0f}{want:9.0f}{ratio}{wall:9.0f}')
-    w(f'  model: {want / budget.CORES / 60:.1f} min on {budget.CORES} cores for {budget.cell_count()} cells '
-      f'(CPU / cores); this run: {total / max(wall, 1):.2f} CPUs busy on average')
+    w(f'  model: {want / budget.CORES / 60:.1f} min on {budget.CORES} cores for {units["cells"]} cells '
+      f'(CPU / cores; the budget is {budget.TARGET_MIN} min); this run: {total / max(wall, 1):.2f} CPUs busy on '
+      f'average')
     w('  the tests that used the most CPU (with their module fixtures):')
     for cpu, nodeid in sorted(ITEMS, reverse=True)[:15]:
         w(f'  {cpu:9.0f}  {nodeid}')

@@ -6,11 +6,16 @@ Units are counted from the catalog (cells, their CDL devices, arc states, sequen
 are CPU seconds measured on this project's `chip` machines (README, CI budget). Characterization cost grows with
 (arc states x devices) per corner, the kit checks with the cells and (the abutment array) with the pairs of row
 cells, the block flows and reports with their count."""
+import re
+
+from ..char import arcs, characterize
+from ..char.measure import sequential
 from ..library import catalog, cdl
+from ..paths import README
+from ..verify.cells import abutment_cells
 
 CORES = 2                  # CI's CPUs (developers' guide: a 2-core machine)
 TARGET_MIN = 35            # CI budget (minutes on CORES) kept for the cells still to come
-LIMIT_MIN = 60             # developers' guide, How work gets done (hard limit 120)
 CHAR_CORNERS = 2           # tt_27 and ss_125 are characterized again in every CI run
 
 # characterization, CPU s per corner: the per-job CPU of `odslice char --corner tt_27` (50 cells) split the cost by
@@ -51,11 +56,8 @@ def _devices(cell):
 def units():
     """Counts of today's library that the model multiplies: cells, row cells, arc states x devices by kind,
     sequential devices by measurement."""
-    from ..char import arcs, characterize
-    from ..char.measure import sequential
     u = dict(cells=len(catalog.CELLS), comb=0, ls=0, states=0, seq_grid=0, seq_arc=0, seq_search=0,
-             seq_pulse=0, leak=0)
-    u['row_cells'] = sum(e['kind'] in catalog.DEVICE_KINDS + ('fill', 'antenna') for e in catalog.CELLS.values())
+             seq_pulse=0, leak=0, row_cells=len(abutment_cells(catalog.CELLS)))
     for cell, e in catalog.CELLS.items():
         kind = e['kind']
         if kind in catalog.DEVICE_KINDS + ('antenna',):
@@ -84,7 +86,7 @@ def char_corner(u=None):
 def predicted_stages(u=None):
     """{stage: CPU s} of one CI run for the library the units describe (default: today's catalog)."""
     u = u or units()
-    out = {k: v for k, v in FIXED.items()}
+    out = dict(FIXED)
     for stage, c in PER_CELL.items():
         out[stage] = out.get(stage, 0.0) + c * u['cells']
     out['drc'] += DRC_PAIR * u['row_cells'] ** 2
@@ -101,50 +103,52 @@ def scaled(n, u=None):
     return {k: v * n / u['cells'] for k, v in u.items()}
 
 
-def ci_minutes(n=None):
-    """Predicted CI minutes on CORES for a library of n cells (default: today's): CPU over cores."""
-    u = units() if n is None else scaled(n)
-    return sum(predicted_stages(u).values()) / CORES / 60
+def ci_minutes(n=None, u=None):
+    """Predicted CI minutes on CORES for a library of n cells (default: today's) with the mix of the units u
+    (default: today's): CPU over cores."""
+    u = u or units()
+    return sum(predicted_stages(u if n is None else scaled(n, u)).values()) / CORES / 60
 
 
-def cell_count():
-    return len(catalog.CELLS)
-
-
-STAGE_UNITS = [  # (stage, what it grows with, unit key, coefficient)
-    ('char regeneration', 'arc states x devices, two corners (combinational)', 'comb', lambda: CHAR_CORNERS * CHAR['comb']),
-    ('char regeneration', 'arc states x devices, two corners (level shifters)', 'ls', lambda: CHAR_CORNERS * CHAR['ls']),
-    ('char regeneration', 'sequential devices: clock-to-Q grid, two corners', 'seq_grid', lambda: CHAR_CORNERS * CHAR['seq_grid']),
-    ('char regeneration', 'sequential devices x clear / data arcs, two corners', 'seq_arc', lambda: CHAR_CORNERS * CHAR['seq_arc']),
-    ('char regeneration', 'sequential devices x constraint searches, two corners', 'seq_search', lambda: CHAR_CORNERS * CHAR['seq_search']),
-    ('char regeneration', 'sequential devices x pulse-width searches, two corners', 'seq_pulse', lambda: CHAR_CORNERS * CHAR['seq_pulse']),
-    ('char regeneration', 'cells with leakage states, two corners', 'leak', lambda: CHAR_CORNERS * CHAR['leak']),
-    ('build', 'cells (draw, kit DRC in context, kit LVS)', 'cells', lambda: PER_CELL['build']),
-    ('drc', 'ordered pairs of row cells (abutment array)', 'pairs', lambda: DRC_PAIR),
-    ('pex', 'cells', 'cells', lambda: PER_CELL['pex']),
-    ('verify', 'cells (function walk, two corners)', 'cells', lambda: PER_CELL['verify']),
-    ('char', 'arc states x two corners (independent re-simulation)', 'resim', lambda: RESIM),
-    ('block', 'flows: ' + ', '.join(FLOWS), 'flows', lambda: PER_FLOW),
-    ('reports', 'reports regenerated: ' + ', '.join(REPORTS), 'reports', lambda: PER_REPORT),
+STAGE_UNITS = [  # (stage, what it grows with, unit key, CPU s per unit)
+    ('char regeneration', 'arc states x devices, two corners (combinational)', 'comb', CHAR_CORNERS * CHAR['comb']),
+    ('char regeneration', 'arc states x devices, two corners (level shifters)', 'ls', CHAR_CORNERS * CHAR['ls']),
+    ('char regeneration', 'sequential devices: clock-to-Q grid, two corners', 'seq_grid',
+     CHAR_CORNERS * CHAR['seq_grid']),
+    ('char regeneration', 'sequential devices x clear / data arcs, two corners', 'seq_arc',
+     CHAR_CORNERS * CHAR['seq_arc']),
+    ('char regeneration', 'sequential devices x constraint searches, two corners', 'seq_search',
+     CHAR_CORNERS * CHAR['seq_search']),
+    ('char regeneration', 'sequential devices x pulse-width searches, two corners', 'seq_pulse',
+     CHAR_CORNERS * CHAR['seq_pulse']),
+    ('char regeneration', 'cells with leakage states, two corners', 'leak', CHAR_CORNERS * CHAR['leak']),
+    ('build', 'cells (draw, kit DRC in context, kit LVS)', 'cells', PER_CELL['build']),
+    ('drc', 'ordered pairs of row cells (abutment array)', 'pairs', DRC_PAIR),
+    ('pex', 'cells', 'cells', PER_CELL['pex']),
+    ('verify', 'cells (function walk, two corners)', 'cells', PER_CELL['verify']),
+    ('char', 'arc states x two corners (independent re-simulation)', 'resim', RESIM),
+    ('block', 'flows: ' + ', '.join(FLOWS), 'flows', PER_FLOW),
+    ('reports', 'reports regenerated: ' + ', '.join(REPORTS), 'reports', PER_REPORT),
 ]
 
 
 def readme_table():
     """The README's CI-budget tables: the model by stage for today's library, and CI time against cell count."""
     u = units()
-    u = dict(u, pairs=u['row_cells'] ** 2, resim=u['states'] * CHAR_CORNERS, flows=len(FLOWS),
-             reports=len(REPORTS))
+    counts = dict(u, pairs=u['row_cells'] ** 2, resim=u['states'] * CHAR_CORNERS, flows=len(FLOWS),
+                  reports=len(REPORTS))
     out = ['| stage | grows with | units today | CPU s per unit | CPU s today |', '|---|---|---|---|---|']
     for stage, what, key, coef in STAGE_UNITS:
-        out.append(f'| {stage} | {what} | {u[key]:g} | {coef():g} | {u[key] * coef():.0f} |')
+        out.append(f'| {stage} | {what} | {counts[key]:g} | {coef:g} | {counts[key] * coef:.0f} |')
     for stage, cpu in sorted(FIXED.items()):
         if cpu:
             out.append(f'| {stage} | fixed | - | - | {cpu:.0f} |')
-    total = sum(predicted_stages().values())
+    total = sum(predicted_stages(u).values())
     out.append(f'| all | | | | {total:.0f} CPU s = {total / CORES / 60:.1f} min on {CORES} cores |')
     out += ['', '| cells (today\'s mix) | CPU s | CI minutes on 2 cores |', '|---|---|---|']
     for n in (u['cells'], u['cells'] + 20, u['cells'] + 40, u['cells'] + 60):
-        out.append(f'| {n:.0f} | {ci_minutes(n) * CORES * 60:.0f} | {ci_minutes(n):.1f} |')
+        minutes = ci_minutes(n, u)
+        out.append(f'| {n:.0f} | {minutes * CORES * 60:.0f} | {minutes:.1f} |')
     return '\n'.join(out)
 
 
@@ -153,13 +157,11 @@ MARK = 'budget-table'
 
 def render(text):
     """README text with its budget section regenerated."""
-    import re
     pat = re.compile(rf'(<!-- {MARK}:begin -->\n).*?(<!-- {MARK}:end -->)', re.S)
     return pat.sub(lambda m: m.group(1) + readme_table() + '\n' + m.group(2), text)
 
 
 def main():
-    from ..paths import README
     README.write_text(render(README.read_text()))
     print(f'wrote the CI-budget tables of {README}')
 

@@ -95,10 +95,15 @@ def drc_cell(name, gds=None, work=None):
     return drc_rows([(ctx, top)], jobs=1, log=None)[0]
 
 
+def abutment_cells(names):
+    """The cells of names that the abutment array puts side by side: every cell a row holds besides the TAP."""
+    return [n for n in names if catalog.entry(n)['kind'] in catalog.DEVICE_KINDS + ('fill', 'antenna')]
+
+
 def drc_jobs(names):
     """The rows of the DRC batch: every cell in its context row, plus the abutment array of the row cells."""
     rows = [context_gds(n, VERIFY / 'drc' / n) for n in names]
-    row_cells = [n for n in names if catalog.entry(n)['kind'] in catalog.DEVICE_KINDS + ('fill', 'antenna')]
+    row_cells = abutment_cells(names)
     if len(row_cells) > 1:
         rows.append(abutment_gds(row_cells, VERIFY / 'drc' / 'ABUT'))
     return rows

@@ -61,10 +61,11 @@ def _abutting_pairs(gds, top):
 def test_abutment_array_holds_every_ordered_pair(built, tmp_path):
     """The DRC's abutment array puts every row cell beside every other in both orders (and beside itself), wherever
     the two fit between TAPs at the template's TAP pitch (LU.a / LU.b)."""
+    from odslice.tech.layers import nm
     from odslice.verify.context import abutment_gds
-    names = [n for n in CELLS if catalog.entry(n)['kind'] in catalog.DEVICE_KINDS + ('fill', 'antenna')]
+    names = verify.abutment_cells(CELLS)
     pairs, width = _abutting_pairs(*abutment_gds(names, tmp_path))
-    pitch = round(template()['tap_pitch'] * 1000)
+    pitch = nm(template()['tap_pitch'])
     fit = [(a, b) for a in names for b in names if width['TAP'] + width[a] + width[b] <= pitch]
     assert len(fit) > len(names) ** 2 // 2
     assert [p for p in fit if p not in pairs] == []
