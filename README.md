@@ -382,7 +382,7 @@ datasheet (`views/datasheets/NAME.md`).
   build/temperature; CI regenerates the INV_X1 rows), `reports/demo_predrv.md` (`make block`),
   `reports/crowbar.md` (`make crowbar`, regenerated and compared in CI), `reports/kit_comparison.md` (`make kit-compare`, regenerated and compared in CI).
 
-## Level shifters (issue 14)
+## Level shifters
 
 `LSUP_X1`, `LSUP_X4` (Y = A) and `LSUP_EN_X1` (Y = A & EN) take A from the 1.2 V core: a thin-oxide inverter
 (sg13_lv_nmos / sg13_lv_pmos, L 0.13, outside ThickGateOx; the PFET in an NWell island tied to the Metal3 VDD by a
@@ -409,7 +409,9 @@ covers it); catalog kind `ls` with `domain={'A': 'VDD'}`; the frame check knows 
   delay, duty-cycle distortion at 100 MHz and the lowest VDD that still switches at the four corners, mos_sf / mos_fs
   and the supply skews VDD 1.08 / VDDIO 3.6 and 1.32 / 3.0; power sequencing with VDD off (output, VDDIO current at
   5 and 10 us, power-down, VDD-ramp glitch) -> `reports/levelshifters.md` and `.json` (the datasheets quote it).
-  The library's 2 ns function step is missed at the slow corners (reports/unmet.md); every corner passes at 100 MHz.
+  The post-extraction function check at the library's 2 ns step (every output within 10 % of its rail at 60 % of
+  the step, 1.2 ns after the input edge, and at its end; 10 fF, LSUP_X4 40 fF) is missed at the slow corners
+  (reports/unmet.md); every corner passes at the 100 MHz half period (5 ns).
 - The demo block takes every input through a level shifter (LSUP_X4 for CK and TEST, LSUP_EN_X1 for D[4], D[5]
   gated by the bank enable), so its VDD stripes carry the core stage's current; a copy with a level shifter cut off
   the VDD stripe fails LVS. `reports/kit_comparison.md` compares LSUP_X1 with `sg13g2_LevelUp`.
