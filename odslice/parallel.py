@@ -103,8 +103,11 @@ def run(fn, items, n_jobs=0, label='', log=say, show=None, progress=None):
         # kill the workers (and their simulators) first and cancel nothing: the pool then breaks by itself and
         # fails its pending futures. Cancelled ones made Python 3.11's executor thread print a traceback
         # (InvalidStateError: CANCELLED in terminate_broken) after Ctrl-C.
+        # Then wait for the executor's manager thread: it sees the dead workers, fails the futures and closes its
+        # wakeup pipe. Left running (shutdown(wait=False)), it could close that pipe while Python's exit hook for
+        # the executors wrote to it: 'OSError: [Errno 9] Bad file descriptor' printed after Ctrl-C.
         _kill_children()
-        ex.shutdown(wait=False)
+        ex.shutdown(wait=True)
         raise
     ex.shutdown()
 

@@ -7,6 +7,8 @@ import sys
 import time
 from pathlib import Path
 
+import pytest
+
 from odslice.verify import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -85,9 +87,11 @@ def _alive(pids):
     return out
 
 
-def test_ctrl_c_stops_characterization(tmp_path, extracted):
+@pytest.mark.parametrize('trial', range(3))
+def test_ctrl_c_stops_characterization(tmp_path, extracted, trial):
     """No clock decides the verdict: the test waits for a simulator to start (or the run to end: a failure), sends
-    SIGINT and waits for the exit. A run that ignored Ctrl-C would finish the characterization and exit 0."""
+    SIGINT and waits for the exit. A run that ignored Ctrl-C would finish the characterization and exit 0. Three
+    trials: the exit once raced the process pool's own exit hook (an OSError traceback on stderr)."""
     b = _build_with_cells(tmp_path)
     p = subprocess.Popen([sys.executable, '-m', 'odslice.cli', 'char', '--corner', 'tt_27', '--out',
                           str(tmp_path / 'lib'), '--jobs', '2'], env=_env(b), cwd=ROOT,

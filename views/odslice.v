@@ -175,7 +175,7 @@ module BUF_X8 (
 endmodule
 `endcelldefine
 
-// DFFR_X1: seq, master-slave as DFF_X1, keepers are clocked NAND2 with RN, Q <= D at posedge CK, Q = 0 while RN = 0
+// DFFR_X1: seq, master-slave as DFF_X1; RN sets both latches through unclocked paths, Q <= D at posedge CK, Q = 0 while RN = 0
 `celldefine
 module DFFR_X1 (
 `ifdef USE_POWER_PINS
@@ -194,13 +194,13 @@ module DFFR_X1 (
         else Q <= D;
     always @(notifier) Q = 1'bx;  // a timing check violated
     specify
-        (CK => Q) = (0.4516, 0.3688);
-        (RN => Q) = (0.327, 0.327);
-        $setuphold(posedge CK, D, 0.4606, 0.1697, notifier);
-        $recrem(posedge RN, posedge CK, 0, 0.7753, notifier);
-        $width(posedge CK, 0.1978, 0, notifier);
-        $width(negedge CK, 0.2007, 0, notifier);
-        $width(negedge RN, 0.2124, 0, notifier);
+        (CK => Q) = (0.4946, 0.3693);
+        (RN => Q) = (0.2496, 0.2496);
+        $setuphold(posedge CK, D, 0.4137, 0.1471, notifier);
+        $recrem(posedge RN, posedge CK, 0.3815, 0, notifier);
+        $width(posedge CK, 0.2358, 0, notifier);
+        $width(negedge CK, 0.2358, 0, notifier);
+        $width(negedge RN, 0.1277, 0, notifier);
     endspecify
 endmodule
 `endcelldefine

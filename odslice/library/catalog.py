@@ -70,7 +70,7 @@ CELLS['DFF_X1'] = dict(kind='seq', function='', drive=1, seq=dict(type='ff', nex
                        sizing='master-slave, clocked inverters and keepers, two local clock inverters')
 CELLS['DFFR_X1'] = dict(kind='seq', function='', drive=1,
                         seq=dict(type='ff', next_state='D', clocked_on='CK', clear='!RN'),
-                        sizing='master-slave as DFF_X1, keepers are clocked NAND2 with RN')
+                        sizing='master-slave as DFF_X1; RN sets both latches through unclocked paths')
 CELLS['DLATCH_X1'] = dict(kind='seq', function='', drive=1, seq=dict(type='latch', data_in='D', enable='G'),
                           sizing='clocked inverter in, clocked keeper, one local clock inverter')
 

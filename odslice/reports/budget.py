@@ -12,6 +12,7 @@ from ..char import arcs, characterize
 from ..char.measure import sequential
 from ..library import catalog, cdl
 from ..paths import README
+from ..tech.corners import CORNERS
 from ..verify.cells import abutment_cells
 
 CORES = 2                  # CI's CPUs (developers' guide: a 2-core machine)
@@ -35,6 +36,7 @@ PER_CELL = {
     'pex': 0.84,           # Magic RC extraction and netgen against the CDL
     'verify': 3.5,         # the post-extraction function walk at tt_27 and ss_125
 }
+CLEAR_CORNER = 31.0        # tests/verify/test_clear.py: the clear cases of one cell with a clear at one corner
 DRC_PAIR = 0.042           # the abutment array's kit DRC, per ordered pair of row cells
 RESIM = 0.88               # tests/char: the independent re-simulation, per arc state per corner
 # the block flows the tests run (each: synthesis or a netlist, OpenROAD or ORFS, kit DRC and LVS, OpenSTA)
@@ -44,7 +46,7 @@ PER_FLOW = 67.1            # 671 CPU s / 10 flows
 REPORTS = ('crowbar', 'kit comparison', 'level shifters (off-row)', 'temperature (one cell)')
 PER_REPORT = 47.8          # 191 CPU s / 4 reports regenerated
 FIXED = {'drc': 22.0,      # one kit DRC run (its start-up on an empty row, measured)
-         'verify': 205.0,  # the damaged copies' kit DRC batch and LVS runs
+         'verify': 235.0,  # the damaged copies' kit DRC batch and LVS runs (205), the clear cases' damaged copies (30)
          'char': 297.0,    # driver table, datasheets, sequential benches, the loaded-core check
          'layout': 229.0, 'views': 15.0, 'tech': 9.0, 'top': 30.0, 'lvs': 0.0}
 
@@ -57,7 +59,7 @@ def units():
     """Counts of today's library that the model multiplies: cells, row cells, arc states x devices by kind,
     sequential devices by measurement."""
     u = dict(cells=len(catalog.CELLS), comb=0, ls=0, states=0, seq_grid=0, seq_arc=0, seq_search=0,
-             seq_pulse=0, leak=0, row_cells=len(abutment_cells(catalog.CELLS)))
+             seq_pulse=0, leak=0, row_cells=len(abutment_cells(catalog.CELLS)), clear_corners=0)
     for cell, e in catalog.CELLS.items():
         kind = e['kind']
         if kind in catalog.DEVICE_KINDS + ('antenna',):
@@ -74,6 +76,7 @@ def units():
             searches = len(characterize.constraint_kinds(cell)) * len(sequential.CONSTRAINT_SLEWS) ** 2
             u['seq_search'] += d * searches
             u['seq_pulse'] += d * len(characterize.pulse_kinds(cell))
+            u['clear_corners'] += len(CORNERS) if e['seq'].get('clear') else 0
     return u
 
 
@@ -90,6 +93,7 @@ def predicted_stages(u=None):
     for stage, c in PER_CELL.items():
         out[stage] = out.get(stage, 0.0) + c * u['cells']
     out['drc'] += DRC_PAIR * u['row_cells'] ** 2
+    out['verify'] += CLEAR_CORNER * u['clear_corners']
     out['block'] = PER_FLOW * len(FLOWS)
     out['reports'] = PER_REPORT * len(REPORTS)
     out['char'] += RESIM * u['states'] * CHAR_CORNERS
@@ -126,6 +130,7 @@ STAGE_UNITS = [  # (stage, what it grows with, unit key, CPU s per unit)
     ('drc', 'ordered pairs of row cells (abutment array)', 'pairs', DRC_PAIR),
     ('pex', 'cells', 'cells', PER_CELL['pex']),
     ('verify', 'cells (function walk, two corners)', 'cells', PER_CELL['verify']),
+    ('verify', 'cells with a clear x corners (the clear cases)', 'clear_corners', CLEAR_CORNER),
     ('char', 'arc states x two corners (independent re-simulation)', 'resim', RESIM),
     ('block', 'flows: ' + ', '.join(FLOWS), 'flows', PER_FLOW),
     ('reports', 'reports regenerated: ' + ', '.join(REPORTS), 'reports', PER_REPORT),

@@ -27,6 +27,8 @@ def test_units_count_states_times_devices_of_each_kind():
     # DFFR_X1: 6 constraint kinds x 2 x 2 slew pairs, 3 pulse widths, one clear arc; DFF_X1: 4 kinds, 2 pulses
     assert budget.units()['seq_search'] == 24 * devices['DFFR_X1'] + 16 * devices['DFF_X1'] \
         + 16 * devices['DLATCH_X1']
+    # the clear cases run for every flip-flop with a clear (DFFR_X1) at tt_27, ss_125, ff_m40 and ss_150
+    assert u['clear_corners'] == 4 * sum(bool(e.get('seq', {}).get('clear')) for e in catalog.CELLS.values()) == 4
 
 
 def test_model_grows_with_the_library_and_the_array_with_pairs():

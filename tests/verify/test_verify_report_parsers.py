@@ -178,9 +178,10 @@ def _seq_dat(cell, v, right):
     want = sequence.expected(cell, ev)
     n = len(cdl.parse(catalog.cdl_path(cell), cell).inputs)
     rows = []
-    for (t, _), q in zip(ev[1:], want):
+    for x, q in zip(ev[1:], want):
         level = (q or 0) if right else 1 - (q or 0)
-        rows.append(' '.join([f'{(t - 0.5) * 1e-9:.9e} 0'] * n + [f'{(t - 0.5) * 1e-9:.9e} {level * v:g}']))
+        t = (x.start - 0.5) * 1e-9
+        rows.append(' '.join([f'{t:.9e} 0'] * n + [f'{t:.9e} {level * v:g}']))
     return '\n'.join(rows) + '\n'
 
 

@@ -21,11 +21,11 @@ def _tb(cell, events, extra=''):
     lines = ['`timescale 1ns/1ps', 'module tb;'] + [f'  reg {p};' for p in ins] + ['  wire Q;',
              f'  {cell} dut ({", ".join(f".{p}({p})" for p in ins)}, .Q(Q));', '  initial begin']
     t = 0.0
-    for k, (te, change) in enumerate(events):
+    for k, x in enumerate(events):
         if k:
-            lines.append(f'    #{te - 0.5 - t:.3f} $display("S {k} %b", Q); #0.5;')
-            t = te
-        lines += [f'    {p} = 1\'b{v};' for p, v in change.items()]
+            lines.append(f'    #{x.t - 0.5 - t:.3f} $display("S {k} %b", Q); #0.5;')
+            t = x.t
+        lines += [f'    {p} = 1\'b{v};' for p, v in x.change.items()]
     lines += [extra, '    #5 $finish;', '  end', 'endmodule', '']
     return '\n'.join(lines)
 

@@ -283,13 +283,20 @@ def constraint_case(cell, corner_name, kind, sep, ck_slew, d_slew, load=CONSTRAI
             want = 0
         s.t = t_edge + max(sep, 0) + s.settle + s.td
         s.level_at('v_end', s.t)
+        if kind == 'removal':                                # and Q holds 0 throughout: no pulse, even one that ends
+            s.m('v_peak', f'max v({r["out"]}) from={_n(t_edge - s.tck / 2)}n to={_n(s.t)}n')
     else:
         raise OdsliceError(f'unknown constraint {kind}')
     return s.case(step=SEARCH_STEP), want
 
 
-def _passes(row, want, ref, v):
+def passes(row, want, ref, v):
+    """The criterion of every search case: Q within SETTLED of the wanted rail at the end (v_end), in a removal case
+    also at its peak from the clock edge on (v_peak), and where a delay and its reference are measured, clock-to-Q
+    above 0 and at most PUSH_OUT above the reference."""
     end_ok = abs(row['v_end'] - want * v) < SETTLED * v
+    if 'v_peak' in row:                                      # a removal case: Q held 0 from the edge to the end
+        end_ok = end_ok and abs(row['v_peak'] - want * v) < SETTLED * v  # (a failed meas. reads -1 V: fails)
     if ref is None or 'dly' not in row:
         return end_ok
     return end_ok and 0 < row['dly'] <= (1 + PUSH_OUT) * ref
@@ -321,12 +328,12 @@ def constraints(cell, corner_name, kinds, workroot=None, slews=CONSTRAINT_SLEWS)
     ref = {}
     for (key, tag, want), row in zip(tags, rows):
         if tag == 'ref':
-            if not _passes(row, want, None, v) or ('dly' in row and row['dly'] <= 0):
+            if not passes(row, want, None, v) or ('dly' in row and row['dly'] <= 0):
                 raise OdsliceError(f'{cell} {key[0]} at {corner_name}: the reference case (generous separation) '
                                    f'does not capture; see {workdir}/bracket.log')
             ref[key] = row.get('dly')
     for (key, tag, want), row in zip(tags, rows):
-        ok = _passes(row, want, ref[key], v)
+        ok = passes(row, want, ref[key], v)
         if tag == 'hi' and not ok:
             raise OdsliceError(f'{cell} {key[0]} at {corner_name} (slews {key[1]}, {key[2]} ns): fails even at '
                                f'{hi[key]:.2f} ns; see {workdir}/bracket.log')
@@ -344,7 +351,7 @@ def constraints(cell, corner_name, kinds, workroot=None, slews=CONSTRAINT_SLEWS)
         rows = _run_cases(cell, corner_name, cases, workdir, f'bisect{step}')
         for key, row, want in zip(open_, rows, wants):
             mid = (lo[key] + hi[key]) / 2
-            if _passes(row, want, ref[key], v):
+            if passes(row, want, ref[key], v):
                 hi[key] = mid
             else:
                 lo[key] = mid
@@ -404,13 +411,13 @@ def pulse_widths(cell, corner_name, kinds, workroot=None):
     hi = {k: 6.0 for k in kinds}
     rows = _run_cases(cell, corner_name, [pulse_case(cell, corner_name, k, hi[k])[0] for k in kinds], workdir, 'mpw')
     for k, row in zip(kinds, rows):
-        if not _passes(row, pulse_case(cell, corner_name, k, hi[k])[1], None, v):
+        if not passes(row, pulse_case(cell, corner_name, k, hi[k])[1], None, v):
             raise OdsliceError(f'{cell} {k} pulse of {hi[k]} ns at {corner_name} does not act; see {workdir}/mpw.log')
     for step in range(BISECT_STEPS):
         trial = [pulse_case(cell, corner_name, k, (lo[k] + hi[k]) / 2) for k in kinds]
         rows = _run_cases(cell, corner_name, [c for c, _ in trial], workdir, f'mpw{step}')
         for k, row, (_, want) in zip(kinds, rows, trial):
-            if _passes(row, want, None, v):
+            if passes(row, want, None, v):
                 hi[k] = (lo[k] + hi[k]) / 2
             else:
                 lo[k] = (lo[k] + hi[k]) / 2

@@ -263,7 +263,7 @@ Widths from the committed LEF (`views/odslice.lef`), generated from the layout.
 | XOR2_X1 | Y = (A&!B)|(!A&B) | NOR2 X1 + AOI21 X1 network | 6.0 | 35.28 | lclayout |
 | XNOR2_X1 | Y = (A&B)|(!A&!B) | NAND2 X1 + OAI21 X1 network | 6.0 | 35.28 | lclayout |
 | DFF_X1 | Q <= D at rise of CK | master-slave, clocked inverters and keepers, two local clock inverters | 14.0 | 82.32 | lclayout |
-| DFFR_X1 | Q <= D at rise of CK; clear !RN | master-slave as DFF_X1, keepers are clocked NAND2 with RN | 20.0 | 117.6 | lclayout |
+| DFFR_X1 | Q <= D at rise of CK; clear !RN | master-slave as DFF_X1; RN sets both latches through unclocked paths | 20.0 | 117.6 | lclayout |
 | DLATCH_X1 | latch: Q = D while G | clocked inverter in, clocked keeper, one local clock inverter | 7.0 | 41.16 | lclayout |
 | LSUP_X1 | Y = A | lv inverter 0.4/0.8 on VDD, HV pull-downs 4 x 0.75, latch PFETs 0.30, output X1 | 14.0 | 82.32 | klayout.db |
 | LSUP_X4 | Y = A | lv inverter 0.4/0.8 on VDD, HV pull-downs 4 x 0.75, latch PFETs 0.30, output X1 then X4 from the other latch node | 19.0 | 111.72 | klayout.db |
@@ -361,13 +361,22 @@ datasheet (`views/datasheets/NAME.md`).
   the latch's D-to-Q, the clear arc RN -> Q) over the 7x9 grid of clock slew x load; setup/hold and
   recovery/removal as 2x2 constraint tables at data and clock slews 0.05 and 2 ns, each the smallest separation
   at which the intended value is captured with clock-to-Q at most 10 % above its value at a generous separation
-  and held to the end, found by bisection (11 halvings, all open searches of a cell in one ngspice run per step);
+  and held to the end (for removal also no pulse: Q within 10 % of VDDIO of 0 at every point from the clock edge
+  on), found by bisection (11 halvings, all open searches of a cell in one ngspice run per step);
   minimum pulse widths (clock high/low, clear low) the same way; clock pin capacitance and clock internal power
   from the clock toggling without an output change. `ff` / `latch` groups read by OpenSTA and mapped by yosys
   `dfflibmap`. An independent plain deck (tests/char/test_sequential.py) re-measures one clock-to-Q (off-grid)
   and one setup value per flip-flop within 10 %, and a halved setup is caught. After extraction a sequence test
   (capture, hold while D moves, 100 ns static hold, clear in either clock phase; `odslice/verify/sequence.py`)
-  runs at tt_27 and ss_125. Verilog models with `$setuphold`, `$recrem`, `$width` and a notifier run the same
+  runs at tt_27 and ss_125. For the clear it also toggles CK while RN is held low, at both ends of the slew range
+  (0.02 and 2 ns, D = 1 and 0), and Q must stay within 10 % of VDDIO of 0 at every simulated point while RN is
+  low, not only at the samples. DFFR_X1's reset acts on both latches through unclocked paths (cells/DFFR_X1.cdl),
+  so no clock edge can move Q while RN is low. `tests/verify/test_clear.py` runs these clear cases after
+  extraction at all four corners, with a release of RN after a CK edge at every point of the removal table: at
+  the Liberty's removal time plus the re-simulation's tolerance (10 % of the value, at least 5 ps, as for setup),
+  Q must hold 0 with no pulse. The earlier circuit, where RN acted only through the clocked keepers
+  (`tests/cases/dffr_clocked_clear.cdl`), and a Liberty copy with the removal values doubled must fail it.
+  Verilog models with `$setuphold`, `$recrem`, `$width` and a notifier run the same
   sequence in iverilog (`-gspecify`; iverilog 13 parses the checks but does not evaluate them, so a test compares
   their values with the Liberty).
 - Predrivers: PREDRV_X1 / PREDRV_X4 / PREDRV_X8 (two outputs PG, NG; PG = !(A&OE), NG = !(A|!OE)) go through
@@ -631,6 +640,7 @@ stage, CPU s, model s, ratio, wall s), so the model is checked on each run; the 
 | drc | ordered pairs of row cells (abutment array) | 2401 | 0.042 | 101 |
 | pex | cells | 50 | 0.84 | 42 |
 | verify | cells (function walk, two corners) | 50 | 3.5 | 175 |
+| verify | cells with a clear x corners (the clear cases) | 4 | 31 | 124 |
 | char | arc states x two corners (independent re-simulation) | 266 | 0.88 | 234 |
 | block | flows: demo_predrv strip, padbank, parity_met, one_row, wheel_mux, ORFS gate_row, pad slice, reg_fails, recovery_fails, all_met | 10 | 67.1 | 671 |
 | reports | reports regenerated: crowbar, kit comparison, level shifters (off-row), temperature (one cell) | 4 | 47.8 | 191 |
@@ -639,16 +649,16 @@ stage, CPU s, model s, ratio, wall s), so the model is checked on each run; the 
 | layout | fixed | - | - | 229 |
 | tech | fixed | - | - | 9 |
 | top | fixed | - | - | 30 |
-| verify | fixed | - | - | 205 |
+| verify | fixed | - | - | 235 |
 | views | fixed | - | - | 15 |
-| all | | | | 6793 CPU s = 56.6 min on 2 cores |
+| all | | | | 6947 CPU s = 57.9 min on 2 cores |
 
 | cells (today's mix) | CPU s | CI minutes on 2 cores |
 |---|---|---|
-| 50 | 6793 | 56.6 |
-| 70 | 8899 | 74.2 |
-| 90 | 11038 | 92.0 |
-| 110 | 13209 | 110.1 |
+| 50 | 6947 | 57.9 |
+| 70 | 9103 | 75.9 |
+| 90 | 11291 | 94.1 |
+| 110 | 13511 | 112.6 |
 <!-- budget-table:end -->
 
 CI minutes = total CPU / 2 cores (the session keeps both CPUs busy: 1.96 on average in that run, 58.5 min
