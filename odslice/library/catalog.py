@@ -74,9 +74,9 @@ CELLS['DFFR_X1'] = dict(kind='seq', function='', drive=1,
 CELLS['DLATCH_X1'] = dict(kind='seq', function='', drive=1, seq=dict(type='latch', data_in='D', enable='G'),
                           sizing='clocked inverter in, clocked keeper, one local clock inverter')
 
-# Level shifters 1.2 V core (VDD) -> VDDIO (issue 14), kind 'ls': a thin-oxide input stage on the Metal3 core VDD
-# (sg13_lv devices outside ThickGateOx, PFET in an NWell island tied to VDD), a cross-coupled HV latch and an HV
-# output stage on VDDIO. 'domain' names the supply of each input pin that is not on VDDIO (A swings 0..VDD).
+# Level shifters 1.2 V core (VDD) -> VDDIO (README, Level shifters), kind 'ls': a thin-oxide input stage on the
+# Metal3 core VDD (sg13_lv devices outside ThickGateOx, PFET in an NWell island tied to VDD), a cross-coupled HV latch
+# and an HV output stage on VDDIO. 'domain' names the supply of each input pin that is not on VDDIO (A swings 0..VDD).
 # Layout: odslice/layout/levelshifter.py (klayout.db, our own drawing).
 _LS_NOTE = 'lv inverter 0.4/0.8 on VDD, HV pull-downs 4 x 0.75, latch PFETs 0.30'
 CELLS['LSUP_X1'] = dict(kind='ls', function='A', drive=1, domain={'A': 'VDD'},

@@ -1,4 +1,4 @@
-"""Readers of tool output in odslice/verify where a result can appear more than once (issue 45, item 4): ngspice
+"""Readers of tool output in odslice/verify where a result can appear more than once: ngspice
 echo and measurement lines, Magic's netlist of a hierarchical layout, the KLayout LVS databases of a run folder, and
 wrdata files (one left by an earlier run in the same folder). Each check feeds two unequal results in both orders: the
 reader must refuse them (an OdsliceError naming the file), never return the first or the last. Planted faults: copies
@@ -211,7 +211,7 @@ def test_reader(check, tmp_path):
 
 
 # ------------------------------------------------------------------------------------------ planted faults
-PLANTS = {   # the reader as it was before issue 45 (first or last of several), or taking the first
+PLANTS = {   # the reader as it was before it refused a repeated result (first or last of several), or taking the first
     'records takes the last': ('check_records_index_once', {'verify/ngspice.py': [
         ('            if k in rows:\n', '            if False:\n')]}),
     'records takes the first': ('check_records_index_once', {'verify/ngspice.py': [

@@ -595,7 +595,7 @@ December 2026, this project's `chip` machines (8 CPUs; other jobs running):
 
 | step | figure |
 |---|---|
-| `make all` (34 cells, before the issue-15 cells and the state-dependent arcs) | 8.7 min on 8 cores (18 min before the batching) |
+| `make all` (34 cells, before the X8/X16 drives, MUX2, XOR2/XNOR2 and the sequential cells, and before the state-dependent arcs) | 8.7 min on 8 cores (18 min before the batching) |
 | `make all` (50 cells, four corners, level-shifter report, drivers) | 39 min on 6 cores (207 CPU-minutes; the level-shifter report alone 11 min) |
 | build + kit DRC + kit LVS of the 34 cells, clean clone, `taskset -c 0,1` | 364 s (before: build 1080 s, DRC batch 1121 s, LVS 282 s) |
 | characterization tt_27 + ss_125, 45 cells, 286 ngspice runs, 1000 fixed steps per window | 850 s on 6 processes, about 85 CPU-minutes (sequential cells 24 % of it) |
